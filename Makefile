@@ -1,0 +1,54 @@
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
+VVP := vvp -n
+
+CONTROLLER := rtl/coop_ctrl.sv
+COSIM_IMAGES := build/cosim/pattern.vvp build/cosim/power.vvp build/cosim/ctrl_smoke.vvp
+
+.PHONY: all cosim netlists deps rtl-test test pattern clean
+
+all: netlists cosim
+
+# placement netlists, regenerated and compared with the committed ones
+PLACED := cells/column.spice cells/replica.spice cells/array.spice cells/core.spice
+netlists: tools/place.py
+	@mkdir -p build/placed
+	python3 tools/place.py --out build/placed
+	@for file in $(PLACED); do cmp -s $$file build/placed/$$(basename $$file) || { echo "$$file differs from tools/place.py; run python3 tools/place.py"; exit 1; }; done
+
+cosim: $(COSIM_IMAGES)
+
+build/cosim/pattern.vvp: benches/pattern_host.sv $(CONTROLLER)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s pattern_host -o $@ $^ $(KIT_MODELS)
+
+build/cosim/power.vvp: benches/power_host.sv $(CONTROLLER)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s power_host -o $@ $^ $(KIT_MODELS)
+
+build/cosim/ctrl_smoke.vvp: benches/ctrl_smoke_host.sv $(CONTROLLER)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s ctrl_smoke_host -o $@ $^ $(KIT_MODELS)
+
+build/rtl/tb_coop_ctrl.vvp: tests/rtl/tb_coop_ctrl.sv $(CONTROLLER)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s tb_coop_ctrl -o $@ $^ $(KIT_MODELS)
+
+rtl-test: build/rtl/tb_coop_ctrl.vvp
+	$(VVP) $<
+
+deps: requirements.txt
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps rtl-test
+	python3 -m pytest -q
+
+# the whole-macro checkerboard at typical (and the 1.3 V stretch row beside it)
+pattern: cosim
+	signoff sim signoff/coop.toml pattern --corner tt -j 2
+
+clean:
+	rm -rf build/cosim build/rtl build/placed

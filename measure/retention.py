@@ -1,0 +1,173 @@
+"""Retention figures from the four hold runs of the retention bench."""
+
+import argparse
+import os
+import re
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasurementError
+from measure.rawfile import read_raw
+from measure.waveform import first_crossing
+
+CELLS = 16
+LOG_NAME = "run.log"
+ZERO_FILES = ("hold_vdd_a.raw", "hold_vdd_b.raw")
+ONE_FILES = ("hold_gnd_a.raw", "hold_gnd_b.raw")
+
+LEVEL_LINE = re.compile(r"^\s*decision_level_v\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+CELL_NAME = re.compile(r"(?:\S*\.)?xcell(\d+)\.sn", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Hold:
+    cell: int
+    seconds: float
+    censored: bool
+    source: str
+
+
+def decision_level(log_path):
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{log_path}: cannot read log ({error.strerror})") from None
+
+    found = LEVEL_LINE.findall(text)
+    if not found:
+        raise MeasurementError(f"{log_path}: no 'decision_level_v = X' line")
+    try:
+        level = float(found[-1])
+    except ValueError:
+        level = float("nan")
+    if not np.isfinite(level):
+        raise MeasurementError(f"{log_path}: decision level {found[-1]!r} is not a finite number")
+    return level
+
+
+def cell_vectors(raw):
+    cells = {}
+    for column, name in enumerate(raw.names):
+        bare = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        match = CELL_NAME.fullmatch(bare)
+        if not match:
+            continue
+        cell = int(match.group(1))
+        if cell in cells:
+            raise MeasurementError(f"{raw.path}: cell {cell} has more than one vector")
+        cells[cell] = raw.values[:, column]
+
+    missing = sorted(set(range(CELLS)) - cells.keys())
+    unknown = sorted(cells.keys() - set(range(CELLS)))
+    if missing or unknown:
+        raise MeasurementError(f"{raw.path}: missing vectors for cells {missing}, unknown cells {unknown}")
+    return cells
+
+
+def hold_times(raw, level, direction):
+    """Retention of every cell in the run that starts on the held side of the level."""
+    time = raw.vector("time")
+    start = time[0]
+    length = time[-1] - start
+    if length <= 0:
+        raise MeasurementError(f"{raw.path}: the run has no length")
+
+    holds = []
+    for cell, voltage in sorted(cell_vectors(raw).items()):
+        held = voltage[0] < level if direction == "rising" else voltage[0] > level
+        if not held:
+            continue
+        crossing = first_crossing(time, voltage, level, direction)
+        if crossing is None:
+            holds.append(Hold(cell, length, True, raw.path.name))
+        else:
+            holds.append(Hold(cell, crossing - start, False, raw.path.name))
+    return holds
+
+
+def worst(holds):
+    """Shortest hold, with a tie going to the lower cell index."""
+    holds = list(holds)
+    if not holds:
+        raise MeasurementError("no cells to pick the worst from")
+    return min(holds, key=lambda hold: (hold.seconds, hold.cell))
+
+
+def check_coverage(holds, state):
+    counts = Counter(hold.cell for hold in holds)
+    never = [cell for cell in range(CELLS) if counts[cell] == 0]
+    twice = [cell for cell in range(CELLS) if counts[cell] > 1]
+    if never or twice:
+        raise MeasurementError(
+            f"every cell must be timed once holding {state}, "
+            f"but cells {never} are never timed and cells {twice} more than once"
+        )
+
+
+def figures(zeros, ones):
+    zeros, ones = list(zeros), list(ones)
+    check_coverage(zeros, "0")
+    check_coverage(ones, "1")
+
+    overall = worst(zeros + ones)
+    return {
+        "retention_us": overall.seconds * 1e6,
+        "retention_zero_us": worst(zeros).seconds * 1e6,
+        "retention_one_us": worst(ones).seconds * 1e6,
+        "retention_median_zero_us": float(np.median([hold.seconds for hold in zeros])) * 1e6,
+        "worst_cell": overall.cell,
+    }
+
+
+def censored_notes(holds):
+    notes = []
+    for source in ZERO_FILES + ONE_FILES:
+        timed = [hold for hold in holds if hold.source == source]
+        censored = [hold for hold in timed if hold.censored]
+        if censored:
+            notes.append(
+                f"{len(censored)} of {len(timed)} cells in {source} never crossed the decision level, so their "
+                f"retention is given as the run length of {censored[0].seconds * 1e6:.6g} us, a lower bound"
+            )
+    return notes
+
+
+def measure_folder(folder):
+    folder = Path(folder)
+    level = decision_level(folder / LOG_NAME)
+    zeros = [hold for name in ZERO_FILES for hold in hold_times(read_raw(folder / name), level, "rising")]
+    ones = [hold for name in ONE_FILES for hold in hold_times(read_raw(folder / name), level, "falling")]
+    return figures(zeros, ones), censored_notes(zeros + ones)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.retention",
+        description="Retention figures from the hold runs of the retention bench.",
+    )
+    parser.add_argument("folder", nargs="?", help="run folder, $SIGNOFF_DIR by default")
+    arguments = parser.parse_args(argv)
+
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("retention: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        results, notes = measure_folder(folder)
+    except MeasurementError as error:
+        print(f"retention: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(note)
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,322 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure.rawfile import RawFile, read_raw
+from measure.retention import Hold, decision_level, figures, hold_times, main, measure_folder, worst
+from measure.waveform import first_crossing
+
+REPO = Path(__file__).resolve().parent.parent
+VDD = 1.8
+TAU = 2e-6
+
+# RC column for the end-to-end runs
+LEVEL = 1.2
+CAPACITANCE = 1e-12
+RUN_LENGTH = 6e-6
+R_ZERO = [1e6 * (1 + 0.2 * ((cell + 7) % 16)) for cell in range(16)]
+R_ONE = [1e6 * (2 + 0.3 * ((cell + 3) % 16)) for cell in range(16)]
+R_ZERO[3] = 1e9
+R_ONE[6] = 1e9
+
+# A 0 and a 1 leak through different devices, so each test cell gets its own
+# resistance for each state. Even cells hold the pattern bit, odd cells its inverse.
+DECK = """\
+Retention measurement test column of 16 RC cells
+.param vdd={vdd} wbl_level={vdd} pattern=0
+.subckt cell wbl rzero=1e6 rone=1e6 bit=0
+r1 sn wbl {{rzero*(1-bit) + rone*bit}}
+c1 sn 0 {capacitance} ic={{vdd*bit}}
+.ends
+.subckt col wbl
+{cells}
+.ends
+vwbl wbl 0 {{wbl_level}}
+xcol wbl col
+.control
+let decision_level_v = {level}
+print decision_level_v
+tran 10n {run_length} uic
+write hold_vdd_a.raw {vectors}
+alterparam pattern=1
+reset
+tran 10n {run_length} uic
+set filetype=ascii
+write hold_vdd_b.raw {vectors}
+alterparam wbl_level=0
+reset
+tran 10n {run_length} uic
+write hold_gnd_b.raw {vectors}
+alterparam pattern=0
+reset
+tran 10n {run_length} uic
+set filetype=binary
+write hold_gnd_a.raw {vectors}
+.endc
+.end
+"""
+
+
+def column_deck():
+    cells = "\n".join(
+        f"xcell{cell} wbl cell rzero={R_ZERO[cell]:g} rone={R_ONE[cell]:g} "
+        f"bit={{{'pattern' if cell % 2 == 0 else '1-pattern'}}}"
+        for cell in range(16)
+    )
+    vectors = " ".join(f"v(xcol.xcell{cell}.sn)" for cell in range(16))
+    return DECK.format(
+        vdd=VDD, capacitance=CAPACITANCE, level=LEVEL, run_length=RUN_LENGTH, cells=cells, vectors=vectors
+    )
+
+
+def expected_figures():
+    zero = np.minimum(np.array(R_ZERO) * CAPACITANCE * np.log(VDD / (VDD - LEVEL)), RUN_LENGTH)
+    one = np.minimum(np.array(R_ONE) * CAPACITANCE * np.log(VDD / LEVEL), RUN_LENGTH)
+    both = np.concatenate([zero, one])
+    return {
+        "retention_us": both.min() * 1e6,
+        "retention_zero_us": zero.min() * 1e6,
+        "retention_one_us": one.min() * 1e6,
+        "retention_median_zero_us": np.median(zero) * 1e6,
+        "worst_cell": int(np.argmin(both)) % 16,
+    }
+
+
+@pytest.fixture(scope="session")
+def hold_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hold_runs")
+    (folder / "column.cir").write_text(column_deck())
+
+    # HOME points at the run folder so that no user .spiceinit is read
+    result = subprocess.run(
+        ["ngspice", "-b", "column.cir", "-o", "run.log"],
+        cwd=folder,
+        env={**os.environ, "HOME": str(folder)},
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+@pytest.fixture
+def run_folder(hold_runs, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(hold_runs, folder)
+    return folder
+
+
+def edit(path, old, new):
+    content = path.read_bytes()
+    assert old.encode() in content
+    path.write_bytes(content.replace(old.encode(), new.encode(), 1))
+
+
+def figure_lines(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+# crossings
+
+def test_rising_crossing_of_charging_node():
+    time = np.linspace(0, 6 * TAU, 61)
+    voltage = VDD * (1 - np.exp(-time / TAU))
+    expected = -TAU * np.log(1 - LEVEL / VDD)
+    assert first_crossing(time, voltage, LEVEL, "rising") == pytest.approx(expected, rel=0.01)
+    assert first_crossing(time, voltage, LEVEL, "falling") is None
+
+
+def test_falling_crossing_of_discharging_node():
+    time = np.linspace(0, 6 * TAU, 61)
+    voltage = VDD * np.exp(-time / TAU)
+    expected = TAU * np.log(VDD / LEVEL)
+    assert first_crossing(time, voltage, LEVEL, "falling") == pytest.approx(expected, rel=0.01)
+    assert first_crossing(time, voltage, LEVEL, "rising") is None
+
+
+def test_first_crossing_in_each_direction():
+    period = 1e-6
+    time = np.linspace(0, 2 * period, 193)
+    voltage = np.sin(2 * np.pi * time / period)
+    assert first_crossing(time, voltage, 0.5, "rising") == pytest.approx(period / 12, rel=0.01)
+    assert first_crossing(time, voltage, 0.5, "falling") == pytest.approx(5 * period / 12, rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "time, voltage, direction",
+    [
+        ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0], "rising"),
+        ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], "rising"),
+        ([0.0, 1.0], [0.0, 2.0, 3.0], "rising"),
+        ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], "up"),
+    ],
+)
+def test_crossing_rejects_bad_waveform(time, voltage, direction):
+    with pytest.raises(MeasurementError):
+        first_crossing(time, voltage, 1.5, direction)
+
+
+def test_hold_times_start_at_first_point():
+    start = 1e-3
+    time = start + np.linspace(0, 10e-6, 101)
+    ramps = [0.3e6 * (cell + 1) * (time - start) for cell in range(16)]
+    ramps[0] = 0.1e6 * (time - start)
+    nodes = [ramp if cell % 2 == 0 else np.full_like(time, VDD) for cell, ramp in enumerate(ramps)]
+    names = ["time"] + [f"xcell{cell}.sn" for cell in range(16)]
+    raw = RawFile(Path("ramps.raw"), "", "", names, np.column_stack([time] + nodes))
+
+    holds = {hold.cell: hold for hold in hold_times(raw, LEVEL, "rising")}
+    assert sorted(holds) == list(range(0, 16, 2))
+    assert holds[4].seconds == pytest.approx(LEVEL / (0.3e6 * 5), rel=1e-9)
+    assert not holds[4].censored
+    assert holds[0].censored and holds[0].seconds == pytest.approx(10e-6, rel=1e-9)
+    assert all(hold.censored for hold in hold_times(raw, LEVEL, "falling"))
+
+
+# worst-case picks
+
+def test_worst_does_not_depend_on_order():
+    holds = [Hold(4, 7e-6, False, "a"), Hold(11, 3e-6, False, "a"), Hold(2, 5e-6, False, "b")]
+    assert worst(holds) == worst(holds[::-1]) == holds[1]
+
+
+@pytest.mark.parametrize("zero_offset, one_offset, worst_cell", [(20, 30, 9), (40, 30, 13)])
+def test_figures_do_not_depend_on_order(zero_offset, one_offset, worst_cell):
+    zeros = [Hold(cell, (zero_offset + (5 * cell + 3) % 16) * 1e-6, False, "a") for cell in range(16)]
+    ones = [Hold(cell, (one_offset + (7 * cell + 5) % 16) * 1e-6, False, "b") for cell in range(16)]
+
+    forward = figures(zeros, ones)
+    assert figures(zeros[::-1], ones[::-1]) == forward
+    assert forward["worst_cell"] == worst_cell
+    assert forward["retention_zero_us"] == pytest.approx(zero_offset)
+    assert forward["retention_one_us"] == pytest.approx(one_offset)
+    assert forward["retention_us"] == pytest.approx(min(zero_offset, one_offset))
+
+
+def test_cell_timed_twice_fails(run_folder):
+    shutil.copy(run_folder / "hold_vdd_a.raw", run_folder / "hold_vdd_b.raw")
+    with pytest.raises(MeasurementError, match="more than once"):
+        measure_folder(run_folder)
+
+
+# bad inputs
+
+def test_missing_raw_file_fails(run_folder, capsys):
+    (run_folder / "hold_gnd_b.raw").unlink()
+    assert main([str(run_folder)]) != 0
+    assert "hold_gnd_b.raw" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["hold_vdd_a.raw", "hold_vdd_b.raw"])
+@pytest.mark.parametrize("cut", [3, 12, 4000, 40000])
+def test_truncated_raw_file_fails(run_folder, name, cut):
+    path = run_folder / name
+    content = path.read_bytes()
+    path.write_bytes(content[: len(content) - cut])
+    with pytest.raises(MeasurementError, match="truncated"):
+        read_raw(path)
+
+
+def test_truncated_run_fails_the_command(run_folder, capsys):
+    path = run_folder / "hold_gnd_a.raw"
+    path.write_bytes(path.read_bytes()[:-800])
+    assert main([str(run_folder)]) != 0
+    assert "truncated" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(
+    "name, old, new",
+    [
+        ("hold_vdd_b.raw", "No. Points: {points}", "No. Points: {points}x"),
+        ("hold_vdd_b.raw", "No. Variables: 17", "No. Variables: 18"),
+        ("hold_vdd_b.raw", "Flags: real", "Flags: complex"),
+        ("hold_vdd_b.raw", "Flags: real\n", ""),
+        ("hold_vdd_b.raw", "Variables:\n", "Variables\n"),
+        ("hold_vdd_b.raw", "\t5\tv(", "\t6\tv("),
+        ("hold_vdd_b.raw", "Values:", "Value:"),
+        ("hold_vdd_a.raw", "No. Points: {points}", "No. Points: {more}"),
+        ("hold_vdd_a.raw", "No. Points: {points}", "No. Points: {fewer}"),
+        ("hold_vdd_a.raw", "Binary:", "Binary"),
+    ],
+)
+def test_garbled_header_fails(run_folder, name, old, new):
+    path = run_folder / name
+    points = int(re.search(rb"No. Points: (\d+)", path.read_bytes()).group(1))
+    counts = {"points": points, "more": points + 1, "fewer": points - 1}
+    edit(path, old.format(**counts), new.format(**counts))
+    with pytest.raises(MeasurementError):
+        read_raw(run_folder / name)
+
+
+def test_missing_vector_fails(run_folder):
+    edit(run_folder / "hold_gnd_b.raw", "xcell5.sn", "xcell5.sx")
+    with pytest.raises(MeasurementError, match=r"missing vectors for cells \[5\]"):
+        measure_folder(run_folder)
+
+
+def test_value_that_is_not_finite_fails(run_folder):
+    edit(run_folder / "hold_vdd_b.raw", "\t1.800000000000000e+00\n", "\tnan\n")
+    with pytest.raises(MeasurementError, match="not finite"):
+        read_raw(run_folder / "hold_vdd_b.raw")
+
+
+@pytest.mark.parametrize(
+    "log", ["", "decision_level = 0.9\n", "decision_level_v = nan\n", "decision_level_v = failed\n"]
+)
+def test_bad_decision_level_fails(tmp_path, log):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasurementError):
+        decision_level(tmp_path / "run.log")
+
+
+def test_last_decision_level_is_used(tmp_path):
+    (tmp_path / "run.log").write_text("decision_level_v = 0.4\nother = 1\ndecision_level_v = 8.5e-01\n")
+    assert decision_level(tmp_path / "run.log") == 0.85
+
+
+# end to end
+
+def test_retention_command_on_rc_column(hold_runs):
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.retention"],
+        cwd=REPO,
+        env={**os.environ, "SIGNOFF_DIR": str(hold_runs)},
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode == 0, result.stderr
+
+    measured = figure_lines(result.stdout)
+    expected = expected_figures()
+    assert measured.keys() == expected.keys()
+    assert measured["worst_cell"] == expected["worst_cell"]
+    for name in expected:
+        assert measured[name] == pytest.approx(expected[name], rel=2e-3), name
+
+    notes = [line for line in result.stdout.splitlines() if "never crossed" in line]
+    assert len(notes) == 2
+    assert "hold_vdd_b.raw" in notes[0] and "hold_gnd_b.raw" in notes[1]
+    assert all(" = " not in note for note in notes)
+
+
+def test_retention_command_fails_without_run_log(run_folder):
+    (run_folder / "run.log").unlink()
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.retention", str(run_folder)],
+        cwd=REPO,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
+    assert " = " not in result.stdout
