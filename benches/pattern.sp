@@ -9,7 +9,7 @@ rclk clk_source clk 1k
 cclk clk 0 5f
 
 .save v(clk) v(out0) v(xcore.rwl0) v(xcore.sae) v(xcore.pre)
-.tran 0.2n 1.13u 0 2n
+.tran 0.2n 1.13u 0 5n
 .control
 run
 rusage all

@@ -74,7 +74,7 @@ cclk clk 0 5f
 
 * The first refresh read falls in cycle 19 (370 ns); the window is one whole interval after it.
 .save v(vdd) i(vdd)
-.tran 0.2n 5.4u 0 2n
+.tran 0.2n 5.4u 0 5n
 .control
 run
 meas tran supply_current avg i(vdd) from=0.35u to=5.35u

@@ -32,12 +32,13 @@ Every figure below comes from ngspice on the transistor netlists (the schematics
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Checkerboard and inverse, errors | 0 | 0 | tt | transistors, controller cosimulated | `signoff sim signoff/coop.toml pattern --corner tt` |
-| Checkerboard at every corner, errors | 0 | PATTERN_ALL | all five | transistors, controller cosimulated | `signoff sim signoff/coop.toml pattern` |
-| Median retention | at least 200 us | 487 us | tt | transistors, nominal cell | `signoff sim signoff/coop.toml retention --corner tt --samples 0` |
-| Retention, nominal cell | at least 10 us | 113 us | ff_hot, 1.4 V | transistors, no mismatch | `signoff sim signoff/coop.toml retention --corner ff_hot --at vdd=1.4 --samples 0` |
-| Read access | at most 10 ns | 1.70 ns | ss_cold | transistors | `signoff sim signoff/coop.toml read_access --corner ss_cold` |
-| Write time | at most 5 ns | 0.36 ns | ss_cold | transistors | `signoff sim signoff/coop.toml write_time --corner ss_cold` |
-| Sense offset sigma | at most 15 mV | OFFSET_SIGMA | tt | transistors, mismatch | `signoff sim signoff/coop.toml sense_offset --corner tt --samples 8` |
+| Checkerboard at every corner, errors | 0 | 0 | all five | transistors, controller cosimulated | `signoff sim signoff/coop.toml pattern` |
+| Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five at 1.3 V | transistors, controller cosimulated | same run |
+| Median retention | at least 200 us | 459 us | tt | transistors, nominal cell | `signoff sim signoff/coop.toml retention --corner tt --samples 0` |
+| Worst retention | at least 10 us | 54 us | ff_hot, 1.4 V, 4 samples | transistors, mismatch | `signoff sim signoff/coop.toml retention --corner ff_hot --at vdd=1.4 --samples 4` |
+| Read access | at most 10 ns | 1.90 ns | ss_cold | transistors | `signoff sim signoff/coop.toml read_access --corner ss_cold` |
+| Write time | at most 5 ns | 0.34 ns | ss_cold | transistors | `signoff sim signoff/coop.toml write_time --corner ss_cold` |
+| Sense offset sigma | at most 15 mV | 7.5 mV | tt, 40 samples | transistors, mismatch | `signoff sim signoff/coop.toml sense_offset --corner tt --samples 40` |
 | Retention power | at most 50 uW | 41.5 uW | tt | transistors, controller cosimulated | `signoff sim signoff/coop.toml retention_power --corner tt` |
 
 The retention figure is the worse of two states for every cell: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). At every corner run so far the 1 against WBL at ground is the weaker state, and the 0s did not reach the decision level within the 4 ms hold run. The figures that `signoff run` holds to the rows, over corners and mismatch samples, are in `build/signoff/coop/report.json` after a run, and what is still open is listed in `signoff/pending`.
