@@ -4,7 +4,7 @@ Coop datasheet
 Coop stores 16 words of 16 bits in 3T gain cells and refreshes them itself. This sheet
 gives the figures of its blocks on transistors. Every figure comes from ngspice on the
 schematic netlists with junction areas and estimated wire loads (no extracted layout yet),
-and names the ``signoff sim`` command that made it on 2026-12-22.
+and names the command that made it on 2026-12-22.
 
 Bitcell
 -------
@@ -87,25 +87,24 @@ with every WBL at ground (the 1s decay), and times each cell to the decision lev
      - Decision level (V)
      - Worst 1, WBL at ground (us)
      - Worst 0, WBL at vdd (us)
-   * - tt, 1.8 V
-     - 1.18
-     - 459
+   * - tt, 1.8 V, nominal
+     - 1.11
+     - 562
      - over 4000
-   * - ff_hot, 1.8 V
-     - 1.12
-     - 181
+   * - ff_hot, 1.8 V, 40 samples
+     - 0.97 to 1.26
+     - 77 (worst of 640 cells)
      - over 4000
-   * - ff_hot, 1.4 V, 4 mismatch samples
-     - about 1.0
-     - 54 (worst of 64 cells)
+   * - ff_hot, 1.4 V, 40 samples
+     - 0.86 to 1.12
+     - 53 (worst of 640 cells)
      - over 4000
 
-Runs: ``signoff sim signoff/coop.toml retention --corner tt,ff_hot --samples 0`` and
-``signoff sim signoff/coop.toml retention --corner ff_hot --at vdd=1.4 --samples 4``. A 0
-that rises by leakage slows as its write gates see less voltage, and it never reaches a
-decision level this high within the run. A 1 held against WBL at ground has only vdd minus
-the decision level of margin, so it sets the figure. The specification's worst-case row
-(40 samples at ff_hot, 1.4 and 1.8 V) is run by ``signoff run``.
+Run: ``signoff sim signoff/coop.toml retention``. A 0 that rises by leakage slows as its
+write gates see less voltage, and it never reaches a decision level this high within the
+run. A 1 held against WBL at ground has only vdd minus the decision level of margin, so it
+sets the figure. The decision level moves with each sample because the sense amplifier's
+offset and the read cell's own threshold move it.
 
 Sense amplifier
 ---------------
@@ -117,19 +116,19 @@ Sense amplifier
      - Value
      - Run
    * - Offset sigma, 40 samples, tt (mV)
-     - 7.5
-     - ``signoff sim signoff/coop.toml sense_offset --corner tt --samples 40``
+     - 8.2
+     - ``signoff run signoff/coop.toml`` in the CI run of commit ef93793
    * - Mean offset over the corners, no mismatch (mV)
      - -16.5 (ff_hot) to +15.5 (ss_cold)
      - ``signoff sim signoff/coop.toml sense_offset --samples 0``
    * - Resolution of 50 mV, SAE to output, ss_cold (ns)
      - 0.83
-     - ``benches/sense_amp_speed.sp`` in plain ngspice
+     - ``signoff sim signoff/coop.toml sense_amp_speed --corner ss_cold``
 
 Power
 -----
 
 Retention power from vdd at tt with refresh every 250 cycles and no port traffic is
-41.5 uW (``signoff sim signoff/coop.toml retention_power --corner tt``), against the
+41.8 uW (``signoff run signoff/coop.toml`` in the CI run of commit ef93793), against the
 limit of 50 uW. The plan estimated 13 uW from the energy of each row refresh. Where the
 rest goes has not been broken down by simulation yet.

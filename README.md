@@ -27,21 +27,24 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every figure below comes from ngspice on the transistor netlists (the schematics with junction areas and the estimated wire loads). None comes from an extracted layout yet, and the model is not built yet. Each names the command that made it, run on 2026-12-22 with the sources of this commit.
+Every figure below comes from ngspice on the transistor netlists (the schematics with junction areas and the estimated wire loads). None comes from an extracted layout yet, and the model is not built yet. "CI run" is `.ci/run` on a clean clone of commit ef93793 on 2026-12-22, whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list. The retention figures come from a later run of `signoff sim signoff/coop.toml retention` (all three retention rows, 81 runs) after the retention bench was given the full load of the other fifteen columns on `pre` and `sae`.
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| Checkerboard and inverse, errors | 0 | 0 | tt | transistors, controller cosimulated | `signoff sim signoff/coop.toml pattern --corner tt` |
-| Checkerboard at every corner, errors | 0 | 0 | all five | transistors, controller cosimulated | `signoff sim signoff/coop.toml pattern` |
-| Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five at 1.3 V | transistors, controller cosimulated | same run |
-| Median retention | at least 200 us | 459 us | tt | transistors, nominal cell | `signoff sim signoff/coop.toml retention --corner tt --samples 0` |
-| Worst retention | at least 10 us | 54 us | ff_hot, 1.4 V, 4 samples | transistors, mismatch | `signoff sim signoff/coop.toml retention --corner ff_hot --at vdd=1.4 --samples 4` |
-| Read access | at most 10 ns | 1.90 ns | ss_cold | transistors | `signoff sim signoff/coop.toml read_access --corner ss_cold` |
-| Write time | at most 5 ns | 0.34 ns | ss_cold | transistors | `signoff sim signoff/coop.toml write_time --corner ss_cold` |
-| Sense offset sigma | at most 15 mV | 7.5 mV | tt, 40 samples | transistors, mismatch | `signoff sim signoff/coop.toml sense_offset --corner tt --samples 40` |
-| Retention power | at most 50 uW | 41.5 uW | tt | transistors, controller cosimulated | `signoff sim signoff/coop.toml retention_power --corner tt` |
+| Row | Limit | Figure | Corners and samples | Run |
+|---|---|---|---|---|
+| Checkerboard and inverse at typical, errors | 0 | 0 | tt | CI run |
+| Checkerboard and inverse, errors | 0 | 0 | all five corners | CI run |
+| Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | CI run |
+| Worst retention | at least 10 us | 53.5 us | ff_hot at 1.4 and 1.8 V, 40 samples each | `signoff sim signoff/coop.toml retention` |
+| Worst retention (stretch) | at least 40 us | 53.5 us | as above | as above |
+| Median retention | at least 200 us | 562 us | tt, nominal cell | as above |
+| Read access | at most 10 ns | 1.90 ns | ss_cold | CI run |
+| Write time | at most 5 ns | 0.34 ns | ss_cold | CI run |
+| Sense offset sigma | at most 15 mV | 8.2 mV | tt, 40 samples | CI run |
+| Retention power | at most 50 uW | 41.8 uW | tt, refresh every 5 us | CI run |
+| Bit-failure probability | at most 1e-6 | not built | ff_hot, 1.4 V | model, pending |
+| Model against transistors, median | at most 25% | not built | tt | model, pending |
 
-The retention figure is the worse of two states for every cell: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). At every corner run so far the 1 against WBL at ground is the weaker state, and the 0s did not reach the decision level within the 4 ms hold run. The figures that `signoff run` holds to the rows, over corners and mismatch samples, are in `build/signoff/coop/report.json` after a run, and what is still open is listed in `signoff/pending`.
+The retention figure is the worse of two states for every cell: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). In every run so far the 1 against WBL at ground is the weaker state, and no 0 reached the decision level within the 4 ms hold. The CI run took 1551 s on 8 cores, of which `signoff run` took 1543 s. Its longest bench was the pattern at ss_cold, 706 s of ngspice analysis with eight runs sharing the machine (`make pattern`, which runs the tt pattern beside its 1.3 V stretch run, took 410 s of analysis for the tt run).
 
 ## Ports
 
@@ -98,5 +101,5 @@ The project needs `signoff`, which runs our benches at every corner of `signoff/
 | `benches/` | ngspice decks, their shared harnesses, and the cosimulation tops of the pattern and power benches |
 | `measure/` | retention measurement from ngspice raw files |
 | `tests/` | measurement tests, the controller testbench (`tests/rtl`), planted faults (`tests/faults`) |
-| `doc/` | the design review and notes on design failures met on the way |
+| `doc/` | the datasheet, the design review, and notes on design failures met on the way |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
