@@ -10,9 +10,9 @@ vref vref_source 0 {vref_level}
 rvref vref_source vref 10k
 xdecap vref 0 vref_decap
 
-* Stimulus through the controller's output buffers; the idle selects share one.
-* A search run reads row 2 (a 0)
-* from 5 ns and then row 0, at the level under test, from 25 ns.
+* Stimulus through the controller's output buffers, one of them shared by the idle selects.
+* A search run reads row 2 (a 0) from 5 ns and then row 0, at the level under test, from 25 ns.
+* The column's neighbouring WBL is its own, since no other column is simulated here.
 .param hold_data=1 reading=1
 vgo go_in 0 pwl(0 0 5n 0 5.1n {vdd*reading} 15n {vdd*reading} 15.1n 0 25n 0 25.1n {vdd*reading} 35n {vdd*reading} 35.1n 0)
 vsel2 rsel_in2 0 pwl(0 0 5n 0 5.1n {vdd*reading} 15n {vdd*reading} 15.1n 0)
