@@ -44,7 +44,7 @@ Every figure below comes from ngspice on the transistor netlists (the schematics
 | Bit-failure probability | at most 1e-6 | not built | ff_hot, 1.4 V | model, pending |
 | Model against transistors, median | at most 25% | not built | tt | model, pending |
 
-The retention figure is the worse of two states for every cell: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). In every run so far the 1 against WBL at ground is the weaker state, and no 0 reached the decision level within the 4 ms hold. The CI run took 1551 s on 8 cores, of which `signoff run` took 1543 s. Its longest bench was the pattern at ss_cold, 706 s of ngspice analysis with eight runs sharing the machine (`make pattern`, which runs the tt pattern beside its 1.3 V stretch run, took 410 s of analysis for the tt run).
+The retention figure is the worse of two states for every cell: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). In every run so far the 1 against WBL at ground is the weaker state, and no 0 reached the decision level within the 4 ms hold. The CI run took 1551 s on 8 cores, of which `signoff run` took 1543 s. Its longest bench was the pattern at ss_cold, 706 s of ngspice analysis with eight runs sharing the machine (`make pattern`, which runs the tt pattern beside its 1.3 V stretch run, took 410 s of analysis for the tt run). Under the full load of CI the pattern runs exceed the plan's budget of 8 CPU minutes a corner, and run alone they stay within it.
 
 ## Ports
 
