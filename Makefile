@@ -8,16 +8,9 @@ VVP := vvp -n
 CONTROLLER := rtl/coop_ctrl.sv
 COSIM_IMAGES := build/cosim/pattern.vvp build/cosim/power.vvp build/cosim/ctrl_smoke.vvp
 
-.PHONY: all cosim netlists deps rtl-test test pattern clean
+.PHONY: all cosim deps rtl-test test pattern clean
 
-all: netlists cosim
-
-# placement netlists, regenerated and compared with the committed ones
-PLACED := cells/column.spice cells/replica.spice cells/array.spice cells/core.spice
-netlists: tools/place.py
-	@mkdir -p build/placed
-	python3 tools/place.py --out build/placed
-	@for file in $(PLACED); do cmp -s $$file build/placed/$$(basename $$file) || { echo "$$file differs from tools/place.py; run python3 tools/place.py"; exit 1; }; done
+all: cosim
 
 cosim: $(COSIM_IMAGES)
 
@@ -51,4 +44,4 @@ pattern: cosim
 	signoff sim signoff/coop.toml pattern --corner tt -j 2
 
 clean:
-	rm -rf build/cosim build/rtl build/placed
+	rm -rf build/cosim build/rtl

@@ -17,7 +17,7 @@ vrsel5 rsel_in5 0 pwl(0 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0)
 + v(xcore.xarray.xcolumn0.xcell12.sn)={vdd} v(xcore.xarray.xcolumn0.xcell13.sn)={vdd}
 + v(xcore.xarray.xcolumn0.xcell14.sn)={vdd} v(xcore.xarray.xcolumn0.xcell15.sn)={vdd}
 
-.save v(vdd) v(xcore.rwl5) v(xcore.sae) v(out0) v(xcore.xarray.xcolumn0.xcell5.sn) v(xcore.xarray.xcolumn0.rbl) v(xcore.pre)
+.save v(vdd) v(xcore.rwl5) v(xcore.sae) v(out0) v(xcore.xarray.xcolumn0.xcell5.sn) v(xcore.xarray.rbl0) v(xcore.pre)
 .tran 50p 60n 0 0.25n
 .control
 run
@@ -25,7 +25,7 @@ meas tran t_rwl when v(xcore.rwl5)='v(vdd)/2' fall=1
 meas tran t_out when v(out0)='v(vdd)/2' rise=1 from=45n
 meas tran sn_before find v(xcore.xarray.xcolumn0.xcell5.sn) at=45n
 meas tran sn_read find v(xcore.xarray.xcolumn0.xcell5.sn) when v(xcore.sae)='v(vdd)/2' rise=1 from=45n
-meas tran rbl_read find v(xcore.xarray.xcolumn0.rbl) when v(xcore.sae)='v(vdd)/2' rise=1 from=45n
+meas tran rbl_read find v(xcore.xarray.rbl0) when v(xcore.sae)='v(vdd)/2' rise=1 from=45n
 let access_ns = (t_out - t_rwl)*1e9
 let node_drop_v = sn_before - sn_read
 print access_ns node_drop_v

@@ -1,13 +1,16 @@
 * Complementary write-wordline driver
 .subckt wwl_driver sel wwl wwlb vdd vss
 
-* WWLB, one stage
-xmp1 wwlb sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 gates and 11 fF of wire in about 100 ps
-xmn1 wwlb sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* local inverse
+xmp0 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn0 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WWL, two stages
-xmp2 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small first stage keeps WWL within one gate delay of WWLB
-xmn2 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp3 wwl selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load as WWLB
-xmn3 wwl selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Opening edges are fast, closing edges slow and matched. WWL falls and WWLB
+* rises together over about 1.4 ns at tt, so the two gate overlaps cancel and
+* most of the conducting device's channel charge drains back into the driven
+* WBL instead of the storage node.
+xmp1 wwlb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, matched to the WWL fall over the corners
+xmn1 wwlb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp3 wwl selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3 wwl selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, closes in 1.4 ns at tt and 2.5 ns at ss_cold
 .ends wwl_driver
