@@ -57,8 +57,8 @@ xrwl12 idle pre rwl12 vdd 0 rwl_driver
 xrwl13 idle pre rwl13 vdd 0 rwl_driver
 xrwl14 idle pre rwl14 vdd 0 rwl_driver
 xrwl15 idle pre rwl15 vdd 0 rwl_driver
-xtimer read_go rbl_replica pre preb sae vdd 0 sense_timer
-xreplica pre preb rbl_replica vdd 0 replica
+xtimer read_go rbl_replica pre pre_replica sae vdd 0 sense_timer
+xreplica pre_replica rbl_replica vdd 0 replica
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out rbl wbl vdd 0 column
 * The other fifteen columns load pre and sae too: per column 0.7 fF of wire, 1.8 fF of
 * precharge gate and 2.5 fF of amplifier on pre, 0.7 fF of wire and 4 fF of amplifier on sae.

@@ -36,8 +36,8 @@ xrwl14 rsel14 pre rwl14 vdd vss rwl_driver
 xrwl15 rsel15 pre rwl15 vdd vss rwl_driver
 
 * read timing
-xtimer read_go rbl_replica pre preb sae vdd vss sense_timer
-xreplica pre preb rbl_replica vdd vss replica
+xtimer read_go rbl_replica pre pre_replica sae vdd vss sense_timer
+xreplica pre_replica rbl_replica vdd vss replica
 xdecap vref vss vref_decap
 
 * array

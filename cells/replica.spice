@@ -1,8 +1,7 @@
-* Replica column: one cell rewritten to 1 whenever pre is low, read against twice a column's load
-.subckt replica pre preb rbl_replica vdd vss
+* Replica column: one cell held at 1, read against twice a column's load
+.subckt replica pre rbl_replica vdd vss
 
 * drivers
-xwrite preb wwl wwlb vdd vss wwl_driver
 xread vdd pre rwl vdd vss rwl_driver
 xprecharge0 pre rbl_replica vdd precharge
 xprecharge1 pre rbl_replica vdd precharge
@@ -10,25 +9,31 @@ xprecharge1 pre rbl_replica vdd precharge
 xload0 rbl_replica vdd pre vss unused0 vdd vss sense_amp
 xload1 rbl_replica vdd pre vss unused1 vdd vss sense_amp
 
-* cells, twice a column's load
-xcell0 wwl wwlb vdd rwl rbl_replica vdd vss bitcell
-* The idle cells hold 0 through an open write gate. An idle 1 would clamp the replica
-* bitline near vdd - Vt, above the detector's trip point.
-xcell1 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell2 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell3 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell4 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell5 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell6 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell7 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell8 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell9 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell10 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell11 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell12 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell13 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell14 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell15 vdd vss vss vdd rbl_replica vdd vss bitcell
+* replica row
+* Cell 0 is held at 1 through an open write gate. A gate that closed before
+* each read, slowly enough to keep the node inside the models, would still be
+* closing when the replica RWL falls, so the node is driven all the time and
+* the load below sets the timing. The rest of the row holds 0 and loads RWL
+* as an array row does. An idle 1 would clamp the replica bitline near
+* vdd - Vt, above the detector's trip point.
+xcell0 vdd vss vdd rwl rbl_replica vdd vss bitcell
+xcell1 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell2 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell3 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell4 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell5 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell6 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell7 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell8 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell9 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell10 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell11 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell12 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell13 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell14 vdd vss vss rwl rbl_replica vdd vss bitcell
+xcell15 vdd vss vss rwl rbl_replica vdd vss bitcell
+
+* idle cells
 xcell16 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell17 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell18 vdd vss vss vdd rbl_replica vdd vss bitcell
@@ -46,9 +51,7 @@ xcell29 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell30 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell31 vdd vss vss vdd rbl_replica vdd vss bitcell
 
-* wire, twice a bitline
+* wire, twice a bitline and one read wordline
 cbitline rbl_replica vss 18f
-cwwl wwl vss 0.7031f
-cwwlb wwlb vss 0.7031f
-crwl rwl vss 0.7031f
+crwl rwl vss 11.25f
 .ends replica
