@@ -10,7 +10,7 @@ COSIM_IMAGES := build/cosim/pattern.vvp build/cosim/power.vvp build/cosim/ctrl_s
 
 .PHONY: all cosim deps rtl-test test pattern clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_IMAGES)
 
@@ -42,6 +42,22 @@ test: deps rtl-test
 # the whole-macro checkerboard at typical (and the 1.3 V stretch row beside it)
 pattern: cosim
 	signoff sim signoff/coop.toml pattern --corner tt -j 2
+
+# the drawn column, written by Magic from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout abutted
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	$(MAGIC) $< </dev/null
+	@test -s $@
+
+# coupling of one column to its neighbours, from three abutted columns (outside CI)
+abutted: build/layout/column.gds
+	$(MAGIC) layout/abutted.tcl </dev/null
+	python3 layout/abutted_caps.py
 
 clean:
 	rm -rf build/cosim build/rtl

@@ -8,9 +8,603 @@ vclk clk_source 0 pwl(0 0 10n 0 10.1n {vdd} 19.1n {vdd} 19.2n 0 30n 0 30.1n {vdd
 rclk clk_source clk 1k
 cclk clk 0 5f
 
-.save v(clk) v(out0) v(xcore.rwl0) v(xcore.sae) v(xcore.pre)
+.save v(vdd) v(clk) v(read_go) v(out0) v(xcore.rwl0) v(xcore.sae) v(xcore.pre)
+.save v(xcore.xarray.xcolumn0.xcell0.sn) v(xcore.xarray.xcolumn0.xcell1.sn) v(xcore.xarray.xcolumn0.xcell2.sn) v(xcore.xarray.xcolumn0.xcell3.sn)
+.save v(xcore.xarray.xcolumn0.xcell4.sn) v(xcore.xarray.xcolumn0.xcell5.sn) v(xcore.xarray.xcolumn0.xcell6.sn) v(xcore.xarray.xcolumn0.xcell7.sn)
+.save v(xcore.xarray.xcolumn0.xcell8.sn) v(xcore.xarray.xcolumn0.xcell9.sn) v(xcore.xarray.xcolumn0.xcell10.sn) v(xcore.xarray.xcolumn0.xcell11.sn)
+.save v(xcore.xarray.xcolumn0.xcell12.sn) v(xcore.xarray.xcolumn0.xcell13.sn) v(xcore.xarray.xcolumn0.xcell14.sn) v(xcore.xarray.xcolumn0.xcell15.sn)
+.save v(xcore.xarray.xcolumn1.xcell0.sn) v(xcore.xarray.xcolumn1.xcell1.sn) v(xcore.xarray.xcolumn1.xcell2.sn) v(xcore.xarray.xcolumn1.xcell3.sn)
+.save v(xcore.xarray.xcolumn1.xcell4.sn) v(xcore.xarray.xcolumn1.xcell5.sn) v(xcore.xarray.xcolumn1.xcell6.sn) v(xcore.xarray.xcolumn1.xcell7.sn)
+.save v(xcore.xarray.xcolumn1.xcell8.sn) v(xcore.xarray.xcolumn1.xcell9.sn) v(xcore.xarray.xcolumn1.xcell10.sn) v(xcore.xarray.xcolumn1.xcell11.sn)
+.save v(xcore.xarray.xcolumn1.xcell12.sn) v(xcore.xarray.xcolumn1.xcell13.sn) v(xcore.xarray.xcolumn1.xcell14.sn) v(xcore.xarray.xcolumn1.xcell15.sn)
+.save v(xcore.xarray.xcolumn2.xcell0.sn) v(xcore.xarray.xcolumn2.xcell1.sn) v(xcore.xarray.xcolumn2.xcell2.sn) v(xcore.xarray.xcolumn2.xcell3.sn)
+.save v(xcore.xarray.xcolumn2.xcell4.sn) v(xcore.xarray.xcolumn2.xcell5.sn) v(xcore.xarray.xcolumn2.xcell6.sn) v(xcore.xarray.xcolumn2.xcell7.sn)
+.save v(xcore.xarray.xcolumn2.xcell8.sn) v(xcore.xarray.xcolumn2.xcell9.sn) v(xcore.xarray.xcolumn2.xcell10.sn) v(xcore.xarray.xcolumn2.xcell11.sn)
+.save v(xcore.xarray.xcolumn2.xcell12.sn) v(xcore.xarray.xcolumn2.xcell13.sn) v(xcore.xarray.xcolumn2.xcell14.sn) v(xcore.xarray.xcolumn2.xcell15.sn)
+.save v(xcore.xarray.xcolumn3.xcell0.sn) v(xcore.xarray.xcolumn3.xcell1.sn) v(xcore.xarray.xcolumn3.xcell2.sn) v(xcore.xarray.xcolumn3.xcell3.sn)
+.save v(xcore.xarray.xcolumn3.xcell4.sn) v(xcore.xarray.xcolumn3.xcell5.sn) v(xcore.xarray.xcolumn3.xcell6.sn) v(xcore.xarray.xcolumn3.xcell7.sn)
+.save v(xcore.xarray.xcolumn3.xcell8.sn) v(xcore.xarray.xcolumn3.xcell9.sn) v(xcore.xarray.xcolumn3.xcell10.sn) v(xcore.xarray.xcolumn3.xcell11.sn)
+.save v(xcore.xarray.xcolumn3.xcell12.sn) v(xcore.xarray.xcolumn3.xcell13.sn) v(xcore.xarray.xcolumn3.xcell14.sn) v(xcore.xarray.xcolumn3.xcell15.sn)
+.save v(xcore.xarray.xcolumn4.xcell0.sn) v(xcore.xarray.xcolumn4.xcell1.sn) v(xcore.xarray.xcolumn4.xcell2.sn) v(xcore.xarray.xcolumn4.xcell3.sn)
+.save v(xcore.xarray.xcolumn4.xcell4.sn) v(xcore.xarray.xcolumn4.xcell5.sn) v(xcore.xarray.xcolumn4.xcell6.sn) v(xcore.xarray.xcolumn4.xcell7.sn)
+.save v(xcore.xarray.xcolumn4.xcell8.sn) v(xcore.xarray.xcolumn4.xcell9.sn) v(xcore.xarray.xcolumn4.xcell10.sn) v(xcore.xarray.xcolumn4.xcell11.sn)
+.save v(xcore.xarray.xcolumn4.xcell12.sn) v(xcore.xarray.xcolumn4.xcell13.sn) v(xcore.xarray.xcolumn4.xcell14.sn) v(xcore.xarray.xcolumn4.xcell15.sn)
+.save v(xcore.xarray.xcolumn5.xcell0.sn) v(xcore.xarray.xcolumn5.xcell1.sn) v(xcore.xarray.xcolumn5.xcell2.sn) v(xcore.xarray.xcolumn5.xcell3.sn)
+.save v(xcore.xarray.xcolumn5.xcell4.sn) v(xcore.xarray.xcolumn5.xcell5.sn) v(xcore.xarray.xcolumn5.xcell6.sn) v(xcore.xarray.xcolumn5.xcell7.sn)
+.save v(xcore.xarray.xcolumn5.xcell8.sn) v(xcore.xarray.xcolumn5.xcell9.sn) v(xcore.xarray.xcolumn5.xcell10.sn) v(xcore.xarray.xcolumn5.xcell11.sn)
+.save v(xcore.xarray.xcolumn5.xcell12.sn) v(xcore.xarray.xcolumn5.xcell13.sn) v(xcore.xarray.xcolumn5.xcell14.sn) v(xcore.xarray.xcolumn5.xcell15.sn)
+.save v(xcore.xarray.xcolumn6.xcell0.sn) v(xcore.xarray.xcolumn6.xcell1.sn) v(xcore.xarray.xcolumn6.xcell2.sn) v(xcore.xarray.xcolumn6.xcell3.sn)
+.save v(xcore.xarray.xcolumn6.xcell4.sn) v(xcore.xarray.xcolumn6.xcell5.sn) v(xcore.xarray.xcolumn6.xcell6.sn) v(xcore.xarray.xcolumn6.xcell7.sn)
+.save v(xcore.xarray.xcolumn6.xcell8.sn) v(xcore.xarray.xcolumn6.xcell9.sn) v(xcore.xarray.xcolumn6.xcell10.sn) v(xcore.xarray.xcolumn6.xcell11.sn)
+.save v(xcore.xarray.xcolumn6.xcell12.sn) v(xcore.xarray.xcolumn6.xcell13.sn) v(xcore.xarray.xcolumn6.xcell14.sn) v(xcore.xarray.xcolumn6.xcell15.sn)
+.save v(xcore.xarray.xcolumn7.xcell0.sn) v(xcore.xarray.xcolumn7.xcell1.sn) v(xcore.xarray.xcolumn7.xcell2.sn) v(xcore.xarray.xcolumn7.xcell3.sn)
+.save v(xcore.xarray.xcolumn7.xcell4.sn) v(xcore.xarray.xcolumn7.xcell5.sn) v(xcore.xarray.xcolumn7.xcell6.sn) v(xcore.xarray.xcolumn7.xcell7.sn)
+.save v(xcore.xarray.xcolumn7.xcell8.sn) v(xcore.xarray.xcolumn7.xcell9.sn) v(xcore.xarray.xcolumn7.xcell10.sn) v(xcore.xarray.xcolumn7.xcell11.sn)
+.save v(xcore.xarray.xcolumn7.xcell12.sn) v(xcore.xarray.xcolumn7.xcell13.sn) v(xcore.xarray.xcolumn7.xcell14.sn) v(xcore.xarray.xcolumn7.xcell15.sn)
+.save v(xcore.xarray.xcolumn8.xcell0.sn) v(xcore.xarray.xcolumn8.xcell1.sn) v(xcore.xarray.xcolumn8.xcell2.sn) v(xcore.xarray.xcolumn8.xcell3.sn)
+.save v(xcore.xarray.xcolumn8.xcell4.sn) v(xcore.xarray.xcolumn8.xcell5.sn) v(xcore.xarray.xcolumn8.xcell6.sn) v(xcore.xarray.xcolumn8.xcell7.sn)
+.save v(xcore.xarray.xcolumn8.xcell8.sn) v(xcore.xarray.xcolumn8.xcell9.sn) v(xcore.xarray.xcolumn8.xcell10.sn) v(xcore.xarray.xcolumn8.xcell11.sn)
+.save v(xcore.xarray.xcolumn8.xcell12.sn) v(xcore.xarray.xcolumn8.xcell13.sn) v(xcore.xarray.xcolumn8.xcell14.sn) v(xcore.xarray.xcolumn8.xcell15.sn)
+.save v(xcore.xarray.xcolumn9.xcell0.sn) v(xcore.xarray.xcolumn9.xcell1.sn) v(xcore.xarray.xcolumn9.xcell2.sn) v(xcore.xarray.xcolumn9.xcell3.sn)
+.save v(xcore.xarray.xcolumn9.xcell4.sn) v(xcore.xarray.xcolumn9.xcell5.sn) v(xcore.xarray.xcolumn9.xcell6.sn) v(xcore.xarray.xcolumn9.xcell7.sn)
+.save v(xcore.xarray.xcolumn9.xcell8.sn) v(xcore.xarray.xcolumn9.xcell9.sn) v(xcore.xarray.xcolumn9.xcell10.sn) v(xcore.xarray.xcolumn9.xcell11.sn)
+.save v(xcore.xarray.xcolumn9.xcell12.sn) v(xcore.xarray.xcolumn9.xcell13.sn) v(xcore.xarray.xcolumn9.xcell14.sn) v(xcore.xarray.xcolumn9.xcell15.sn)
+.save v(xcore.xarray.xcolumn10.xcell0.sn) v(xcore.xarray.xcolumn10.xcell1.sn) v(xcore.xarray.xcolumn10.xcell2.sn) v(xcore.xarray.xcolumn10.xcell3.sn)
+.save v(xcore.xarray.xcolumn10.xcell4.sn) v(xcore.xarray.xcolumn10.xcell5.sn) v(xcore.xarray.xcolumn10.xcell6.sn) v(xcore.xarray.xcolumn10.xcell7.sn)
+.save v(xcore.xarray.xcolumn10.xcell8.sn) v(xcore.xarray.xcolumn10.xcell9.sn) v(xcore.xarray.xcolumn10.xcell10.sn) v(xcore.xarray.xcolumn10.xcell11.sn)
+.save v(xcore.xarray.xcolumn10.xcell12.sn) v(xcore.xarray.xcolumn10.xcell13.sn) v(xcore.xarray.xcolumn10.xcell14.sn) v(xcore.xarray.xcolumn10.xcell15.sn)
+.save v(xcore.xarray.xcolumn11.xcell0.sn) v(xcore.xarray.xcolumn11.xcell1.sn) v(xcore.xarray.xcolumn11.xcell2.sn) v(xcore.xarray.xcolumn11.xcell3.sn)
+.save v(xcore.xarray.xcolumn11.xcell4.sn) v(xcore.xarray.xcolumn11.xcell5.sn) v(xcore.xarray.xcolumn11.xcell6.sn) v(xcore.xarray.xcolumn11.xcell7.sn)
+.save v(xcore.xarray.xcolumn11.xcell8.sn) v(xcore.xarray.xcolumn11.xcell9.sn) v(xcore.xarray.xcolumn11.xcell10.sn) v(xcore.xarray.xcolumn11.xcell11.sn)
+.save v(xcore.xarray.xcolumn11.xcell12.sn) v(xcore.xarray.xcolumn11.xcell13.sn) v(xcore.xarray.xcolumn11.xcell14.sn) v(xcore.xarray.xcolumn11.xcell15.sn)
+.save v(xcore.xarray.xcolumn12.xcell0.sn) v(xcore.xarray.xcolumn12.xcell1.sn) v(xcore.xarray.xcolumn12.xcell2.sn) v(xcore.xarray.xcolumn12.xcell3.sn)
+.save v(xcore.xarray.xcolumn12.xcell4.sn) v(xcore.xarray.xcolumn12.xcell5.sn) v(xcore.xarray.xcolumn12.xcell6.sn) v(xcore.xarray.xcolumn12.xcell7.sn)
+.save v(xcore.xarray.xcolumn12.xcell8.sn) v(xcore.xarray.xcolumn12.xcell9.sn) v(xcore.xarray.xcolumn12.xcell10.sn) v(xcore.xarray.xcolumn12.xcell11.sn)
+.save v(xcore.xarray.xcolumn12.xcell12.sn) v(xcore.xarray.xcolumn12.xcell13.sn) v(xcore.xarray.xcolumn12.xcell14.sn) v(xcore.xarray.xcolumn12.xcell15.sn)
+.save v(xcore.xarray.xcolumn13.xcell0.sn) v(xcore.xarray.xcolumn13.xcell1.sn) v(xcore.xarray.xcolumn13.xcell2.sn) v(xcore.xarray.xcolumn13.xcell3.sn)
+.save v(xcore.xarray.xcolumn13.xcell4.sn) v(xcore.xarray.xcolumn13.xcell5.sn) v(xcore.xarray.xcolumn13.xcell6.sn) v(xcore.xarray.xcolumn13.xcell7.sn)
+.save v(xcore.xarray.xcolumn13.xcell8.sn) v(xcore.xarray.xcolumn13.xcell9.sn) v(xcore.xarray.xcolumn13.xcell10.sn) v(xcore.xarray.xcolumn13.xcell11.sn)
+.save v(xcore.xarray.xcolumn13.xcell12.sn) v(xcore.xarray.xcolumn13.xcell13.sn) v(xcore.xarray.xcolumn13.xcell14.sn) v(xcore.xarray.xcolumn13.xcell15.sn)
+.save v(xcore.xarray.xcolumn14.xcell0.sn) v(xcore.xarray.xcolumn14.xcell1.sn) v(xcore.xarray.xcolumn14.xcell2.sn) v(xcore.xarray.xcolumn14.xcell3.sn)
+.save v(xcore.xarray.xcolumn14.xcell4.sn) v(xcore.xarray.xcolumn14.xcell5.sn) v(xcore.xarray.xcolumn14.xcell6.sn) v(xcore.xarray.xcolumn14.xcell7.sn)
+.save v(xcore.xarray.xcolumn14.xcell8.sn) v(xcore.xarray.xcolumn14.xcell9.sn) v(xcore.xarray.xcolumn14.xcell10.sn) v(xcore.xarray.xcolumn14.xcell11.sn)
+.save v(xcore.xarray.xcolumn14.xcell12.sn) v(xcore.xarray.xcolumn14.xcell13.sn) v(xcore.xarray.xcolumn14.xcell14.sn) v(xcore.xarray.xcolumn14.xcell15.sn)
+.save v(xcore.xarray.xcolumn15.xcell0.sn) v(xcore.xarray.xcolumn15.xcell1.sn) v(xcore.xarray.xcolumn15.xcell2.sn) v(xcore.xarray.xcolumn15.xcell3.sn)
+.save v(xcore.xarray.xcolumn15.xcell4.sn) v(xcore.xarray.xcolumn15.xcell5.sn) v(xcore.xarray.xcolumn15.xcell6.sn) v(xcore.xarray.xcolumn15.xcell7.sn)
+.save v(xcore.xarray.xcolumn15.xcell8.sn) v(xcore.xarray.xcolumn15.xcell9.sn) v(xcore.xarray.xcolumn15.xcell10.sn) v(xcore.xarray.xcolumn15.xcell11.sn)
+.save v(xcore.xarray.xcolumn15.xcell12.sn) v(xcore.xarray.xcolumn15.xcell13.sn) v(xcore.xarray.xcolumn15.xcell14.sn) v(xcore.xarray.xcolumn15.xcell15.sn)
 .tran 0.2n 1.13u 0 5n
 .control
 run
+
+* SAE pulses: every read must fire SAE once, and SAE may fall only after read_go has
+let half = v(vdd)[0]/2
+let points = length(time)
+let sae_level = v(xcore.sae) gt half
+let go_level = v(read_go) gt half
+let sae_before = sae_level[0,points-2]
+let sae_after = sae_level[1,points-1]
+let go_before = go_level[0,points-2]
+let go_after = go_level[1,points-1]
+let sae_pulses = mean(sae_after*(1-sae_before))*(points-1)
+let read_pulses = mean(go_after*(1-go_before))*(points-1)
+let sae_early_falls = mean(sae_before*(1-sae_after)*go_after)*(points-1)
+let sae_miscount = abs(sae_pulses - read_pulses) + sae_early_falls
+print sae_pulses read_pulses sae_early_falls sae_miscount
+
+* highest and lowest storage-node level of the run
+let node_high = vecmax(v(xcore.xarray.xcolumn0.xcell0.sn))
+let node_low = vecmin(v(xcore.xarray.xcolumn0.xcell0.sn))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn0.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn0.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn1.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn1.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn2.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn2.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn3.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn3.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn4.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn4.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn5.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn5.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn6.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn6.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn7.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn7.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn8.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn8.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn9.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn9.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn10.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn10.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn11.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn11.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn12.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn12.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn13.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn13.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn14.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn14.xcell15.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell0.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell0.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell1.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell1.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell2.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell2.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell3.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell3.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell4.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell4.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell5.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell5.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell6.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell6.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell7.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell7.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell8.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell8.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell9.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell9.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell10.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell10.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell11.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell11.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell12.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell12.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell13.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell13.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell14.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell14.sn)))
+let node_high = max(node_high, vecmax(v(xcore.xarray.xcolumn15.xcell15.sn)))
+let node_low = min(node_low, vecmin(v(xcore.xarray.xcolumn15.xcell15.sn)))
+print node_high node_low
 rusage all
 .endc

@@ -73,12 +73,47 @@ cclk clk 0 5f
 + v(xcore.xarray.xcolumn15.xcell12.sn)={vdd} v(xcore.xarray.xcolumn15.xcell13.sn)=0 v(xcore.xarray.xcolumn15.xcell14.sn)={vdd} v(xcore.xarray.xcolumn15.xcell15.sn)=0
 
 * The first refresh read falls in cycle 19 (370 ns); the window is one whole interval after it.
-.save v(vdd) i(vdd)
+.save v(vdd) i(vdd) v(read_go) v(xcore.sae)
 .tran 0.2n 5.4u 0 5n
 .control
 run
 meas tran supply_current avg i(vdd) from=0.35u to=5.35u
 let power_uw = -supply_current*v(vdd)[0]*1e6
 print power_uw
+
+* SAE pulses: every read must fire SAE once, and SAE may fall only after read_go has
+let half = v(vdd)[0]/2
+let points = length(time)
+let sae_level = v(xcore.sae) gt half
+let go_level = v(read_go) gt half
+let sae_before = sae_level[0,points-2]
+let sae_after = sae_level[1,points-1]
+let go_before = go_level[0,points-2]
+let go_after = go_level[1,points-1]
+let sae_pulses = mean(sae_after*(1-sae_before))*(points-1)
+let read_pulses = mean(go_after*(1-go_before))*(points-1)
+let sae_early_falls = mean(sae_before*(1-sae_after)*go_after)*(points-1)
+let sae_miscount = abs(sae_pulses - read_pulses) + sae_early_falls
+print sae_pulses read_pulses sae_early_falls sae_miscount
+
+* energy of the first refresh read, its capture and write-back cycles, and of ten idle cycles before them
+meas tran first_read when v(read_go)=$&half rise=1
+let window_start = first_read - 1n
+let window_end = window_start + 20n
+meas tran read_charge integ i(vdd) from=$&window_start to=$&window_end
+let window_start = window_end
+let window_end = window_start + 20n
+meas tran capture_charge integ i(vdd) from=$&window_start to=$&window_end
+let window_start = window_end
+let window_end = window_start + 20n
+meas tran writeback_charge integ i(vdd) from=$&window_start to=$&window_end
+let idle_start = first_read - 201n
+let idle_end = first_read - 1n
+meas tran idle_charge integ i(vdd) from=$&idle_start to=$&idle_end
+let read_cycle_pj = -read_charge*v(vdd)[0]*1e12
+let capture_cycle_pj = -capture_charge*v(vdd)[0]*1e12
+let writeback_cycle_pj = -writeback_charge*v(vdd)[0]*1e12
+let idle_cycle_pj = -idle_charge*v(vdd)[0]*1e12/10
+print read_cycle_pj capture_cycle_pj writeback_cycle_pj idle_cycle_pj
 rusage time
 .endc

@@ -1,0 +1,432 @@
+# Coop column from the kit's device generators, run from the project root
+
+# side of the square MIM that holds the sampled reference
+set cref 2.53
+
+set width 5.2
+set pitch 3.6
+set rows 16
+
+file mkdir build/layout
+foreach old [glob -nocomplain build/layout/*.mag build/layout/column.gds] { file delete $old }
+cd build/layout
+snap internal
+
+# drawing helpers, all in microns
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc mcon {x y} {
+    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    rect metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
+}
+
+# via1 with the extra metal1 across (stubs) or along (edge shields)
+proc via1 {x y {along 0}} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    if {$along} {
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    } else {
+        rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    }
+    rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    rect metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
+
+proc tap {kind x y} {
+    if {$kind eq "p"} { set diff psubdiff; set cont psubdiffcont } else { set diff nsubdiff; set cont nsubdiffcont }
+    rect $diff [expr {$x-0.205}] [expr {$y-0.205}] [expr {$x+0.205}] [expr {$y+0.205}]
+    rect $cont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    rect locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+    mcon $x $y
+}
+
+# Devices come from the kit's generators, one cell per size. Each cell records
+# where its channel and gate contact sit, so that instances are placed by the
+# channel centre.
+proc device {kind w l opts} {
+    global geometry
+    set name [string map {. p} "${kind}_w${w}_l${l}_[join $opts _]"]
+    if {[info exists geometry($name)]} { return $name }
+    load $name
+    set p [sky130::sky130_fd_pr__${kind}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p viasrc 0
+    dict set p viadrn 0
+    dict set p viagate 0
+    foreach {key value} $opts { dict set p $key $value }
+    sky130::sky130_fd_pr__${kind}_draw $p
+    box -20um -20um 20um 20um
+    select area nmos,pmos
+    set channel [select bbox]
+    select clear
+    select area polycont
+    set contact [select bbox]
+    select clear
+    # select bbox answers in internal units of 5 nm
+    set scale 200.0
+    set cy [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0 / $scale}]
+    set gy [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0 / $scale}]
+    set geometry($name) [list $cy $gy]
+    save $name
+    return $name
+}
+
+proc place {name orient cx cy} {
+    global geometry top
+    lassign $geometry($name) c0 g0
+    load $top
+    if {$orient eq "0"} {
+        box [um $cx] [um [expr {$cy - $c0}]] [um $cx] [um [expr {$cy - $c0}]]
+    } else {
+        box [um [expr {$cx - $c0}]] [um $cy] [um [expr {$cx - $c0}]] [um $cy]
+    }
+    getcell $name $orient child 0 0
+    select clear
+    return [expr {$g0 - $c0}]
+}
+
+# Track bookkeeping. A net's segment on a track runs on into the next group
+# of rows only while that group keeps the net on the same track, so one x can
+# carry different nets further down.
+set open_runs [dict create]
+set run_count 0
+
+proc set_tracks {map} {
+    global track open_runs
+    foreach key [dict keys $open_runs] {
+        lassign [split $key ,] net x
+        if {![dict exists $map $net] || [dict get $map $net] != $x} {
+            dict unset open_runs $key
+        }
+    }
+    set track $map
+}
+
+proc last_via {net x} {
+    global open_runs runs
+    return [lindex $runs([dict get $open_runs $net,$x]) end]
+}
+
+proc on_track {net x y} {
+    global open_runs run_count runs
+    set key $net,$x
+    if {![dict exists $open_runs $key]} {
+        incr run_count
+        dict set open_runs $key $run_count
+        set runs($run_count) [list $x]
+    }
+    lappend runs([dict get $open_runs $key]) $y
+}
+
+proc reach {xt} {
+    return [expr {$xt < 0.3 ? 0.195 : $xt}]
+}
+
+proc stub {net x1 x2 y} {
+    global track
+    set xt [reach [dict get $track $net]]
+    set lo [expr {max($x1 + 0.15, min($xt, $x2 - 0.15))}]
+    if {$x2 - $x1 < 0.4} { set lo [expr {($x1 + $x2) / 2.0}] }
+    mcon $lo $y
+    rect metal1 [expr {min($lo, $xt) - 0.16}] [expr {$y - 0.13}] [expr {max($lo, $xt) + 0.16}] [expr {$y + 0.13}]
+    net_via $net $y
+}
+
+proc net_via {net y} {
+    global track
+    set xt [dict get $track $net]
+    if {$xt < 0.3} {
+        via1 0.195 $y
+    } else {
+        via1 $xt $y
+        on_track $net $xt $y
+    }
+}
+
+# One transistor a row, turned so that its gate runs across the column. The
+# stripes and the gate each reach their net's track on metal1 at a level of
+# their own, and the gate leaves upwards on li past the top stripe.
+set cursor 0.0
+proc mos {kind w l above gate below} {
+    global cursor
+    set cx 2.75
+    set kit [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    set name [device $kit $w $l {topc 0}]
+    set side [expr {$l / 2.0 + 0.145}]
+    set cy [expr {$cursor - ($side + 0.55)}]
+    set offset [place $name 90 $cx $cy]
+    set xg [expr {$cx + $offset}]
+    set yg [expr {$cy + $side + 0.42}]
+    rect locali [expr {$xg - 0.085}] $cy [expr {$xg + 0.085}] [expr {$yg + 0.085}]
+    mcon $xg $yg
+    global track
+    set xt [reach [dict get $track $gate]]
+    rect metal1 [expr {min($xg, $xt) - 0.16}] [expr {$yg - 0.13}] [expr {max($xg, $xt) + 0.16}] [expr {$yg + 0.13}]
+    net_via $gate $yg
+    set left [expr {$cx - $w / 2.0}]
+    set right [expr {$cx + $w / 2.0}]
+    stub $above $left $right [expr {$cy + $side}]
+    stub $below $left $right [expr {$cy - $side}]
+    set cursor [expr {$cy - $l / 2.0 - 0.29 - 0.3}]
+}
+
+proc tap_row {kind net} {
+    global cursor track
+    set y [expr {$cursor - 0.35}]
+    set x [dict get $track $net]
+    if {$x < 0.3} { set x 0.75 }
+    tap $kind $x $y
+    stub $net [expr {$x - 0.2}] [expr {$x + 0.2}] $y
+    set cursor [expr {$y - 0.5}]
+}
+
+proc bus {net {shields 0} {extra {}}} {
+    global cursor width track
+    set y [expr {$cursor - 0.35}]
+    rect metal3 0 [expr {$y - 0.165}] $width [expr {$y + 0.165}]
+    set xs $extra
+    if {[dict exists $track $net] && [dict get $track $net] > 0.3} {
+        lappend xs [dict get $track $net]
+    }
+    foreach x $xs {
+        via2 $x $y
+        on_track $net $x $y
+    }
+    if {$shields} {
+        via2 0.165 $y
+        via2 [expr {$width - 0.165}] $y
+    }
+    label_at metal3 0 $y $net
+    set cursor [expr {$y - 0.5}]
+}
+
+proc label_at {layer x y net} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net FreeSans 0.1 0 0 0 c $layer
+}
+
+# Wells are painted over a run of PMOS rows once the run is placed.
+proc well {top bottom} {
+    global width
+    rect nwell 0 $bottom $width $top
+}
+
+set top column_draft
+load $top
+
+# gain cell rows
+set wn [device nfet_01v8 0.42 0.5 {topc 0}]
+set wp [device pfet_01v8 0.42 0.5 {botc 0}]
+set rd [device nfet_01v8 0.42 0.15 {botc 0}]
+set rail_track 2.10
+set shield_track 2.58
+set rbl_track 4.50
+set wbl_track 0.66
+for {set row 0} {$row < $rows} {incr row} {
+    set y0 [expr {$row * $pitch}]
+    set yn [expr {$y0 + 0.75}]
+    set yp [expr {$y0 + 2.35}]
+
+    # write pair and read device
+    set gn [place $wn 0 1.055 $yn]
+    set gp [place $wp 0 1.055 $yp]
+    set gr [place $rd 0 4.28 $yn]
+
+    # storage node: long n+ and p+ sources, joined on li to the read gate
+    rect ndiff 1.305 [expr {$yn - 0.21}] 3.205 [expr {$yn + 0.21}]
+    rect pdiff 1.305 [expr {$yp - 0.21}] 4.155 [expr {$yp + 0.21}]
+    rect locali 1.36 $yn 1.53 $yp
+    rect locali 1.36 [expr {$yn + $gr - 0.085}] 4.365 [expr {$yn + $gr + 0.085}]
+
+    # bitlines
+    mcon $wbl_track $yn
+    via1 $wbl_track $yn
+    mcon $wbl_track $yp
+    via1 $wbl_track $yp
+    mcon $rbl_track $yn
+    via1 $rbl_track $yn 1
+
+    # wordlines on metal3
+    set ywwl [expr {$yn + $gn}]
+    set ywwlb [expr {$yp + $gp}]
+    set yrwl [expr {$y0 + 1.15}]
+    foreach {y net} [list $ywwl wwl$row $ywwlb wwlb$row] {
+        mcon 1.1 $y
+        via1 1.1 $y
+        via2 1.1 $y
+        rect metal3 0 [expr {$y - 0.165}] $width [expr {$y + 0.165}]
+        label_at metal3 0.1 $y $net
+    }
+    mcon 4.06 $yn
+    via1 4.06 $yn 1
+    rect metal2 3.93 $yn 4.19 $yrwl
+    via2 4.06 $yrwl
+    rect metal3 0 [expr {$yrwl - 0.165}] $width [expr {$yrwl + 0.165}]
+    label_at metal3 0.1 $yrwl rwl$row
+
+    # ties: substrate to the left shield, well to the vdd rail
+    tap p 0.4 [expr {$y0 + 1.45}]
+    rect metal1 0.035 [expr {$y0 + 1.32}] 0.4 [expr {$y0 + 1.58}]
+    via1 0.165 [expr {$y0 + 1.45}] 1
+    tap n 4.67 $yp
+    rect metal1 4.525 $yp 4.815 [expr {$y0 + 3.35}]
+
+    # The vdd rail is on metal1, as metal2 carries the bitlines and metal3 the
+    # wordlines. The vdd track drops onto it in every row.
+    rect metal1 0 [expr {$y0 + 3.2}] $width [expr {$y0 + 3.5}]
+    via1 $rail_track [expr {$y0 + 3.35}]
+    rect nwell 0 [expr {$y0 + 1.94}] $width [expr {$y0 + 2.9}]
+}
+set array_top [expr {$rows * $pitch}]
+
+# array tracks: WBL, vdd, the middle shield and RBL
+set_tracks [dict create wbl $wbl_track vdd $rail_track vss $shield_track rbl $rbl_track]
+on_track wbl $wbl_track 0.75
+on_track wbl $wbl_track [expr {$array_top - $pitch + 2.35}]
+on_track vdd $rail_track [expr {$array_top - 0.3}]
+on_track vss $shield_track [expr {$array_top - 0.2}]
+on_track rbl $rbl_track [expr {$array_top - $pitch + 0.75}]
+label_at metal2 $wbl_track 1.5 wbl
+label_at metal2 $rbl_track 1.5 rbl
+
+# write driver
+set cursor -0.3
+set_tracks [dict create vss 2.58 wbl 0.66 data 1.14 datab 1.62 vdd 2.10 rbl 4.50]
+bus vss 1
+set wtop $cursor
+mos p 3.0 0.15 wbl datab vdd
+mos p 1.0 0.15 datab data vdd
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+set cursor [expr {$cursor - 0.3}]
+mos n 1.5 0.15 wbl datab vss
+mos n 0.5 0.15 datab data vss
+tap_row p vss
+label_at metal2 1.14 [last_via data 1.14] data
+
+# precharge and reference sample, with the RBL loads first to keep RBL short
+set_tracks [dict create vss 2.58 pre 1.14 preb 1.62 vdd 2.10 vref 3.06 ref 3.54 rbl 4.50]
+set wtop $cursor
+mos p 1.0 0.15 rbl pre vdd
+mos p 0.84 0.15 preb pre vdd
+mos p 1.0 0.15 vref pre ref
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+set cursor [expr {$cursor - 0.3}]
+mos n 0.42 0.15 rbl preb rbl
+mos n 0.42 0.15 preb pre vss
+mos n 0.84 0.15 vref preb ref
+tap_row p vss
+bus pre
+bus vref
+bus vdd 0 4.02
+
+# StrongARM: the input pair in halves, ABBA between dummies
+# vdd runs between the ref and RBL tracks, so the two inputs do not couple
+# into each other along the pair.
+set_tracks [dict create vss 0.165 sae 0.66 o1 1.14 o2 1.62 x1 2.10 tail 2.58 x2 3.06 ref 3.54 vdd 4.02 rbl 4.50]
+mos n 1.5 0.4 vss vss vss
+mos n 1.5 0.4 x1 rbl tail
+mos n 1.5 0.4 x2 ref tail
+mos n 1.5 0.4 tail ref x2
+mos n 1.5 0.4 tail rbl x1
+mos n 1.5 0.4 vss vss vss
+mos n 2.0 0.3 o1 o2 x1
+mos n 2.0 0.3 o2 o1 x2
+mos n 1.5 0.15 tail sae vss
+tap_row p vss
+bus sae
+set wtop $cursor
+mos p 0.42 0.15 o1 sae vdd
+mos p 0.42 0.15 o2 sae vdd
+mos p 1.0 0.15 o1 o2 vdd
+mos p 1.0 0.15 o2 o1 vdd
+mos p 0.42 0.15 x1 sae vdd
+mos p 0.42 0.15 x2 sae vdd
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+bus vdd
+
+# reference capacitor: bottom plate on the vss bus, top plate up to the ref track
+set cap [device cap_mim_m3_1 $cref $cref {}]
+load $top
+set cursor [expr {$cursor - 0.3}]
+set yref [expr {$cursor - 0.2}]
+via2 3.54 $yref
+on_track ref 3.54 $yref
+via3 3.54 $yref
+set cy [expr {$yref - 2.0 - $cref / 2.0}]
+load $top
+box [um 2.6] [um $cy] [um 2.6] [um $cy]
+getcell $cap child 0 0
+select clear
+rect metal4 2.2 $cy 2.6 $yref
+rect metal4 2.2 [expr {$yref - 0.25}] 3.79 [expr {$yref + 0.25}]
+rect metal3 0 [expr {$cy - 0.3}] $width [expr {$cy + 0.3}]
+via2 0.165 $cy
+via2 [expr {$width - 0.165}] $cy
+label_at metal3 0.2 $cy vss
+set cursor [expr {$cy - $cref / 2.0 - 1.2}]
+bus vdd 0 2.10
+
+# output buffers, NOR latch and driver
+set_tracks [dict create vss 0.165 r 0.66 o1 1.14 o2 1.62 vdd 2.10 s 2.58 q 3.06 qb 3.54 nq 4.02 nqb 4.02 out 4.50]
+set wtop $cursor
+mos p 1.26 0.15 r o1 vdd
+mos p 1.26 0.15 s o2 vdd
+mos p 2.0 0.15 q qb nq
+mos p 2.0 0.15 nq r vdd
+mos p 2.0 0.15 qb q nqb
+mos p 2.0 0.15 nqb s vdd
+mos p 1.68 0.15 out qb vdd
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+set cursor [expr {$cursor - 0.3}]
+mos n 0.64 0.15 r o1 vss
+mos n 0.64 0.15 s o2 vss
+mos n 0.64 0.15 q r vss
+mos n 0.64 0.15 q qb vss
+mos n 0.64 0.15 qb s vss
+mos n 0.64 0.15 qb q vss
+mos n 0.84 0.15 out qb vss
+tap_row p vss
+label_at metal2 4.50 [last_via out 4.50] out
+set bottom [expr {$cursor - 0.3}]
+
+# tracks and shields
+load $top
+foreach id [array names runs] {
+    set x [lindex $runs($id) 0]
+    set ys [lsort -real [lrange $runs($id) 1 end]]
+    rect metal2 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
+}
+rect metal2 0 $bottom 0.33 $array_top
+rect metal2 [expr {$width - 0.33}] $bottom $width $array_top
+
+# one flat cell is written and signed off
+select top cell
+expand
+flatten column
+load column
+select top cell
+save column
+gds write column.gds
+quit -noprompt
