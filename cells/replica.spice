@@ -51,7 +51,7 @@ xcell29 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell30 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell31 vdd vss vss vdd rbl_replica vdd vss bitcell
 
-* wire, twice a bitline and one read wordline
-cbitline rbl_replica vss 18f
+* wire, twice the drawn bitline and one read wordline
+cbitline rbl_replica vss 43f
 crwl rwl vss 11.25f
 .ends replica
