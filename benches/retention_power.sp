@@ -7,70 +7,70 @@ rclk clk_source clk 1k
 cclk clk 0 5f
 
 * checkerboard: 0 in even rows of even columns and odd rows of odd columns
-.ic v(xcore.xarray.xcolumn0.xcell0.sn)=0 v(xcore.xarray.xcolumn0.xcell1.sn)={vdd} v(xcore.xarray.xcolumn0.xcell2.sn)=0 v(xcore.xarray.xcolumn0.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn0.xcell4.sn)=0 v(xcore.xarray.xcolumn0.xcell5.sn)={vdd} v(xcore.xarray.xcolumn0.xcell6.sn)=0 v(xcore.xarray.xcolumn0.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn0.xcell8.sn)=0 v(xcore.xarray.xcolumn0.xcell9.sn)={vdd} v(xcore.xarray.xcolumn0.xcell10.sn)=0 v(xcore.xarray.xcolumn0.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn0.xcell12.sn)=0 v(xcore.xarray.xcolumn0.xcell13.sn)={vdd} v(xcore.xarray.xcolumn0.xcell14.sn)=0 v(xcore.xarray.xcolumn0.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn1.xcell0.sn)={vdd} v(xcore.xarray.xcolumn1.xcell1.sn)=0 v(xcore.xarray.xcolumn1.xcell2.sn)={vdd} v(xcore.xarray.xcolumn1.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn1.xcell4.sn)={vdd} v(xcore.xarray.xcolumn1.xcell5.sn)=0 v(xcore.xarray.xcolumn1.xcell6.sn)={vdd} v(xcore.xarray.xcolumn1.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn1.xcell8.sn)={vdd} v(xcore.xarray.xcolumn1.xcell9.sn)=0 v(xcore.xarray.xcolumn1.xcell10.sn)={vdd} v(xcore.xarray.xcolumn1.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn1.xcell12.sn)={vdd} v(xcore.xarray.xcolumn1.xcell13.sn)=0 v(xcore.xarray.xcolumn1.xcell14.sn)={vdd} v(xcore.xarray.xcolumn1.xcell15.sn)=0
-+ v(xcore.xarray.xcolumn2.xcell0.sn)=0 v(xcore.xarray.xcolumn2.xcell1.sn)={vdd} v(xcore.xarray.xcolumn2.xcell2.sn)=0 v(xcore.xarray.xcolumn2.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn2.xcell4.sn)=0 v(xcore.xarray.xcolumn2.xcell5.sn)={vdd} v(xcore.xarray.xcolumn2.xcell6.sn)=0 v(xcore.xarray.xcolumn2.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn2.xcell8.sn)=0 v(xcore.xarray.xcolumn2.xcell9.sn)={vdd} v(xcore.xarray.xcolumn2.xcell10.sn)=0 v(xcore.xarray.xcolumn2.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn2.xcell12.sn)=0 v(xcore.xarray.xcolumn2.xcell13.sn)={vdd} v(xcore.xarray.xcolumn2.xcell14.sn)=0 v(xcore.xarray.xcolumn2.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn3.xcell0.sn)={vdd} v(xcore.xarray.xcolumn3.xcell1.sn)=0 v(xcore.xarray.xcolumn3.xcell2.sn)={vdd} v(xcore.xarray.xcolumn3.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn3.xcell4.sn)={vdd} v(xcore.xarray.xcolumn3.xcell5.sn)=0 v(xcore.xarray.xcolumn3.xcell6.sn)={vdd} v(xcore.xarray.xcolumn3.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn3.xcell8.sn)={vdd} v(xcore.xarray.xcolumn3.xcell9.sn)=0 v(xcore.xarray.xcolumn3.xcell10.sn)={vdd} v(xcore.xarray.xcolumn3.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn3.xcell12.sn)={vdd} v(xcore.xarray.xcolumn3.xcell13.sn)=0 v(xcore.xarray.xcolumn3.xcell14.sn)={vdd} v(xcore.xarray.xcolumn3.xcell15.sn)=0
-+ v(xcore.xarray.xcolumn4.xcell0.sn)=0 v(xcore.xarray.xcolumn4.xcell1.sn)={vdd} v(xcore.xarray.xcolumn4.xcell2.sn)=0 v(xcore.xarray.xcolumn4.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn4.xcell4.sn)=0 v(xcore.xarray.xcolumn4.xcell5.sn)={vdd} v(xcore.xarray.xcolumn4.xcell6.sn)=0 v(xcore.xarray.xcolumn4.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn4.xcell8.sn)=0 v(xcore.xarray.xcolumn4.xcell9.sn)={vdd} v(xcore.xarray.xcolumn4.xcell10.sn)=0 v(xcore.xarray.xcolumn4.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn4.xcell12.sn)=0 v(xcore.xarray.xcolumn4.xcell13.sn)={vdd} v(xcore.xarray.xcolumn4.xcell14.sn)=0 v(xcore.xarray.xcolumn4.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn5.xcell0.sn)={vdd} v(xcore.xarray.xcolumn5.xcell1.sn)=0 v(xcore.xarray.xcolumn5.xcell2.sn)={vdd} v(xcore.xarray.xcolumn5.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn5.xcell4.sn)={vdd} v(xcore.xarray.xcolumn5.xcell5.sn)=0 v(xcore.xarray.xcolumn5.xcell6.sn)={vdd} v(xcore.xarray.xcolumn5.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn5.xcell8.sn)={vdd} v(xcore.xarray.xcolumn5.xcell9.sn)=0 v(xcore.xarray.xcolumn5.xcell10.sn)={vdd} v(xcore.xarray.xcolumn5.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn5.xcell12.sn)={vdd} v(xcore.xarray.xcolumn5.xcell13.sn)=0 v(xcore.xarray.xcolumn5.xcell14.sn)={vdd} v(xcore.xarray.xcolumn5.xcell15.sn)=0
-+ v(xcore.xarray.xcolumn6.xcell0.sn)=0 v(xcore.xarray.xcolumn6.xcell1.sn)={vdd} v(xcore.xarray.xcolumn6.xcell2.sn)=0 v(xcore.xarray.xcolumn6.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn6.xcell4.sn)=0 v(xcore.xarray.xcolumn6.xcell5.sn)={vdd} v(xcore.xarray.xcolumn6.xcell6.sn)=0 v(xcore.xarray.xcolumn6.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn6.xcell8.sn)=0 v(xcore.xarray.xcolumn6.xcell9.sn)={vdd} v(xcore.xarray.xcolumn6.xcell10.sn)=0 v(xcore.xarray.xcolumn6.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn6.xcell12.sn)=0 v(xcore.xarray.xcolumn6.xcell13.sn)={vdd} v(xcore.xarray.xcolumn6.xcell14.sn)=0 v(xcore.xarray.xcolumn6.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn7.xcell0.sn)={vdd} v(xcore.xarray.xcolumn7.xcell1.sn)=0 v(xcore.xarray.xcolumn7.xcell2.sn)={vdd} v(xcore.xarray.xcolumn7.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn7.xcell4.sn)={vdd} v(xcore.xarray.xcolumn7.xcell5.sn)=0 v(xcore.xarray.xcolumn7.xcell6.sn)={vdd} v(xcore.xarray.xcolumn7.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn7.xcell8.sn)={vdd} v(xcore.xarray.xcolumn7.xcell9.sn)=0 v(xcore.xarray.xcolumn7.xcell10.sn)={vdd} v(xcore.xarray.xcolumn7.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn7.xcell12.sn)={vdd} v(xcore.xarray.xcolumn7.xcell13.sn)=0 v(xcore.xarray.xcolumn7.xcell14.sn)={vdd} v(xcore.xarray.xcolumn7.xcell15.sn)=0
-+ v(xcore.xarray.xcolumn8.xcell0.sn)=0 v(xcore.xarray.xcolumn8.xcell1.sn)={vdd} v(xcore.xarray.xcolumn8.xcell2.sn)=0 v(xcore.xarray.xcolumn8.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn8.xcell4.sn)=0 v(xcore.xarray.xcolumn8.xcell5.sn)={vdd} v(xcore.xarray.xcolumn8.xcell6.sn)=0 v(xcore.xarray.xcolumn8.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn8.xcell8.sn)=0 v(xcore.xarray.xcolumn8.xcell9.sn)={vdd} v(xcore.xarray.xcolumn8.xcell10.sn)=0 v(xcore.xarray.xcolumn8.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn8.xcell12.sn)=0 v(xcore.xarray.xcolumn8.xcell13.sn)={vdd} v(xcore.xarray.xcolumn8.xcell14.sn)=0 v(xcore.xarray.xcolumn8.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn9.xcell0.sn)={vdd} v(xcore.xarray.xcolumn9.xcell1.sn)=0 v(xcore.xarray.xcolumn9.xcell2.sn)={vdd} v(xcore.xarray.xcolumn9.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn9.xcell4.sn)={vdd} v(xcore.xarray.xcolumn9.xcell5.sn)=0 v(xcore.xarray.xcolumn9.xcell6.sn)={vdd} v(xcore.xarray.xcolumn9.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn9.xcell8.sn)={vdd} v(xcore.xarray.xcolumn9.xcell9.sn)=0 v(xcore.xarray.xcolumn9.xcell10.sn)={vdd} v(xcore.xarray.xcolumn9.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn9.xcell12.sn)={vdd} v(xcore.xarray.xcolumn9.xcell13.sn)=0 v(xcore.xarray.xcolumn9.xcell14.sn)={vdd} v(xcore.xarray.xcolumn9.xcell15.sn)=0
-+ v(xcore.xarray.xcolumn10.xcell0.sn)=0 v(xcore.xarray.xcolumn10.xcell1.sn)={vdd} v(xcore.xarray.xcolumn10.xcell2.sn)=0 v(xcore.xarray.xcolumn10.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn10.xcell4.sn)=0 v(xcore.xarray.xcolumn10.xcell5.sn)={vdd} v(xcore.xarray.xcolumn10.xcell6.sn)=0 v(xcore.xarray.xcolumn10.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn10.xcell8.sn)=0 v(xcore.xarray.xcolumn10.xcell9.sn)={vdd} v(xcore.xarray.xcolumn10.xcell10.sn)=0 v(xcore.xarray.xcolumn10.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn10.xcell12.sn)=0 v(xcore.xarray.xcolumn10.xcell13.sn)={vdd} v(xcore.xarray.xcolumn10.xcell14.sn)=0 v(xcore.xarray.xcolumn10.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn11.xcell0.sn)={vdd} v(xcore.xarray.xcolumn11.xcell1.sn)=0 v(xcore.xarray.xcolumn11.xcell2.sn)={vdd} v(xcore.xarray.xcolumn11.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn11.xcell4.sn)={vdd} v(xcore.xarray.xcolumn11.xcell5.sn)=0 v(xcore.xarray.xcolumn11.xcell6.sn)={vdd} v(xcore.xarray.xcolumn11.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn11.xcell8.sn)={vdd} v(xcore.xarray.xcolumn11.xcell9.sn)=0 v(xcore.xarray.xcolumn11.xcell10.sn)={vdd} v(xcore.xarray.xcolumn11.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn11.xcell12.sn)={vdd} v(xcore.xarray.xcolumn11.xcell13.sn)=0 v(xcore.xarray.xcolumn11.xcell14.sn)={vdd} v(xcore.xarray.xcolumn11.xcell15.sn)=0
-+ v(xcore.xarray.xcolumn12.xcell0.sn)=0 v(xcore.xarray.xcolumn12.xcell1.sn)={vdd} v(xcore.xarray.xcolumn12.xcell2.sn)=0 v(xcore.xarray.xcolumn12.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn12.xcell4.sn)=0 v(xcore.xarray.xcolumn12.xcell5.sn)={vdd} v(xcore.xarray.xcolumn12.xcell6.sn)=0 v(xcore.xarray.xcolumn12.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn12.xcell8.sn)=0 v(xcore.xarray.xcolumn12.xcell9.sn)={vdd} v(xcore.xarray.xcolumn12.xcell10.sn)=0 v(xcore.xarray.xcolumn12.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn12.xcell12.sn)=0 v(xcore.xarray.xcolumn12.xcell13.sn)={vdd} v(xcore.xarray.xcolumn12.xcell14.sn)=0 v(xcore.xarray.xcolumn12.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn13.xcell0.sn)={vdd} v(xcore.xarray.xcolumn13.xcell1.sn)=0 v(xcore.xarray.xcolumn13.xcell2.sn)={vdd} v(xcore.xarray.xcolumn13.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn13.xcell4.sn)={vdd} v(xcore.xarray.xcolumn13.xcell5.sn)=0 v(xcore.xarray.xcolumn13.xcell6.sn)={vdd} v(xcore.xarray.xcolumn13.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn13.xcell8.sn)={vdd} v(xcore.xarray.xcolumn13.xcell9.sn)=0 v(xcore.xarray.xcolumn13.xcell10.sn)={vdd} v(xcore.xarray.xcolumn13.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn13.xcell12.sn)={vdd} v(xcore.xarray.xcolumn13.xcell13.sn)=0 v(xcore.xarray.xcolumn13.xcell14.sn)={vdd} v(xcore.xarray.xcolumn13.xcell15.sn)=0
-+ v(xcore.xarray.xcolumn14.xcell0.sn)=0 v(xcore.xarray.xcolumn14.xcell1.sn)={vdd} v(xcore.xarray.xcolumn14.xcell2.sn)=0 v(xcore.xarray.xcolumn14.xcell3.sn)={vdd}
-+ v(xcore.xarray.xcolumn14.xcell4.sn)=0 v(xcore.xarray.xcolumn14.xcell5.sn)={vdd} v(xcore.xarray.xcolumn14.xcell6.sn)=0 v(xcore.xarray.xcolumn14.xcell7.sn)={vdd}
-+ v(xcore.xarray.xcolumn14.xcell8.sn)=0 v(xcore.xarray.xcolumn14.xcell9.sn)={vdd} v(xcore.xarray.xcolumn14.xcell10.sn)=0 v(xcore.xarray.xcolumn14.xcell11.sn)={vdd}
-+ v(xcore.xarray.xcolumn14.xcell12.sn)=0 v(xcore.xarray.xcolumn14.xcell13.sn)={vdd} v(xcore.xarray.xcolumn14.xcell14.sn)=0 v(xcore.xarray.xcolumn14.xcell15.sn)={vdd}
-+ v(xcore.xarray.xcolumn15.xcell0.sn)={vdd} v(xcore.xarray.xcolumn15.xcell1.sn)=0 v(xcore.xarray.xcolumn15.xcell2.sn)={vdd} v(xcore.xarray.xcolumn15.xcell3.sn)=0
-+ v(xcore.xarray.xcolumn15.xcell4.sn)={vdd} v(xcore.xarray.xcolumn15.xcell5.sn)=0 v(xcore.xarray.xcolumn15.xcell6.sn)={vdd} v(xcore.xarray.xcolumn15.xcell7.sn)=0
-+ v(xcore.xarray.xcolumn15.xcell8.sn)={vdd} v(xcore.xarray.xcolumn15.xcell9.sn)=0 v(xcore.xarray.xcolumn15.xcell10.sn)={vdd} v(xcore.xarray.xcolumn15.xcell11.sn)=0
-+ v(xcore.xarray.xcolumn15.xcell12.sn)={vdd} v(xcore.xarray.xcolumn15.xcell13.sn)=0 v(xcore.xarray.xcolumn15.xcell14.sn)={vdd} v(xcore.xarray.xcolumn15.xcell15.sn)=0
+.ic v(xcore.xarray.xcolumn0.xcell0_sn)=0 v(xcore.xarray.xcolumn0.xcell1_sn)={vdd} v(xcore.xarray.xcolumn0.xcell2_sn)=0 v(xcore.xarray.xcolumn0.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn0.xcell4_sn)=0 v(xcore.xarray.xcolumn0.xcell5_sn)={vdd} v(xcore.xarray.xcolumn0.xcell6_sn)=0 v(xcore.xarray.xcolumn0.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn0.xcell8_sn)=0 v(xcore.xarray.xcolumn0.xcell9_sn)={vdd} v(xcore.xarray.xcolumn0.xcell10_sn)=0 v(xcore.xarray.xcolumn0.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn0.xcell12_sn)=0 v(xcore.xarray.xcolumn0.xcell13_sn)={vdd} v(xcore.xarray.xcolumn0.xcell14_sn)=0 v(xcore.xarray.xcolumn0.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn1.xcell0_sn)={vdd} v(xcore.xarray.xcolumn1.xcell1_sn)=0 v(xcore.xarray.xcolumn1.xcell2_sn)={vdd} v(xcore.xarray.xcolumn1.xcell3_sn)=0
++ v(xcore.xarray.xcolumn1.xcell4_sn)={vdd} v(xcore.xarray.xcolumn1.xcell5_sn)=0 v(xcore.xarray.xcolumn1.xcell6_sn)={vdd} v(xcore.xarray.xcolumn1.xcell7_sn)=0
++ v(xcore.xarray.xcolumn1.xcell8_sn)={vdd} v(xcore.xarray.xcolumn1.xcell9_sn)=0 v(xcore.xarray.xcolumn1.xcell10_sn)={vdd} v(xcore.xarray.xcolumn1.xcell11_sn)=0
++ v(xcore.xarray.xcolumn1.xcell12_sn)={vdd} v(xcore.xarray.xcolumn1.xcell13_sn)=0 v(xcore.xarray.xcolumn1.xcell14_sn)={vdd} v(xcore.xarray.xcolumn1.xcell15_sn)=0
++ v(xcore.xarray.xcolumn2.xcell0_sn)=0 v(xcore.xarray.xcolumn2.xcell1_sn)={vdd} v(xcore.xarray.xcolumn2.xcell2_sn)=0 v(xcore.xarray.xcolumn2.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn2.xcell4_sn)=0 v(xcore.xarray.xcolumn2.xcell5_sn)={vdd} v(xcore.xarray.xcolumn2.xcell6_sn)=0 v(xcore.xarray.xcolumn2.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn2.xcell8_sn)=0 v(xcore.xarray.xcolumn2.xcell9_sn)={vdd} v(xcore.xarray.xcolumn2.xcell10_sn)=0 v(xcore.xarray.xcolumn2.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn2.xcell12_sn)=0 v(xcore.xarray.xcolumn2.xcell13_sn)={vdd} v(xcore.xarray.xcolumn2.xcell14_sn)=0 v(xcore.xarray.xcolumn2.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn3.xcell0_sn)={vdd} v(xcore.xarray.xcolumn3.xcell1_sn)=0 v(xcore.xarray.xcolumn3.xcell2_sn)={vdd} v(xcore.xarray.xcolumn3.xcell3_sn)=0
++ v(xcore.xarray.xcolumn3.xcell4_sn)={vdd} v(xcore.xarray.xcolumn3.xcell5_sn)=0 v(xcore.xarray.xcolumn3.xcell6_sn)={vdd} v(xcore.xarray.xcolumn3.xcell7_sn)=0
++ v(xcore.xarray.xcolumn3.xcell8_sn)={vdd} v(xcore.xarray.xcolumn3.xcell9_sn)=0 v(xcore.xarray.xcolumn3.xcell10_sn)={vdd} v(xcore.xarray.xcolumn3.xcell11_sn)=0
++ v(xcore.xarray.xcolumn3.xcell12_sn)={vdd} v(xcore.xarray.xcolumn3.xcell13_sn)=0 v(xcore.xarray.xcolumn3.xcell14_sn)={vdd} v(xcore.xarray.xcolumn3.xcell15_sn)=0
++ v(xcore.xarray.xcolumn4.xcell0_sn)=0 v(xcore.xarray.xcolumn4.xcell1_sn)={vdd} v(xcore.xarray.xcolumn4.xcell2_sn)=0 v(xcore.xarray.xcolumn4.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn4.xcell4_sn)=0 v(xcore.xarray.xcolumn4.xcell5_sn)={vdd} v(xcore.xarray.xcolumn4.xcell6_sn)=0 v(xcore.xarray.xcolumn4.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn4.xcell8_sn)=0 v(xcore.xarray.xcolumn4.xcell9_sn)={vdd} v(xcore.xarray.xcolumn4.xcell10_sn)=0 v(xcore.xarray.xcolumn4.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn4.xcell12_sn)=0 v(xcore.xarray.xcolumn4.xcell13_sn)={vdd} v(xcore.xarray.xcolumn4.xcell14_sn)=0 v(xcore.xarray.xcolumn4.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn5.xcell0_sn)={vdd} v(xcore.xarray.xcolumn5.xcell1_sn)=0 v(xcore.xarray.xcolumn5.xcell2_sn)={vdd} v(xcore.xarray.xcolumn5.xcell3_sn)=0
++ v(xcore.xarray.xcolumn5.xcell4_sn)={vdd} v(xcore.xarray.xcolumn5.xcell5_sn)=0 v(xcore.xarray.xcolumn5.xcell6_sn)={vdd} v(xcore.xarray.xcolumn5.xcell7_sn)=0
++ v(xcore.xarray.xcolumn5.xcell8_sn)={vdd} v(xcore.xarray.xcolumn5.xcell9_sn)=0 v(xcore.xarray.xcolumn5.xcell10_sn)={vdd} v(xcore.xarray.xcolumn5.xcell11_sn)=0
++ v(xcore.xarray.xcolumn5.xcell12_sn)={vdd} v(xcore.xarray.xcolumn5.xcell13_sn)=0 v(xcore.xarray.xcolumn5.xcell14_sn)={vdd} v(xcore.xarray.xcolumn5.xcell15_sn)=0
++ v(xcore.xarray.xcolumn6.xcell0_sn)=0 v(xcore.xarray.xcolumn6.xcell1_sn)={vdd} v(xcore.xarray.xcolumn6.xcell2_sn)=0 v(xcore.xarray.xcolumn6.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn6.xcell4_sn)=0 v(xcore.xarray.xcolumn6.xcell5_sn)={vdd} v(xcore.xarray.xcolumn6.xcell6_sn)=0 v(xcore.xarray.xcolumn6.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn6.xcell8_sn)=0 v(xcore.xarray.xcolumn6.xcell9_sn)={vdd} v(xcore.xarray.xcolumn6.xcell10_sn)=0 v(xcore.xarray.xcolumn6.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn6.xcell12_sn)=0 v(xcore.xarray.xcolumn6.xcell13_sn)={vdd} v(xcore.xarray.xcolumn6.xcell14_sn)=0 v(xcore.xarray.xcolumn6.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn7.xcell0_sn)={vdd} v(xcore.xarray.xcolumn7.xcell1_sn)=0 v(xcore.xarray.xcolumn7.xcell2_sn)={vdd} v(xcore.xarray.xcolumn7.xcell3_sn)=0
++ v(xcore.xarray.xcolumn7.xcell4_sn)={vdd} v(xcore.xarray.xcolumn7.xcell5_sn)=0 v(xcore.xarray.xcolumn7.xcell6_sn)={vdd} v(xcore.xarray.xcolumn7.xcell7_sn)=0
++ v(xcore.xarray.xcolumn7.xcell8_sn)={vdd} v(xcore.xarray.xcolumn7.xcell9_sn)=0 v(xcore.xarray.xcolumn7.xcell10_sn)={vdd} v(xcore.xarray.xcolumn7.xcell11_sn)=0
++ v(xcore.xarray.xcolumn7.xcell12_sn)={vdd} v(xcore.xarray.xcolumn7.xcell13_sn)=0 v(xcore.xarray.xcolumn7.xcell14_sn)={vdd} v(xcore.xarray.xcolumn7.xcell15_sn)=0
++ v(xcore.xarray.xcolumn8.xcell0_sn)=0 v(xcore.xarray.xcolumn8.xcell1_sn)={vdd} v(xcore.xarray.xcolumn8.xcell2_sn)=0 v(xcore.xarray.xcolumn8.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn8.xcell4_sn)=0 v(xcore.xarray.xcolumn8.xcell5_sn)={vdd} v(xcore.xarray.xcolumn8.xcell6_sn)=0 v(xcore.xarray.xcolumn8.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn8.xcell8_sn)=0 v(xcore.xarray.xcolumn8.xcell9_sn)={vdd} v(xcore.xarray.xcolumn8.xcell10_sn)=0 v(xcore.xarray.xcolumn8.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn8.xcell12_sn)=0 v(xcore.xarray.xcolumn8.xcell13_sn)={vdd} v(xcore.xarray.xcolumn8.xcell14_sn)=0 v(xcore.xarray.xcolumn8.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn9.xcell0_sn)={vdd} v(xcore.xarray.xcolumn9.xcell1_sn)=0 v(xcore.xarray.xcolumn9.xcell2_sn)={vdd} v(xcore.xarray.xcolumn9.xcell3_sn)=0
++ v(xcore.xarray.xcolumn9.xcell4_sn)={vdd} v(xcore.xarray.xcolumn9.xcell5_sn)=0 v(xcore.xarray.xcolumn9.xcell6_sn)={vdd} v(xcore.xarray.xcolumn9.xcell7_sn)=0
++ v(xcore.xarray.xcolumn9.xcell8_sn)={vdd} v(xcore.xarray.xcolumn9.xcell9_sn)=0 v(xcore.xarray.xcolumn9.xcell10_sn)={vdd} v(xcore.xarray.xcolumn9.xcell11_sn)=0
++ v(xcore.xarray.xcolumn9.xcell12_sn)={vdd} v(xcore.xarray.xcolumn9.xcell13_sn)=0 v(xcore.xarray.xcolumn9.xcell14_sn)={vdd} v(xcore.xarray.xcolumn9.xcell15_sn)=0
++ v(xcore.xarray.xcolumn10.xcell0_sn)=0 v(xcore.xarray.xcolumn10.xcell1_sn)={vdd} v(xcore.xarray.xcolumn10.xcell2_sn)=0 v(xcore.xarray.xcolumn10.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn10.xcell4_sn)=0 v(xcore.xarray.xcolumn10.xcell5_sn)={vdd} v(xcore.xarray.xcolumn10.xcell6_sn)=0 v(xcore.xarray.xcolumn10.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn10.xcell8_sn)=0 v(xcore.xarray.xcolumn10.xcell9_sn)={vdd} v(xcore.xarray.xcolumn10.xcell10_sn)=0 v(xcore.xarray.xcolumn10.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn10.xcell12_sn)=0 v(xcore.xarray.xcolumn10.xcell13_sn)={vdd} v(xcore.xarray.xcolumn10.xcell14_sn)=0 v(xcore.xarray.xcolumn10.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn11.xcell0_sn)={vdd} v(xcore.xarray.xcolumn11.xcell1_sn)=0 v(xcore.xarray.xcolumn11.xcell2_sn)={vdd} v(xcore.xarray.xcolumn11.xcell3_sn)=0
++ v(xcore.xarray.xcolumn11.xcell4_sn)={vdd} v(xcore.xarray.xcolumn11.xcell5_sn)=0 v(xcore.xarray.xcolumn11.xcell6_sn)={vdd} v(xcore.xarray.xcolumn11.xcell7_sn)=0
++ v(xcore.xarray.xcolumn11.xcell8_sn)={vdd} v(xcore.xarray.xcolumn11.xcell9_sn)=0 v(xcore.xarray.xcolumn11.xcell10_sn)={vdd} v(xcore.xarray.xcolumn11.xcell11_sn)=0
++ v(xcore.xarray.xcolumn11.xcell12_sn)={vdd} v(xcore.xarray.xcolumn11.xcell13_sn)=0 v(xcore.xarray.xcolumn11.xcell14_sn)={vdd} v(xcore.xarray.xcolumn11.xcell15_sn)=0
++ v(xcore.xarray.xcolumn12.xcell0_sn)=0 v(xcore.xarray.xcolumn12.xcell1_sn)={vdd} v(xcore.xarray.xcolumn12.xcell2_sn)=0 v(xcore.xarray.xcolumn12.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn12.xcell4_sn)=0 v(xcore.xarray.xcolumn12.xcell5_sn)={vdd} v(xcore.xarray.xcolumn12.xcell6_sn)=0 v(xcore.xarray.xcolumn12.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn12.xcell8_sn)=0 v(xcore.xarray.xcolumn12.xcell9_sn)={vdd} v(xcore.xarray.xcolumn12.xcell10_sn)=0 v(xcore.xarray.xcolumn12.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn12.xcell12_sn)=0 v(xcore.xarray.xcolumn12.xcell13_sn)={vdd} v(xcore.xarray.xcolumn12.xcell14_sn)=0 v(xcore.xarray.xcolumn12.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn13.xcell0_sn)={vdd} v(xcore.xarray.xcolumn13.xcell1_sn)=0 v(xcore.xarray.xcolumn13.xcell2_sn)={vdd} v(xcore.xarray.xcolumn13.xcell3_sn)=0
++ v(xcore.xarray.xcolumn13.xcell4_sn)={vdd} v(xcore.xarray.xcolumn13.xcell5_sn)=0 v(xcore.xarray.xcolumn13.xcell6_sn)={vdd} v(xcore.xarray.xcolumn13.xcell7_sn)=0
++ v(xcore.xarray.xcolumn13.xcell8_sn)={vdd} v(xcore.xarray.xcolumn13.xcell9_sn)=0 v(xcore.xarray.xcolumn13.xcell10_sn)={vdd} v(xcore.xarray.xcolumn13.xcell11_sn)=0
++ v(xcore.xarray.xcolumn13.xcell12_sn)={vdd} v(xcore.xarray.xcolumn13.xcell13_sn)=0 v(xcore.xarray.xcolumn13.xcell14_sn)={vdd} v(xcore.xarray.xcolumn13.xcell15_sn)=0
++ v(xcore.xarray.xcolumn14.xcell0_sn)=0 v(xcore.xarray.xcolumn14.xcell1_sn)={vdd} v(xcore.xarray.xcolumn14.xcell2_sn)=0 v(xcore.xarray.xcolumn14.xcell3_sn)={vdd}
++ v(xcore.xarray.xcolumn14.xcell4_sn)=0 v(xcore.xarray.xcolumn14.xcell5_sn)={vdd} v(xcore.xarray.xcolumn14.xcell6_sn)=0 v(xcore.xarray.xcolumn14.xcell7_sn)={vdd}
++ v(xcore.xarray.xcolumn14.xcell8_sn)=0 v(xcore.xarray.xcolumn14.xcell9_sn)={vdd} v(xcore.xarray.xcolumn14.xcell10_sn)=0 v(xcore.xarray.xcolumn14.xcell11_sn)={vdd}
++ v(xcore.xarray.xcolumn14.xcell12_sn)=0 v(xcore.xarray.xcolumn14.xcell13_sn)={vdd} v(xcore.xarray.xcolumn14.xcell14_sn)=0 v(xcore.xarray.xcolumn14.xcell15_sn)={vdd}
++ v(xcore.xarray.xcolumn15.xcell0_sn)={vdd} v(xcore.xarray.xcolumn15.xcell1_sn)=0 v(xcore.xarray.xcolumn15.xcell2_sn)={vdd} v(xcore.xarray.xcolumn15.xcell3_sn)=0
++ v(xcore.xarray.xcolumn15.xcell4_sn)={vdd} v(xcore.xarray.xcolumn15.xcell5_sn)=0 v(xcore.xarray.xcolumn15.xcell6_sn)={vdd} v(xcore.xarray.xcolumn15.xcell7_sn)=0
++ v(xcore.xarray.xcolumn15.xcell8_sn)={vdd} v(xcore.xarray.xcolumn15.xcell9_sn)=0 v(xcore.xarray.xcolumn15.xcell10_sn)={vdd} v(xcore.xarray.xcolumn15.xcell11_sn)=0
++ v(xcore.xarray.xcolumn15.xcell12_sn)={vdd} v(xcore.xarray.xcolumn15.xcell13_sn)=0 v(xcore.xarray.xcolumn15.xcell14_sn)={vdd} v(xcore.xarray.xcolumn15.xcell15_sn)=0
 
 * The first refresh read falls in cycle 19 (370 ns); the window is one whole interval after it.
 .save v(vdd) i(vdd) v(read_go) v(xcore.sae)
