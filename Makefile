@@ -59,5 +59,13 @@ abutted: build/layout/column.gds
 	$(MAGIC) layout/abutted.tcl </dev/null
 	python3 layout/abutted_caps.py
 
+# the drawn column as a picture for the documents (outside all)
+PYTHON_EXE ?= python3
+
+.PHONY: picture
+
+picture: build/layout/column.gds
+	$(PYTHON_EXE) layout/picture.py
+
 clean:
 	rm -rf build/cosim build/rtl

@@ -20,21 +20,21 @@ xcolumn14 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 ww
 xcolumn15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data15 pre sae vref out15 rbl15 wbl15 vdd vss column
 
 * A column's extraction sees nothing beyond its edge. Three abutted columns put
-* 0.32 fF between each RBL and the WBL of the column to its right, so that
+* 0.046 fF between each RBL and the WBL of the column to its right, so that
 * coupling is added here.
-crbl_neighbour0 rbl0 wbl1 0.32f
-crbl_neighbour1 rbl1 wbl2 0.32f
-crbl_neighbour2 rbl2 wbl3 0.32f
-crbl_neighbour3 rbl3 wbl4 0.32f
-crbl_neighbour4 rbl4 wbl5 0.32f
-crbl_neighbour5 rbl5 wbl6 0.32f
-crbl_neighbour6 rbl6 wbl7 0.32f
-crbl_neighbour7 rbl7 wbl8 0.32f
-crbl_neighbour8 rbl8 wbl9 0.32f
-crbl_neighbour9 rbl9 wbl10 0.32f
-crbl_neighbour10 rbl10 wbl11 0.32f
-crbl_neighbour11 rbl11 wbl12 0.32f
-crbl_neighbour12 rbl12 wbl13 0.32f
-crbl_neighbour13 rbl13 wbl14 0.32f
-crbl_neighbour14 rbl14 wbl15 0.32f
+crbl_neighbour0 rbl0 wbl1 0.046f
+crbl_neighbour1 rbl1 wbl2 0.046f
+crbl_neighbour2 rbl2 wbl3 0.046f
+crbl_neighbour3 rbl3 wbl4 0.046f
+crbl_neighbour4 rbl4 wbl5 0.046f
+crbl_neighbour5 rbl5 wbl6 0.046f
+crbl_neighbour6 rbl6 wbl7 0.046f
+crbl_neighbour7 rbl7 wbl8 0.046f
+crbl_neighbour8 rbl8 wbl9 0.046f
+crbl_neighbour9 rbl9 wbl10 0.046f
+crbl_neighbour10 rbl10 wbl11 0.046f
+crbl_neighbour11 rbl11 wbl12 0.046f
+crbl_neighbour12 rbl12 wbl13 0.046f
+crbl_neighbour13 rbl13 wbl14 0.046f
+crbl_neighbour14 rbl14 wbl15 0.046f
 .ends array

@@ -52,6 +52,6 @@ xcell30 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell31 vdd vss vss vdd rbl_replica vdd vss bitcell
 
 * wire, twice the drawn bitline and one read wordline
-cbitline rbl_replica vss 43f
+cbitline rbl_replica vss 48f
 crwl rwl vss 11.25f
 .ends replica

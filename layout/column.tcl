@@ -1,7 +1,7 @@
 # Coop column from the kit's device generators, run from the project root
 
 # side of the square MIM that holds the sampled reference
-set cref 2.53
+set cref 3.15
 
 set width 5.2
 set pitch 3.6
@@ -93,14 +93,18 @@ proc place {name orient cx cy} {
     global geometry top
     lassign $geometry($name) c0 g0
     load $top
+    set offset [expr {$g0 - $c0}]
     if {$orient eq "0"} {
         box [um $cx] [um [expr {$cy - $c0}]] [um $cx] [um [expr {$cy - $c0}]]
+    } elseif {$orient eq "270"} {
+        box [um [expr {$cx + $c0}]] [um $cy] [um [expr {$cx + $c0}]] [um $cy]
+        set offset [expr {-$offset}]
     } else {
         box [um [expr {$cx - $c0}]] [um $cy] [um [expr {$cx - $c0}]] [um $cy]
     }
     getcell $name $orient child 0 0
     select clear
-    return [expr {$g0 - $c0}]
+    return $offset
 }
 
 # Track bookkeeping. A net's segment on a track runs on into the next group
@@ -163,16 +167,18 @@ proc net_via {net y} {
 
 # One transistor a row, turned so that its gate runs across the column. The
 # stripes and the gate each reach their net's track on metal1 at a level of
-# their own, and the gate leaves upwards on li past the top stripe.
+# their own, and the gate leaves upwards on li past the top stripe. The gate
+# contact sits at the left end of the gate, or at the right end when asked.
 set cursor 0.0
-proc mos {kind w l above gate below} {
-    global cursor
-    set cx 2.75
+set centre 2.75
+proc mos {kind w l above gate below {contact left}} {
+    global cursor centre levels
+    set cx $centre
     set kit [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
     set name [device $kit $w $l {topc 0}]
     set side [expr {$l / 2.0 + 0.145}]
     set cy [expr {$cursor - ($side + 0.55)}]
-    set offset [place $name 90 $cx $cy]
+    set offset [place $name [expr {$contact eq "right" ? 270 : 90}] $cx $cy]
     set xg [expr {$cx + $offset}]
     set yg [expr {$cy + $side + 0.42}]
     rect locali [expr {$xg - 0.085}] $cy [expr {$xg + 0.085}] [expr {$yg + 0.085}]
@@ -185,7 +191,19 @@ proc mos {kind w l above gate below} {
     set right [expr {$cx + $w / 2.0}]
     stub $above $left $right [expr {$cy + $side}]
     stub $below $left $right [expr {$cy - $side}]
+    set levels [list $yg [expr {$cy + $side}] [expr {$cy - $side}]]
     set cursor [expr {$cy - $l / 2.0 - 0.29 - 0.3}]
+}
+
+# A dummy NMOS with its gate and stripes strapped across to both edge shields,
+# so that the straps cross the tracks of both halves alike.
+proc dummy {w l} {
+    global levels width
+    mos n $w $l vss vss vss
+    foreach y $levels {
+        rect metal1 0.035 [expr {$y - 0.13}] [expr {$width - 0.035}] [expr {$y + 0.13}]
+        via1 [expr {$width - 0.195}] $y
+    }
 }
 
 proc tap_row {kind net} {
@@ -289,6 +307,14 @@ for {set row 0} {$row < $rows} {incr row} {
     tap n 4.67 $yp
     rect metal1 4.525 $yp 4.815 [expr {$y0 + 3.35}]
 
+    # RBL's contact would face the next column's WBL contact across the edge
+    # on metal1 and li, as the shields are on metal2. A vss pad on the right
+    # shield sits between them on both layers.
+    set xs [expr {$width - 0.165}]
+    rect locali [expr {$xs - 0.085}] [expr {$yn - 0.165}] [expr {$xs + 0.085}] [expr {$yn + 0.165}]
+    mcon $xs $yn
+    via1 $xs $yn 1
+
     # The vdd rail is on metal1, as metal2 carries the bitlines and metal3 the
     # wordlines. The vdd track drops onto it in every row.
     rect metal1 0 [expr {$y0 + 3.2}] $width [expr {$y0 + 3.5}]
@@ -323,7 +349,11 @@ tap_row p vss
 label_at metal2 1.14 [last_via data 1.14] data
 
 # precharge and reference sample, with the RBL loads first to keep RBL short
-set_tracks [dict create vss 2.58 pre 1.14 preb 1.62 vdd 2.10 vref 3.06 ref 3.54 rbl 4.50]
+# The reference node takes the left edge, next to the vss shield and the vref
+# track, so that pre and preb stay a track away from it. A vdd shield at 4.02
+# does the same for RBL.
+set_tracks [dict create vss 2.58 ref 0.66 vref 1.14 vdd 2.10 pre 3.06 preb 3.54 vddr 4.02 rbl 4.50]
+on_track vddr 4.02 $cursor
 set wtop $cursor
 mos p 1.0 0.15 rbl pre vdd
 mos p 0.84 0.15 preb pre vdd
@@ -337,60 +367,78 @@ mos n 0.84 0.15 vref preb ref
 tap_row p vss
 bus pre
 bus vref
-bus vdd 0 4.02
+bus vdd 0 {1.14 4.02}
+on_track vddr 4.02 [expr {$cursor + 0.5}]
 
-# StrongARM: the input pair in halves, ABBA between dummies
-# vdd runs between the ref and RBL tracks, so the two inputs do not couple
-# into each other along the pair.
-set_tracks [dict create vss 0.165 sae 0.66 o1 1.14 o2 1.62 x1 2.10 tail 2.58 x2 3.06 ref 3.54 vdd 4.02 rbl 4.50]
-mos n 1.5 0.4 vss vss vss
-mos n 1.5 0.4 x1 rbl tail
-mos n 1.5 0.4 x2 ref tail
-mos n 1.5 0.4 tail ref x2
-mos n 1.5 0.4 tail rbl x1
-mos n 1.5 0.4 vss vss vss
-mos n 2.0 0.3 o1 o2 x1
-mos n 2.0 0.3 o2 o1 x2
-mos n 1.5 0.15 tail sae vss
-tap_row p vss
-bus sae
-set wtop $cursor
-mos p 0.42 0.15 o1 sae vdd
-mos p 0.42 0.15 o2 sae vdd
-mos p 1.0 0.15 o1 o2 vdd
-mos p 1.0 0.15 o2 o1 vdd
-mos p 0.42 0.15 x1 sae vdd
-mos p 0.42 0.15 x2 sae vdd
-tap_row n vdd
-well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
-bus vdd
+# StrongARM, drawn as mirror images about the tail track: RBL, x1 and o1 on
+# the right, the reference, x2 and o2 on the left. Each half has a vdd shield
+# next to its input and the vss shield at its edge. Where one half's x or o
+# track would end a row earlier, it is drawn on to match the other.
+set centre 2.58
+set_tracks [dict create vss 0.165 ref 0.66 vdd 1.14 x2 2.10 tail 2.58 x1 3.06 vddr 4.02 rbl 4.50]
 
-# reference capacitor: bottom plate on the vss bus, top plate up to the ref track
+# input pair in halves, ABBA between dummies
+set pair_top $cursor
+dummy 1.5 0.4
+mos n 1.5 0.4 x1 rbl tail right
+set x1_top [lindex $levels 1]
+mos n 1.5 0.4 x2 ref tail left
+on_track x2 2.10 $x1_top
+mos n 1.5 0.4 tail ref x2 left
+mos n 1.5 0.4 tail rbl x1 right
+on_track ref 0.66 [last_via rbl 4.50]
+dummy 1.5 0.4
+
+# The reference capacitor sits over the pair, which keeps RBL no longer than
+# the pair needs. Its bottom plate spans the column and covers the two halves
+# alike. The generator puts the capacitor left of the cell's origin, so its
+# strap reaches the right edge shield only, away from the via2 keep-out.
 set cap [device cap_mim_m3_1 $cref $cref {}]
 load $top
-set cursor [expr {$cursor - 0.3}]
-set yref [expr {$cursor - 0.2}]
-via2 3.54 $yref
-on_track ref 3.54 $yref
-via3 3.54 $yref
-set cy [expr {$yref - 2.0 - $cref / 2.0}]
-load $top
-box [um 2.6] [um $cy] [um 2.6] [um $cy]
+set cy [expr {($pair_top + $cursor) / 2.0}]
+set yref [expr {$cy + $cref / 2.0 + 1.85}]
+via2 0.66 $yref
+via3 0.66 $yref
+box [um $centre] [um $cy] [um $centre] [um $cy]
 getcell $cap child 0 0
 select clear
-rect metal4 2.2 $cy 2.6 $yref
-rect metal4 2.2 [expr {$yref - 0.25}] 3.79 [expr {$yref + 0.25}]
+rect metal4 [expr {$centre - 0.4}] $cy $centre $yref
+rect metal4 0.41 [expr {$yref - 0.25}] $centre [expr {$yref + 0.25}]
 rect metal3 0 [expr {$cy - 0.3}] $width [expr {$cy + 0.3}]
-via2 0.165 $cy
 via2 [expr {$width - 0.165}] $cy
 label_at metal3 0.2 $cy vss
-set cursor [expr {$cy - $cref / 2.0 - 1.2}]
-bus vdd 0 2.10
+
+# latch pair, tail switch and resets
+# The tail switch has one gate contact, so its sae strap crosses o2 alone. The
+# right-hand sae track starts at the same level as the left one.
+set_tracks [dict create vss 0.165 sae 0.66 vdd 1.14 o2 1.62 x2 2.10 tail 2.58 x1 3.06 o1 3.54 vddr 4.02 saer 4.50]
+mos n 2.0 0.3 o1 o2 x1 left
+on_track o1 3.54 [lindex $levels 0]
+mos n 2.0 0.3 o2 o1 x2 right
+mos n 1.5 0.15 tail sae vss
+on_track saer 4.50 [last_via sae 0.66]
+tap_row p vss
+bus sae 0 4.50
+on_track saer 4.50 [expr {$cursor + 0.5}]
+set wtop $cursor
+mos p 0.42 0.15 o1 saer vddr right
+mos p 0.42 0.15 o2 sae vdd left
+mos p 1.0 0.15 o1 o2 vddr left
+mos p 1.0 0.15 o2 o1 vdd right
+mos p 0.42 0.15 x1 saer vddr right
+mos p 0.42 0.15 x2 sae vdd left
+on_track x1 3.06 [last_via x2 2.10]
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+bus vdd 0 {4.02 2.58}
+on_track vddr 4.02 [expr {$cursor + 0.5}]
 
 # output buffers, NOR latch and driver
-set_tracks [dict create vss 0.165 r 0.66 o1 1.14 o2 1.62 vdd 2.10 s 2.58 q 3.06 qb 3.54 nq 4.02 nqb 4.02 out 4.50]
-set wtop $cursor
-mos p 1.26 0.15 r o1 vdd
+# o1 and o2 keep their tracks, with each buffer's output and latch node beside
+# its own input as a mirror image. The well runs on from the StrongARM's across
+# the vdd bus, as the two would otherwise sit closer than the well spacing.
+set_tracks [dict create vss 0.165 nq 0.66 nqb 0.66 s 1.14 o2 1.62 qb 2.10 vdd 2.58 q 3.06 o1 3.54 r 4.02 out 4.50]
+mos p 1.26 0.15 r o1 vdd right
 mos p 1.26 0.15 s o2 vdd
 mos p 2.0 0.15 q qb nq
 mos p 2.0 0.15 nq r vdd
@@ -400,8 +448,9 @@ mos p 1.68 0.15 out qb vdd
 tap_row n vdd
 well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
 set cursor [expr {$cursor - 0.3}]
-mos n 0.64 0.15 r o1 vss
+mos n 0.64 0.15 r o1 vss right
 mos n 0.64 0.15 s o2 vss
+on_track o1 3.54 [last_via o2 1.62]
 mos n 0.64 0.15 q r vss
 mos n 0.64 0.15 q qb vss
 mos n 0.64 0.15 qb s vss
