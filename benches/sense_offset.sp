@@ -35,7 +35,7 @@ vsae sae_source 0 pwl 0 0 3.5n 0 3.6n {vdd} 10n {vdd} 10.1n 0
 rsae sae_source sae 200
 
 * columns
-* Each RBL carries the drawn column's 21.6 fF of bitline wiring beside its cells.
+* Each RBL carries the drawn column's 24.7 fF of bitline wiring beside its cells.
 * Each RBL precharges to vref_level plus its own step and floats once pre
 * rises. The step sources are set by the search below. The nodesets hold
 * every amplifier near its reset state, because the operating point of
@@ -44,7 +44,7 @@ rsae sae_source sae 200
 vstep0 level_source0 vref_source 0
 rlevel0 level_source0 level0 100
 xpre0 pre rbl0 level0 precharge
-cwire0 rbl0 0 21.6f
+cwire0 rbl0 0 24.7f
 xload0 rbl0 vdd idle_cells
 xsa0 rbl0 vref pre sae out0 vdd 0 sense_amp
 cout0 out0 0 10f
@@ -53,7 +53,7 @@ cout0 out0 0 10f
 vstep1 level_source1 vref_source 0
 rlevel1 level_source1 level1 100
 xpre1 pre rbl1 level1 precharge
-cwire1 rbl1 0 21.6f
+cwire1 rbl1 0 24.7f
 xload1 rbl1 vdd idle_cells
 xsa1 rbl1 vref pre sae out1 vdd 0 sense_amp
 cout1 out1 0 10f
@@ -62,7 +62,7 @@ cout1 out1 0 10f
 vstep2 level_source2 vref_source 0
 rlevel2 level_source2 level2 100
 xpre2 pre rbl2 level2 precharge
-cwire2 rbl2 0 21.6f
+cwire2 rbl2 0 24.7f
 xload2 rbl2 vdd idle_cells
 xsa2 rbl2 vref pre sae out2 vdd 0 sense_amp
 cout2 out2 0 10f
@@ -71,7 +71,7 @@ cout2 out2 0 10f
 vstep3 level_source3 vref_source 0
 rlevel3 level_source3 level3 100
 xpre3 pre rbl3 level3 precharge
-cwire3 rbl3 0 21.6f
+cwire3 rbl3 0 24.7f
 xload3 rbl3 vdd idle_cells
 xsa3 rbl3 vref pre sae out3 vdd 0 sense_amp
 cout3 out3 0 10f
@@ -80,7 +80,7 @@ cout3 out3 0 10f
 vstep4 level_source4 vref_source 0
 rlevel4 level_source4 level4 100
 xpre4 pre rbl4 level4 precharge
-cwire4 rbl4 0 21.6f
+cwire4 rbl4 0 24.7f
 xload4 rbl4 vdd idle_cells
 xsa4 rbl4 vref pre sae out4 vdd 0 sense_amp
 cout4 out4 0 10f
@@ -89,7 +89,7 @@ cout4 out4 0 10f
 vstep5 level_source5 vref_source 0
 rlevel5 level_source5 level5 100
 xpre5 pre rbl5 level5 precharge
-cwire5 rbl5 0 21.6f
+cwire5 rbl5 0 24.7f
 xload5 rbl5 vdd idle_cells
 xsa5 rbl5 vref pre sae out5 vdd 0 sense_amp
 cout5 out5 0 10f
@@ -98,7 +98,7 @@ cout5 out5 0 10f
 vstep6 level_source6 vref_source 0
 rlevel6 level_source6 level6 100
 xpre6 pre rbl6 level6 precharge
-cwire6 rbl6 0 21.6f
+cwire6 rbl6 0 24.7f
 xload6 rbl6 vdd idle_cells
 xsa6 rbl6 vref pre sae out6 vdd 0 sense_amp
 cout6 out6 0 10f
@@ -107,7 +107,7 @@ cout6 out6 0 10f
 vstep7 level_source7 vref_source 0
 rlevel7 level_source7 level7 100
 xpre7 pre rbl7 level7 precharge
-cwire7 rbl7 0 21.6f
+cwire7 rbl7 0 24.7f
 xload7 rbl7 vdd idle_cells
 xsa7 rbl7 vref pre sae out7 vdd 0 sense_amp
 cout7 out7 0 10f
@@ -116,7 +116,7 @@ cout7 out7 0 10f
 vstep8 level_source8 vref_source 0
 rlevel8 level_source8 level8 100
 xpre8 pre rbl8 level8 precharge
-cwire8 rbl8 0 21.6f
+cwire8 rbl8 0 24.7f
 xload8 rbl8 vdd idle_cells
 xsa8 rbl8 vref pre sae out8 vdd 0 sense_amp
 cout8 out8 0 10f
@@ -125,7 +125,7 @@ cout8 out8 0 10f
 vstep9 level_source9 vref_source 0
 rlevel9 level_source9 level9 100
 xpre9 pre rbl9 level9 precharge
-cwire9 rbl9 0 21.6f
+cwire9 rbl9 0 24.7f
 xload9 rbl9 vdd idle_cells
 xsa9 rbl9 vref pre sae out9 vdd 0 sense_amp
 cout9 out9 0 10f
@@ -134,7 +134,7 @@ cout9 out9 0 10f
 vstep10 level_source10 vref_source 0
 rlevel10 level_source10 level10 100
 xpre10 pre rbl10 level10 precharge
-cwire10 rbl10 0 21.6f
+cwire10 rbl10 0 24.7f
 xload10 rbl10 vdd idle_cells
 xsa10 rbl10 vref pre sae out10 vdd 0 sense_amp
 cout10 out10 0 10f
@@ -143,7 +143,7 @@ cout10 out10 0 10f
 vstep11 level_source11 vref_source 0
 rlevel11 level_source11 level11 100
 xpre11 pre rbl11 level11 precharge
-cwire11 rbl11 0 21.6f
+cwire11 rbl11 0 24.7f
 xload11 rbl11 vdd idle_cells
 xsa11 rbl11 vref pre sae out11 vdd 0 sense_amp
 cout11 out11 0 10f
@@ -152,7 +152,7 @@ cout11 out11 0 10f
 vstep12 level_source12 vref_source 0
 rlevel12 level_source12 level12 100
 xpre12 pre rbl12 level12 precharge
-cwire12 rbl12 0 21.6f
+cwire12 rbl12 0 24.7f
 xload12 rbl12 vdd idle_cells
 xsa12 rbl12 vref pre sae out12 vdd 0 sense_amp
 cout12 out12 0 10f
@@ -161,7 +161,7 @@ cout12 out12 0 10f
 vstep13 level_source13 vref_source 0
 rlevel13 level_source13 level13 100
 xpre13 pre rbl13 level13 precharge
-cwire13 rbl13 0 21.6f
+cwire13 rbl13 0 24.7f
 xload13 rbl13 vdd idle_cells
 xsa13 rbl13 vref pre sae out13 vdd 0 sense_amp
 cout13 out13 0 10f
@@ -170,7 +170,7 @@ cout13 out13 0 10f
 vstep14 level_source14 vref_source 0
 rlevel14 level_source14 level14 100
 xpre14 pre rbl14 level14 precharge
-cwire14 rbl14 0 21.6f
+cwire14 rbl14 0 24.7f
 xload14 rbl14 vdd idle_cells
 xsa14 rbl14 vref pre sae out14 vdd 0 sense_amp
 cout14 out14 0 10f
@@ -179,7 +179,7 @@ cout14 out14 0 10f
 vstep15 level_source15 vref_source 0
 rlevel15 level_source15 level15 100
 xpre15 pre rbl15 level15 precharge
-cwire15 rbl15 0 21.6f
+cwire15 rbl15 0 24.7f
 xload15 rbl15 vdd idle_cells
 xsa15 rbl15 vref pre sae out15 vdd 0 sense_amp
 cout15 out15 0 10f
