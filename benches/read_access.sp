@@ -1,6 +1,10 @@
 * Read access: RWL at 50% to the latched output at 50%, fresh 1 after the RWL coupling
 .include core_harness.spice
 
+* Trapezoidal integration rings on the small latch nodes here and reads 6% late at
+* ss_cold, so this bench integrates with gear.
+.options method=gear
+
 * Read row 6 (a 0) to clear the latches, write a 1 into row 5, then read row 5.
 vgo go_in 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0)
 vrsel6 rsel_in6 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)

@@ -20,7 +20,7 @@ rsae sae_source sae 200
 vstep level_source vref_source pwl 0 {input} 15n {input} 15.1n {-input} 35n {-input} 35.1n {input}
 rlevel level_source level 100
 xpre pre rbl level precharge
-cwire rbl 0 9f
+cwire rbl 0 24.7f
 xcell0 0 vdd vdd vdd rbl vdd 0 bitcell
 xcell1 0 vdd vdd vdd rbl vdd 0 bitcell
 xcell2 0 vdd vdd vdd rbl vdd 0 bitcell

@@ -19,8 +19,9 @@ LOG_NAME = "run.log"
 ZERO_FILES = ("hold_vdd_a.raw", "hold_vdd_b.raw")
 ONE_FILES = ("hold_gnd_a.raw", "hold_gnd_b.raw")
 
-LEVEL_LINE = re.compile(r"^\s*decision_level_v\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-CELL_NAME = re.compile(r"(?:\S*\.)?xcell(\d+)\.sn", re.IGNORECASE)
+LEVEL_LINE = re.compile(r"^\s*decision_level_v(\S*)\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
+NO_LEVEL_LINE = re.compile(r"^.*no decision level.*$", re.IGNORECASE | re.MULTILINE)
+CELL_NAME = re.compile(r"(?:\S*\.)?xcell(\d+)[._]sn", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -29,24 +30,39 @@ class Hold:
     seconds: float
     censored: bool
     source: str
+    start: float = float("nan")
 
 
-def decision_level(log_path):
+def decision_levels(log_path):
+    """Every cell's own decision level, as the bench prints it (decision_level_vN = X)."""
     try:
         text = Path(log_path).read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{log_path}: cannot read log ({error.strerror})") from None
 
-    found = LEVEL_LINE.findall(text)
-    if not found:
-        raise MeasurementError(f"{log_path}: no 'decision_level_v = X' line")
-    try:
-        level = float(found[-1])
-    except ValueError:
-        level = float("nan")
-    if not np.isfinite(level):
-        raise MeasurementError(f"{log_path}: decision level {found[-1]!r} is not a finite number")
-    return level
+    refused = NO_LEVEL_LINE.search(text)
+    if refused:
+        raise MeasurementError(f"{log_path}: the bench found no level ({refused.group(0).strip()!r})")
+
+    levels = {}
+    for suffix, value in LEVEL_LINE.findall(text):
+        if not suffix.isdigit() or int(suffix) >= CELLS:
+            raise MeasurementError(f"{log_path}: 'decision_level_v{suffix}' names no cell of 0 to {CELLS - 1}")
+        cell = int(suffix)
+        if cell in levels:
+            raise MeasurementError(f"{log_path}: cell {cell} has more than one decision level")
+        try:
+            level = float(value)
+        except ValueError:
+            level = float("nan")
+        if not np.isfinite(level):
+            raise MeasurementError(f"{log_path}: decision level of cell {cell} ({value.strip()!r}) is not a finite number")
+        levels[cell] = level
+
+    missing = [cell for cell in range(CELLS) if cell not in levels]
+    if missing:
+        raise MeasurementError(f"{log_path}: no decision level for cells {missing}")
+    return levels
 
 
 def cell_vectors(raw):
@@ -68,8 +84,8 @@ def cell_vectors(raw):
     return cells
 
 
-def hold_times(raw, level, direction):
-    """Retention of every cell in the run that starts on the held side of the level."""
+def hold_times(raw, levels, direction):
+    """Retention of every cell in the run that starts on the held side of its own level."""
     time = raw.vector("time")
     start = time[0]
     length = time[-1] - start
@@ -78,14 +94,15 @@ def hold_times(raw, level, direction):
 
     holds = []
     for cell, voltage in sorted(cell_vectors(raw).items()):
+        level = levels[cell]
         held = voltage[0] < level if direction == "rising" else voltage[0] > level
         if not held:
             continue
         crossing = first_crossing(time, voltage, level, direction)
         if crossing is None:
-            holds.append(Hold(cell, length, True, raw.path.name))
+            holds.append(Hold(cell, length, True, raw.path.name, voltage[0]))
         else:
-            holds.append(Hold(cell, crossing - start, False, raw.path.name))
+            holds.append(Hold(cell, crossing - start, False, raw.path.name, voltage[0]))
     return holds
 
 
@@ -108,18 +125,32 @@ def check_coverage(holds, state):
         )
 
 
-def figures(zeros, ones):
+def figures(zeros, ones, levels):
     zeros, ones = list(zeros), list(ones)
     check_coverage(zeros, "0")
     check_coverage(ones, "1")
 
-    overall = worst(zeros + ones)
+    # a tie goes to the lower cell, then to state 0
+    worst_zero, worst_one = worst(zeros), worst(ones)
+    state = 1 if (worst_one.seconds, worst_one.cell) < (worst_zero.seconds, worst_zero.cell) else 0
+    overall = worst_one if state else worst_zero
+
+    spread = [levels[cell] for cell in range(CELLS)]
     return {
         "retention_us": overall.seconds * 1e6,
-        "retention_zero_us": worst(zeros).seconds * 1e6,
-        "retention_one_us": worst(ones).seconds * 1e6,
+        "retention_zero_us": worst_zero.seconds * 1e6,
+        "retention_one_us": worst_one.seconds * 1e6,
         "retention_median_zero_us": float(np.median([hold.seconds for hold in zeros])) * 1e6,
+        "retention_median_one_us": float(np.median([hold.seconds for hold in ones])) * 1e6,
         "worst_cell": overall.cell,
+        "worst_state": state,
+        "worst_cell_level_v": levels[overall.cell],
+        "level_lowest_v": min(spread),
+        "level_highest_v": max(spread),
+        "written_zero_highest_v": max(hold.start for hold in zeros),
+        "written_one_lowest_v": min(hold.start for hold in ones),
+        "written_lowest_v": min(hold.start for hold in zeros + ones),
+        "written_highest_v": max(hold.start for hold in zeros + ones),
     }
 
 
@@ -130,7 +161,7 @@ def censored_notes(holds):
         censored = [hold for hold in timed if hold.censored]
         if censored:
             notes.append(
-                f"{len(censored)} of {len(timed)} cells in {source} never crossed the decision level, so their "
+                f"{len(censored)} of {len(timed)} cells in {source} never crossed their decision level, so their "
                 f"retention is given as the run length of {censored[0].seconds * 1e6:.6g} us, a lower bound"
             )
     return notes
@@ -138,10 +169,10 @@ def censored_notes(holds):
 
 def measure_folder(folder):
     folder = Path(folder)
-    level = decision_level(folder / LOG_NAME)
-    zeros = [hold for name in ZERO_FILES for hold in hold_times(read_raw(folder / name), level, "rising")]
-    ones = [hold for name in ONE_FILES for hold in hold_times(read_raw(folder / name), level, "falling")]
-    return figures(zeros, ones), censored_notes(zeros + ones)
+    levels = decision_levels(folder / LOG_NAME)
+    zeros = [hold for name in ZERO_FILES for hold in hold_times(read_raw(folder / name), levels, "rising")]
+    ones = [hold for name in ONE_FILES for hold in hold_times(read_raw(folder / name), levels, "falling")]
+    return figures(zeros, ones, levels), censored_notes(zeros + ones)
 
 
 def main(argv=None):

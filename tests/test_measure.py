@@ -10,15 +10,17 @@ import pytest
 
 from measure import MeasurementError
 from measure.rawfile import RawFile, read_raw
-from measure.retention import Hold, decision_level, figures, hold_times, main, measure_folder, worst
+from measure.retention import Hold, decision_levels, figures, hold_times, main, measure_folder, worst
 from measure.waveform import first_crossing
 
 REPO = Path(__file__).resolve().parent.parent
 VDD = 1.8
 TAU = 2e-6
 
-# RC column for the end-to-end runs
 LEVEL = 1.2
+
+# RC column for the end-to-end runs, each cell with its own decision level
+LEVELS = [0.9 + 0.03 * ((5 * cell + 2) % 16) for cell in range(16)]
 CAPACITANCE = 1e-12
 RUN_LENGTH = 6e-6
 R_ZERO = [1e6 * (1 + 0.2 * ((cell + 7) % 16)) for cell in range(16)]
@@ -41,8 +43,7 @@ c1 sn 0 {capacitance} ic={{vdd*bit}}
 vwbl wbl 0 {{wbl_level}}
 xcol wbl col
 .control
-let decision_level_v = {level}
-print decision_level_v
+{levels}
 tran 10n {run_length} uic
 write hold_vdd_a.raw {vectors}
 alterparam pattern=1
@@ -71,22 +72,40 @@ def column_deck():
         for cell in range(16)
     )
     vectors = " ".join(f"v(xcol.xcell{cell}.sn)" for cell in range(16))
+    levels = "\n".join(
+        f"let decision_level_v{cell} = {LEVELS[cell]:g}\nprint decision_level_v{cell}" for cell in range(16)
+    )
     return DECK.format(
-        vdd=VDD, capacitance=CAPACITANCE, level=LEVEL, run_length=RUN_LENGTH, cells=cells, vectors=vectors
+        vdd=VDD, capacitance=CAPACITANCE, levels=levels, run_length=RUN_LENGTH, cells=cells, vectors=vectors
     )
 
 
 def expected_figures():
-    zero = np.minimum(np.array(R_ZERO) * CAPACITANCE * np.log(VDD / (VDD - LEVEL)), RUN_LENGTH)
-    one = np.minimum(np.array(R_ONE) * CAPACITANCE * np.log(VDD / LEVEL), RUN_LENGTH)
+    levels = np.array(LEVELS)
+    zero = np.minimum(np.array(R_ZERO) * CAPACITANCE * np.log(VDD / (VDD - levels)), RUN_LENGTH)
+    one = np.minimum(np.array(R_ONE) * CAPACITANCE * np.log(VDD / levels), RUN_LENGTH)
     both = np.concatenate([zero, one])
+    worst = int(np.argmin(both))
     return {
         "retention_us": both.min() * 1e6,
         "retention_zero_us": zero.min() * 1e6,
         "retention_one_us": one.min() * 1e6,
         "retention_median_zero_us": np.median(zero) * 1e6,
-        "worst_cell": int(np.argmin(both)) % 16,
+        "retention_median_one_us": np.median(one) * 1e6,
+        "worst_cell": worst % 16,
+        "worst_state": worst // 16,
+        "worst_cell_level_v": LEVELS[worst % 16],
+        "level_lowest_v": levels.min(),
+        "level_highest_v": levels.max(),
+        "written_zero_highest_v": 0.0,
+        "written_one_lowest_v": VDD,
+        "written_lowest_v": 0.0,
+        "written_highest_v": VDD,
     }
+
+
+def level_log(levels):
+    return "".join(f"decision_level_v{cell} = {level:.10e}\n" for cell, level in levels)
 
 
 @pytest.fixture(scope="session")
@@ -173,12 +192,37 @@ def test_hold_times_start_at_first_point():
     names = ["time"] + [f"xcell{cell}.sn" for cell in range(16)]
     raw = RawFile(Path("ramps.raw"), "", "", names, np.column_stack([time] + nodes))
 
-    holds = {hold.cell: hold for hold in hold_times(raw, LEVEL, "rising")}
+    levels = [LEVEL + 0.01 * cell for cell in range(16)]
+    holds = {hold.cell: hold for hold in hold_times(raw, levels, "rising")}
     assert sorted(holds) == list(range(0, 16, 2))
-    assert holds[4].seconds == pytest.approx(LEVEL / (0.3e6 * 5), rel=1e-9)
+    assert holds[4].seconds == pytest.approx(1.24 / (0.3e6 * 5), rel=1e-9)
+    assert holds[6].seconds == pytest.approx(1.26 / (0.3e6 * 7), rel=1e-9)
     assert not holds[4].censored
     assert holds[0].censored and holds[0].seconds == pytest.approx(10e-6, rel=1e-9)
-    assert all(hold.censored for hold in hold_times(raw, LEVEL, "falling"))
+    assert all(hold.censored for hold in hold_times(raw, levels, "falling"))
+
+
+def test_each_cell_is_timed_to_its_own_level():
+    # two cells decaying alike from vdd, with levels 0.6 and 1.2 V
+    time = np.linspace(0, 10e-6, 1001)
+    decay = VDD * np.exp(-time / TAU)
+    names = ["time"] + [f"xcell{cell}.sn" for cell in range(16)]
+    raw = RawFile(Path("decay.raw"), "", "", names, np.column_stack([time] + [decay] * 16))
+    levels = [1.2] * 16
+    levels[3] = 0.6
+
+    holds = {hold.cell: hold for hold in hold_times(raw, levels, "falling")}
+    assert holds[3].seconds == pytest.approx(TAU * np.log(VDD / 0.6), rel=1e-3)
+    assert holds[5].seconds == pytest.approx(TAU * np.log(VDD / 1.2), rel=1e-3)
+    assert holds[3].start == pytest.approx(VDD)
+
+
+def test_extracted_node_names_are_read():
+    time = np.linspace(0, 10e-6, 101)
+    names = ["time"] + [f"v(xcol.xcell{cell}_sn)" for cell in range(16)]
+    values = np.column_stack([time] + [np.full_like(time, VDD) for _ in range(16)])
+    raw = RawFile(Path("extracted.raw"), "", "", names, values)
+    assert [hold.cell for hold in hold_times(raw, [LEVEL] * 16, "falling")] == list(range(16))
 
 
 # worst-case picks
@@ -188,17 +232,35 @@ def test_worst_does_not_depend_on_order():
     assert worst(holds) == worst(holds[::-1]) == holds[1]
 
 
-@pytest.mark.parametrize("zero_offset, one_offset, worst_cell", [(20, 30, 9), (40, 30, 13)])
-def test_figures_do_not_depend_on_order(zero_offset, one_offset, worst_cell):
-    zeros = [Hold(cell, (zero_offset + (5 * cell + 3) % 16) * 1e-6, False, "a") for cell in range(16)]
-    ones = [Hold(cell, (one_offset + (7 * cell + 5) % 16) * 1e-6, False, "b") for cell in range(16)]
+@pytest.mark.parametrize(
+    "zero_offset, one_offset, worst_cell, worst_state", [(20, 30, 9, 0), (40, 30, 13, 1)]
+)
+def test_figures_do_not_depend_on_order(zero_offset, one_offset, worst_cell, worst_state):
+    zeros = [Hold(cell, (zero_offset + (5 * cell + 3) % 16) * 1e-6, False, "a", 0.01 * cell) for cell in range(16)]
+    ones = [Hold(cell, (one_offset + (7 * cell + 5) % 16) * 1e-6, False, "b", 1.7 + 0.01 * cell) for cell in range(16)]
+    levels = {cell: 1.0 + 0.01 * ((3 * cell + 4) % 16) for cell in range(16)}
+    reversed_levels = dict(reversed(list(levels.items())))
 
-    forward = figures(zeros, ones)
-    assert figures(zeros[::-1], ones[::-1]) == forward
+    forward = figures(zeros, ones, levels)
+    assert figures(zeros[::-1], ones[::-1], reversed_levels) == forward
     assert forward["worst_cell"] == worst_cell
+    assert forward["worst_state"] == worst_state
+    assert forward["worst_cell_level_v"] == levels[worst_cell]
     assert forward["retention_zero_us"] == pytest.approx(zero_offset)
     assert forward["retention_one_us"] == pytest.approx(one_offset)
     assert forward["retention_us"] == pytest.approx(min(zero_offset, one_offset))
+    assert forward["level_lowest_v"] == pytest.approx(1.0)
+    assert forward["level_highest_v"] == pytest.approx(1.15)
+    assert forward["written_zero_highest_v"] == pytest.approx(0.15)
+    assert forward["written_one_lowest_v"] == pytest.approx(1.7)
+
+
+def test_equal_worst_goes_to_lower_cell_then_state_zero():
+    zeros = [Hold(cell, 50e-6, False, "a", 0.0) for cell in range(16)]
+    ones = [Hold(cell, 50e-6, False, "b", 1.8) for cell in range(16)]
+    levels = dict.fromkeys(range(16), 1.1)
+    assert figures(zeros, ones, levels)["worst_state"] == 0
+    assert figures(ones[::-1], zeros[::-1], levels)["worst_cell"] == 0
 
 
 def test_cell_timed_twice_fails(run_folder):
@@ -268,18 +330,46 @@ def test_value_that_is_not_finite_fails(run_folder):
         read_raw(run_folder / "hold_vdd_b.raw")
 
 
+def test_levels_are_read_per_cell(tmp_path):
+    levels = [(cell, 0.85 + 0.02 * cell) for cell in range(16)]
+    (tmp_path / "run.log").write_text("other = 1\n" + level_log(levels[::-1]) + "decision_level_lowest_v = 0.85\n")
+    assert decision_levels(tmp_path / "run.log") == pytest.approx(dict(levels))
+
+
+GOOD_LEVELS = [(cell, 1.0 + 0.01 * cell) for cell in range(16)]
+
+
 @pytest.mark.parametrize(
-    "log", ["", "decision_level = 0.9\n", "decision_level_v = nan\n", "decision_level_v = failed\n"]
+    "log",
+    [
+        "",
+        "decision_level_v = 0.9\n",
+        level_log(GOOD_LEVELS[:7] + GOOD_LEVELS[8:]),
+        level_log(GOOD_LEVELS[:-1]) + "decision_level_v15 =\n",
+        level_log(GOOD_LEVELS[:-1]) + "decision_level_v15 = failed\n",
+        level_log(GOOD_LEVELS[:-1]) + "decision_level_v15 = nan\n",
+        level_log(GOOD_LEVELS[:-1]) + "decision_level_v15 = 1.1e+0x\n",
+        level_log(GOOD_LEVELS) + "decision_level_v2 = 1.0\n",
+        level_log(GOOD_LEVELS) + "decision_level_v16 = 1.0\n",
+        level_log(GOOD_LEVELS) + "decision_level_vx = 1.0\n",
+        level_log(GOOD_LEVELS) + "no decision level for cell 4: its bracket is pinned at a rail\n",
+        level_log(GOOD_LEVELS)[:-25],
+    ],
+    ids=[
+        "empty", "single level", "cell without level", "no value", "word", "nan", "garbled number",
+        "cell twice", "cell out of range", "no cell number", "pinned", "truncated",
+    ],
 )
 def test_bad_decision_level_fails(tmp_path, log):
     (tmp_path / "run.log").write_text(log)
     with pytest.raises(MeasurementError):
-        decision_level(tmp_path / "run.log")
+        decision_levels(tmp_path / "run.log")
 
 
-def test_last_decision_level_is_used(tmp_path):
-    (tmp_path / "run.log").write_text("decision_level_v = 0.4\nother = 1\ndecision_level_v = 8.5e-01\n")
-    assert decision_level(tmp_path / "run.log") == 0.85
+def test_missing_level_fails_the_command(run_folder, capsys):
+    edit(run_folder / "run.log", "decision_level_v9 =", "decision_level_v9 :")
+    assert main([str(run_folder)]) != 0
+    assert "[9]" in capsys.readouterr().err
 
 
 # end to end
@@ -300,7 +390,7 @@ def test_retention_command_on_rc_column(hold_runs):
     assert measured.keys() == expected.keys()
     assert measured["worst_cell"] == expected["worst_cell"]
     for name in expected:
-        assert measured[name] == pytest.approx(expected[name], rel=2e-3), name
+        assert measured[name] == pytest.approx(expected[name], rel=2e-3, abs=1e-3), name
 
     notes = [line for line in result.stdout.splitlines() if "never crossed" in line]
     assert len(notes) == 2

@@ -1,0 +1,269 @@
+Crossings
+=========
+
+The locked corners pair slow with cold and fast with hot, each at one supply. The
+specification's ranges (1.4 to 1.8 V, 0 to 70 C) also allow the crossings below, so each
+block's shortest bench was run once at each of them, outside CI. The runs use the drawn
+column (extracted capacitance) where a bench places it and the schematics of the other
+blocks, with no mismatch unless samples are given.
+
+Scratch corners
+---------------
+
+The corners that the lock lacks come from a scratch configuration that includes the
+macro's configuration and adds them. Passives are nominal unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - ss_cold (locked)
+     - ss
+     - 1.4
+     - 0
+     - high
+   * - ff_70c_1v4
+     - ff
+     - 1.4
+     - 70
+     - low
+   * - sf_cold (locked), sf_0c_1v8
+     - sf
+     - 1.4, 1.8
+     - 0
+     - nominal
+   * - sf_70c_1v4, sf_70c_1v8
+     - sf
+     - 1.4, 1.8
+     - 70
+     - nominal
+   * - fs_0c_1v4, fs_0c_1v8
+     - fs
+     - 1.4, 1.8
+     - 0
+     - nominal
+   * - fs_hot (locked), fs_70c_1v8
+     - fs
+     - 1.4, 1.8
+     - 70
+     - nominal
+   * - ff_70c_1v4_passives_high
+     - ff
+     - 1.4
+     - 70
+     - high
+   * - ss_0c_1v4_passives_low
+     - ss
+     - 1.4
+     - 0
+     - low
+
+Results
+-------
+
+Node is the storage-node capacitance in hold and leakage the current into a stored 0 with
+WBL at vdd (bitcell_char). Write is write_ns and access is access_ns, both held by the
+specification to 5 and 10 ns at ss_cold. Resolve is the sense amplifier's time from SAE to
+its output for a 50 mV input, rising and falling (sense_amp_speed). Retention is the
+nominal cell's figure, the worst of its 16 cells (retention_us), with its decision level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node (fF)
+     - Leakage (pA)
+     - Write (ns)
+     - Access (ns)
+     - Resolve (ns)
+     - Retention (us)
+     - Level (V)
+     - Command
+   * - ss_cold
+     - 2.96
+     - 1.33
+     - 1.43
+     - 2.36
+     - 0.66, 0.99
+     - 1524
+     - 1.012
+     - A ss_cold, R1
+   * - ff_70c_1v4
+     - 2.53
+     - 2.98
+     - 0.82
+     - 1.15
+     - 0.46, 0.58
+     - 598
+     - 0.905 to 0.913
+     - A ff_70c_1v4, R2 ff_70c_1v4
+   * - sf_cold
+     - 2.57
+     - 1.39
+     - 1.39
+     - 1.74
+     - 0.53, 0.86
+     -
+     -
+     - A sf_cold
+   * - sf_0c_1v8
+     - 2.48
+     - 2.10
+     - 0.60
+     - 0.93
+     - **fails**, 50 mV read as 1 in all three reads
+     -
+     -
+     - A sf_0c_1v8
+   * - sf_70c_1v4
+     - 2.63
+     - 4.14
+     - 1.13
+     - 1.56
+     - 0.51, 0.77
+     - 336
+     - 0.874 to 0.936
+     - A sf_70c_1v4, R2 sf_70c_1v4
+   * - sf_70c_1v8
+     - 2.53
+     - 4.75
+     - 0.60
+     - 0.90
+     - **fails**, 50 mV read as 1 in all three reads
+     - 604
+     - 0.918 to 0.927
+     - A sf_70c_1v8, R2 sf_70c_1v8
+   * - fs_0c_1v4
+     - 2.86
+     - 1.31
+     - 1.01
+     - 1.99
+     - 0.59, 0.75
+     -
+     -
+     - A fs_0c_1v4
+   * - fs_0c_1v8
+     - 2.78
+     - 2.01
+     - 0.54
+     - 1.03
+     - 0.31, 0.43
+     -
+     -
+     - A fs_0c_1v8
+   * - fs_hot
+     - 2.92
+     - 1.94
+     - 0.93
+     - 1.80
+     - 0.59, 0.74
+     - 1036
+     - 1.043 to 1.051
+     - A fs_hot, R2 fs_hot
+   * - fs_70c_1v8
+     - 2.84
+     - 2.61
+     - 0.55
+     - 0.97
+     - 0.33, 0.45
+     - 1842
+     - 1.134 to 1.144
+     - A fs_70c_1v8, R2 fs_70c_1v8
+   * - ff_70c_1v4_passives_high
+     - 2.53
+     - 2.98
+     - 0.82
+     - 1.11
+     - **fails**, the first +50 mV read as 1
+     - 598
+     - 0.905
+     - A ff_70c_1v4_passives_high, R2 ff_70c_1v4_passives_high
+   * - ss_0c_1v4_passives_low
+     - 2.96
+     - 1.33
+     - 1.43
+     - 2.36
+     - 0.68, 0.84
+     -
+     -
+     - A ss_0c_1v4_passives_low
+
+The commands, with CORNER as given in the last column:
+
+- A: ``signoff sim build/cross/cross.toml bitcell_char write_time read_access sense_amp_speed --corner CORNER -j 1``.
+  The twelve corners ran as one command with the corners joined by commas (498 s of wall
+  time for all 48 runs).
+- R1: ``signoff sim signoff/coop.toml retention --corner ss_cold --samples 0 -j 1`` (138 s).
+- R2: ``signoff sim build/cross/cross.toml retention --corner CORNER --samples 0 -j 1``.
+  Six corners ran as one command (780 s for six runs).
+
+Mismatch runs
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Value
+     - Command
+   * - Sense amplifier offset, 40 samples, mean and sigma (mV)
+     - ss_cold
+     - -5.1 and 6.2
+     - ``signoff sim signoff/coop.toml sense_offset --corner ss_cold,ff_hot -j 1``
+   * - Sense amplifier offset, 40 samples, mean and sigma (mV)
+     - ff_hot (1.8 V)
+     - -39.7 and 8.6
+     - same command
+   * - Retention, worst of 40 samples (us)
+     - ff_hot, 1.4 V
+     - 232.9
+     - ``signoff sim signoff/coop.toml retention -j 3``
+   * - Retention, worst of 40 samples (us)
+     - sf_70c_1v4
+     - 139.6
+     - ``signoff sim build/cross/cross.toml retention --corner sf_70c_1v4 --at vdd=1.4 -j 4``
+   * - Retention, median of 640 cells (us)
+     - ff_hot, 1.4 V
+     - 610
+     - first retention command
+   * - Retention, median of 640 cells (us)
+     - sf_70c_1v4
+     - 399
+     - second retention command
+
+The sf run was made after the replica's bitline load had moved from 43 to 48 fF, while every
+other run here has 43 fF. On the same corner its nominal cell gives 372 us against 336 us
+with 43 fF. fs_hot was run without mismatch only.
+
+The offset's sigma meets the specification's 15 mV at both corners. Its mean at ff_hot is
+-40 mV, against -5 mV at ss_cold, so the systematic shift that the sampled reference was meant
+to cancel is back at the fast corner. It is not held by a row, but it moves the decision
+level at ff_hot by the same amount.
+
+What stops working
+------------------
+
+The sense amplifier's speed bench fails at three crossings: at sf with 1.8 V (0 and 70 C)
+it reads every input as 1, +50 mV included, and at ff, 70 C, 1.4 V with passives high it
+reads the first +50 mV input as 1. In both cases the amplifier resolves 50 mV in the wrong
+direction, so it has more than 50 mV of systematic offset in that bench. The bench loads
+RBL with a schematic bitline, while the reference capacitor is now sized to the drawn RBL
+of 32.6 fF. Unequal kickback from the two inputs is the likely cause, and it was not
+confirmed by a run. Read access on the drawn column passes at the same corners.
+
+Within a nominal column at sf_70c_1v4 the sixteen identical cells find decision levels from
+0.874 to 0.936 V, and at ff_70c_1v4 from 0.905 to 0.913 V, while tt gives one level for
+every cell. The read decision of a cell therefore depends on the rows read before it or on
+the levels of the unselected cells by up to 60 mV at sf, 70 C and 1.4 V. The cause was not
+isolated.
+
+Every other figure stays within the specification's limits at every crossing. The worst
+retention at 1.4 V and 70 C is at sf, both for the nominal cell (336 us, against 598 us at
+ff and 1036 us at fs) and for the worst of 40 samples (139.6 us, against 232.9 us at ff),
+because a 1 held against WBL at ground leaks mainly through the write PMOS. Every figure
+still meets the specification's 10 us and the stretch goal of 40 us.
