@@ -10,86 +10,64 @@ vref vref_source 0 {vref_level}
 rvref vref_source vref 10k
 xdecap vref 0 vref_decap
 
-* Row r is accessed in the cycle that rises at 5 + 20r ns, high for 10 ns. A search
-* run reads the 16 rows in turn with every WBL at vdd. A hold run writes the
-* checkerboard (0 in the even rows for phase 0, in the odd rows for phase 1), then
-* WBL goes to the hold level at the next rising edge, 325 ns.
+* A search run reads row r in the cycle that rises at 5 + 12r ns, high for 7 ns,
+* with every WBL at vdd. The decision falls within 5 ns of the rising edge at every
+* corner, so the short cycles change no read and save 40% of the search. A hold run
+* writes the even rows at 5 ns and the odd rows at 25 ns, each for a 10 ns high half
+* (0 in the even rows for phase 0, in the odd rows for phase 1), and WBL goes to the
+* hold level at the next rising edge, 45 ns.
 .param searching=1 phase=0 hold_data=1
-.param bit0 = {(0+phase) % 2}
-.param bit1 = {(1+phase) % 2}
-.param bit2 = {(2+phase) % 2}
-.param bit3 = {(3+phase) % 2}
-.param bit4 = {(4+phase) % 2}
-.param bit5 = {(5+phase) % 2}
-.param bit6 = {(6+phase) % 2}
-.param bit7 = {(7+phase) % 2}
-.param bit8 = {(8+phase) % 2}
-.param bit9 = {(9+phase) % 2}
-.param bit10 = {(10+phase) % 2}
-.param bit11 = {(11+phase) % 2}
-.param bit12 = {(12+phase) % 2}
-.param bit13 = {(13+phase) % 2}
-.param bit14 = {(14+phase) % 2}
-.param bit15 = {(15+phase) % 2}
-.param data0 = {searching ? vdd : vdd*bit0}
-.param data1 = {searching ? vdd : vdd*bit1}
-.param data2 = {searching ? vdd : vdd*bit2}
-.param data3 = {searching ? vdd : vdd*bit3}
-.param data4 = {searching ? vdd : vdd*bit4}
-.param data5 = {searching ? vdd : vdd*bit5}
-.param data6 = {searching ? vdd : vdd*bit6}
-.param data7 = {searching ? vdd : vdd*bit7}
-.param data8 = {searching ? vdd : vdd*bit8}
-.param data9 = {searching ? vdd : vdd*bit9}
-.param data10 = {searching ? vdd : vdd*bit10}
-.param data11 = {searching ? vdd : vdd*bit11}
-.param data12 = {searching ? vdd : vdd*bit12}
-.param data13 = {searching ? vdd : vdd*bit13}
-.param data14 = {searching ? vdd : vdd*bit14}
-.param data15 = {searching ? vdd : vdd*bit15}
+.param bit_even = {phase}
+.param bit_odd = {1 - phase}
+.param bit0 = {bit_even}
+.param bit1 = {bit_odd}
+.param bit2 = {bit_even}
+.param bit3 = {bit_odd}
+.param bit4 = {bit_even}
+.param bit5 = {bit_odd}
+.param bit6 = {bit_even}
+.param bit7 = {bit_odd}
+.param bit8 = {bit_even}
+.param bit9 = {bit_odd}
+.param bit10 = {bit_even}
+.param bit11 = {bit_odd}
+.param bit12 = {bit_even}
+.param bit13 = {bit_odd}
+.param bit14 = {bit_even}
+.param bit15 = {bit_odd}
 .param hold_level = {searching ? vdd : vdd*hold_data}
 
 * cycle stimulus through the controller's output buffers
-vgo go_in 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 9.9n 20n 16)
-vrsel0 rsel_in0 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 9.9n 1)
-vrsel1 rsel_in1 0 pulse(0 {vdd*searching} 25n 0.1n 0.1n 9.9n 1)
-vrsel2 rsel_in2 0 pulse(0 {vdd*searching} 45n 0.1n 0.1n 9.9n 1)
-vrsel3 rsel_in3 0 pulse(0 {vdd*searching} 65n 0.1n 0.1n 9.9n 1)
-vrsel4 rsel_in4 0 pulse(0 {vdd*searching} 85n 0.1n 0.1n 9.9n 1)
-vrsel5 rsel_in5 0 pulse(0 {vdd*searching} 105n 0.1n 0.1n 9.9n 1)
-vrsel6 rsel_in6 0 pulse(0 {vdd*searching} 125n 0.1n 0.1n 9.9n 1)
-vrsel7 rsel_in7 0 pulse(0 {vdd*searching} 145n 0.1n 0.1n 9.9n 1)
-vrsel8 rsel_in8 0 pulse(0 {vdd*searching} 165n 0.1n 0.1n 9.9n 1)
-vrsel9 rsel_in9 0 pulse(0 {vdd*searching} 185n 0.1n 0.1n 9.9n 1)
-vrsel10 rsel_in10 0 pulse(0 {vdd*searching} 205n 0.1n 0.1n 9.9n 1)
-vrsel11 rsel_in11 0 pulse(0 {vdd*searching} 225n 0.1n 0.1n 9.9n 1)
-vrsel12 rsel_in12 0 pulse(0 {vdd*searching} 245n 0.1n 0.1n 9.9n 1)
-vrsel13 rsel_in13 0 pulse(0 {vdd*searching} 265n 0.1n 0.1n 9.9n 1)
-vrsel14 rsel_in14 0 pulse(0 {vdd*searching} 285n 0.1n 0.1n 9.9n 1)
-vrsel15 rsel_in15 0 pulse(0 {vdd*searching} 305n 0.1n 0.1n 9.9n 1)
-vwsel0 wsel_in0 0 pulse(0 {vdd*(1-searching)} 5n 0.1n 0.1n 9.9n 1)
-vwsel1 wsel_in1 0 pulse(0 {vdd*(1-searching)} 25n 0.1n 0.1n 9.9n 1)
-vwsel2 wsel_in2 0 pulse(0 {vdd*(1-searching)} 45n 0.1n 0.1n 9.9n 1)
-vwsel3 wsel_in3 0 pulse(0 {vdd*(1-searching)} 65n 0.1n 0.1n 9.9n 1)
-vwsel4 wsel_in4 0 pulse(0 {vdd*(1-searching)} 85n 0.1n 0.1n 9.9n 1)
-vwsel5 wsel_in5 0 pulse(0 {vdd*(1-searching)} 105n 0.1n 0.1n 9.9n 1)
-vwsel6 wsel_in6 0 pulse(0 {vdd*(1-searching)} 125n 0.1n 0.1n 9.9n 1)
-vwsel7 wsel_in7 0 pulse(0 {vdd*(1-searching)} 145n 0.1n 0.1n 9.9n 1)
-vwsel8 wsel_in8 0 pulse(0 {vdd*(1-searching)} 165n 0.1n 0.1n 9.9n 1)
-vwsel9 wsel_in9 0 pulse(0 {vdd*(1-searching)} 185n 0.1n 0.1n 9.9n 1)
-vwsel10 wsel_in10 0 pulse(0 {vdd*(1-searching)} 205n 0.1n 0.1n 9.9n 1)
-vwsel11 wsel_in11 0 pulse(0 {vdd*(1-searching)} 225n 0.1n 0.1n 9.9n 1)
-vwsel12 wsel_in12 0 pulse(0 {vdd*(1-searching)} 245n 0.1n 0.1n 9.9n 1)
-vwsel13 wsel_in13 0 pulse(0 {vdd*(1-searching)} 265n 0.1n 0.1n 9.9n 1)
-vwsel14 wsel_in14 0 pulse(0 {vdd*(1-searching)} 285n 0.1n 0.1n 9.9n 1)
-vwsel15 wsel_in15 0 pulse(0 {vdd*(1-searching)} 305n 0.1n 0.1n 9.9n 1)
-vdata data_in 0 pwl(0 {vdd} 5n {vdd}
-+ 5.1n {data0} 25n {data0} 25.1n {data1} 45n {data1} 45.1n {data2} 65n {data2} 65.1n {data3} 85n {data3}
-+ 85.1n {data4} 105n {data4} 105.1n {data5} 125n {data5} 125.1n {data6} 145n {data6} 145.1n {data7} 165n {data7}
-+ 165.1n {data8} 185n {data8} 185.1n {data9} 205n {data9} 205.1n {data10} 225n {data10} 225.1n {data11} 245n {data11}
-+ 245.1n {data12} 265n {data12} 265.1n {data13} 285n {data13} 285.1n {data14} 305n {data14} 305.1n {data15} 325n {data15}
-+ 325.1n {hold_level}
-+ )
+vgo go_in 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 6.9n 12n 16)
+vrsel0 rsel_in0 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 6.9n 1)
+vrsel1 rsel_in1 0 pulse(0 {vdd*searching} 17n 0.1n 0.1n 6.9n 1)
+vrsel2 rsel_in2 0 pulse(0 {vdd*searching} 29n 0.1n 0.1n 6.9n 1)
+vrsel3 rsel_in3 0 pulse(0 {vdd*searching} 41n 0.1n 0.1n 6.9n 1)
+vrsel4 rsel_in4 0 pulse(0 {vdd*searching} 53n 0.1n 0.1n 6.9n 1)
+vrsel5 rsel_in5 0 pulse(0 {vdd*searching} 65n 0.1n 0.1n 6.9n 1)
+vrsel6 rsel_in6 0 pulse(0 {vdd*searching} 77n 0.1n 0.1n 6.9n 1)
+vrsel7 rsel_in7 0 pulse(0 {vdd*searching} 89n 0.1n 0.1n 6.9n 1)
+vrsel8 rsel_in8 0 pulse(0 {vdd*searching} 101n 0.1n 0.1n 6.9n 1)
+vrsel9 rsel_in9 0 pulse(0 {vdd*searching} 113n 0.1n 0.1n 6.9n 1)
+vrsel10 rsel_in10 0 pulse(0 {vdd*searching} 125n 0.1n 0.1n 6.9n 1)
+vrsel11 rsel_in11 0 pulse(0 {vdd*searching} 137n 0.1n 0.1n 6.9n 1)
+vrsel12 rsel_in12 0 pulse(0 {vdd*searching} 149n 0.1n 0.1n 6.9n 1)
+vrsel13 rsel_in13 0 pulse(0 {vdd*searching} 161n 0.1n 0.1n 6.9n 1)
+vrsel14 rsel_in14 0 pulse(0 {vdd*searching} 173n 0.1n 0.1n 6.9n 1)
+vrsel15 rsel_in15 0 pulse(0 {vdd*searching} 185n 0.1n 0.1n 6.9n 1)
+vwsel_even wsel_in_even 0 pulse(0 {vdd*(1-searching)} 5n 0.1n 0.1n 9.9n 1)
+vwsel_odd wsel_in_odd 0 pulse(0 {vdd*(1-searching)} 25n 0.1n 0.1n 9.9n 1)
+vdata data_in 0 pwl(0 {vdd} 5n {vdd} 5.1n {searching ? vdd : vdd*bit_even} 25n {searching ? vdd : vdd*bit_even}
++ 25.1n {searching ? vdd : vdd*bit_odd} 45n {searching ? vdd : vdd*bit_odd} 45.1n {hold_level})
+* The write gates close over 1.5 to 2.5 ns after each falling edge. This idle source
+* puts breakpoints 0.25 ns apart over each closing edge, because the coarse steps
+* of the hold run otherwise leave a written 0 some 40 mV high. A search run moves
+* them past its end.
+vguide guide 0 pwl(0 0
++ 15n 0 15.25n 1 15.5n 0 15.75n 1 16n 0 16.25n 1 16.5n 0 16.75n 1 17n 0 17.25n 1 17.5n 0 17.75n 1 18n 0
++ 35n 0 35.25n 1 35.5n 0 35.75n 1 36n 0 36.25n 1 36.5n 0 36.75n 1 37n 0 37.25n 1 37.5n 0 37.75n 1 38n 0
++ ) td={searching ? 1 : 0}
+rguide guide 0 1meg
 xbgo go_in 0 0 vccd vccd read_go sky130_fd_sc_hd__buf_2
 xbdata data_in 0 0 vccd vccd data sky130_fd_sc_hd__buf_2
 xbread0 rsel_in0 0 0 vccd vccd rsel0 sky130_fd_sc_hd__buf_2
@@ -108,40 +86,26 @@ xbread12 rsel_in12 0 0 vccd vccd rsel12 sky130_fd_sc_hd__buf_2
 xbread13 rsel_in13 0 0 vccd vccd rsel13 sky130_fd_sc_hd__buf_2
 xbread14 rsel_in14 0 0 vccd vccd rsel14 sky130_fd_sc_hd__buf_2
 xbread15 rsel_in15 0 0 vccd vccd rsel15 sky130_fd_sc_hd__buf_2
-xbwrite0 wsel_in0 0 0 vccd vccd wsel0 sky130_fd_sc_hd__buf_2
-xbwrite1 wsel_in1 0 0 vccd vccd wsel1 sky130_fd_sc_hd__buf_2
-xbwrite2 wsel_in2 0 0 vccd vccd wsel2 sky130_fd_sc_hd__buf_2
-xbwrite3 wsel_in3 0 0 vccd vccd wsel3 sky130_fd_sc_hd__buf_2
-xbwrite4 wsel_in4 0 0 vccd vccd wsel4 sky130_fd_sc_hd__buf_2
-xbwrite5 wsel_in5 0 0 vccd vccd wsel5 sky130_fd_sc_hd__buf_2
-xbwrite6 wsel_in6 0 0 vccd vccd wsel6 sky130_fd_sc_hd__buf_2
-xbwrite7 wsel_in7 0 0 vccd vccd wsel7 sky130_fd_sc_hd__buf_2
-xbwrite8 wsel_in8 0 0 vccd vccd wsel8 sky130_fd_sc_hd__buf_2
-xbwrite9 wsel_in9 0 0 vccd vccd wsel9 sky130_fd_sc_hd__buf_2
-xbwrite10 wsel_in10 0 0 vccd vccd wsel10 sky130_fd_sc_hd__buf_2
-xbwrite11 wsel_in11 0 0 vccd vccd wsel11 sky130_fd_sc_hd__buf_2
-xbwrite12 wsel_in12 0 0 vccd vccd wsel12 sky130_fd_sc_hd__buf_2
-xbwrite13 wsel_in13 0 0 vccd vccd wsel13 sky130_fd_sc_hd__buf_2
-xbwrite14 wsel_in14 0 0 vccd vccd wsel14 sky130_fd_sc_hd__buf_2
-xbwrite15 wsel_in15 0 0 vccd vccd wsel15 sky130_fd_sc_hd__buf_2
+xbwrite_even wsel_in_even 0 0 vccd vccd wsel_even sky130_fd_sc_hd__buf_2
+xbwrite_odd wsel_in_odd 0 0 vccd vccd wsel_odd sky130_fd_sc_hd__buf_2
 
 * row drivers, timer and column
-xwwl0 wsel0 wwl0 wwlb0 vdd 0 wwl_driver
-xwwl1 wsel1 wwl1 wwlb1 vdd 0 wwl_driver
-xwwl2 wsel2 wwl2 wwlb2 vdd 0 wwl_driver
-xwwl3 wsel3 wwl3 wwlb3 vdd 0 wwl_driver
-xwwl4 wsel4 wwl4 wwlb4 vdd 0 wwl_driver
-xwwl5 wsel5 wwl5 wwlb5 vdd 0 wwl_driver
-xwwl6 wsel6 wwl6 wwlb6 vdd 0 wwl_driver
-xwwl7 wsel7 wwl7 wwlb7 vdd 0 wwl_driver
-xwwl8 wsel8 wwl8 wwlb8 vdd 0 wwl_driver
-xwwl9 wsel9 wwl9 wwlb9 vdd 0 wwl_driver
-xwwl10 wsel10 wwl10 wwlb10 vdd 0 wwl_driver
-xwwl11 wsel11 wwl11 wwlb11 vdd 0 wwl_driver
-xwwl12 wsel12 wwl12 wwlb12 vdd 0 wwl_driver
-xwwl13 wsel13 wwl13 wwlb13 vdd 0 wwl_driver
-xwwl14 wsel14 wwl14 wwlb14 vdd 0 wwl_driver
-xwwl15 wsel15 wwl15 wwlb15 vdd 0 wwl_driver
+xwwl0 wsel_even wwl0 wwlb0 vdd 0 wwl_driver
+xwwl1 wsel_odd wwl1 wwlb1 vdd 0 wwl_driver
+xwwl2 wsel_even wwl2 wwlb2 vdd 0 wwl_driver
+xwwl3 wsel_odd wwl3 wwlb3 vdd 0 wwl_driver
+xwwl4 wsel_even wwl4 wwlb4 vdd 0 wwl_driver
+xwwl5 wsel_odd wwl5 wwlb5 vdd 0 wwl_driver
+xwwl6 wsel_even wwl6 wwlb6 vdd 0 wwl_driver
+xwwl7 wsel_odd wwl7 wwlb7 vdd 0 wwl_driver
+xwwl8 wsel_even wwl8 wwlb8 vdd 0 wwl_driver
+xwwl9 wsel_odd wwl9 wwlb9 vdd 0 wwl_driver
+xwwl10 wsel_even wwl10 wwlb10 vdd 0 wwl_driver
+xwwl11 wsel_odd wwl11 wwlb11 vdd 0 wwl_driver
+xwwl12 wsel_even wwl12 wwlb12 vdd 0 wwl_driver
+xwwl13 wsel_odd wwl13 wwlb13 vdd 0 wwl_driver
+xwwl14 wsel_even wwl14 wwlb14 vdd 0 wwl_driver
+xwwl15 wsel_odd wwl15 wwlb15 vdd 0 wwl_driver
 xrwl0 rsel0 pre rwl0 vdd 0 rwl_driver
 xrwl1 rsel1 pre rwl1 vdd 0 rwl_driver
 xrwl2 rsel2 pre rwl2 vdd 0 rwl_driver
@@ -162,68 +126,59 @@ xtimer read_go rbl_replica pre pre_replica sae vdd 0 sense_timer
 xreplica pre_replica rbl_replica vdd 0 replica
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out rbl wbl vdd 0 column
 
-* The other fifteen columns' devices on pre and sae: per column 1.8 fF of precharge
-* gate and 2.5 fF of amplifier on pre, 4 fF of amplifier on sae.
-cpre_rest pre 0 64.5f
-csae_rest sae 0 60f
-
-* Estimated wire loads of the schematic column, 60 um bitlines and 75 um
-* wordlines and buses at 0.15 fF/um, 1% of RBL coupled to WBL. They go once the
-* extracted column is simulated here.
-cwbl wbl 0 9f
-crbl rbl 0 8.82f
-crbl_wbl rbl wbl 0.09f
-cwwl0 wwl0 0 11.25f
-cwwlb0 wwlb0 0 11.25f
-crwl0 rwl0 0 11.25f
-cwwl1 wwl1 0 11.25f
-cwwlb1 wwlb1 0 11.25f
-crwl1 rwl1 0 11.25f
-cwwl2 wwl2 0 11.25f
-cwwlb2 wwlb2 0 11.25f
-crwl2 rwl2 0 11.25f
-cwwl3 wwl3 0 11.25f
-cwwlb3 wwlb3 0 11.25f
-crwl3 rwl3 0 11.25f
-cwwl4 wwl4 0 11.25f
-cwwlb4 wwlb4 0 11.25f
-crwl4 rwl4 0 11.25f
-cwwl5 wwl5 0 11.25f
-cwwlb5 wwlb5 0 11.25f
-crwl5 rwl5 0 11.25f
-cwwl6 wwl6 0 11.25f
-cwwlb6 wwlb6 0 11.25f
-crwl6 rwl6 0 11.25f
-cwwl7 wwl7 0 11.25f
-cwwlb7 wwlb7 0 11.25f
-crwl7 rwl7 0 11.25f
-cwwl8 wwl8 0 11.25f
-cwwlb8 wwlb8 0 11.25f
-crwl8 rwl8 0 11.25f
-cwwl9 wwl9 0 11.25f
-cwwlb9 wwlb9 0 11.25f
-crwl9 rwl9 0 11.25f
-cwwl10 wwl10 0 11.25f
-cwwlb10 wwlb10 0 11.25f
-crwl10 rwl10 0 11.25f
-cwwl11 wwl11 0 11.25f
-cwwlb11 wwlb11 0 11.25f
-crwl11 rwl11 0 11.25f
-cwwl12 wwl12 0 11.25f
-cwwlb12 wwlb12 0 11.25f
-crwl12 rwl12 0 11.25f
-cwwl13 wwl13 0 11.25f
-cwwlb13 wwlb13 0 11.25f
-crwl13 rwl13 0 11.25f
-cwwl14 wwl14 0 11.25f
-cwwlb14 wwlb14 0 11.25f
-crwl14 rwl14 0 11.25f
-cwwl15 wwl15 0 11.25f
-cwwlb15 wwlb15 0 11.25f
-crwl15 rwl15 0 11.25f
-cpre pre 0 11.25f
-csae sae 0 11.25f
-cvref vref 0 11.25f
+* The other fifteen columns load the row and read buses. Per drawn column: 1.5 fF
+* of wire and 2 fF of gate on each WWL and WWLB, 1.3 fF of wire and 0.5 fF of
+* device on RWL, about 9 fF on pre and 8.5 fF on sae.
+cpre_rest pre 0 135f
+csae_rest sae 0 128f
+cwwl_rest0 wwl0 0 52f
+cwwlb_rest0 wwlb0 0 51f
+crwl_rest0 rwl0 0 27f
+cwwl_rest1 wwl1 0 52f
+cwwlb_rest1 wwlb1 0 51f
+crwl_rest1 rwl1 0 27f
+cwwl_rest2 wwl2 0 52f
+cwwlb_rest2 wwlb2 0 51f
+crwl_rest2 rwl2 0 27f
+cwwl_rest3 wwl3 0 52f
+cwwlb_rest3 wwlb3 0 51f
+crwl_rest3 rwl3 0 27f
+cwwl_rest4 wwl4 0 52f
+cwwlb_rest4 wwlb4 0 51f
+crwl_rest4 rwl4 0 27f
+cwwl_rest5 wwl5 0 52f
+cwwlb_rest5 wwlb5 0 51f
+crwl_rest5 rwl5 0 27f
+cwwl_rest6 wwl6 0 52f
+cwwlb_rest6 wwlb6 0 51f
+crwl_rest6 rwl6 0 27f
+cwwl_rest7 wwl7 0 52f
+cwwlb_rest7 wwlb7 0 51f
+crwl_rest7 rwl7 0 27f
+cwwl_rest8 wwl8 0 52f
+cwwlb_rest8 wwlb8 0 51f
+crwl_rest8 rwl8 0 27f
+cwwl_rest9 wwl9 0 52f
+cwwlb_rest9 wwlb9 0 51f
+crwl_rest9 rwl9 0 27f
+cwwl_rest10 wwl10 0 52f
+cwwlb_rest10 wwlb10 0 51f
+crwl_rest10 rwl10 0 27f
+cwwl_rest11 wwl11 0 52f
+cwwlb_rest11 wwlb11 0 51f
+crwl_rest11 rwl11 0 27f
+cwwl_rest12 wwl12 0 52f
+cwwlb_rest12 wwlb12 0 51f
+crwl_rest12 rwl12 0 27f
+cwwl_rest13 wwl13 0 52f
+cwwlb_rest13 wwlb13 0 51f
+crwl_rest13 rwl13 0 27f
+cwwl_rest14 wwl14 0 52f
+cwwlb_rest14 wwlb14 0 51f
+crwl_rest14 rwl14 0 27f
+cwwl_rest15 wwl15 0 52f
+cwwlb_rest15 wwlb15 0 51f
+crwl_rest15 rwl15 0 27f
 
 * Storage nodes: in a search each cell starts at its own trial fraction of vdd, and
 * in a hold run at the opposite of the bit that is written, so the write must move it.
@@ -254,32 +209,34 @@ cvref vref 0 11.25f
 
 .control
 * Decision level search. Each step reads rows 0 to 15 in turn, every cell starting
-* at the middle of its own bracket, and halves every bracket at once. Eight steps
-* leave a bracket of vdd/256. The level is taken from the node just before its
-* read, so the leakage in the cycles ahead of it is included.
-let low = vector(16)*0
-let high = vector(16)*0 + 1
+* at the middle of its own bracket, and halves every bracket at once. Six steps
+* narrow 0.25 to 0.95 of vdd to 0.011 vdd, and the middle of that is within 10 mV
+* of the level up to 1.8 V. The level is
+* taken from the node just before its own read, so the leakage of the cycles
+* ahead of it is included.
+let low = vector(16)*0 + 0.25
+let high = vector(16)*0 + 0.95
 let node_low = vector(16)*0
 let node_high = vector(16)*0
 let faults = 0
-repeat 8
+repeat 6
   let middle = (low + high)/2
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let trial = middle[$cell]
     alterparam fraction$cell = $&trial
   end
   reset
-  tran 0.1n 325n 0 0.5n
+  tran 0.1n 197n 0 0.5n
   let vsupply = v(vdd)[0]
 
   * out is sampled 1 ns before the next cycle, SAE 0.5 ns before read_go falls
   let read = vector(16)*0
   let at_edge = vector(16)*0
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let edge = 5e-9 + 20e-9*$cell
+    let edge = 5e-9 + 12e-9*$cell
     let at_edge[$cell] = length(time)*mean(time lt edge)
-    let at_enable = length(time)*mean(time lt (edge + 9.5e-9))
-    let at_sample = length(time)*mean(time lt (edge + 19e-9))
+    let at_enable = length(time)*mean(time lt (edge + 6.5e-9))
+    let at_sample = length(time)*mean(time lt (edge + 11e-9))
     let read[$cell] = v(out)[at_sample] gt vsupply/2
     let faults = faults + (v(sae)[at_enable] lt vsupply/2)
     let faults = faults + (abs(v(out)[at_sample] - vsupply/2) lt 0.3*vsupply)
@@ -307,11 +264,11 @@ repeat 8
   let node_low = read*node_low + (1 - read)*node
 end
 
-* A bracket still at a rail means a cell at ground read as 1 or a cell at vdd as 0.
+* A bracket still at a rail means the read flipped outside 0.25 to 0.95 of vdd.
 if faults > 0
   echo no decision level: a read without SAE or with the output between the rails
 else
-  let found = (low gt 0)*(high lt 1)
+  let found = (low gt 0.25)*(high lt 0.95)
   let level = (node_low + node_high)/2
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if found[$cell]
@@ -330,24 +287,24 @@ end
 
 * Hold decay: write the checkerboard or its inverse, then hold for 4 ms with every
 * WBL at vdd (the 0s decay) and at ground (the 1s decay). The record starts at
-* 330 ns, once WBL has reached its hold level.
+* 50 ns, once WBL has reached its hold level.
 alterparam searching=0
 alterparam hold_data=1
 alterparam phase=0
 reset
-tran 1u 4.00033m 330n 10u
+tran 1u 4.00005m 50n 10u
 write hold_vdd_a.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
 alterparam phase=1
 reset
-tran 1u 4.00033m 330n 10u
+tran 1u 4.00005m 50n 10u
 write hold_vdd_b.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
 alterparam hold_data=0
 alterparam phase=0
 reset
-tran 1u 4.00033m 330n 10u
+tran 1u 4.00005m 50n 10u
 write hold_gnd_a.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
 alterparam phase=1
 reset
-tran 1u 4.00033m 330n 10u
+tran 1u 4.00005m 50n 10u
 write hold_gnd_b.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
 .endc
