@@ -1,4 +1,4 @@
-* Retention: every cell's own decision level found by reading, then the hold decay of the checkerboard written through the write port
+* Retention: every cell's own decision level found by reading, then the hold decay of solid words written through the write port
 .include ../cells/column.spice
 .include ../cells/replica.spice
 .include vref.spice
@@ -13,28 +13,11 @@ xdecap vref 0 vref_decap
 * A search run reads row r in the cycle that rises at 5 + 12r ns, high for 7 ns,
 * with every WBL at vdd. The decision falls within 5 ns of the rising edge at every
 * corner, so the short cycles change no read and save 40% of the search. A hold run
-* writes the even rows at 5 ns and the odd rows at 25 ns, each for a 10 ns high half
-* (0 in the even rows for phase 0, in the odd rows for phase 1), and WBL goes to the
-* hold level at the next rising edge, 45 ns.
-.param searching=1 phase=0 hold_data=1
-.param bit_even = {phase}
-.param bit_odd = {1 - phase}
-.param bit0 = {bit_even}
-.param bit1 = {bit_odd}
-.param bit2 = {bit_even}
-.param bit3 = {bit_odd}
-.param bit4 = {bit_even}
-.param bit5 = {bit_odd}
-.param bit6 = {bit_even}
-.param bit7 = {bit_odd}
-.param bit8 = {bit_even}
-.param bit9 = {bit_odd}
-.param bit10 = {bit_even}
-.param bit11 = {bit_odd}
-.param bit12 = {bit_even}
-.param bit13 = {bit_odd}
-.param bit14 = {bit_even}
-.param bit15 = {bit_odd}
+* writes one word into all 16 rows at once at 5 ns (0s for the run with WBL at vdd,
+* 1s for the run with WBL at ground), and WBL goes to the hold level at the next
+* rising edge, 25 ns.
+.param searching=1 hold_data=1
+.param bit = {1 - hold_data}
 .param hold_level = {searching ? vdd : vdd*hold_data}
 
 * cycle stimulus through the controller's output buffers
@@ -55,17 +38,14 @@ vrsel12 rsel_in12 0 pulse(0 {vdd*searching} 149n 0.1n 0.1n 6.9n 1)
 vrsel13 rsel_in13 0 pulse(0 {vdd*searching} 161n 0.1n 0.1n 6.9n 1)
 vrsel14 rsel_in14 0 pulse(0 {vdd*searching} 173n 0.1n 0.1n 6.9n 1)
 vrsel15 rsel_in15 0 pulse(0 {vdd*searching} 185n 0.1n 0.1n 6.9n 1)
-vwsel_even wsel_in_even 0 pulse(0 {vdd*(1-searching)} 5n 0.1n 0.1n 9.9n 1)
-vwsel_odd wsel_in_odd 0 pulse(0 {vdd*(1-searching)} 25n 0.1n 0.1n 9.9n 1)
-vdata data_in 0 pwl(0 {vdd} 5n {vdd} 5.1n {searching ? vdd : vdd*bit_even} 25n {searching ? vdd : vdd*bit_even}
-+ 25.1n {searching ? vdd : vdd*bit_odd} 45n {searching ? vdd : vdd*bit_odd} 45.1n {hold_level})
+vwsel wsel_in 0 pulse(0 {vdd*(1-searching)} 5n 0.1n 0.1n 9.9n 1)
+vdata data_in 0 pwl(0 {vdd} 5n {vdd} 5.1n {searching ? vdd : vdd*bit} 25n {searching ? vdd : vdd*bit} 25.1n {hold_level})
 * The write gates close over 1.5 to 2.5 ns after each falling edge. This idle source
 * puts breakpoints 0.25 ns apart over each closing edge, because the coarse steps
 * of the hold run otherwise leave a written 0 some 40 mV high. A search run moves
 * them past its end.
 vguide guide 0 pwl(0 0
 + 15n 0 15.25n 1 15.5n 0 15.75n 1 16n 0 16.25n 1 16.5n 0 16.75n 1 17n 0 17.25n 1 17.5n 0 17.75n 1 18n 0
-+ 35n 0 35.25n 1 35.5n 0 35.75n 1 36n 0 36.25n 1 36.5n 0 36.75n 1 37n 0 37.25n 1 37.5n 0 37.75n 1 38n 0
 + ) td={searching ? 1 : 0}
 rguide guide 0 1meg
 xbgo go_in 0 0 vccd vccd read_go sky130_fd_sc_hd__buf_2
@@ -86,8 +66,9 @@ xbread12 rsel_in12 0 0 vccd vccd rsel12 sky130_fd_sc_hd__buf_2
 xbread13 rsel_in13 0 0 vccd vccd rsel13 sky130_fd_sc_hd__buf_2
 xbread14 rsel_in14 0 0 vccd vccd rsel14 sky130_fd_sc_hd__buf_2
 xbread15 rsel_in15 0 0 vccd vccd rsel15 sky130_fd_sc_hd__buf_2
-xbwrite_even wsel_in_even 0 0 vccd vccd wsel_even sky130_fd_sc_hd__buf_2
-xbwrite_odd wsel_in_odd 0 0 vccd vccd wsel_odd sky130_fd_sc_hd__buf_2
+* two buffers, eight rows each
+xbwrite_even wsel_in 0 0 vccd vccd wsel_even sky130_fd_sc_hd__buf_2
+xbwrite_odd wsel_in 0 0 vccd vccd wsel_odd sky130_fd_sc_hd__buf_2
 
 * row drivers, timer and column
 xwwl0 wsel_even wwl0 wwlb0 vdd 0 wwl_driver
@@ -184,22 +165,22 @@ crwl_rest15 rwl15 0 27f
 * in a hold run at the opposite of the bit that is written, so the write must move it.
 .param fraction0=0.5 fraction1=0.5 fraction2=0.5 fraction3=0.5 fraction4=0.5 fraction5=0.5 fraction6=0.5 fraction7=0.5
 .param fraction8=0.5 fraction9=0.5 fraction10=0.5 fraction11=0.5 fraction12=0.5 fraction13=0.5 fraction14=0.5 fraction15=0.5
-.param start0 = {searching ? fraction0*vdd : (1-bit0)*vdd}
-.param start1 = {searching ? fraction1*vdd : (1-bit1)*vdd}
-.param start2 = {searching ? fraction2*vdd : (1-bit2)*vdd}
-.param start3 = {searching ? fraction3*vdd : (1-bit3)*vdd}
-.param start4 = {searching ? fraction4*vdd : (1-bit4)*vdd}
-.param start5 = {searching ? fraction5*vdd : (1-bit5)*vdd}
-.param start6 = {searching ? fraction6*vdd : (1-bit6)*vdd}
-.param start7 = {searching ? fraction7*vdd : (1-bit7)*vdd}
-.param start8 = {searching ? fraction8*vdd : (1-bit8)*vdd}
-.param start9 = {searching ? fraction9*vdd : (1-bit9)*vdd}
-.param start10 = {searching ? fraction10*vdd : (1-bit10)*vdd}
-.param start11 = {searching ? fraction11*vdd : (1-bit11)*vdd}
-.param start12 = {searching ? fraction12*vdd : (1-bit12)*vdd}
-.param start13 = {searching ? fraction13*vdd : (1-bit13)*vdd}
-.param start14 = {searching ? fraction14*vdd : (1-bit14)*vdd}
-.param start15 = {searching ? fraction15*vdd : (1-bit15)*vdd}
+.param start0 = {searching ? fraction0*vdd : (1-bit)*vdd}
+.param start1 = {searching ? fraction1*vdd : (1-bit)*vdd}
+.param start2 = {searching ? fraction2*vdd : (1-bit)*vdd}
+.param start3 = {searching ? fraction3*vdd : (1-bit)*vdd}
+.param start4 = {searching ? fraction4*vdd : (1-bit)*vdd}
+.param start5 = {searching ? fraction5*vdd : (1-bit)*vdd}
+.param start6 = {searching ? fraction6*vdd : (1-bit)*vdd}
+.param start7 = {searching ? fraction7*vdd : (1-bit)*vdd}
+.param start8 = {searching ? fraction8*vdd : (1-bit)*vdd}
+.param start9 = {searching ? fraction9*vdd : (1-bit)*vdd}
+.param start10 = {searching ? fraction10*vdd : (1-bit)*vdd}
+.param start11 = {searching ? fraction11*vdd : (1-bit)*vdd}
+.param start12 = {searching ? fraction12*vdd : (1-bit)*vdd}
+.param start13 = {searching ? fraction13*vdd : (1-bit)*vdd}
+.param start14 = {searching ? fraction14*vdd : (1-bit)*vdd}
+.param start15 = {searching ? fraction15*vdd : (1-bit)*vdd}
 .ic v(xcol.xcell0.sn)={start0} v(xcol.xcell1.sn)={start1} v(xcol.xcell2.sn)={start2} v(xcol.xcell3.sn)={start3}
 + v(xcol.xcell4.sn)={start4} v(xcol.xcell5.sn)={start5} v(xcol.xcell6.sn)={start6} v(xcol.xcell7.sn)={start7}
 + v(xcol.xcell8.sn)={start8} v(xcol.xcell9.sn)={start9} v(xcol.xcell10.sn)={start10} v(xcol.xcell11.sn)={start11}
@@ -285,26 +266,16 @@ else
   end
 end
 
-* Hold decay: write the checkerboard or its inverse, then hold for 4 ms with every
-* WBL at vdd (the 0s decay) and at ground (the 1s decay). The record starts at
-* 50 ns, once WBL has reached its hold level.
+* Hold decay: write 0s and hold for 4 ms with every WBL at vdd (the 0s decay), then
+* write 1s and hold with every WBL at ground (the 1s decay). The record starts at
+* 30 ns, once WBL has reached its hold level.
 alterparam searching=0
 alterparam hold_data=1
-alterparam phase=0
 reset
-tran 1u 4.00005m 50n 10u
-write hold_vdd_a.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
-alterparam phase=1
-reset
-tran 1u 4.00005m 50n 10u
-write hold_vdd_b.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
+tran 1u 4.00003m 30n 10u
+write hold_vdd.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
 alterparam hold_data=0
-alterparam phase=0
 reset
-tran 1u 4.00005m 50n 10u
-write hold_gnd_a.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
-alterparam phase=1
-reset
-tran 1u 4.00005m 50n 10u
-write hold_gnd_b.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
+tran 1u 4.00003m 30n 10u
+write hold_gnd.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
 .endc

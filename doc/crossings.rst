@@ -115,7 +115,7 @@ nominal cell's figure, the worst of its 16 cells (retention_us), with its decisi
      - 2.10
      - 0.60
      - 0.93
-     - **fails**, 50 mV read as 1 in all three reads
+     - 0.33, 0.35
      -
      -
      - A sf_0c_1v8
@@ -133,7 +133,7 @@ nominal cell's figure, the worst of its 16 cells (retention_us), with its decisi
      - 4.75
      - 0.60
      - 0.90
-     - **fails**, 50 mV read as 1 in all three reads
+     - 0.35, 0.36
      - 604
      - 0.918 to 0.927
      - A sf_70c_1v8, R2 sf_70c_1v8
@@ -178,7 +178,7 @@ nominal cell's figure, the worst of its 16 cells (retention_us), with its decisi
      - 2.98
      - 0.82
      - 1.11
-     - **fails**, the first +50 mV read as 1
+     - 0.47, 0.52
      - 598
      - 0.905
      - A ff_70c_1v4_passives_high, R2 ff_70c_1v4_passives_high
@@ -194,11 +194,11 @@ nominal cell's figure, the worst of its 16 cells (retention_us), with its decisi
 
 The commands, with CORNER as given in the last column:
 
-- A: ``signoff sim build/cross/cross.toml bitcell_char write_time read_access sense_amp_speed --corner CORNER -j 1``.
+- A: ``signoff sim benches/crossings.toml bitcell_char write_time read_access sense_amp_speed --corner CORNER -j 1``.
   The twelve corners ran as one command with the corners joined by commas (498 s of wall
   time for all 48 runs).
 - R1: ``signoff sim signoff/coop.toml retention --corner ss_cold --samples 0 -j 1`` (138 s).
-- R2: ``signoff sim build/cross/cross.toml retention --corner CORNER --samples 0 -j 1``.
+- R2: ``signoff sim benches/crossings.toml retention --corner CORNER --samples 0 -j 1``.
   Six corners ran as one command (780 s for six runs).
 
 Mismatch runs
@@ -226,7 +226,7 @@ Mismatch runs
    * - Retention, worst of 40 samples (us)
      - sf_70c_1v4
      - 139.6
-     - ``signoff sim build/cross/cross.toml retention --corner sf_70c_1v4 --at vdd=1.4 -j 4``
+     - ``signoff sim benches/crossings.toml retention --corner sf_70c_1v4 --at vdd=1.4 -j 4``
    * - Retention, median of 640 cells (us)
      - ff_hot, 1.4 V
      - 610
@@ -241,20 +241,22 @@ other run here has 43 fF. On the same corner its nominal cell gives 372 us again
 with 43 fF. fs_hot was run without mismatch only.
 
 The offset's sigma meets the specification's 15 mV at both corners. Its mean at ff_hot is
--40 mV, against -5 mV at ss_cold, so the systematic shift that the sampled reference was meant
-to cancel is back at the fast corner. It is not held by a row, but it moves the decision
-level at ff_hot by the same amount.
+-40 mV, against -5 mV at ss_cold. That bench keeps the schematic amplifier, whose reference
+node lacks the drawn wiring that its RBL load now carries, so its mean is not the drawn
+column's. The drawn column's own mean offset, from ``benches/column_offset.sp``, lies between
+-3.0 and +4.7 mV at the five locked corners and is held by the row column_mean_offset.
 
 What stops working
 ------------------
 
-The sense amplifier's speed bench fails at three crossings: at sf with 1.8 V (0 and 70 C)
-it reads every input as 1, +50 mV included, and at ff, 70 C, 1.4 V with passives high it
-reads the first +50 mV input as 1. In both cases the amplifier resolves 50 mV in the wrong
-direction, so it has more than 50 mV of systematic offset in that bench. The bench loads
-RBL with a schematic bitline, while the reference capacitor is now sized to the drawn RBL
-of 32.6 fF. Unequal kickback from the two inputs is the likely cause, and it was not
-confirmed by a run. Read access on the drawn column passes at the same corners.
+The sense amplifier's speed bench first failed at three crossings (sf at 1.8 V, 0 and 70 C,
+and ff at 70 C and 1.4 V with passives high), where it read a +50 mV input as 1. That bench
+still loaded RBL with the schematic's 9 fF of wire while the reference capacitor had been
+sized to the drawn RBL, so the unequal kickback looked like more than 50 mV of offset. With
+the drawn column's 24.7 fF of bitline wiring on RBL it resolves 50 mV at every crossing, in
+0.31 to 0.78 ns (``signoff sim benches/crossings.toml sense_amp_speed --corner CORNERS``,
+all fourteen corners in one command). The three rows above carry the new figures, and the
+other rows of that column are from the first run.
 
 Within a nominal column at sf_70c_1v4 the sixteen identical cells find decision levels from
 0.874 to 0.936 V, and at ff_70c_1v4 from 0.905 to 0.913 V, while tt gives one level for

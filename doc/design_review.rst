@@ -129,3 +129,114 @@ with the shortest run that shows it.
      - medium
      - The pattern clock alternates 9 ns and 11 ns high halves in its 20 ns cycles.
      - ``benches/pattern.sp`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer would read it and its shortest benches were run at
+crossings that the rows leave out. Cases 14 to 18 and 24 come from that reading, and 19 to
+23 from a reading of the revised plan. Case 21 belongs to the controller's bench, which is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The retention bench bisected the decision level of cell 0 and timed all 16 cells to
+       it, while each cell's level moves with its own read device.
+     - high
+     - Every search step is one transient that reads the 16 rows in turn, each cell
+       started at the middle of its own bracket, and six steps bring every level within
+       10 mV. Each cell is timed to its own level (``measure/retention.py``).
+     - Rows retention_worst, retention_median and retention_worst_stretch. The
+       bench prints every level and their spread. At ff_hot and 1.4 V the worst cell fell
+       from 53.5 us (one level for the column) to 232.9 us, over levels from 0.68 to 1.13 V,
+       but the node had also grown from 0.88 to 2.5 fF, so the two changes are not
+       separated in that figure.
+   * - 15
+     - A refresh read drew a flat 460 uA from the decision to the falling clock edge,
+       because every unselected 1 fed the selected cell through RBL. Retention power was
+       41.8 uW.
+     - medium
+     - A one-shot release in ``cells/sense_timer.spice`` returns the array's RWL, the
+       precharge and the reference switches four slow stages after SAE (about 1 ns at tt).
+     - Row retention_power: 22.4 uW on the schematic and 33.6 uW on the drawn column at tt
+       (``signoff sim signoff/coop.toml retention_power --corner tt``). The 25 uW aim is met
+       on the schematic only; see the datasheet's breakdown.
+   * - 16
+     - A 1 held against WBL at ground leaks mainly through the write PMOS, so sf at 70 C is
+       the worst process for retention, and the rows sit at ff_hot.
+     - medium
+     - The rows stay at ff_hot. Retention with 40 samples at sf, 70 C and 1.4 V ran
+       as a crossing: 139.6 us worst against 232.9 us at ff_hot, so sf is the worst corner
+       and it still meets 10 us and the 40 us stretch. No cell change was needed.
+     - ``doc/crossings.rst`` and the datasheet's retention section
+   * - 17
+     - Trapezoidal integration rang by 0.05 to 0.1 V on small nodes in the read at ss_cold.
+     - low
+     - Write time and the decision level agree within 1% under gear and the
+       trapezoidal rule at ss_cold. Read access read up to 8% late under the trapezoidal
+       rule, so the read_access bench integrates with gear, which lies within 1.5% of
+       tight-tolerance runs at tt, ss_cold and ff_hot.
+     - ``doc/notes/integration_method.rst``
+   * - 18
+     - Four placement netlists were written by a generator.
+     - low
+     - ``cells/column.spice``, ``replica.spice``, ``array.spice`` and ``core.spice`` are
+       hand-maintained, and the generator and its check are gone.
+     - ``cells/``
+   * - 19
+     - One node ``pre`` drove the array and the replica, so a release that followed SAE
+       would restore the replica, drop SAE and start a second read in the same high half.
+     - high
+     - The release is an AOI latch set by the delayed SAE and cleared only when ``read_go``
+       falls. It gates the array's ``pre``. The replica runs on its own ``pre_replica``,
+       which follows ``read_go``, so SAE stays high for the rest of the read.
+     - Rows one_sae_per_read (pattern, every corner, 9 and 11 ns high halves) and
+       one_sae_per_read_power (power run at tt): 44 SAE pulses for 44 reads and 17 for 17,
+       none falling early.
+   * - 20
+     - The added benches would push CI past 30 minutes on 8 cores and past its limit on a
+       2-core machine.
+     - high
+     - The per-cell level search reads all 16 cells in each step, benches without a row
+       (bitcell_char, sense_amp_speed, bitline_char, column_offset, sense_noise) stay out
+       of CI, and the crossings run outside it. ``.ci/run`` prints its CPU time.
+     - CI log
+   * - 22
+     - A lone column's extraction sees nothing beyond its edge.
+     - medium
+     - vss shields run along both edges of the column. Three abutted columns were extracted
+       once (``make abutted``). The largest coupling to a neighbour is from RBL to the WBL of
+       the column on its right, and ``cells/array.spice`` adds it between the
+       sixteen extracted columns. A vss pad on the edge shield beside each RBL contact
+       brought that coupling from 0.32 to 0.046 fF.
+     - Datasheet, neighbour coupling
+   * - 23
+     - The replica and the reference capacitor were sized to the schematic RBL of 17.6 fF.
+       A larger drawn RBL cuts the replica's ratio and shifts the mean offset.
+     - medium
+     - The drawn RBL is 32.6 fF at tt. The replica's wire is twice the drawn bitline's
+       wiring (48 fF), and the reference capacitor is 3.15 x 3.15 um, so the sampled node is 1.01 times the drawn RBL at tt. The
+       amplifier was redrawn as mirrored halves after the first extraction showed 2.25 fF
+       from the reference to one drain node against 0.25 fF on the RBL side, and a mean
+       offset of +65 mV at tt.
+     - ``benches/bitline_char.sp`` prints ``replica_ratio`` (1.99 to 2.08 over the five corners) and ``reference_ratio``, and ``benches/column_offset.sp`` the mean offset on
+       the drawn column (-3.0 to +4.7 mV at the five corners). Rows replica_ratio (1.8 to 2.2) and
+       column_mean_offset (within 20 mV) hold both at every corner).
+   * - 24
+     - A written 1 reached 2.54 V and a written 0 -0.42 V, outside the range of the kit's
+       1.8 V models.
+     - high
+     - The WWL driver opens fast and closes slowly with matched edges, and the storage-node
+       diffusions are drawn long, which adds junction capacitance at zero bias in each
+       state (``doc/notes/node_kick.rst``). The retention bench writes its cells through
+       the write port.
+     - Rows node_high (at most 1.95 V) and node_low (at least -0.3 V) on the pattern at every
+       corner: 1.88 and -0.17 V at tt on the drawn column.

@@ -16,8 +16,8 @@ from measure.waveform import first_crossing
 
 CELLS = 16
 LOG_NAME = "run.log"
-ZERO_FILES = ("hold_vdd_a.raw", "hold_vdd_b.raw")
-ONE_FILES = ("hold_gnd_a.raw", "hold_gnd_b.raw")
+ZERO_FILES = ("hold_vdd.raw",)
+ONE_FILES = ("hold_gnd.raw",)
 
 LEVEL_LINE = re.compile(r"^\s*decision_level_v(\S*)\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
 NO_LEVEL_LINE = re.compile(r"^.*no decision level.*$", re.IGNORECASE | re.MULTILINE)

@@ -29,11 +29,11 @@ R_ZERO[3] = 1e9
 R_ONE[6] = 1e9
 
 # A 0 and a 1 leak through different devices, so each test cell gets its own
-# resistance for each state. Even cells hold the pattern bit, odd cells its inverse.
+# resistance for each state. Every cell holds 0 in the first run and 1 in the second.
 DECK = """\
 Retention measurement test column of 16 RC cells
-.param vdd={vdd} wbl_level={vdd} pattern=0
-.subckt cell wbl rzero=1e6 rone=1e6 bit=0
+.param vdd={vdd} wbl_level={vdd} bit=0
+.subckt cell wbl rzero=1e6 rone=1e6
 r1 sn wbl {{rzero*(1-bit) + rone*bit}}
 c1 sn 0 {capacitance} ic={{vdd*bit}}
 .ends
@@ -45,21 +45,14 @@ xcol wbl col
 .control
 {levels}
 tran 10n {run_length} uic
-write hold_vdd_a.raw {vectors}
-alterparam pattern=1
-reset
-tran 10n {run_length} uic
 set filetype=ascii
-write hold_vdd_b.raw {vectors}
+write hold_vdd.raw {vectors}
 alterparam wbl_level=0
-reset
-tran 10n {run_length} uic
-write hold_gnd_b.raw {vectors}
-alterparam pattern=0
+alterparam bit=1
 reset
 tran 10n {run_length} uic
 set filetype=binary
-write hold_gnd_a.raw {vectors}
+write hold_gnd.raw {vectors}
 .endc
 .end
 """
@@ -67,8 +60,7 @@ write hold_gnd_a.raw {vectors}
 
 def column_deck():
     cells = "\n".join(
-        f"xcell{cell} wbl cell rzero={R_ZERO[cell]:g} rone={R_ONE[cell]:g} "
-        f"bit={{{'pattern' if cell % 2 == 0 else '1-pattern'}}}"
+        f"xcell{cell} wbl cell rzero={R_ZERO[cell]:g} rone={R_ONE[cell]:g}"
         for cell in range(16)
     )
     vectors = " ".join(f"v(xcol.xcell{cell}.sn)" for cell in range(16))
@@ -263,21 +255,28 @@ def test_equal_worst_goes_to_lower_cell_then_state_zero():
     assert figures(ones[::-1], zeros[::-1], levels)["worst_cell"] == 0
 
 
-def test_cell_timed_twice_fails(run_folder):
-    shutil.copy(run_folder / "hold_vdd_a.raw", run_folder / "hold_vdd_b.raw")
+def test_cell_timed_twice_fails():
+    zeros = [Hold(cell, 50e-6, False, "a", 0.0) for cell in range(16)] + [Hold(4, 60e-6, False, "a", 0.0)]
+    ones = [Hold(cell, 50e-6, False, "b", 1.8) for cell in range(16)]
     with pytest.raises(MeasurementError, match="more than once"):
+        figures(zeros, ones, dict.fromkeys(range(16), 1.1))
+
+
+def test_cell_never_timed_fails(run_folder):
+    shutil.copy(run_folder / "hold_vdd.raw", run_folder / "hold_gnd.raw")
+    with pytest.raises(MeasurementError, match="never timed"):
         measure_folder(run_folder)
 
 
 # bad inputs
 
 def test_missing_raw_file_fails(run_folder, capsys):
-    (run_folder / "hold_gnd_b.raw").unlink()
+    (run_folder / "hold_gnd.raw").unlink()
     assert main([str(run_folder)]) != 0
-    assert "hold_gnd_b.raw" in capsys.readouterr().err
+    assert "hold_gnd.raw" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("name", ["hold_vdd_a.raw", "hold_vdd_b.raw"])
+@pytest.mark.parametrize("name", ["hold_vdd.raw", "hold_gnd.raw"])
 @pytest.mark.parametrize("cut", [3, 12, 4000, 40000])
 def test_truncated_raw_file_fails(run_folder, name, cut):
     path = run_folder / name
@@ -288,7 +287,7 @@ def test_truncated_raw_file_fails(run_folder, name, cut):
 
 
 def test_truncated_run_fails_the_command(run_folder, capsys):
-    path = run_folder / "hold_gnd_a.raw"
+    path = run_folder / "hold_gnd.raw"
     path.write_bytes(path.read_bytes()[:-800])
     assert main([str(run_folder)]) != 0
     assert "truncated" in capsys.readouterr().err
@@ -297,16 +296,16 @@ def test_truncated_run_fails_the_command(run_folder, capsys):
 @pytest.mark.parametrize(
     "name, old, new",
     [
-        ("hold_vdd_b.raw", "No. Points: {points}", "No. Points: {points}x"),
-        ("hold_vdd_b.raw", "No. Variables: 17", "No. Variables: 18"),
-        ("hold_vdd_b.raw", "Flags: real", "Flags: complex"),
-        ("hold_vdd_b.raw", "Flags: real\n", ""),
-        ("hold_vdd_b.raw", "Variables:\n", "Variables\n"),
-        ("hold_vdd_b.raw", "\t5\tv(", "\t6\tv("),
-        ("hold_vdd_b.raw", "Values:", "Value:"),
-        ("hold_vdd_a.raw", "No. Points: {points}", "No. Points: {more}"),
-        ("hold_vdd_a.raw", "No. Points: {points}", "No. Points: {fewer}"),
-        ("hold_vdd_a.raw", "Binary:", "Binary"),
+        ("hold_vdd.raw", "No. Points: {points}", "No. Points: {points}x"),
+        ("hold_vdd.raw", "No. Variables: 17", "No. Variables: 18"),
+        ("hold_vdd.raw", "Flags: real", "Flags: complex"),
+        ("hold_vdd.raw", "Flags: real\n", ""),
+        ("hold_vdd.raw", "Variables:\n", "Variables\n"),
+        ("hold_vdd.raw", "\t5\tv(", "\t6\tv("),
+        ("hold_vdd.raw", "Values:", "Value:"),
+        ("hold_gnd.raw", "No. Points: {points}", "No. Points: {more}"),
+        ("hold_gnd.raw", "No. Points: {points}", "No. Points: {fewer}"),
+        ("hold_gnd.raw", "Binary:", "Binary"),
     ],
 )
 def test_garbled_header_fails(run_folder, name, old, new):
@@ -319,15 +318,15 @@ def test_garbled_header_fails(run_folder, name, old, new):
 
 
 def test_missing_vector_fails(run_folder):
-    edit(run_folder / "hold_gnd_b.raw", "xcell5.sn", "xcell5.sx")
+    edit(run_folder / "hold_gnd.raw", "xcell5.sn", "xcell5.sx")
     with pytest.raises(MeasurementError, match=r"missing vectors for cells \[5\]"):
         measure_folder(run_folder)
 
 
 def test_value_that_is_not_finite_fails(run_folder):
-    edit(run_folder / "hold_vdd_b.raw", "\t1.800000000000000e+00\n", "\tnan\n")
+    edit(run_folder / "hold_vdd.raw", "\t1.799999820000018e-07\n", "\tnan\n")
     with pytest.raises(MeasurementError, match="not finite"):
-        read_raw(run_folder / "hold_vdd_b.raw")
+        read_raw(run_folder / "hold_vdd.raw")
 
 
 def test_levels_are_read_per_cell(tmp_path):
@@ -394,7 +393,7 @@ def test_retention_command_on_rc_column(hold_runs):
 
     notes = [line for line in result.stdout.splitlines() if "never crossed" in line]
     assert len(notes) == 2
-    assert "hold_vdd_b.raw" in notes[0] and "hold_gnd_b.raw" in notes[1]
+    assert "hold_vdd.raw" in notes[0] and "hold_gnd.raw" in notes[1]
     assert all(" = " not in note for note in notes)
 
 
