@@ -50,9 +50,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/column.gds
 
+# Magic exits 0 even when the script fails, so the GDS itself is the check.
 build/layout/column.gds: layout/column.tcl
-	$(MAGIC) $< </dev/null
-	@test -s $@
+	@mkdir -p $(@D)
+	$(MAGIC) $< </dev/null >build/layout/magic.log 2>&1 || true
+	@test -s $@ || { tail -40 build/layout/magic.log; echo "no layout written; see build/layout/magic.log"; exit 1; }
 
 # coupling of one column to its neighbours, from three abutted columns (outside CI)
 abutted: build/layout/column.gds
