@@ -155,10 +155,10 @@ not built yet.
        started at the middle of its own bracket, and six steps bring every level within
        10 mV. Each cell is timed to its own level (``measure/retention.py``).
      - Rows retention_worst, retention_median and retention_worst_stretch. The
-       bench prints every level and their spread. At ff_hot and 1.4 V the worst cell fell
-       from 53.5 us (one level for the column) to 232.9 us, over levels from 0.68 to 1.13 V,
-       but the node had also grown from 0.88 to 2.5 fF, so the two changes are not
-       separated in that figure.
+       bench prints every level and their spread. At ff_hot and 1.4 V the worst cell went
+       from 53.5 us (one level for the column) to 154.7 us, over levels from 0.74 to 1.12 V
+       (CI run of commit 7385ebc), but the node had also grown from 0.88 to 2.5 fF, so the
+       two changes are not separated in that figure.
    * - 15
      - A refresh read drew a flat 460 uA from the decision to the falling clock edge,
        because every unselected 1 fed the selected cell through RBL. Retention power was
@@ -207,7 +207,10 @@ not built yet.
      - high
      - The per-cell level search reads all 16 cells in each step, benches without a row
        (bitcell_char, sense_amp_speed, bitline_char, column_offset, sense_noise) stay out
-       of CI, and the crossings run outside it. ``.ci/run`` prints its CPU time.
+       of CI, and the crossings run outside it. ``.ci/run`` prints its CPU time. This is not
+       enough: the CI run of commit 7385ebc took 2504 s and 304 CPU minutes, 161 of them in
+       the retention rows and 117 in the pattern, and the overrun stands in
+       ``signoff/pending``.
      - CI log
    * - 22
      - A lone column's extraction sees nothing beyond its edge.

@@ -27,24 +27,29 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every figure below comes from ngspice on the transistor netlists (the schematics with junction areas and the estimated wire loads). None comes from an extracted layout yet, and the model is not built yet. "CI run" is `.ci/run` on a clean clone of commit ef93793 on 2026-12-22, whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list. The retention figures come from a later run of `signoff sim signoff/coop.toml retention` (all three retention rows, 81 runs) after the retention bench was given the full load of the other fifteen columns on `pre` and `sae`.
+Every figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Schematic" means the schematics alone. The model is not built yet. "CI run" is `.ci/run` on a clean clone of commit 7385ebc on 2026-12-23, whose `signoff run signoff/column.toml` ended SIGNOFF PASS and whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list.
 
-| Row | Limit | Figure | Corners and samples | Run |
-|---|---|---|---|---|
-| Checkerboard and inverse at typical, errors | 0 | 0 | tt | CI run |
-| Checkerboard and inverse, errors | 0 | 0 | all five corners | CI run |
-| Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | CI run |
-| Worst retention | at least 10 us | 53.5 us | ff_hot at 1.4 and 1.8 V, 40 samples each | `signoff sim signoff/coop.toml retention` |
-| Worst retention (stretch) | at least 40 us | 53.5 us | as above | as above |
-| Median retention | at least 200 us | 562 us | tt, nominal cell | as above |
-| Read access | at most 10 ns | 1.90 ns | ss_cold | CI run |
-| Write time | at most 5 ns | 0.34 ns | ss_cold | CI run |
-| Sense offset sigma | at most 15 mV | 8.2 mV | tt, 40 samples | CI run |
-| Retention power | at most 50 uW | 41.8 uW | tt, refresh every 5 us | CI run |
-| Bit-failure probability | at most 1e-6 | not built | ff_hot, 1.4 V | model, pending |
-| Model against transistors, median | at most 25% | not built | tt | model, pending |
+| Row | Limit | Figure | Corners and samples | Netlist | Run |
+|---|---|---|---|---|---|
+| Checkerboard and inverse at typical, errors | 0 | 0 | tt | drawn | CI run |
+| Checkerboard and inverse, errors | 0 | 0 | all five corners | drawn | CI run |
+| Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | drawn | CI run |
+| Worst retention | at least 10 us | 154.7 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
+| Worst retention (stretch) | at least 40 us | 154.7 us | as above | drawn | CI run |
+| Median retention | at least 200 us | 2834 us | tt, nominal column | drawn | CI run |
+| Read access | at most 10 ns | 2.32 ns | ss_cold | drawn | CI run |
+| Write time | at most 5 ns | 1.43 ns | ss_cold | drawn | CI run |
+| Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
+| Sense offset sigma | at most 15 mV | 8.64 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
+| Retention power | at most 50 uW | 33.7 uW | tt, refresh every 5 us | drawn | CI run |
+| Bit-failure probability | at most 1e-6 | not built | ff_hot, 1.4 V | model, pending | |
+| Model against transistors, median | at most 25% | not built | tt | model, pending | |
 
-The retention figure is the worse of two states for every cell: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). In every run so far the 1 against WBL at ground is the weaker state, and no 0 reached the decision level within the 4 ms hold. The CI run took 1551 s on 8 cores, of which `signoff run` took 1543 s. Its longest bench was the pattern at ss_cold, 706 s of ngspice analysis with eight runs sharing the machine (`make pattern`, which runs the tt pattern beside its 1.3 V stretch run, took 410 s of analysis for the tt run). Under the full load of CI the pattern runs exceed the plan's budget of 8 CPU minutes a corner, and run alone they stay within it.
+The macro's own rows hold what the design review asked for: the storage nodes stay between -0.17 and 1.88 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.08 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -3.0 to +4.7 mV (column_mean_offset), all met in the CI run.
+
+The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold.
+
+CI took 2504 s on 8 cores and 304.2 CPU minutes, well over its budget of 30 minutes and 150 CPU minutes, and over the 200 minutes that would let it land on a 2-core machine. This is listed in `signoff/pending`. The retention rows (81 runs, 161 CPU minutes) and the pattern (10 runs, 117 CPU minutes, each about 12 minutes under the full load of CI and the longest bench) take most of it.
 
 ## Ports
 
@@ -66,7 +71,7 @@ The retention figure is the worse of two states for every cell: a 0 held with WB
 
 Every access takes one clock cycle, and the analog core acts in the high half of the clock. A write drives the write bitlines with the word at the rising edge and opens one row's transmission gates for the high half. Between writes every WBL is held at vdd, so a stored 0 is the state that decays with no traffic.
 
-A read releases the read-bitline precharge about 1 ns after `read_go` rises, once the WBLs have settled, and then pulls the row's read wordline low. A cell that holds 1 discharges RBL and a cell that holds 0 leaves it high. A replica column (one real cell, rewritten to 1 while `pre` is low, against twice a column's load) fires SAE when its bitline crosses about vdd/2. Each sense amplifier then compares RBL with its own sampled copy of vref and latches the result until the next read.
+A read releases the read-bitline precharge about 1 ns after `read_go` rises, once the WBLs have settled, and then pulls the row's read wordline low. A cell that holds 1 discharges RBL and a cell that holds 0 leaves it high. A replica column (one real cell held at 1, against twice the drawn bitline's load) fires SAE when its bitline crosses about vdd/2. Each sense amplifier then compares RBL with its own sampled copy of vref and latches the result until the next read. Four slow stages after SAE a one-shot release returns the array's read wordline to vdd and restores the precharge, so the unselected 1s stop feeding the bitline. The replica stays on `read_go`, so SAE fires once a read.
 
 The refresh walker reads a row on the read port, captures the sense latches at the next rising edge and writes the word back on the write port. It yields to the host on both ports, counts requests that wait, and drops a write back when the host writes that row first. A host read and a host write to the same row in one cycle return the written word.
 
@@ -86,19 +91,22 @@ make pattern    # builds the cosimulation and runs the whole-macro checkerboard 
 make test       # installs the Python test packages, runs the controller testbench and the measurement tests
 ```
 
-`make` alone builds the cosimulation images and checks that the placement netlists match their generator, `tools/place.py`.
+`make` alone builds the cosimulation images and draws the column in Magic (`build/layout/column.gds`). `make abutted` extracts three abutted columns once for their coupling, and `make picture` redraws `doc/column_layout.png`. Neither is part of CI.
 
 ## Sign-off
 
-The project needs `signoff`, which runs our benches at every corner of `signoff/coop.limits.toml` and judges each figure against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. CI (`.ci/run`) builds everything, runs `make test`, and then `signoff run` on each configuration in `signoff/`.
+The project needs `signoff`, which runs our benches at every corner of the locked limits and judges each figure against the specification's. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. There are two configurations. `signoff/coop.toml` holds the macro's rows, with the drawn column extracted wherever a bench places it, and `signoff/column.toml` holds the drawn column alone (DRC, LVS, extraction and its write time). CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints its wall and CPU time.
+
+Benches that reach the array through `core` probe the drawn column's flat net names (`xcore.xarray.xcolumn0.xcell5_sn`), so they no longer run with `signoff sim --schematic`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a file; `column`, `replica`, `array` and `core` only place blocks and wire loads (generated by `tools/place.py`) |
+| `cells/` | one SPICE subcircuit a file; `column`, `replica`, `array` and `core` only place blocks and loads |
+| `layout/` | the column's Magic script, the three-column extraction and the layout picture |
 | `rtl/` | the controller, `coop_ctrl.sv` |
-| `benches/` | ngspice decks, their shared harnesses, and the cosimulation tops of the pattern and power benches |
+| `benches/` | ngspice decks, their shared harnesses, the cosimulation tops of the pattern and power benches, and the crossings' configuration |
 | `measure/` | retention measurement from ngspice raw files |
 | `tests/` | measurement tests, the controller testbench (`tests/rtl`), planted faults (`tests/faults`) |
 | `doc/` | the datasheet, the design review, and notes on design failures met on the way |
