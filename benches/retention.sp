@@ -20,7 +20,15 @@ xdecap vref 0 vref_decap
 .param bit = {1 - hold_data}
 .param hold_level = {searching ? vdd : vdd*hold_data}
 
-* cycle stimulus through the controller's output buffers
+* With the trapezoidal rule the decision levels came out 15 to 30 mV high, so
+* the deck integrates with gear. Bypass skips the idle rows' devices and moved
+* no level of a sample by more than 4 mV.
+.options method=gear bypass=1
+
+* cycle stimulus
+* The row selects come from sources with 100 ps edges through 500 Ohm, about a
+* kit buffer's drive, since the RWL driver shapes RWL itself. Sixteen kit
+* buffers took a quarter of each search step.
 vgo go_in 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 6.9n 12n 16)
 vrsel0 rsel_in0 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 6.9n 1)
 vrsel1 rsel_in1 0 pulse(0 {vdd*searching} 17n 0.1n 0.1n 6.9n 1)
@@ -50,22 +58,23 @@ vguide guide 0 pwl(0 0
 rguide guide 0 1meg
 xbgo go_in 0 0 vccd vccd read_go sky130_fd_sc_hd__buf_2
 xbdata data_in 0 0 vccd vccd data sky130_fd_sc_hd__buf_2
-xbread0 rsel_in0 0 0 vccd vccd rsel0 sky130_fd_sc_hd__buf_2
-xbread1 rsel_in1 0 0 vccd vccd rsel1 sky130_fd_sc_hd__buf_2
-xbread2 rsel_in2 0 0 vccd vccd rsel2 sky130_fd_sc_hd__buf_2
-xbread3 rsel_in3 0 0 vccd vccd rsel3 sky130_fd_sc_hd__buf_2
-xbread4 rsel_in4 0 0 vccd vccd rsel4 sky130_fd_sc_hd__buf_2
-xbread5 rsel_in5 0 0 vccd vccd rsel5 sky130_fd_sc_hd__buf_2
-xbread6 rsel_in6 0 0 vccd vccd rsel6 sky130_fd_sc_hd__buf_2
-xbread7 rsel_in7 0 0 vccd vccd rsel7 sky130_fd_sc_hd__buf_2
-xbread8 rsel_in8 0 0 vccd vccd rsel8 sky130_fd_sc_hd__buf_2
-xbread9 rsel_in9 0 0 vccd vccd rsel9 sky130_fd_sc_hd__buf_2
-xbread10 rsel_in10 0 0 vccd vccd rsel10 sky130_fd_sc_hd__buf_2
-xbread11 rsel_in11 0 0 vccd vccd rsel11 sky130_fd_sc_hd__buf_2
-xbread12 rsel_in12 0 0 vccd vccd rsel12 sky130_fd_sc_hd__buf_2
-xbread13 rsel_in13 0 0 vccd vccd rsel13 sky130_fd_sc_hd__buf_2
-xbread14 rsel_in14 0 0 vccd vccd rsel14 sky130_fd_sc_hd__buf_2
-xbread15 rsel_in15 0 0 vccd vccd rsel15 sky130_fd_sc_hd__buf_2
+* read_go, data and write selects through the controller's output buffers
+rread0 rsel_in0 rsel0 500
+rread1 rsel_in1 rsel1 500
+rread2 rsel_in2 rsel2 500
+rread3 rsel_in3 rsel3 500
+rread4 rsel_in4 rsel4 500
+rread5 rsel_in5 rsel5 500
+rread6 rsel_in6 rsel6 500
+rread7 rsel_in7 rsel7 500
+rread8 rsel_in8 rsel8 500
+rread9 rsel_in9 rsel9 500
+rread10 rsel_in10 rsel10 500
+rread11 rsel_in11 rsel11 500
+rread12 rsel_in12 rsel12 500
+rread13 rsel_in13 rsel13 500
+rread14 rsel_in14 rsel14 500
+rread15 rsel_in15 rsel15 500
 * two buffers, eight rows each
 xbwrite_even wsel_in 0 0 vccd vccd wsel_even sky130_fd_sc_hd__buf_2
 xbwrite_odd wsel_in 0 0 vccd vccd wsel_odd sky130_fd_sc_hd__buf_2
@@ -185,85 +194,166 @@ crwl_rest15 rwl15 0 27f
 + v(xcol.xcell4.sn)={start4} v(xcol.xcell5.sn)={start5} v(xcol.xcell6.sn)={start6} v(xcol.xcell7.sn)={start7}
 + v(xcol.xcell8.sn)={start8} v(xcol.xcell9.sn)={start9} v(xcol.xcell10.sn)={start10} v(xcol.xcell11.sn)={start11}
 + v(xcol.xcell12.sn)={start12} v(xcol.xcell13.sn)={start13} v(xcol.xcell14.sn)={start14} v(xcol.xcell15.sn)={start15}
-.save v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn) v(out) v(sae) v(vdd)
+.save v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn) v(out) v(sae) v(vdd) v(rbl) v(xcol.xsense.ref)
 
 
 .control
-* Decision level search. Each step reads rows 0 to 15 in turn, every cell starting
-* at the middle of its own bracket, and halves every bracket at once. Six steps
-* narrow 0.25 to 0.95 of vdd to 0.011 vdd, and the middle of that is within 10 mV
-* of the level up to 1.8 V. The level is
-* taken from the node just before its own read, so the leakage of the cycles
-* ahead of it is included.
-let low = vector(16)*0 + 0.25
-let high = vector(16)*0 + 0.95
-let node_low = vector(16)*0
-let node_high = vector(16)*0
+* Decision level search
+* Every step reads rows 0 to 15 in turn. A read gives the cell's bit and its
+* margin, RBL less the sampled reference as SAE rises. The amplifier decides
+* every read of the column against one threshold, which lies between the
+* largest margin read as a 1 and the smallest read as a 0. Each cell keeps the
+* highest node level read as a 0 and the lowest read as a 1, with their
+* margins.
+* Step 1 reads even rows at 0.55 of vdd and odd rows at 0.65, which gives one
+* slope of margin against level for the column. Step 2 moves each cell along
+* that slope to the threshold, taken as 80 mV within its bracket, with even rows
+* 15 mV above and odd rows 15 mV below so that the reads straddle it. Step 3
+* goes where the line through the cell's two bracket reads meets the threshold,
+* 6 mV towards the wider part of the bracket, or 25 mV past the estimate for a
+* cell read on one side only. The level is where that line meets the threshold
+* after the third read. A fourth step runs only if some cell still has one side.
+* Against a search of eight halvings, three steps came within 8 mV on every
+* cell of ten runs (doc/notes/level_search.rst).
+* A read is taken at the node level at the start of its cycle, and the next
+* start is corrected by the drift seen there.
 let faults = 0
-repeat 6
-  let middle = (low + high)/2
+let parity = vector(16)
+let parity = parity - 2*floor(parity/2)
+let trial = 0.55 + 0.1*parity
+let dither = 15e-3 - 30e-3*parity
+let slope = 1
+let start = vector(16)*0
+let drift = vector(16)*0
+let node = vector(16)*0
+let margin = vector(16)*0
+let bit = vector(16)*0
+let low = vector(16)*0
+let high = vector(16)*0
+let margin_low = vector(16)*0
+let margin_high = vector(16)*0
+let read_low = vector(16)*0
+let read_high = vector(16)*0
+let target = vector(16)*0
+let estimate = vector(16)*0
+let width = vector(16)*0
+let theta_low = -10
+let theta_high = 10
+let theta = 0
+let vsupply = 0
+let half = 0
+let step = 0
+repeat 4
+  let step = step + 1
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let trial = middle[$cell]
-    alterparam fraction$cell = $&trial
+    let value = trial[$cell]
+    alterparam fraction$cell = $&value
   end
   reset
   tran 0.1n 197n 0 0.5n
-  let vsupply = v(vdd)[0]
+  if step = 1
+    let vsupply = v(vdd)[0]
+    let half = vsupply/2
+    let low = vector(16)*0 + 0.25*vsupply
+    let high = vector(16)*0 + 0.95*vsupply
+    let start = trial*vsupply
+  end
 
-  * out is sampled 1 ns before the next cycle, SAE 0.5 ns before read_go falls
-  let read = vector(16)*0
-  let at_edge = vector(16)*0
+  * margin as SAE rises, bit 1 ns before the next cycle
+  * SAE rises once in the first 6.5 ns of a read and stays high until then.
+  let sae_low = v(sae) lt half
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let edge = 5e-9 + 12e-9*$cell
-    let at_edge[$cell] = length(time)*mean(time lt edge)
-    let at_enable = length(time)*mean(time lt (edge + 6.5e-9))
+    let window = (time ge edge)*(time lt (edge + 6.5e-9))
+    let at_edge = length(time)*mean(time lt edge)
     let at_sample = length(time)*mean(time lt (edge + 11e-9))
-    let read[$cell] = v(out)[at_sample] gt vsupply/2
-    let faults = faults + (v(sae)[at_enable] lt vsupply/2)
-    let faults = faults + (abs(v(out)[at_sample] - vsupply/2) lt 0.3*vsupply)
+    let at_rise = at_edge + length(time)*mean(window*sae_low)
+    if at_rise ge (at_edge + length(time)*mean(window))
+      let faults = faults + 1
+    else
+      let fraction = (half - v(sae)[at_rise - 1])/(v(sae)[at_rise] - v(sae)[at_rise - 1])
+      let before = v(rbl)[at_rise - 1] - v(xcol.xsense.ref)[at_rise - 1]
+      let after = v(rbl)[at_rise] - v(xcol.xsense.ref)[at_rise]
+      let margin[$cell] = before + fraction*(after - before)
+    end
+    let bit[$cell] = v(out)[at_sample] gt half
+    let faults = faults + (abs(v(out)[at_sample] - half) lt 0.3*vsupply)
   end
-  let node = vector(16)*0
-  let node[0] = v(xcol.xcell0.sn)[at_edge[0]]
-  let node[1] = v(xcol.xcell1.sn)[at_edge[1]]
-  let node[2] = v(xcol.xcell2.sn)[at_edge[2]]
-  let node[3] = v(xcol.xcell3.sn)[at_edge[3]]
-  let node[4] = v(xcol.xcell4.sn)[at_edge[4]]
-  let node[5] = v(xcol.xcell5.sn)[at_edge[5]]
-  let node[6] = v(xcol.xcell6.sn)[at_edge[6]]
-  let node[7] = v(xcol.xcell7.sn)[at_edge[7]]
-  let node[8] = v(xcol.xcell8.sn)[at_edge[8]]
-  let node[9] = v(xcol.xcell9.sn)[at_edge[9]]
-  let node[10] = v(xcol.xcell10.sn)[at_edge[10]]
-  let node[11] = v(xcol.xcell11.sn)[at_edge[11]]
-  let node[12] = v(xcol.xcell12.sn)[at_edge[12]]
-  let node[13] = v(xcol.xcell13.sn)[at_edge[13]]
-  let node[14] = v(xcol.xcell14.sn)[at_edge[14]]
-  let node[15] = v(xcol.xcell15.sn)[at_edge[15]]
-  let high = read*middle + (1 - read)*high
-  let low = read*low + (1 - read)*middle
-  let node_high = read*node + (1 - read)*node_high
-  let node_low = read*node_low + (1 - read)*node
+  let node[0] = v(xcol.xcell0.sn)[length(time)*mean(time lt 5e-9)]
+  let node[1] = v(xcol.xcell1.sn)[length(time)*mean(time lt 17e-9)]
+  let node[2] = v(xcol.xcell2.sn)[length(time)*mean(time lt 29e-9)]
+  let node[3] = v(xcol.xcell3.sn)[length(time)*mean(time lt 41e-9)]
+  let node[4] = v(xcol.xcell4.sn)[length(time)*mean(time lt 53e-9)]
+  let node[5] = v(xcol.xcell5.sn)[length(time)*mean(time lt 65e-9)]
+  let node[6] = v(xcol.xcell6.sn)[length(time)*mean(time lt 77e-9)]
+  let node[7] = v(xcol.xcell7.sn)[length(time)*mean(time lt 89e-9)]
+  let node[8] = v(xcol.xcell8.sn)[length(time)*mean(time lt 101e-9)]
+  let node[9] = v(xcol.xcell9.sn)[length(time)*mean(time lt 113e-9)]
+  let node[10] = v(xcol.xcell10.sn)[length(time)*mean(time lt 125e-9)]
+  let node[11] = v(xcol.xcell11.sn)[length(time)*mean(time lt 137e-9)]
+  let node[12] = v(xcol.xcell12.sn)[length(time)*mean(time lt 149e-9)]
+  let node[13] = v(xcol.xcell13.sn)[length(time)*mean(time lt 161e-9)]
+  let node[14] = v(xcol.xcell14.sn)[length(time)*mean(time lt 173e-9)]
+  let node[15] = v(xcol.xcell15.sn)[length(time)*mean(time lt 185e-9)]
+  let drift = node - start
+
+  * brackets and threshold over every read so far
+  let high = bit*node + (1 - bit)*high
+  let margin_high = bit*margin + (1 - bit)*margin_high
+  let read_high = bit + (1 - bit)*read_high
+  let low = (1 - bit)*node + bit*low
+  let margin_low = (1 - bit)*margin + bit*margin_low
+  let read_low = (1 - bit) + bit*read_low
+  let theta_low = max(theta_low, vecmax(bit*margin - (1 - bit)*10))
+  let theta_high = min(theta_high, vecmin((1 - bit)*margin + bit*10))
+  let theta = (theta_low + theta_high)/2
+  if step = 1
+    let theta = min(max(0.08, theta_low), theta_high)
+    let slope = (mean((1 - parity)*margin) - mean(parity*margin))/(mean(parity*node) - mean((1 - parity)*node))
+    let slope = min(max(slope, 0.5), 3)
+  end
+  let width = high - low
+
+  * estimate, then the next trial
+  let both = read_low*read_high*(margin_low gt margin_high)
+  let only_low = read_low*(1 - read_high)
+  let only_high = read_high*(1 - read_low)
+  let secant = low + (margin_low - theta)/(margin_low - margin_high + (1 - both))*width
+  let estimate = both*secant + only_low*(low + (margin_low - theta)/slope) + only_high*(high + (margin_high - theta)/slope)
+  let estimate = estimate + (1 - both - only_low - only_high)*(low + high)/2
+  if step ge 3
+    if mean(read_low*read_high) = 1
+      break
+    end
+  end
+  let side = ((high - estimate) gt (estimate - low))*2 - 1
+  let reach = 6e-3 + (only_low + only_high)*19e-3
+  let target = estimate + (step ge 2)*reach*side + (step = 1)*dither
+  let guard = width/8 - (step = 1)*width/16
+  let target = max(target, low + guard)
+  let target = min(target, high - guard)
+  let start = target - drift
+  let trial = start/vsupply
 end
 
-* A bracket still at a rail means the read flipped outside 0.25 to 0.95 of vdd.
 if faults > 0
   echo no decision level: a read without SAE or with the output between the rails
 else
-  let found = (low gt 0.25)*(high lt 0.95)
-  let level = (node_low + node_high)/2
+  let level = max(min(estimate, high), low)
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    if found[$cell]
+    if read_low[$cell]*read_high[$cell]
       let decision_level_v$cell = level[$cell]
       print decision_level_v$cell
     else
-      echo no decision level for cell $cell: its bracket is pinned at a rail
+      echo no decision level for cell $cell: it was read on one side only
     end
   end
-  if vecmin(found) > 0
-    let decision_level_lowest_v = vecmin(level)
-    let decision_level_highest_v = vecmax(level)
-    print decision_level_lowest_v decision_level_highest_v
-  end
+  let decision_level_lowest_v = vecmin(level)
+  let decision_level_highest_v = vecmax(level)
+  let threshold_low_mv = theta_low*1e3
+  let threshold_high_mv = theta_high*1e3
+  let bracket_widest_mv = vecmax(width)*1e3
+  print decision_level_lowest_v decision_level_highest_v threshold_low_mv threshold_high_mv bracket_widest_mv
 end
 
 * Hold decay: write 0s and hold for 4 ms with every WBL at vdd (the 0s decay), then

@@ -188,14 +188,14 @@ cout15 out15 0 10f
 .control
 save out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd
 
-* bisection of all 16 amplifiers at once, 1 mV resolution over +-256 mV
+* bisection of all 16 amplifiers at once, 1 mV resolution over +-128 mV
 * Vectors live in the const plot because each tran opens a new plot.
 setplot const
-let low = unitvec(16)*(-256)
-let high = unitvec(16)*256
+let low = unitvec(16)*(-128)
+let high = unitvec(16)*128
 let decision = unitvec(16)*0
 let step = 0
-while step < 9
+while step < 8
   let middle = (low + high)/2
   let k = 0
   while k < 16
@@ -222,13 +222,20 @@ while step < 9
 end
 
 * figures
+* A bracket still at either end means an offset beyond 128 mV, some ten
+* sigma, and the run then gives no figure.
 let offset = (low + high)/2
-let first = offset[0]
-let average = mean(offset)
-let spread = sqrt(mean((offset - average)^2)*16/15)
-echo "offset_mv = $&first"
-echo "offset_mean_mv = $&average"
-echo "offset_spread_mv = $&spread"
+let pinned = (vecmin(low) le -127.5) + (vecmax(high) ge 127.5)
+if pinned > 0
+  echo "no offset: an amplifier's bracket is pinned at the end of +-128 mV"
+else
+  let first = offset[0]
+  let average = mean(offset)
+  let spread = sqrt(mean((offset - average)^2)*16/15)
+  echo "offset_mv = $&first"
+  echo "offset_mean_mv = $&average"
+  echo "offset_spread_mv = $&spread"
+end
 print offset
 .endc
 
