@@ -20,7 +20,7 @@ xdecap vref 0 vref_decap
 .param bit = {1 - hold_data}
 .param hold_level = {searching ? vdd : vdd*hold_data}
 
-* With the trapezoidal rule the decision levels came out 15 to 30 mV high, so
+* With the trapezoidal rule the decision levels came out up to 27 mV high, so
 * the deck integrates with gear. Bypass skips the idle rows' devices and moved
 * no level of a sample by more than 4 mV.
 .options method=gear bypass=1
@@ -172,8 +172,8 @@ crwl_rest15 rwl15 0 27f
 
 * Storage nodes: in a search each cell starts at its own trial fraction of vdd, and
 * in a hold run at the opposite of the bit that is written, so the write must move it.
-.param fraction0=0.5 fraction1=0.5 fraction2=0.5 fraction3=0.5 fraction4=0.5 fraction5=0.5 fraction6=0.5 fraction7=0.5
-.param fraction8=0.5 fraction9=0.5 fraction10=0.5 fraction11=0.5 fraction12=0.5 fraction13=0.5 fraction14=0.5 fraction15=0.5
+.param fraction0=0.55 fraction1=0.65 fraction2=0.55 fraction3=0.65 fraction4=0.55 fraction5=0.65 fraction6=0.55 fraction7=0.65
+.param fraction8=0.55 fraction9=0.65 fraction10=0.55 fraction11=0.65 fraction12=0.55 fraction13=0.65 fraction14=0.55 fraction15=0.65
 .param start0 = {searching ? fraction0*vdd : (1-bit)*vdd}
 .param start1 = {searching ? fraction1*vdd : (1-bit)*vdd}
 .param start2 = {searching ? fraction2*vdd : (1-bit)*vdd}
@@ -245,11 +245,14 @@ let half = 0
 let step = 0
 repeat 4
   let step = step + 1
-  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let value = trial[$cell]
-    alterparam fraction$cell = $&value
+  * the deck's own fractions are those of the first step
+  if step gt 1
+    foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let value = trial[$cell]
+      alterparam fraction$cell = $&value
+    end
+    reset
   end
-  reset
   tran 0.1n 197n 0 0.5n
   if step = 1
     let vsupply = v(vdd)[0]

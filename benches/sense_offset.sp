@@ -185,6 +185,10 @@ xsa15 rbl15 vref pre sae out15 vdd 0 sense_amp
 cout15 out15 0 10f
 .nodeset v(xsa15.o1)={vdd} v(xsa15.o2)={vdd} v(xsa15.x1)={vdd} v(xsa15.x2)={vdd} v(xsa15.tail)={vdd-0.65} v(xsa15.r)=0 v(xsa15.s)=0 v(xsa15.q)=0 v(xsa15.qb)={vdd}
 
+* Bypass saves about a twelfth of the run and moved one amplifier of a sample by
+* one step of the search.
+.options bypass=1
+
 .control
 save out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd
 

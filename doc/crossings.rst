@@ -240,6 +240,11 @@ The sf run was made after the replica's bitline load had moved from 43 to 48 fF,
 other run here has 43 fF. On the same corner its nominal cell gives 372 us against 336 us
 with 43 fF. fs_hot was run without mismatch only.
 
+Every retention figure in this table was found with the trapezoidal rule and the six-step
+halving search, which put the decision levels up to 27 mV high at ff_hot and 1.4 V
+(``doc/notes/level_search.rst``). The bench now integrates with gear and reads each cell
+three times. The crossings were not run again with it.
+
 The offset's sigma meets the specification's 15 mV at both corners. Its mean at ff_hot is
 -40 mV, against -5 mV at ss_cold. That bench keeps the schematic amplifier, whose reference
 node lacks the drawn wiring that its RBL load now carries, so its mean is not the drawn

@@ -107,3 +107,15 @@ out as follows (ns), the tight runs being gear with ``reltol=1e-4 trtol=1``:
 Gear lies within 1.5% of the tight runs at all three corners, and the trapezoidal rule
 reads up to 8% late at tt. Run with ``signoff sim signoff/coop.toml read_access --corner
 tt,ss_cold,ff_hot`` and the tight configuration described above.
+
+The decision level under mismatch
+---------------------------------
+
+The 1% agreement of the decision level above was one nominal cell at ss_cold. On mismatch
+samples at ff_hot and 1.4 V the trapezoidal rule put the levels 8 to 27 mV above gear and
+above the trapezoidal rule at ``reltol=2.5e-4``, which agree with each other. The retention
+bench therefore integrates with gear as well, with ``bypass=1`` to pay for it. The runs and
+the search that came with them are in ``doc/notes/level_search.rst``. The pattern and the
+power run keep the trapezoidal rule: their figures are error counts and currents, and on the
+first 400 ns of the pattern at tt gear moved the highest storage-node level by 6 mV and the
+lowest by 0.2 mV.

@@ -12,23 +12,23 @@ What went wrong
 
 Two things came out while we tried to make the search cheaper.
 
-First, the trapezoidal rule put the levels 15 to 30 mV too high. We extended the halving
-search to eight steps (3.8 mV brackets at 1.4 V) and ran three mismatch samples at ff_hot
-and 1.4 V under several integration settings. Gear at ``reltol=1e-3`` and the trapezoidal
-rule at ``reltol=2.5e-4`` agree within one bracket on all 48 cells, while the trapezoidal
-rule at the default ``reltol=1e-3`` sits 12 to 27 mV above them on sample 1. Gear at
-``reltol=2e-3`` was 27 to 31 mV off on samples 2 and 3, so the tolerance stays at its
-default. The decision is sensitive because RBL falls at 0.1 to 0.3 V/ns when SAE fires,
-and a few tens of picoseconds of integration error in the timer's slow stages move the
-level by that much. The earlier check in the note on the integration method (7.6 mV at
-ss_cold on a nominal cell) did not show it.
+First, the trapezoidal rule put the levels up to 27 mV too high. We extended the halving
+search to eight steps (3.8 mV brackets at 1.4 V) and ran mismatch samples at ff_hot and
+1.4 V under several integration settings. On sample 1, gear at ``reltol=1e-3`` and the
+trapezoidal rule at ``reltol=2.5e-4`` agree within one bracket on all 16 cells, while the
+trapezoidal rule at the default ``reltol=1e-3`` sits 8 to 27 mV above them. Gear at
+``reltol=2e-3`` agreed on sample 1 but was up to 31 mV off on samples 2 and 3, so the
+tolerance stays at its default. We think the level is this sensitive because RBL falls
+at 0.1 to 0.3 V/ns when SAE fires, so a few tens of picoseconds of integration error in
+the timer's slow stages move it by that much, but that was not isolated. The earlier check
+in the note on the integration method (7.6 mV at ss_cold on a nominal cell) did not show it.
 
 Second, an analog level search that read every cell at one fixed spread of levels did not
 converge under the trapezoidal rule, because the margin of a cell at a fixed node level
-moved by up to 28 mV from one step to the next. Under gear the same margins repeat within
-a few mV, so that scatter was numerical as well. The read-order dependence of up to 60 mV
-that we saw at sf, 70 C and 1.4 V in the crossings is probably the same effect. It was not
-run again.
+moved by up to 28 mV from one step to the next. Under gear the same kind of search
+converged, so that scatter was probably numerical as well. The read-order dependence of up
+to 60 mV that we saw at sf, 70 C and 1.4 V in the crossings may be the same effect. It was
+not run again.
 
 What we changed
 ---------------
@@ -37,7 +37,7 @@ What we changed
   terminal voltages have not moved, which makes a search step about a third cheaper. On
   sample 2 it moved no level by more than 4.2 mV against gear without bypass, and the
   hold decay of the worst cell of sample 1 changed from 310.7 us (trapezoidal) to
-  312.3 us.
+  312.3 us (gear with bypass) for the same levels.
 - The sixteen read selects come from sources through 500 Ohm instead of kit buffers. The
   buffers took about a quarter of each step, and the RWL driver shapes RWL itself.
 - The search reads every cell three times and uses the margin of each read, RBL less the
