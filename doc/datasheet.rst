@@ -156,11 +156,14 @@ the node before WWL reaches 50%.
 Retention
 ---------
 
-The retention bench first finds the decision level of every cell of the column, reading all
-16 rows in each of six steps of a bisection, and takes each level from the node just before
-its own read. It then writes 0s into every row through the write port and holds for 4 ms
-with every WBL at vdd (the 0s decay), writes 1s and holds with every WBL at ground (the 1s
-decay), and times each cell to its own level. The other fifteen columns load the row and read buses.
+The retention bench first finds the decision level of every cell of the column. It reads
+all 16 rows three times and takes each level from the margin of the reads, RBL less the
+sampled reference as SAE rises, where the line through a cell's reads on either side of
+its flip meets the column's threshold (``doc/notes/level_search.rst``). Each level is the
+node just before the cell's own read. The bench then writes 0s into every row through the
+write port and holds for 4 ms with every WBL at vdd (the 0s decay), writes 1s and holds
+with every WBL at ground (the 1s decay), and times each cell to its own level. The other
+fifteen columns load the row and read buses.
 
 .. list-table::
    :header-rows: 1
@@ -171,31 +174,38 @@ decay), and times each cell to its own level. The other fifteen columns load the
      - Decision levels (V)
      - Written levels (V)
    * - tt, 1.8 V, nominal
-     - 2834
-     - 2848
-     - 1.031
-     - 0.002 and 1.784
+     - 2638
+     - 2664
+     - 1.049 to 1.053
+     - 0.008 and 1.776
    * - ff_hot, 1.4 V, 40 samples
-     - 154.7 (sample 24, cell 4)
-     - 540
-     - 0.74 to 1.12
-     - -0.010 to -0.007 and 1.391 or more
+     - 202.9 (sample 5, cell 13)
+     - 555
+     - 0.73 to 1.11
+     - -0.020 to -0.008 and 1.391 or more
    * - ff_hot, 1.8 V, 40 samples
-     - 266.7 (sample 24, cell 4)
-     - 889
-     - 0.78 to 1.21
-     - -0.005 to -0.002 and 1.781 or more
+     - 342.1 (sample 5, cell 13)
+     - 867
+     - 0.80 to 1.18
+     - -0.012 to 0.005 and 1.769 or more
 
-Run: the CI run of commit 7385ebc (``signoff run signoff/coop.toml``). The written levels are
-the highest 0 and the lowest 1 that the write port left. The first cut, which timed every
-cell to cell 0's level on a 0.88 fF node, gave 53.5 us, 77 us and 562 us.
+Run: the CI run of commit acb4acf (``signoff run signoff/coop.toml``). The written levels are
+the highest 0 and the lowest 1 that the write port left. The search integrates with gear,
+because the trapezoidal rule put the levels up to 27 mV high. The CI run of commit 7385ebc,
+with that rule and a six-step halving search, gave 154.7, 266.7 and 2834 us. The two runs
+also draw different mismatch samples, because the row selects of the bench no longer pass
+kit buffers, so the figures are not a before and after of one set of cells. Sample 1's
+levels changed throughout when the buffers went, since the kit draws mismatch device by
+device in netlist order. The first cut, which timed every cell to cell 0's level on a
+0.88 fF node, gave 53.5 us, 77 us and 562 us.
 
 A 0 held against WBL at vdd never reached its level within 4 ms. A 1 held against WBL at
 ground leaks mainly through the write PMOS, so it sets every figure, and sf at 70 C is the
 worst process. With 40 samples at sf, 70 C and 1.4 V the worst cell held 139.6 us and the
 median of 640 cells 399 us (``signoff sim benches/crossings.toml retention --corner
-sf_70c_1v4 --at vdd=1.4``, a run made before the amplifier was redrawn, against 232.9 us at
-ff_hot in the same state of the design). The crossings are in ``doc/crossings.rst``.
+sf_70c_1v4 --at vdd=1.4``, a run made before the amplifier was redrawn and with the
+trapezoidal rule, against 232.9 us at ff_hot in the same state of the design). The
+crossings are in ``doc/crossings.rst``.
 
 Sense amplifier
 ---------------
@@ -207,9 +217,9 @@ Sense amplifier
      - Value
      - Run
    * - Offset sigma, 40 samples, tt (mV)
-     - 8.64
-     - ``signoff sim signoff/coop.toml sense_offset``, schematic amplifiers with the drawn
-       RBL's wiring on each input
+     - 8.60
+     - CI run of commit acb4acf (``signoff sim signoff/coop.toml sense_offset``), schematic
+       amplifiers with the drawn RBL's wiring on each input
    * - Mean offset of the drawn amplifier, five corners (mV)
      - -3.0 to +4.7
      - ``signoff sim signoff/coop.toml column_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``
@@ -245,8 +255,8 @@ root sum of squares, noise moves it by about 0.15 mV.
      - 0.36
      - 0.36
      - 1.25
-     - 8.64
-     - 8.77
+     - 8.60
+     - 8.73
    * - ss_cold
      - 0.55
      - 0.33

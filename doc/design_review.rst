@@ -63,8 +63,9 @@ missing part stands in ``signoff/pending``.
        transistor clock gates for the wrong cycle.
      - medium
      - Clock gates live in the cosimulated controller, its own requests leave falling-edge
-       registers, and every output reaches the core through d_buffers of 0.3 ns and a kit
-       buffer cell. Bench host pins change 1 ns after the edge.
+       registers, and every output reaches the core through d_buffers of 0.3 ns, then a
+       bridge with 100 ps edges and 500 Ohm (a kit buffer cell before commit d340c8c).
+       Bench host pins change 1 ns after the edge.
      - ``tests/rtl/tb_coop_ctrl.sv`` checks that no gate enable moves at a rising edge;
        ``benches/pattern.sp`` with refresh every 64 cycles. Flow hold slack is not built yet.
    * - 7
@@ -151,14 +152,16 @@ not built yet.
      - The retention bench bisected the decision level of cell 0 and timed all 16 cells to
        it, while each cell's level moves with its own read device.
      - high
-     - Every search step is one transient that reads the 16 rows in turn, each cell
-       started at the middle of its own bracket, and six steps bring every level within
-       10 mV. Each cell is timed to its own level (``measure/retention.py``).
+     - Every search step is one transient that reads the 16 rows in turn. Three steps
+       place each cell from the margins of its reads, RBL less the sampled reference as SAE
+       rises, and came within 8 mV of an eight-step halving search on 160 cells
+       (``doc/notes/level_search.rst``). Each cell is timed to its own level
+       (``measure/retention.py``).
      - Rows retention_worst, retention_median and retention_worst_stretch. The
-       bench prints every level and their spread. At ff_hot and 1.4 V the worst cell went
-       from 53.5 us (one level for the column) to 154.7 us, over levels from 0.74 to 1.12 V
-       (CI run of commit 7385ebc), but the node had also grown from 0.88 to 2.5 fF, so the
-       two changes are not separated in that figure.
+       bench prints every level and their spread. At ff_hot and 1.4 V the worst cell is
+       202.9 us over levels from 0.73 to 1.11 V (CI run of commit acb4acf). The first cut
+       gave 53.5 us with one level for the column on a 0.88 fF node, so the per-cell level
+       and the larger node are not separated in that figure.
    * - 15
      - A refresh read drew a flat 460 uA from the decision to the falling clock edge,
        because every unselected 1 fed the selected cell through RBL. Retention power was
@@ -180,11 +183,13 @@ not built yet.
    * - 17
      - Trapezoidal integration rang by 0.05 to 0.1 V on small nodes in the read at ss_cold.
      - low
-     - Write time and the decision level agree within 1% under gear and the
-       trapezoidal rule at ss_cold. Read access read up to 8% late under the trapezoidal
-       rule, so the read_access bench integrates with gear, which lies within 1.5% of
-       tight-tolerance runs at tt, ss_cold and ff_hot.
-     - ``doc/notes/integration_method.rst``
+     - Write time agrees within 1% under gear and the trapezoidal rule at ss_cold. Read
+       access read up to 8% late under the trapezoidal rule, so the read_access bench
+       integrates with gear, which lies within 1.5% of tight-tolerance runs at tt, ss_cold
+       and ff_hot. The decision level agreed within 1% on a nominal cell at ss_cold, but on
+       mismatch samples at ff_hot and 1.4 V the trapezoidal rule put it up to 27 mV high,
+       so the retention bench integrates with gear as well.
+     - ``doc/notes/integration_method.rst`` and ``doc/notes/level_search.rst``
    * - 18
      - Four placement netlists were written by a generator.
      - low
@@ -205,12 +210,14 @@ not built yet.
      - The added benches would push CI past 30 minutes on 8 cores and past its limit on a
        2-core machine.
      - high
-     - The per-cell level search reads all 16 cells in each step, benches without a row
-       (bitcell_char, sense_amp_speed, bitline_char, column_offset, sense_noise) stay out
-       of CI, and the crossings run outside it. ``.ci/run`` prints its CPU time. This is not
-       enough: the CI run of commit 7385ebc took 2504 s and 304 CPU minutes, 161 of them in
-       the retention rows and 117 in the pattern, and the overrun stands in
-       ``signoff/pending``.
+     - The per-cell level search reads all 16 cells in each step and takes three steps
+       from the read margins, under gear with bypass. The whole-macro benches drive the
+       rows through 500 Ohm instead of the controller's kit buffers and use bypass.
+       Benches without a row (ctrl_smoke, bitcell_char, sense_amp_speed, sense_noise)
+       stay out of CI, and the crossings run outside it. ``.ci/run`` prints
+       its CPU time. The CI run of commit acb4acf took 1146 s and 133.5 CPU minutes, 68 of
+       them in the pattern (longest run 456 s) and 50 in the retention rows, against 2504 s
+       and 304 minutes on commit 7385ebc.
      - CI log
    * - 22
      - A lone column's extraction sees nothing beyond its edge.

@@ -27,20 +27,20 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Schematic" means the schematics alone. The model is not built yet. "CI run" is `.ci/run` on a clean clone of commit 7385ebc on 2026-12-23, whose `signoff run signoff/column.toml` ended SIGNOFF PASS and whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list.
+Every figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Schematic" means the schematics alone. The model is not built yet. "CI run" is `.ci/run` on a clean clone of commit acb4acf on 2026-12-23, whose `signoff run signoff/column.toml` ended SIGNOFF PASS and whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list.
 
 | Row | Limit | Figure | Corners and samples | Netlist | Run |
 |---|---|---|---|---|---|
 | Checkerboard and inverse at typical, errors | 0 | 0 | tt | drawn | CI run |
 | Checkerboard and inverse, errors | 0 | 0 | all five corners | drawn | CI run |
 | Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | drawn | CI run |
-| Worst retention | at least 10 us | 154.7 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
-| Worst retention (stretch) | at least 40 us | 154.7 us | as above | drawn | CI run |
-| Median retention | at least 200 us | 2834 us | tt, nominal column | drawn | CI run |
+| Worst retention | at least 10 us | 202.9 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
+| Worst retention (stretch) | at least 40 us | 202.9 us | as above | drawn | CI run |
+| Median retention | at least 200 us | 2638 us | tt, nominal column | drawn | CI run |
 | Read access | at most 10 ns | 2.32 ns | ss_cold | drawn | CI run |
 | Write time | at most 5 ns | 1.43 ns | ss_cold | drawn | CI run |
 | Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
-| Sense offset sigma | at most 15 mV | 8.64 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
+| Sense offset sigma | at most 15 mV | 8.60 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
 | Retention power | at most 50 uW | 33.7 uW | tt, refresh every 5 us | drawn | CI run |
 | Bit-failure probability | at most 1e-6 | not built | ff_hot, 1.4 V | model, pending | |
 | Model against transistors, median | at most 25% | not built | tt | model, pending | |
@@ -49,7 +49,7 @@ The macro's own rows hold what the design review asked for: the storage nodes st
 
 The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold.
 
-CI took 2504 s on 8 cores and 304.2 CPU minutes, well over its budget of 30 minutes and 150 CPU minutes, and over the 200 minutes that would let it land on a 2-core machine. This is listed in `signoff/pending`. The retention rows (81 runs, 161 CPU minutes) and the pattern (10 runs, 117 CPU minutes, each about 12 minutes under the full load of CI and the longest bench) take most of it.
+CI took 1146 s on 8 cores and 133.5 CPU minutes, within its budget of 30 minutes and 150 CPU minutes. The pattern takes 68 of them (10 runs, the longest 456 s at ss_cold) and the retention rows 50 (81 runs of at most 47 s). The CI run of commit 7385ebc took 2504 s and 304 CPU minutes: the retention bench now reads each cell three times instead of six and integrates with gear (`doc/notes/level_search.rst`), the whole-macro benches drive the rows through 500 Ohm instead of the controller's kit buffers, and the long benches use bypass. The first of these also moved the retention figures, as the datasheet explains. A CI run of the commit before it (d340c8c), made while other simulations shared the machine, took 1283 s and 150.2 CPU minutes, so the margin depends on the load.
 
 ## Ports
 
