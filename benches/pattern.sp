@@ -73,8 +73,9 @@ cclk clk 0 5f
 .save v(xcore.xarray.xcolumn15.xcell4_sn) v(xcore.xarray.xcolumn15.xcell5_sn) v(xcore.xarray.xcolumn15.xcell6_sn) v(xcore.xarray.xcolumn15.xcell7_sn)
 .save v(xcore.xarray.xcolumn15.xcell8_sn) v(xcore.xarray.xcolumn15.xcell9_sn) v(xcore.xarray.xcolumn15.xcell10_sn) v(xcore.xarray.xcolumn15.xcell11_sn)
 .save v(xcore.xarray.xcolumn15.xcell12_sn) v(xcore.xarray.xcolumn15.xcell13_sn) v(xcore.xarray.xcolumn15.xcell14_sn) v(xcore.xarray.xcolumn15.xcell15_sn)
-* Bypass skips the devices of idle rows and columns. It moved no figure of the
-* run at tt by more than 1 mV and saves about a seventh of the CPU time.
+* Bypass skips the devices of idle rows and columns. Over the first 400 ns at tt
+* it moved no storage-node extreme by more than 1 mV and saved about a seventh of
+* the CPU time.
 .options bypass=1
 .tran 0.2n 1.13u 0 5n
 .control

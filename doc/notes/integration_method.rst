@@ -111,9 +111,9 @@ tt,ss_cold,ff_hot`` and the tight configuration described above.
 The decision level under mismatch
 ---------------------------------
 
-The 1% agreement of the decision level above was one nominal cell at ss_cold. On mismatch
-samples at ff_hot and 1.4 V the trapezoidal rule put the levels 8 to 27 mV above gear and
-above the trapezoidal rule at ``reltol=2.5e-4``, which agree with each other. The retention
+The 1% agreement of the decision level above was one nominal cell at ss_cold. On one
+mismatch sample at ff_hot and 1.4 V the trapezoidal rule put the 16 levels 8 to 27 mV above
+gear and above the trapezoidal rule at ``reltol=2.5e-4``, which agree with each other. The retention
 bench therefore integrates with gear as well, with ``bypass=1`` to pay for it. The runs and
 the search that came with them are in ``doc/notes/level_search.rst``. The pattern and the
 power run keep the trapezoidal rule: their figures are error counts and currents, and on the
