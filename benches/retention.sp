@@ -264,14 +264,13 @@ repeat 4
   * margin as SAE rises, bit 1 ns before the next cycle
   * SAE rises once in the first 6.5 ns of a read and stays high until then.
   let sae_low = v(sae) lt half
-  let at_edge = vector(16)*0
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let edge = 5e-9 + 12e-9*$cell
     let window = (time ge edge)*(time lt (edge + 6.5e-9))
-    let at_edge[$cell] = length(time)*mean(time lt edge)
+    let at_edge = length(time)*mean(time lt edge)
     let at_sample = length(time)*mean(time lt (edge + 11e-9))
-    let at_rise = at_edge[$cell] + length(time)*mean(window*sae_low)
-    if at_rise ge (at_edge[$cell] + length(time)*mean(window))
+    let at_rise = at_edge + length(time)*mean(window*sae_low)
+    if at_rise ge (at_edge + length(time)*mean(window))
       let faults = faults + 1
     else
       let fraction = (half - v(sae)[at_rise - 1])/(v(sae)[at_rise] - v(sae)[at_rise - 1])
@@ -282,22 +281,22 @@ repeat 4
     let bit[$cell] = v(out)[at_sample] gt half
     let faults = faults + (abs(v(out)[at_sample] - half) lt 0.3*vsupply)
   end
-  let node[0] = v(xcol.xcell0.sn)[at_edge[0]]
-  let node[1] = v(xcol.xcell1.sn)[at_edge[1]]
-  let node[2] = v(xcol.xcell2.sn)[at_edge[2]]
-  let node[3] = v(xcol.xcell3.sn)[at_edge[3]]
-  let node[4] = v(xcol.xcell4.sn)[at_edge[4]]
-  let node[5] = v(xcol.xcell5.sn)[at_edge[5]]
-  let node[6] = v(xcol.xcell6.sn)[at_edge[6]]
-  let node[7] = v(xcol.xcell7.sn)[at_edge[7]]
-  let node[8] = v(xcol.xcell8.sn)[at_edge[8]]
-  let node[9] = v(xcol.xcell9.sn)[at_edge[9]]
-  let node[10] = v(xcol.xcell10.sn)[at_edge[10]]
-  let node[11] = v(xcol.xcell11.sn)[at_edge[11]]
-  let node[12] = v(xcol.xcell12.sn)[at_edge[12]]
-  let node[13] = v(xcol.xcell13.sn)[at_edge[13]]
-  let node[14] = v(xcol.xcell14.sn)[at_edge[14]]
-  let node[15] = v(xcol.xcell15.sn)[at_edge[15]]
+  let node[0] = v(xcol.xcell0.sn)[length(time)*mean(time lt 5e-9)]
+  let node[1] = v(xcol.xcell1.sn)[length(time)*mean(time lt 17e-9)]
+  let node[2] = v(xcol.xcell2.sn)[length(time)*mean(time lt 29e-9)]
+  let node[3] = v(xcol.xcell3.sn)[length(time)*mean(time lt 41e-9)]
+  let node[4] = v(xcol.xcell4.sn)[length(time)*mean(time lt 53e-9)]
+  let node[5] = v(xcol.xcell5.sn)[length(time)*mean(time lt 65e-9)]
+  let node[6] = v(xcol.xcell6.sn)[length(time)*mean(time lt 77e-9)]
+  let node[7] = v(xcol.xcell7.sn)[length(time)*mean(time lt 89e-9)]
+  let node[8] = v(xcol.xcell8.sn)[length(time)*mean(time lt 101e-9)]
+  let node[9] = v(xcol.xcell9.sn)[length(time)*mean(time lt 113e-9)]
+  let node[10] = v(xcol.xcell10.sn)[length(time)*mean(time lt 125e-9)]
+  let node[11] = v(xcol.xcell11.sn)[length(time)*mean(time lt 137e-9)]
+  let node[12] = v(xcol.xcell12.sn)[length(time)*mean(time lt 149e-9)]
+  let node[13] = v(xcol.xcell13.sn)[length(time)*mean(time lt 161e-9)]
+  let node[14] = v(xcol.xcell14.sn)[length(time)*mean(time lt 173e-9)]
+  let node[15] = v(xcol.xcell15.sn)[length(time)*mean(time lt 185e-9)]
   let drift = node - start
 
   * brackets and threshold over every read so far
