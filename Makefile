@@ -61,6 +61,12 @@ abutted: build/layout/column.gds
 	$(MAGIC) layout/abutted.tcl </dev/null
 	python3 layout/abutted_caps.py
 
+# the controller through the stock OpenROAD flow to a timed route (outside CI)
+.PHONY: flow
+
+flow:
+	flow/run.sh route build/flow
+
 # the drawn column as a picture for the documents (outside all)
 PYTHON_EXE ?= python3
 
