@@ -75,5 +75,17 @@ PYTHON_EXE ?= python3
 picture: build/layout/column.gds
 	$(PYTHON_EXE) layout/picture.py
 
+# the datasheet's figures, drawn from the last run of signoff/coop.toml (outside all)
+.PHONY: figures
+
+figures:
+	python3 doc/figures/plot.py --run build/signoff/coop --out doc/figures
+
 clean:
 	rm -rf build/cosim build/rtl
+
+# the controller's cocotb bench and its reset test on the RTL and the flow's netlist
+.PHONY: logic
+
+logic: deps
+	signoff sim signoff/coop.toml logic --corner tt --out build/logic

@@ -33,4 +33,5 @@ meas tran rbl_read find v(xcore.xarray.rbl0) when v(xcore.sae)='v(vdd)/2' rise=1
 let access_ns = (t_out - t_rwl)*1e9
 let node_drop_v = sn_before - sn_read
 print access_ns node_drop_v
+write read_access.raw v(vdd) v(xcore.rwl5) v(xcore.sae) v(out0) v(xcore.xarray.xcolumn0.xcell5_sn) v(xcore.xarray.rbl0) v(xcore.pre)
 .endc
