@@ -67,19 +67,23 @@ missing part stands in ``signoff/pending``.
        bridge with 100 ps edges and 500 Ohm (a kit buffer cell before commit d340c8c).
        Bench host pins change 1 ns after the edge.
      - ``tests/rtl/tb_coop_ctrl.sv`` checks that no gate enable moves at a rising edge;
-       ``benches/pattern.sp`` with refresh every 64 cycles. Flow hold slack is not built yet.
+       ``benches/pattern.sp`` with refresh every 64 cycles. The logic bench drives host
+       inputs that change at the edge and are held 0.5 ns, and flags a gate enable that
+       moves at a rising edge. The flow bench times hold at the fast library corner
+       (row flow_slack_fast).
    * - 7
      - An asynchronous reset in a write back cleared WBL under an open write gate.
      - low
      - The WBL data register clears synchronously.
-     - ``tests/rtl/tb_coop_ctrl.sv`` asserts reset inside a write back and checks WBL to the
-       end of the pulse.
+     - ``tests/rtl/tb_coop_ctrl.sv`` and the logic bench assert reset inside a write back and
+       check WBL to the end of the pulse.
    * - 8
      - A model agreement taken from one column's median has a standard error that misses 25%
        about one time in ten.
      - medium
      - The transistor median comes from at least 64 cells in one deck.
-     - The model_check bench, which is not built yet.
+     - The model_check bench reads 128 cells of eight drawn columns in one deck (row
+       model_agreement).
    * - 9
      - The power run with clocked transistor clock gates overruns its budget.
      - low
@@ -117,7 +121,8 @@ with the shortest run that shows it.
      - The host rule is tightened: each row request needs an idle read cycle followed by
        an idle write cycle, and the backlog must clear between blocking bursts (README,
        rules for the host).
-     - The cocotb bench with alternating bursts is not built yet.
+     - The logic bench runs alternating 125-cycle write and read bursts at an interval of
+       250 cycles and reports the starved rows and their ages without failing.
    * - 12
      - A reference tuned per corner is a trim by process corner, which the macro does not
        have.
@@ -136,8 +141,7 @@ Review of the first cut
 
 The first cut was read as a designer would read it and its shortest benches were run at
 crossings that the rows leave out. Cases 14 to 18 and 24 come from that reading, and 19 to
-23 from a reading of the revised plan. Case 21 belongs to the controller's bench, which is
-not built yet.
+23 from a reading of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +223,16 @@ not built yet.
        them in the pattern (longest run 456 s) and 50 in the retention rows, against 2504 s
        and 304 minutes on commit 7385ebc.
      - CI log
+   * - 21
+     - Alternating 125-cycle write and read bursts at a 250-cycle interval refresh one row
+       an interval, so a bench that required every row inside its interval could not pass,
+       and even a legal burst leaves a row unrefreshed for up to two intervals.
+     - medium
+     - The logic bench holds each row's age to the interval plus the longest stall that
+       legal traffic made, which the rules keep under the worst retention of 10 us
+       (500 cycles). Traffic that breaks the rules is reported with its starved rows and
+       their ages and does not fail the bench.
+     - ``benches/logic/controller_bench.py`` (row logic_bench)
    * - 22
      - A lone column's extraction sees nothing beyond its edge.
      - medium

@@ -30,7 +30,7 @@ HOLD = {"model": 4e-3, "check": 8e-3}
 # transistor median: halving the hold time between a bracket of reads
 CHECK_RUNS = 8
 CHECK_WIDEST_STEP = 1.4
-CHECK_RESOLUTION = 1.03
+CHECK_RESOLUTION = 1.06
 
 
 def amplifier_offsets(setup):

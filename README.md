@@ -58,7 +58,7 @@ CI took 1146 s on 8 cores and 133.5 CPU minutes, within its budget of 30 minutes
 | vdd, vss | supply | | analog supply of array and periphery, 1.4 to 1.8 V |
 | vccd, vssd | supply | | controller cells, same voltage as vdd |
 | clk | in | 1 | 50 MHz, 45 to 55% duty cycle |
-| reset_n | in | 1 | asynchronous assert, synchronous release |
+| reset_n | in | 1 | asynchronous assert, synchronous release; hold it low over at least one rising edge, because the WBL data register clears only on the clock |
 | vref | analog in | 1 | sense reference, vdd - 0.30 V at every corner (`benches/vref.spice`) |
 | write_enable, write_address, write_data | in | 1, 4, 16 | set up before and held 0.5 ns after the rising edge |
 | read_enable, read_address | in | 1, 4 | as the write port |
