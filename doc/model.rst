@@ -70,9 +70,10 @@ Check against transistors
 ``model_check`` builds the model at tt, 27 C and 1.8 V and then measures the median of the
 same 128 cells by reading them. Every row is written with 1s and held with WBL at ground for
 a time T, and then all rows are read, each cell by its own column's amplifier with the real
-timer. The number of cells that read 0 is found at up to eight hold times, halving a bracket
-in ln T around 64 failures until it is 6% wide, and the transistor median is interpolated
-in ln T inside it. The bench prints the model's median, the transistors' median and the error in
+timer. The first read is at the model's median, and each later hold is placed where a
+normal with the fitted spread, drawn through the count of cells that read 0, puts half of
+them. Up to eight reads narrow the bracket around 64 failures to 6% in T, and the transistor
+median is interpolated in ln T inside it. The bench prints the model's median, the transistors' median and the error in
 percent. Only 1s are read, because the 1 is the weaker state of every cell at tt; the bench
 prints how many cells' stored 0 crossed its level before the transistor median
 (``zeros_before_median``), which must be 0 for that to hold.

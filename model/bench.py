@@ -11,6 +11,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy import stats
 
 from measure import MeasurementError
 from measure.rawfile import read_raw
@@ -27,10 +28,11 @@ REFRESH_INTERVAL = 5e-6
 CURVE_INTERVALS = np.logspace(-6, -2, 81)
 HOLD = {"model": 4e-3, "check": 8e-3}
 
-# transistor median: halving the hold time between a bracket of reads
+# transistor median: reads steered by the fail count, up to eight of them
 CHECK_RUNS = 8
 CHECK_WIDEST_STEP = 1.4
 CHECK_RESOLUTION = 1.06
+CHECK_NUDGE = 1.02
 
 
 def amplifier_offsets(setup):
@@ -163,26 +165,37 @@ def failed_reads(setup, hold, supply, run):
     return failed
 
 
-def transistor_median(setup, supply, guess):
-    """Hold time at which half of the 128 written 1s read as 0, by halving a bracket in ln t."""
-    half_count = COLUMNS * ROWS / 2
+def transistor_median(setup, supply, guess, spread):
+    """Hold time at which half of the 128 written 1s read as 0.
+
+    The first read is at the model's median. Each later hold comes from the fail
+    count so far, through the model's spread of ln t, until two reads bracket half
+    the cells within 6% in t. The median is then interpolated in ln t.
+    """
+    cells = COLUMNS * ROWS
+    half_count = cells / 2
     low = high = None
     hold = guess
     for run in range(1, CHECK_RUNS + 1):
         failed = failed_reads(setup, hold, supply, run)
-        print(f"check run {run}: hold {hold * 1e6:.1f} us, {failed} of {COLUMNS * ROWS} read wrong")
+        print(f"check run {run}: hold {hold * 1e6:.1f} us, {failed} of {cells} read wrong")
         if failed >= half_count:
-            high = (hold, failed)
+            high = (hold, failed) if high is None or hold < high[0] else high
         else:
-            low = (hold, failed)
+            low = (hold, failed) if low is None or hold > low[0] else low
         if low and high and high[0] / low[0] <= CHECK_RESOLUTION:
             break
+
+        # next hold: where the normal through this count puts half the cells
+        share = min(max(failed, 0.5), cells - 0.5) / cells
+        estimate = hold * np.exp(-spread * stats.norm.ppf(share))
+        estimate = min(max(estimate, hold / CHECK_WIDEST_STEP), hold * CHECK_WIDEST_STEP)
         if low and high:
-            hold = np.sqrt(low[0] * high[0])
-        elif high:
-            hold = hold / CHECK_WIDEST_STEP
+            # nudge past the estimate towards the wider side, so the next read narrows the bracket
+            estimate = min(max(estimate, low[0] * CHECK_NUDGE), high[0] / CHECK_NUDGE)
         else:
-            hold = hold * CHECK_WIDEST_STEP
+            estimate = estimate / CHECK_NUDGE if failed >= half_count else estimate * CHECK_NUDGE
+        hold = estimate
     if not (low and high):
         raise MeasurementError(f"{CHECK_RUNS} reads did not bracket the transistor median")
     share = (half_count - low[1]) / (high[1] - low[1])
@@ -205,7 +218,7 @@ def main(argv=None):
             print(f"log10_bfp = {model.log_bit_failure(REFRESH_INTERVAL)[0] / np.log(10):.6g}")
         else:
             predicted = model.median()
-            measured = transistor_median(setup, supply, predicted)
+            measured = transistor_median(setup, supply, predicted, model.retention.sigma)
             zeros_early = sum(cell["zero_s"] < measured for cell in cells)
             print(f"model_median_us = {predicted * 1e6:.6g}")
             print(f"transistor_median_us = {measured * 1e6:.6g}")

@@ -22,6 +22,7 @@ REACH = 6e-3
 ONE_SIDED_REACH = 25e-3
 STEPS = 4
 OVERLAP = 5e-3
+DRIFT_LIMIT = 0.1
 
 
 @dataclass
@@ -80,6 +81,15 @@ def search(setup, supply):
         reads = judge_reads(raw)
         bit, node, margin = reads.bit, reads.node, reads.margin
         drift = node - start
+
+        # A node that runs 100 mV before its read (normal cells drift about 10 mV)
+        # leaks too fast to have a level, so the search stops there.
+        if np.abs(drift).max() > DRIFT_LIMIT:
+            column, row = np.unravel_index(np.abs(drift).argmax(), drift.shape)
+            raise MeasurementError(
+                f"search step {step}: column {column} row {row} moved {drift[column, row] * 1e3:.0f} mV "
+                "before its read, so its node leaks too fast for a decision level"
+            )
 
         # brackets and thresholds over every read so far
         high = np.where(bit == 1, node, high)

@@ -136,7 +136,7 @@ def test_transistor_median_brackets_and_interpolates(monkeypatch):
         return int(np.sum(true_times <= hold))
 
     monkeypatch.setattr(bench, "failed_reads", reads)
-    median = bench.transistor_median(None, 1.8, 1.0e-3)
+    median = bench.transistor_median(None, 1.8, 1.0e-3, 0.3)
     assert median == pytest.approx(np.median(true_times), rel=0.03)
     assert len(runs) <= bench.CHECK_RUNS
 
@@ -144,4 +144,4 @@ def test_transistor_median_brackets_and_interpolates(monkeypatch):
 def test_transistor_median_fails_without_a_bracket(monkeypatch):
     monkeypatch.setattr(bench, "failed_reads", lambda setup, hold, supply, run: 0)
     with pytest.raises(MeasurementError, match="bracket"):
-        bench.transistor_median(None, 1.8, 1e-3)
+        bench.transistor_median(None, 1.8, 1e-3, 0.3)

@@ -84,14 +84,14 @@ The second rule covers a host that alternates write and read bursts: a word that
 
 ## Getting started
 
-On a fresh machine with the tools of the chip kind (ngspice, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`), two commands do everything:
+On a fresh machine with the tools of the chip kind (ngspice, Icarus Verilog, Magic, Netgen, Yosys, OpenROAD with its flow under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`), two commands do everything:
 
 ```
 make pattern    # builds the cosimulation and runs the whole-macro checkerboard at tt, printing errors = N
-make test       # installs the Python test packages, runs the controller testbench and the measurement tests
+make test       # installs the Python packages, runs the plain controller testbench and the Python tests
 ```
 
-`make` alone builds the cosimulation images and draws the column in Magic (`build/layout/column.gds`). `make abutted` extracts three abutted columns once for their coupling, and `make picture` redraws `doc/column_layout.png`. Neither is part of CI.
+`make` alone builds the cosimulation images and draws the column in Magic (`build/layout/column.gds`). `make logic` runs the controller's cocotb bench and reset test, and `make flow` takes the controller through the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) to a timed route. `make abutted` extracts three abutted columns once for their coupling, `make picture` redraws `doc/column_layout.png`, and `make figures` redraws the datasheet's figures from the last `signoff run signoff/coop.toml`. These last three are not part of CI.
 
 ## Sign-off
 
@@ -106,8 +106,10 @@ Benches that reach the array through `core` probe the drawn column's flat net na
 | `cells/` | one SPICE subcircuit a file; `column`, `replica`, `array` and `core` only place blocks and loads |
 | `layout/` | the column's Magic script, the three-column extraction and the layout picture |
 | `rtl/` | the controller, `coop_ctrl.sv` |
-| `benches/` | ngspice decks, their shared harnesses, the cosimulation tops of the pattern and power benches, and the crossings' configuration |
+| `benches/` | ngspice decks, their shared harnesses, the cosimulation tops of the pattern and power benches, the model's array, the controller's cocotb bench and reset test (`benches/logic`), and the crossings' configuration |
 | `measure/` | retention measurement from ngspice raw files |
-| `tests/` | measurement tests, the controller testbench (`tests/rtl`), planted faults (`tests/faults`) |
-| `doc/` | the datasheet, the design review, and notes on design failures met on the way |
+| `model/` | the bit-failure model and its two command benches (`doc/model.rst`) |
+| `flow/` | the controller's run through the stock OpenROAD flow and its timing at the slow and fast library corners |
+| `tests/` | tests of the measurement, model, logic-bench and figure code, the plain controller testbench (`tests/rtl`), planted faults (`tests/faults`) |
+| `doc/` | the datasheet, the model, the design review, notes on design failures met on the way, and the datasheet's figures with their generator (`doc/figures/plot.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
