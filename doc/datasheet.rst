@@ -1,13 +1,363 @@
 Coop datasheet
 ==============
 
-Coop stores 16 words of 16 bits in 3T gain cells and refreshes them itself. The column
-(16 bitcells, the write driver, the precharge and the sense amplifier) is drawn in Magic and
-every bench that places a column simulates its extracted netlist (capacitance only). The
-wordline drivers, the sense timer, the replica and the reference decoupling are still
-schematics with junction areas. Each figure below says whether it is schematic or extracted
-and names the command that made it, on 2026-12-23 unless a table says otherwise. The model
-of bit-failure probability is not built yet.
+Coop is a 256-bit memory for a packet buffer: 16 words of 16 bits in 3T gain cells, with a
+write port and a read port that work in the same cycle and a controller that refreshes the
+rows itself. It runs from one 1.4 to 1.8 V supply over 0 to 70 C on SKY130 and needs no
+boosted or negative wordline. The column (16 bitcells, the write driver, the precharge and
+the sense amplifier) is drawn in Magic, and every bench that places a column simulates its
+extracted netlist (capacitance only). The wordline drivers, the sense timer, the replica and
+the reference decoupling are schematics with junction areas. The controller is synthesised
+to sky130_fd_sc_hd.
+
+Every figure names the run that made it. "CI run" is ``.ci/run`` on a clean clone of commit
+9ced897 on 2026-12-23, whose ``signoff run signoff/column.toml`` ended SIGNOFF PASS and
+whose ``signoff run signoff/coop.toml`` ended SIGNOFF OPEN with every failure on the pending list.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - vdd, vss
+     - supply
+     -
+     - array and periphery, 1.4 to 1.8 V
+   * - vccd, vssd
+     - supply
+     -
+     - controller cells, at the same voltage as vdd
+   * - clk
+     - in
+     - 1
+     - 50 MHz, high for 45 to 55% of the cycle
+   * - reset_n
+     - in
+     - 1
+     - asynchronous assert, synchronous release, low over at least one rising edge
+   * - vref
+     - analog in
+     - 1
+     - sense reference, vdd - 0.30 V at every corner
+   * - write_enable, write_address, write_data
+     - in
+     - 1, 4, 16
+     - write port, set up before the rising edge and held 0.5 ns after it
+   * - read_enable, read_address
+     - in
+     - 1, 4
+     - read port, timed as the write port
+   * - read_data
+     - out
+     - 16
+     - valid after the rising edge that follows the read, held until the next host read
+   * - busy
+     - out
+     - 1
+     - high from a refresh read of a row until its write back ends
+   * - refresh_enable, refresh_interval
+     - static in
+     - 1, 16
+     - refresh on, and the cycles in which every row is refreshed once (values under 32
+       act as 32)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd (and vccd)
+     - 1.4 to 1.8 V, 1.3 V as a stretch
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 50 MHz, high half 9 to 11 ns
+   * - Reference vref
+     - vdd - 0.30 V, through about 10 kOhm, with ``vref_decap`` on the bus
+   * - Refresh interval
+     - 5 us (250 cycles) for the bit-failure figure below; any interval up to the worst
+       retention less the longest host burst keeps data
+
+Timing
+------
+
+Every access takes one cycle, and the analog core acts in the high half.
+
+- **Write.** The word is driven onto the write bitlines at the rising edge and the row's
+  transmission gates open for the high half. The storage node reaches 90% of its swing
+  within 1.43 ns of the first wordline edge at ss_cold.
+- **Read.** The precharge releases about 1 ns after the rising edge and the row's read
+  wordline falls. The replica fires the sense amplifiers, which latch within 2.32 ns of
+  the read wordline at ss_cold. The controller captures the word at the next rising edge,
+  so ``read_data`` is valid one cycle after the read.
+- **Refresh.** The walker reads a row when the read port is idle, captures it at the next
+  rising edge and writes it back in the next cycle whose write port is idle. It drops the
+  write back if the host writes that row first. ``busy`` is high from the refresh read to
+  the end of the write back.
+- **Same row.** A read and a write of one row in one cycle return the written word.
+
+Rules for the host
+------------------
+
+- For each row request of the walker (16 in every ``refresh_interval`` cycles), leave one
+  idle read cycle followed by one idle write cycle before the next such pair.
+- Let the walker's backlog clear between two bursts that block a port, and keep every such
+  burst shorter than the worst retention less the refresh interval (5 us at the fast corner
+  with a 5 us interval).
+
+A host that breaks the second rule, for example with alternating 125-cycle write and read
+bursts at an interval of 250 cycles, can leave a row unrefreshed for several intervals. The
+logic bench runs that traffic and reports the starved rows (14 rows went 70 us without a refresh in its run, against the 10 us that the rules guarantee).
+
+
+Figures
+-------
+
+Every row of the specification, with its limit, its figure and where the figure comes from.
+"Drawn" means the extracted netlist of the drawn column (capacitance only) wherever a bench
+places a column, with the other blocks as schematics with junction areas. "Model" is the
+Python model fitted to simulations of the drawn columns. Margins are against the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 18 12 10 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Margin
+     - Source
+     - Run
+   * - Checkerboard and inverse, errors, every corner (pattern, pattern_typical)
+     - 0
+     - 0
+     -
+     - drawn
+     - CI run
+   * - Checkerboard at 1.3 V, every corner (stretch)
+     - 0
+     - 0
+     -
+     - drawn
+     - CI run
+   * - Highest storage node over the pattern (node_high)
+     - at most 1.95 V
+     - 1.882 V (ff_hot)
+     - 68 mV
+     - drawn
+     - CI run
+   * - Lowest storage node over the pattern (node_low)
+     - at least -0.3 V
+     - -0.170 V (ff_hot)
+     - 130 mV
+     - drawn
+     - CI run
+   * - SAE pulses against reads (one_sae_per_read, one_sae_per_read_power)
+     - 0 miscounted
+     - 0
+     -
+     - drawn
+     - CI run
+   * - Worst retention, 40 samples, ff_hot 1.4 V
+     - at least 10 us
+     - 202.9 us
+     - 20 times
+     - drawn
+     - CI run
+   * - Worst retention, 40 samples, ff_hot 1.8 V
+     - at least 10 us
+     - 342.1 us
+     - 34 times
+     - drawn
+     - CI run
+   * - Worst retention (stretch)
+     - at least 40 us
+     - 202.9 us
+     - 5 times
+     - drawn
+     - CI run
+   * - Median retention, tt, nominal column
+     - at least 200 us
+     - 2638 us
+     - 13 times
+     - drawn
+     - CI run
+   * - Read access, ss_cold
+     - at most 10 ns
+     - 2.32 ns
+     - 7.7 ns
+     - drawn
+     - CI run
+   * - Write time, ss_cold
+     - at most 5 ns
+     - 1.43 ns
+     - 3.6 ns
+     - drawn
+     - CI run
+   * - Write time of the column alone, tt, ss_cold, ff_hot
+     - at most 5 ns
+     - 0.85 ns (ss_cold)
+     - 4.2 ns
+     - drawn
+     - CI run, column configuration
+   * - Sense offset sigma, 40 samples, tt
+     - at most 15 mV
+     - 8.60 mV
+     - 6.4 mV
+     - schematic amplifiers on drawn bitline loads
+     - CI run
+   * - Mean offset of the drawn amplifier (column_mean_offset)
+     - within 20 mV
+     - -3.0 to +4.7 mV
+     - 15 mV
+     - drawn
+     - CI run
+   * - Replica bitline over the drawn RBL (replica_ratio)
+     - 1.8 to 2.2
+     - 1.99 to 2.08
+     - 0.12
+     - drawn
+     - CI run
+   * - Retention power, tt, refresh every 5 us
+     - at most 50 uW
+     - 33.7 uW
+     - 16 uW
+     - drawn
+     - CI run
+   * - Bit-failure probability, ff_hot 1.4 V, 5 us refresh, worse of 2 samples
+     - at most 1e-6
+     - 3.5e-59
+     - 52 decades
+     - model
+     - CI run
+   * - Model median against transistors, tt, worse of 2 samples
+     - at most 25%
+     - 4.8%
+     - 20 points
+     - model and drawn
+     - CI run
+   * - Controller bench failures (logic_bench)
+     - 0
+     - 0
+     -
+     - RTL
+     - CI run
+   * - Unknown outputs in and after reset (logic_reset)
+     - 0
+     - 0
+     -
+     - RTL and synthesised netlist
+     - CI run
+   * - Worst slack, slow library corner, 5% derate
+     - at least 0 ns
+     - 0.338 ns (hold)
+     - 0.338 ns
+     - routed controller
+     - CI run
+   * - Worst slack, fast library corner, 5% derate
+     - at least 0 ns
+     - 0.191 ns (hold)
+     - 0.191 ns
+     - routed controller
+     - CI run
+   * - Routing and antenna violations
+     - 0
+     - 0
+     -
+     - routed controller
+     - CI run
+
+Curves
+------
+
+The figures below are drawn by ``doc/figures/plot.py`` (``make figures``) from the run
+folders of the CI run.
+
+.. image:: figures/decay.png
+
+Storage-node decay of a stored 0 (WBL at vdd) and a stored 1 (WBL at ground) at tt and at
+ff_hot 1.4 V, from the holds of the model benches, with each cell's decision level dashed.
+
+.. image:: figures/retention_probability.png
+
+Retention of all 128 cells of sample 1 of each model bench on a log-normal probability
+plot, with the fitted line.
+
+.. image:: figures/bit_failure.png
+
+Bit-failure probability against refresh interval, per bit and for the 256-bit macro.
+
+.. image:: figures/read_ss_cold.png
+
+A read of a fresh 1 at ss_cold (read_access bench).
+
+.. image:: figures/pattern.png
+
+The pattern over corner and supply.
+
+Retention model
+---------------
+
+The model (``doc/model.rst``) is fitted to 128 cells of eight drawn columns simulated in one
+deck at its corner, each timed at its own decision level in both states, and to the
+sixteen amplifiers of the offset bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot, 1.4 V, samples 1 and 2
+     - tt, 1.8 V, samples 1 and 2
+   * - Fitted median of the zero-offset retention (us)
+     - 582, 581
+     - 3224, 3152
+   * - Sigma of ln t
+     - 0.289, 0.281
+     - 0.362, 0.336
+   * - Cells held past the hold (censored)
+     - 0, 0
+     - 4, 1
+   * - Shortest cell (us)
+     - 279, 234
+     - 1549, 1749
+   * - Offset mean and sigma of the sixteen amplifiers (mV)
+     - -39.8 and 6.4, -35.0 and 8.5
+     - -32.1 and 10.2, -24.1 and 10.9
+   * - Median sensitivity d(ln t)/dv (1/V)
+     - 1.76, 1.54
+     - 3.07, 2.83
+   * - Bit-failure probability at 5 us
+     - 3.5e-59, 1.3e-62
+     -
+   * - Model median and transistor median (us)
+     -
+     - 2855 and 2725 (sample 1), 2882 and 2766 (sample 2)
+
+Every cell's weaker state is the 1 held against WBL at ground, apart from the censored cells
+at tt, which held both states for the whole 8 ms hold. No stored 0 crossed its level before
+the transistor median at tt. The amplifier offset hardly matters, because a 10 mV shift of
+the fail level moves ln t by only 0.02 to 0.03.
+
+Controller
+----------
+
+``coop_ctrl`` is synthesised and routed by the stock OpenROAD flow (``flow/run.sh``) on
+sky130_fd_sc_hd: about 884 cells on 8842 um2 at 41% utilisation, timed after routing at the
+slow (ss_n40C_1v40) and fast (ff_n40C_1v95) library corners with a 5% derate, with both a
+9 ns and an 11 ns high half. ``doc/notes/controller_timing.rst`` tells how it closed. The
+cocotb bench (``benches/logic``) checks every read word against a reference of the array and
+the walker, and holds each row's age to the bound that the rules for the host guarantee. Under
+legal traffic at an interval of 64 cycles the oldest row was 487 cycles (9.74 us) against a
+bound of 494. The reset test finds no unknown output in any cycle of reset and of the
+cycles after it, on the RTL and on the flow's synthesised netlist.
 
 Bitcell
 -------

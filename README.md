@@ -27,9 +27,9 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Schematic" means the schematics alone. The model is not built yet. "CI run" is `.ci/run` on a clean clone of commit acb4acf on 2026-12-23, whose `signoff run signoff/column.toml` ended SIGNOFF PASS and whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list.
+Every analog figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 9ced897 on 2026-12-23, whose `signoff run signoff/column.toml` ended SIGNOFF PASS and whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
 
-| Row | Limit | Figure | Corners and samples | Netlist | Run |
+| Row | Limit | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
 | Checkerboard and inverse at typical, errors | 0 | 0 | tt | drawn | CI run |
 | Checkerboard and inverse, errors | 0 | 0 | all five corners | drawn | CI run |
@@ -42,14 +42,21 @@ Every figure below comes from ngspice. "Drawn" means that the column is the extr
 | Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
 | Sense offset sigma | at most 15 mV | 8.60 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
 | Retention power | at most 50 uW | 33.7 uW | tt, refresh every 5 us | drawn | CI run |
-| Bit-failure probability | at most 1e-6 | not built | ff_hot, 1.4 V | model, pending | |
-| Model against transistors, median | at most 25% | not built | tt | model, pending | |
+| Bit-failure probability | at most 1e-6 | 3.5e-59 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
+| Model against transistors, median | at most 25% | 4.8% | tt, 2 samples of 128 cells | model and drawn | CI run |
+| Controller bench failures | 0 | 0 | cocotb on the RTL | RTL | CI run |
+| Unknown outputs in and after reset | 0 | 0 | RTL and the flow's synthesised netlist | Icarus | CI run |
+| Worst slack, slow library corner | at least 0 ns | 0.338 ns | ss_n40C_1v40, 5% derate | routed controller | CI run |
+| Worst slack, fast library corner | at least 0 ns | 0.191 ns | ff_n40C_1v95, 5% derate | routed controller | CI run |
+| Routing and antenna violations | 0 | 0 | | routed controller | CI run |
 
 The macro's own rows hold what the design review asked for: the storage nodes stay between -0.17 and 1.88 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.08 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -3.0 to +4.7 mV (column_mean_offset), all met in the CI run.
 
 The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold.
 
-CI took 1146 s on 8 cores and 133.5 CPU minutes, within its budget of 30 minutes and 150 CPU minutes. The pattern takes 68 of them (10 runs, the longest 456 s at ss_cold) and the retention rows 50 (81 runs of at most 47 s). The CI run of commit 7385ebc took 2504 s and 304 CPU minutes: the retention bench now reads each cell three times instead of six and integrates with gear (`doc/notes/level_search.rst`), the whole-macro benches drive the rows through 500 Ohm instead of the controller's kit buffers, and the long benches use bypass. The first of these also moved the retention figures, as the datasheet explains. A CI run of the commit before it (d340c8c), made while other simulations shared the machine, took 1283 s and 150.2 CPU minutes, so the margin depends on the load.
+Four faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench), and the WWLB pull-up's gate on the wrong net. The last is the circuit fault that should move a figure of the model, but under it the model finds no decision level and gives no figure, so signoff does not count it as caught. It stands in `signoff/pending` as a listed miss with the three slips that were tried.
+
+CI took 1813 s on 8 cores and 213.2 CPU minutes, over its budget of 200 CPU minutes (listed as `ci_time` in `signoff/pending`). The pattern takes about 87 minutes of it, the retention rows 77, the model check 25, the model 10 and the planted faults 8.
 
 ## Ports
 
