@@ -17,7 +17,7 @@ from measure import MeasurementError
 from measure.rawfile import read_raw
 from measure.waveform import first_crossing
 from model.array import (
-    COLUMNS, CYCLE, HOLD_RECORD_START, ROOT, ROWS, SAMPLE_AFTER, Setup, cell_name, cell_names, run_deck,
+    COLUMNS, CYCLE, HOLD_RECORD_START, ROOT, ROWS, SAMPLE_AFTER, Setup, cell_name, cell_names, index_before, run_deck,
 )
 from model.failure import Model, Offset
 from model.fit import fit_log_normal
@@ -156,7 +156,7 @@ def failed_reads(setup, hold, supply, run):
     half = supply / 2
     failed = 0
     for row in range(ROWS):
-        at = max(int(np.searchsorted(time, read_start + CYCLE * row + SAMPLE_AFTER, side="right")) - 1, 0)
+        at = index_before(time, read_start + CYCLE * row + SAMPLE_AFTER)
         for column in range(COLUMNS):
             output = raw.vector(f"v(out{column})")[at]
             if abs(output - half) < 0.3 * supply:

@@ -51,11 +51,6 @@ class Levels:
         threshold = np.broadcast_to(np.asarray(threshold, dtype=float), self.low.shape)
         return self.low + (self.margin_low - threshold) / -self.margin_slope
 
-    def own_level(self):
-        """Each cell's level against its own column's threshold, kept inside its bracket."""
-        column_threshold = self.threshold[:, None] * np.ones((1, ROWS))
-        return np.clip(self.level(column_threshold), self.low, self.high)
-
 
 def search(setup, supply):
     parity = np.arange(ROWS) % 2
