@@ -25,3 +25,8 @@ foreach {name min_max} {setup_slack_ns max hold_slack_ns min} {
   }
   puts [format "%s = %.4f" $name [sta::time_sta_ui $slack]]
 }
+
+# electrical violators, the pins that report_check_types lists above
+puts "slew_violators = [sta::max_slew_violation_count]"
+puts "capacitance_violators = [sta::max_capacitance_violation_count]"
+puts "fanout_violators = [sta::max_fanout_violation_count]"
