@@ -1,4 +1,4 @@
-"""Cocotb bench of the refresh controller, coop_ctrl, against the reference."""
+"""Cocotb bench of the refresh controller, coop_ctrl, against what its datasheet promises."""
 
 import json
 import os
@@ -7,13 +7,16 @@ import random
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from reference import (Access, Ages, Counts, IDLE, Outputs, RESET_OUTPUTS, Reference, ROWS,
-                       ALL_ONES, CYCLE_NS, LONGEST_INTERVAL, RETENTION_CYCLES,
-                       effective_interval)
+from reference import (Access, Ages, IDLE, Judge, Outputs, RESET_OUTPUTS, ROWS, ALL_ONES,
+                       CYCLE_NS, LONGEST_INTERVAL, RETENTION_CYCLES, age_bound,
+                       effective_interval, longest_burst, stop_cost)
 from traffic import AlternatingBursts, DenseHost, LegalHost, random_word
 
 SUMMARY = os.environ.get("LOGIC_SUMMARY", "logic_summary.jsonl")
 SHOWN_MISMATCHES = 12
+
+# bound of traffic that keeps no rule, so that its ages are only reported
+UNBOUNDED = 10 ** 9
 
 
 def microseconds(cycles):
@@ -24,7 +27,7 @@ class Bench:
     """Drives the harness one cycle at a time and checks every cycle.
 
     Every step starts at the sample point, 0.5 ns after a rising edge. There
-    the outputs of the cycle that has just begun are read and compared, and the
+    the outputs of the cycle that has just begun are read and judged, and the
     host pins for the next cycle are set, so they change exactly at the end of
     their hold time."""
 
@@ -40,18 +43,23 @@ class Bench:
         self.refresh_enable = False
         self.interval = 64
         self.in_reset = True
-        self.counts = Counts()
-        self.reference = None
-        self.ages = Ages()
+        self.judge = None
+        self.ages = None
+        self.bound = UNBOUNDED
+        self.stopped_at = None
         self.fetch_cycles = [[] for _ in range(ROWS)]
         self.hazards_before = self.hazards()
+
+    @property
+    def counts(self):
+        return self.judge.counts
 
     # pins and probes
     def hazards(self):
         dut = self.dut
         return {"gate enable moved at a rising edge": int(dut.enable_at_edge.value),
                 "WBL moved under an open write gate": int(dut.wbl_under_gate.value),
-                "select high in the low half": int(dut.select_in_low_half.value)}
+                "select high or unknown in the low half": int(dut.select_in_low_half.value)}
 
     def array_words(self):
         value = self.dut.array_words.value
@@ -71,11 +79,35 @@ class Bench:
             self.host_value = value
 
     def set_refresh(self, enable, interval=None):
+        if self.ages is not None:
+            if self.refresh_enable and not enable and self.stopped_at is None:
+                self.stopping()
+            elif (enable and not self.refresh_enable and self.stopped_at is not None
+                  and not self.in_reset):
+                self.restarted()
         self.refresh_enable = enable
         if interval is not None:
             self.interval = interval
         self.dut.refresh_enable.value = int(enable)
         self.dut.refresh_interval.value = self.interval
+
+    def stopping(self):
+        """The walker stops for a reset or a pause of refresh."""
+        self.stopped_at = self.cycle
+        if self.ages is not None:
+            self.ages.stopping(self.cycle, self.interval)
+
+    def restarted(self):
+        """The walker starts again, and the stop counts against every row."""
+        self.ages.stop = (self.stopped_at, self.interval)
+        self.ages.stopped(self.cycle)
+        self.stopped_at = None
+
+    def traffic(self, bound):
+        """The age bound that the rules give the traffic from here on."""
+        self.bound = bound
+        if self.ages is not None:
+            self.ages.traffic(bound)
 
     def miss(self, text):
         self.mismatches += 1
@@ -109,29 +141,28 @@ class Bench:
         self.observe(access)
 
     def observe(self, access):
-        if self.in_reset:
-            self.reference.reset()
-            expected = RESET_OUTPUTS
-            self.ages.stop(self.cycle)
-        else:
-            if self.refresh_enable and not self.ages.running:
-                self.ages.start(self.cycle)
-            elif not self.refresh_enable and self.ages.running:
-                self.ages.stop(self.cycle)
-            expected = self.reference.step(access, self.refresh_enable, self.interval)
-
         value = self.dut.observed.value
         if not value.is_resolvable:
             unknown = sum(1 for bit in str(value) if bit not in "01")
             self.miss(f"{unknown} unknown output bits: {value}")
             return
         outputs = Outputs.unpack(value.to_unsigned())
-        if outputs != expected:
-            for name, seen, wanted in zip(Outputs._fields, outputs, expected):
-                if seen != wanted:
-                    self.miss(f"{name} {seen:04x}, expected {wanted:04x}")
 
-        self.ages.cycle(self.cycle, IDLE if self.in_reset else access, outputs.write_row)
+        if self.in_reset:
+            self.judge.reset()
+            if outputs != RESET_OUTPUTS:
+                for name, seen, wanted in zip(Outputs._fields, outputs, RESET_OUTPUTS):
+                    if seen != wanted:
+                        self.miss(f"under reset: {name} {seen:04x}, expected {wanted:04x}")
+        else:
+            for fault in self.judge.step(access, outputs, self.cycle):
+                self.miss(fault)
+
+        if self.ages is not None:
+            rows = outputs.write_row
+            for row in range(ROWS):
+                if rows >> row & 1:
+                    self.ages.write(row, self.cycle)
         if outputs.read_go and not access.read and not self.in_reset:
             for row in range(ROWS):
                 if outputs.read_row >> row & 1:
@@ -158,9 +189,10 @@ class Bench:
     async def assert_reset(self, lag):
         await self.wait_until(lag)
         self.dut.reset_n.value = 0
+        if not self.in_reset and self.stopped_at is None:
+            self.stopping()
         self.in_reset = True
-        self.reference.reset()
-        self.ages.stop(self.cycle)
+        self.judge.reset()
 
     async def release(self):
         await self.wait_until(0.0)
@@ -168,42 +200,56 @@ class Bench:
             await self.step()
         self.dut.reset_n.value = 1
         self.in_reset = False
+        if self.ages is None:
+            self.ages = Ages(self.cycle, self.bound)
+        elif self.stopped_at is not None and self.refresh_enable:
+            self.restarted()
 
-    async def begin(self, refresh_enable, interval, reset_cycles=2):
-        """Resets the controller and takes the array as it stands."""
-        if self.reference is None:
+    async def begin(self, refresh_enable, interval, bound=None, reset_cycles=2):
+        """Resets the controller, and from the release on holds the traffic to
+        a bound (the bound of a host with no bursts unless given). The rows keep
+        their ages across the reset, and the reset counts against them."""
+        if self.judge is None:
             await RisingEdge(self.dut.clk)
             await Timer(0.5, "ns")
             self.lag = 0.0
-            self.reference = Reference([0] * ROWS)
-            self.reference.counts = self.counts
+            self.judge = Judge([0] * ROWS)
         self.apply(IDLE)
         await self.assert_reset(self.lag)
-        self.set_refresh(refresh_enable, interval)
+        self.refresh_enable = refresh_enable
+        self.interval = interval
+        self.dut.refresh_enable.value = int(refresh_enable)
+        self.dut.refresh_interval.value = interval
         await self.idle(reset_cycles)
         words = self.array_words()
-        self.reference.words = words if words is not None else [0] * ROWS
-        self.ages = Ages()
+        self.judge.words = words if words is not None else [0] * ROWS
         self.fetch_cycles = [[] for _ in range(ROWS)]
+        self.traffic(age_bound(interval, 0) if bound is None else bound)
         await self.release()
 
     # judgement
-    def judge_ages(self, label):
-        self.ages.settle(self.cycle)
-        bound = self.ages.bound(self.interval)
-        oldest = max(self.ages.oldest)
-        self.note(f"{label}: oldest row {oldest} cycles ({microseconds(oldest):.2f} us), "
-                  f"bound {bound} cycles (interval {effective_interval(self.interval)}, "
-                  f"longest stall {self.ages.longest_stall})")
-        for row, age in self.ages.over(bound):
+    def judge_ages(self, label, within_retention=True):
+        ages = self.ages
+        ages.settle(self.cycle)
+        row = max(range(ROWS), key=lambda row: ages.oldest[row])
+        self.note(f"{label}: oldest row {row}, {ages.oldest[row]} cycles "
+                  f"({microseconds(ages.oldest[row]):.2f} us) against its bound of "
+                  f"{ages.oldest_bound[row]}; bound of the traffic {self.bound} cycles "
+                  f"(interval {effective_interval(self.interval)})")
+        for row, (age, bound) in sorted(ages.over.items()):
             self.miss(f"{label}: row {row} unrefreshed for {age} cycles, bound {bound}")
-        interval = effective_interval(self.interval)
-        if interval < RETENTION_CYCLES and bound > RETENTION_CYCLES:
-            self.miss(f"{label}: traffic stalled the walker past the worst retention")
+        ages.over = {}
+        if within_retention:
+            widest = max(max(ages.bound), max(ages.oldest_bound))
+            if widest > RETENTION_CYCLES:
+                self.miss(f"{label}: the rules' bound of {widest} cycles passes the worst "
+                          f"retention of {RETENTION_CYCLES}")
+        ages.restart_oldest()
 
     def report_starved(self, label):
         self.ages.settle(self.cycle)
-        starved = self.ages.over(RETENTION_CYCLES)
+        self.ages.over = {}
+        starved = self.ages.unrefreshed_past(RETENTION_CYCLES)
         if not starved:
             self.note(f"{label}: no row went unrefreshed for longer than the worst retention")
             return
@@ -224,15 +270,15 @@ class Bench:
         words = self.array_words()
         if words is not None:
             for row in range(ROWS):
-                if words[row] != self.reference.words[row]:
+                if words[row] != self.judge.words[row]:
                     self.miss(f"row {row} holds {words[row]:04x}, expected "
-                              f"{self.reference.words[row]:04x}")
+                              f"{self.judge.words[row]:04x}")
         for what, count in self.hazards().items():
             if count != self.hazards_before[what]:
                 self.miss(f"{what}: {count - self.hazards_before[what]} times")
         counts = self.counts
         self.note(f"{self.cycle} cycles, {counts.host_reads} host reads checked, "
-                  f"{counts.fetches} refresh reads, {counts.restores} write backs")
+                  f"{counts.refresh_reads} refresh reads, {counts.write_backs} write backs")
         with open(SUMMARY, "a") as summary:
             summary.write(json.dumps({"test": self.name, "mismatches": self.mismatches,
                                       "cycles": self.cycle, "notes": self.notes}) + "\n")
@@ -240,26 +286,53 @@ class Bench:
 
 
 def pending_row(bench):
+    """A row for the host to aim at: one in flight, or the walker's next."""
     def row():
-        walker = bench.reference.walker
-        if walker.pending is not None:
-            return walker.pending.row
-        return walker.pointer
+        if bench.judge.in_flight:
+            return next(iter(bench.judge.in_flight))
+        return bench.internal("pointer")
     return row
+
+
+async def burst_traffic(bench, host, cycles):
+    """Runs a host whose bursts reach the rules' longest, held to its bound."""
+    bench.traffic(age_bound(bench.interval, host.longest_burst))
+    await bench.run(host, cycles)
+    if not host.bursts or max(host.bursts) != host.longest_burst:
+        bench.miss(f"interval {bench.interval}: no burst of {host.longest_burst} cycles, "
+                   f"bursts {sorted(host.bursts)[-3:]}")
+    await settle_down(bench, host)
+
+
+async def settle_down(bench, host):
+    """Ends the bursts, and runs until every row has been written under the
+    bound of a host with no bursts, so that a reset may follow within the
+    rules."""
+    host.burst_chance = 0.0
+    await bench.wait_for(lambda: host.burst == 0 and host.drain == 0, host,
+                         limit=host.longest_burst + 100)
+    bench.traffic(age_bound(bench.interval, 0))
+    await bench.run(host, 2 * effective_interval(bench.interval) + 50)
 
 
 @cocotb.test()
 async def legal_traffic(dut):
-    """Random traffic that keeps the rules for the host, at several intervals."""
+    """Random traffic that keeps the rules for the host, at several intervals:
+    first with no burst, then with bursts up to the longest that the rules
+    allow."""
     bench = Bench(dut, "legal_traffic")
-    for seed, interval, cycles, share in [(11, 64, 6000, 0.5), (12, 250, 8000, 0.6),
-                                          (13, 32, 3000, 0.4), (14, 100, 5000, 0.5)]:
+    for seed, interval, share in [(11, 64, 0.5), (12, 250, 0.6), (13, 32, 0.4), (14, 100, 0.5)]:
         rng = random.Random(seed)
         await bench.begin(True, interval)
-        host = LegalHost(rng, interval, share=share, hint=pending_row(bench),
+        host = LegalHost(rng, interval, share=share, burst_chance=0.0, hint=pending_row(bench),
                          written=rng.sample(range(ROWS), ROWS // 2))
-        await bench.run(host, cycles)
-        bench.judge_ages(f"interval {interval}")
+        await bench.run(host, 2500)
+        bench.judge_ages(f"interval {interval}, no burst")
+
+        host.burst_chance = 0.01
+        host.longest_burst = longest_burst(interval)
+        await burst_traffic(bench, host, 2 * host.longest_burst + 3000)
+        bench.judge_ages(f"interval {interval}, bursts up to {host.longest_burst} cycles")
     counts = bench.counts
     bench.require("a write back that waits", counts.waits)
     bench.require("a write back dropped for a write in its read cycle", counts.dropped_in_read)
@@ -270,17 +343,52 @@ async def legal_traffic(dut):
 
 
 @cocotb.test()
+async def reset_between_bursts(dut):
+    """A reset between two bursts of legal traffic. The rows keep their ages
+    across it, and the bound adds what the datasheet says a reset costs."""
+    bench = Bench(dut, "reset_between_bursts")
+    rng = random.Random(101)
+    cases = [(250, "after the catch-up", 1), (250, "before the catch-up", 1),
+             (250, "in the burst", 3), (64, "before the catch-up", 2)]
+    for interval, when, length in cases:
+        await bench.begin(True, interval)
+        # The reset counts from the cycle in which reset_n falls to the one in
+        # which it rises.
+        burst = longest_burst(interval, spare=stop_cost(length + 1, interval))
+        host = LegalHost(rng, interval, share=0.5, burst_chance=0.0, longest_burst=burst,
+                         hint=pending_row(bench), written=range(4))
+        bench.traffic(age_bound(interval, burst))
+        await bench.run(host, 300)
+        await bench.wait_for(host.rules.round_done, host)
+        host.start_burst(burst, (True, True))
+        run = {"in the burst": burst // 2, "before the catch-up": burst,
+               "after the catch-up": burst + 2 * 31 + 4}[when]
+        await bench.run(host, run)
+
+        await bench.assert_reset(rng.uniform(1.0, 18.0))
+        await bench.idle(length)
+        await bench.release()
+        host.restart()
+        await bench.wait_for(host.rules.round_done, host, limit=3 * interval)
+        host.start_burst(burst, (True, True))
+        await bench.run(host, burst)
+        await settle_down(bench, host)
+        bench.judge_ages(f"interval {interval}, reset of {length} cycles {when}, "
+                         f"bursts of {burst} cycles")
+    await bench.finish()
+
+
+@cocotb.test()
 async def rule_breaking_traffic(dut):
     """Traffic that breaks the rules: the starved rows are reported, and only
     the outputs and the read words are judged."""
     bench = Bench(dut, "rule_breaking_traffic")
 
-    await bench.begin(True, 250)
+    await bench.begin(True, 250, bound=UNBOUNDED)
     await bench.run(AlternatingBursts(random.Random(21), 125, written=[0, 1]), 12000)
     bench.report_starved("alternating 125-cycle write and read bursts at interval 250")
-    bench.note(f"requests lost to a full count: {bench.counts.saturated}")
 
-    await bench.begin(True, 64)
+    await bench.begin(True, 64, bound=UNBOUNDED)
     await bench.run(DenseHost(random.Random(22), 0.8, written=range(4)), 6000)
     bench.report_starved("80% traffic on both ports at interval 64")
     await bench.finish()
@@ -292,7 +400,7 @@ async def same_row_read_and_write(dut):
     bench = Bench(dut, "same_row_read_and_write")
     rng = random.Random(31)
 
-    await bench.begin(False, 64)
+    await bench.begin(False, 64, bound=UNBOUNDED)
     for row in range(ROWS):
         await bench.step(Access(write=True, write_address=row, write_data=random_word(rng)))
     for row in range(ROWS):
@@ -308,15 +416,14 @@ async def same_row_read_and_write(dut):
     await bench.step(Access(read=True, read_address=5))
 
     # beside the walker: the row it reads, the row it writes back
-    await bench.begin(True, 32)
-    reference = bench.reference
+    await bench.begin(True, 32, bound=UNBOUNDED)
+    judge = bench.judge
     for _ in range(40):
-        await bench.wait_for(lambda: reference.walker.pending is not None)
-        row = reference.walker.pending.row
+        await bench.wait_for(lambda: bool(judge.in_flight))
+        row = next(iter(judge.in_flight))
         await bench.step(Access(read=True, read_address=row))
-        await bench.wait_for(lambda: reference.walker.request_visible(True)
-                             and reference.walker.pending is None)
-        row = reference.walker.pointer
+        await bench.wait_for(lambda: bench.internal("owed") > 0 and not judge.in_flight)
+        row = bench.internal("pointer")
         word = random_word(rng)
         await bench.step(Access(write=True, write_address=row, write_data=word))
         await bench.step(Access(write=True, write_address=row, write_data=~word & ALL_ONES,
@@ -342,7 +449,8 @@ async def short_intervals(dut):
         bench.judge_ages(f"interval {interval}, idle host")
 
     await bench.begin(True, 20)
-    await bench.run(LegalHost(random.Random(41), 20, share=0.5, hint=pending_row(bench)), 2000)
+    await bench.run(LegalHost(random.Random(41), 20, share=0.5, burst_chance=0.0,
+                              hint=pending_row(bench)), 2000)
     bench.judge_ages("interval 20, legal traffic")
     await bench.finish()
 
@@ -361,19 +469,21 @@ async def longest_interval(dut):
     first = bench.fetch_cycles[0]
     if len(first) != 2 or first[1] - first[0] != LONGEST_INTERVAL:
         bench.miss(f"row 0 read at cycles {first}")
-    bench.judge_ages("interval 65535")
+    bench.judge_ages("interval 65535", within_retention=False)
     bench.note("an interval of 65535 cycles is longer than the worst retention, so its ages "
-               "are judged against the interval alone")
+               "are judged against the rules' bound alone")
     await bench.finish()
 
 
 @cocotb.test()
 async def refresh_off_and_on(dut):
-    """Refresh switched off and on under legal traffic."""
+    """Refresh switched off and on under legal traffic, each pause counted
+    against the rows' ages."""
     bench = Bench(dut, "refresh_off_and_on")
     rng = random.Random(61)
     await bench.begin(True, 64)
-    host = LegalHost(rng, 64, share=0.5, hint=pending_row(bench), written=range(ROWS // 2))
+    host = LegalHost(rng, 64, share=0.5, burst_chance=0.0, hint=pending_row(bench),
+                     written=range(ROWS // 2))
     for _ in range(12):
         await bench.run(host, rng.randint(100, 700))
         bench.set_refresh(False)
@@ -387,8 +497,7 @@ async def refresh_off_and_on(dut):
 async def reach(bench, state):
     """Brings the walker into a state and returns when, in the cycle, to
     assert reset."""
-    reference = bench.reference
-    walker = reference.walker
+    judge = bench.judge
     counts = bench.counts
     if state == "idle":
         await bench.step()
@@ -396,24 +505,24 @@ async def reach(bench, state):
                                     ("owed", "fetch_request", "sensing", "waiting",
                                      "restore_request"))
     if state == "fetch requested":
-        await bench.wait_for(lambda: walker.owed > 0 and walker.pending is None)
+        await bench.wait_for(lambda: bench.internal("owed") > 0 and not judge.in_flight)
         return 14.0, lambda: bench.internal("fetch_request") == 1
     if state in ("sensing", "sensing, word captured"):
-        before = counts.fetches
-        await bench.wait_for(lambda: counts.fetches > before)
+        before = counts.refresh_reads
+        await bench.wait_for(lambda: counts.refresh_reads > before)
         lag = 3.0 if state == "sensing" else 14.0
         return lag, lambda: bench.internal("sensing") == 1
     if state in ("waiting for a write back", "restore requested"):
-        before = counts.fetches
-        await bench.wait_for(lambda: counts.fetches > before)
-        row = walker.pending.row
+        before = counts.refresh_reads
+        await bench.wait_for(lambda: counts.refresh_reads > before and bool(judge.in_flight))
+        row = next(iter(judge.in_flight))
         await bench.step(Access(write=True, write_address=(row + 1) % ROWS, write_data=0x1234))
         if state == "waiting for a write back":
             return 5.0, lambda: bench.internal("waiting") == 1
         return 14.0, lambda: bench.internal("restore_request") == 1
     if state == "write back":
-        before = counts.restores
-        await bench.wait_for(lambda: counts.restores > before)
+        before = counts.write_backs
+        await bench.wait_for(lambda: counts.write_backs > before)
         return 3.0, lambda: bench.dut.write_row.value.to_unsigned() != 0
     if state == "owed requests":
         for step in range(24):
@@ -424,7 +533,8 @@ async def reach(bench, state):
 
 @cocotb.test()
 async def reset_in_every_state(dut):
-    """Reset asserted in each state of the walker, then legal traffic."""
+    """Reset asserted in each state of the walker, then legal traffic. The
+    rows keep their ages across every reset."""
     bench = Bench(dut, "reset_in_every_state")
     rng = random.Random(71)
     states = ["idle", "fetch requested", "sensing", "sensing, word captured",
@@ -433,8 +543,12 @@ async def reset_in_every_state(dut):
         interval = 32 if state == "owed requests" else 64
         await bench.begin(True, interval)
         if state != "idle":
-            host = LegalHost(rng, interval, share=0.5, hint=pending_row(bench))
+            host = LegalHost(rng, interval, share=0.5, burst_chance=0.0,
+                             hint=pending_row(bench))
             await bench.run(host, rng.randint(50, 150))
+        if state == "owed requests":
+            # The host's reads break the first rule on purpose.
+            bench.traffic(age_bound(interval, 24))
         lag, in_state = await reach(bench, state)
         await bench.wait_until(lag - 0.1)
         if not in_state():
@@ -446,11 +560,12 @@ async def reset_in_every_state(dut):
                        "under reset")
         await bench.idle(rng.randint(1, 3))
         await bench.release()
-        before = bench.counts.fetches
+        before = bench.counts.refresh_reads
         await bench.idle(2 * effective_interval(interval) // ROWS + 4)
-        if bench.counts.fetches == before:
+        if bench.counts.refresh_reads == before:
             bench.miss(f"{state}: no refresh after the reset")
-        await bench.run(LegalHost(rng, interval, share=0.5, hint=pending_row(bench)), 200)
+        await bench.run(LegalHost(rng, interval, share=0.5, burst_chance=0.0,
+                                  hint=pending_row(bench)), 300)
         bench.judge_ages(f"after reset in state '{state}'")
     await bench.finish()
 
@@ -463,10 +578,10 @@ async def reset_during_write_back(dut):
     for kind in ("refresh", "host"):
         for lag in (0.1, 2.5, 8.9):
             await bench.begin(True, 32)
-            await bench.run(LegalHost(rng, 32, share=0.4), 100)
+            await bench.run(LegalHost(rng, 32, share=0.4, burst_chance=0.0), 100)
             if kind == "refresh":
-                before = bench.counts.restores
-                await bench.wait_for(lambda: bench.counts.restores > before)
+                before = bench.counts.write_backs
+                await bench.wait_for(lambda: bench.counts.write_backs > before)
             else:
                 await bench.step(Access(write=True, write_address=7,
                                         write_data=random_word(rng)))
@@ -486,6 +601,7 @@ async def reset_during_write_back(dut):
             await bench.idle(2)
             await bench.release()
             await bench.idle(4)
+    bench.judge_ages("resets during writes")
     await bench.finish()
 
 
@@ -496,7 +612,7 @@ async def host_pins_anywhere_in_the_cycle(dut):
     bench = Bench(dut, "host_pins_anywhere_in_the_cycle")
     rng = random.Random(91)
     await bench.begin(True, 64)
-    await bench.run(LegalHost(rng, 64, share=0.5, hint=pending_row(bench)), 3000,
-                    apply_after=CYCLE_NS - 1.0, rng=rng)
+    host = LegalHost(rng, 64, share=0.5, burst_chance=0.0, hint=pending_row(bench))
+    await bench.run(host, 3000, apply_after=CYCLE_NS - 1.0, rng=rng)
     bench.judge_ages("interval 64, pins moving anywhere")
     await bench.finish()

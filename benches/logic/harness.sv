@@ -94,9 +94,10 @@ module logic_harness;
     if (write_row != 0 && !at_rising_edge())
       wbl_under_gate++;
 
+  // An unknown select counts as high.
   always @(negedge clk) begin
     #0.5;
-    if (write_row != 0 || read_row != 0 || read_go !== 1'b0)
+    if (write_row !== '0 || read_row !== '0 || read_go !== 1'b0)
       select_in_low_half++;
   end
 

@@ -1,6 +1,7 @@
-"""Reference of the array, the refresh walker and the age of each row."""
+"""What the datasheet promises of the controller, judged cycle by cycle, and the
+rules for the host with the age bound that they give."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from typing import NamedTuple
 
 ROWS = 16
@@ -8,25 +9,65 @@ ALL_ONES = 0xFFFF
 CYCLE_NS = 20.0
 SHORTEST_INTERVAL = 32
 LONGEST_INTERVAL = 65535
+
+# The walker counts at most this many requests that wait.
 MOST_OWED = 31
 
-# Age bound
-# A request for a row falls due exactly one refresh interval after the
-# previous request for it. With the ports free the walker reads the row in the
-# cycle after the request and writes it back in the cycle after that. Each
-# cycle of a stall (a run of cycles with no idle read cycle followed by an
-# idle write cycle) delays the write back by at most one cycle, and between
-# stalls the backlog drains faster than it grows. A row therefore waits at
-# most the interval plus the longest stall plus those two cycles. The rules
-# for the host keep every burst shorter than the worst retention less the
-# interval, so the bound stays within the worst retention of 10 us, 500
-# cycles at 50 MHz.
-AGE_SLACK = 2
-RETENTION_CYCLES = 500
+# Worst retention that the datasheet publishes: 139.6 us, the worst of 40
+# samples at sf, 70 C and 1.4 V, at 50 MHz.
+RETENTION_CYCLES = 6980
+
+# Slack of the bounds: the write back comes the cycle after the refresh read,
+# and a row's previous write back may have come in the cycle after its request.
+SLACK = 3
 
 
 def effective_interval(interval):
     return max(interval, SHORTEST_INTERVAL)
+
+
+def ceil_div(numerator, denominator):
+    return -(-numerator // denominator)
+
+
+# rules for the host
+def requests_in(cycles, interval):
+    """Most requests of the walker that can fall due in a run of cycles."""
+    return ceil_div(ROWS * cycles, effective_interval(interval))
+
+
+def steady_wait(interval):
+    """Most cycles from a request to its pair under the first rule."""
+    return ceil_div(effective_interval(interval), ROWS)
+
+
+def catch_up(burst, interval):
+    """Idle cycles that the rules ask for after a burst."""
+    if burst == 0:
+        return 0
+    return 2 * min(MOST_OWED, requests_in(burst, interval)) + 4
+
+
+def age_bound(interval, longest_burst):
+    """Longest time from one write of a row to the next under the rules."""
+    stall = max(steady_wait(interval), longest_burst + catch_up(longest_burst, interval))
+    return effective_interval(interval) + stall + SLACK
+
+
+def stop_cost(length, interval):
+    """Cycles that a reset, or refresh switched off, of a given length adds to
+    the age of every row: the walker restarts with nothing owed, so the last row
+    of its round falls due a whole interval after the release."""
+    return length + effective_interval(interval) + steady_wait(interval) + SLACK
+
+
+def longest_burst(interval, spare=0):
+    """Longest burst whose bound, with spare cycles beside it, stays within the
+    worst retention."""
+    burst = RETENTION_CYCLES
+    while burst > 0 and age_bound(interval, burst) + spare > RETENTION_CYCLES:
+        burst -= 1
+    return burst
 
 
 @dataclass(frozen=True)
@@ -66,205 +107,193 @@ class Outputs(NamedTuple):
 RESET_OUTPUTS = Outputs(busy=0, read_go=0, write_row=0, read_row=0, wbl_data=ALL_ONES, read_data=0)
 
 
+def single_row(select):
+    if select and select & (select - 1) == 0:
+        return select.bit_length() - 1
+    return None
+
+
 @dataclass
 class Counts:
-    fetches: int = 0
-    restores: int = 0
-    dropped_in_read: int = 0
-    dropped_while_waiting: int = 0
-    waits: int = 0
-    host_bypasses: int = 0
-    restore_bypasses: int = 0
     host_reads: int = 0
     host_writes: int = 0
-    most_owed: int = 0
-    saturated: int = 0
+    refresh_reads: int = 0
+    write_backs: int = 0
+    waits: int = 0
+    dropped_in_read: int = 0
+    dropped_while_waiting: int = 0
+    host_bypasses: int = 0
+    restore_bypasses: int = 0
 
 
-@dataclass
-class Pending:
-    row: int
-    word: int
+class Judge:
+    """The controller's outputs against the datasheet, one cycle at a time.
 
-
-class Walker:
-    """State of the refresh walker between cycles."""
-
-    def __init__(self):
-        self.clear()
-
-    def clear(self):
-        self.phase = 0
-        self.owed = 0
-        self.pointer = 0
-        self.pending = None
-
-    def stop(self):
-        self.phase = 0
-        self.owed = 0
-
-    def request_visible(self, refresh_enable):
-        return refresh_enable and self.owed > 0
-
-
-class Reference:
-    """Expected outputs of the controller for each cycle of host access."""
+    A host access drives exactly its own row select, read_go and word. Any
+    other select is the walker's: a refresh read is a read_row with no host
+    read, and a refresh write is a write_row with no host write, which must
+    belong to a row read before, not written back since and not written by the
+    host since, and must carry that row's word. WBL stays at all ones between
+    writes. busy is high in exactly the cycles from a refresh read to the write
+    back or to the host write that drops it. A host read returns its row's word
+    (the written word for a write of that row in the same cycle) from the next
+    rising edge until the next host read."""
 
     def __init__(self, words):
         self.words = list(words)
-        self.walker = Walker()
+        self.counts = Counts()
+        self.in_flight = {}
         self.read_data = 0
         self.read_in_flight = None
-        self.counts = Counts()
 
     def reset(self):
-        self.walker.clear()
+        self.in_flight = {}
         self.read_data = 0
         self.read_in_flight = None
 
-    def step(self, access, refresh_enable, interval):
-        """One cycle with reset released. Returns the expected outputs and the
-        rows that the controller's write port writes in it."""
-        walker = self.walker
+    def step(self, access, outputs, cycle):
+        """Returns the faults seen in one cycle with reset released."""
+        faults = []
         counts = self.counts
-        interval = effective_interval(interval)
+        words = self.words
 
         if self.read_in_flight is not None:
             self.read_data = self.read_in_flight
             self.read_in_flight = None
+        if outputs.read_data != self.read_data:
+            faults.append(f"read_data {outputs.read_data:04x}, expected {self.read_data:04x}")
 
-        pending = walker.pending
-        fetch = (walker.request_visible(refresh_enable) and not access.read
-                 and not (pending is not None and access.write))
-        restore = pending is not None and not access.write
-        fetch_row = walker.pointer
-
-        write_row = 0
-        wbl_data = ALL_ONES
-        if access.write:
-            write_row = 1 << access.write_address
-            wbl_data = access.write_data
-        elif restore:
-            write_row = 1 << pending.row
-            wbl_data = pending.word
-
-        read_row = 0
+        # read port
+        refresh_read = None
         if access.read:
-            read_row = 1 << access.read_address
-        elif fetch:
-            read_row = 1 << fetch_row
+            if outputs.read_row != 1 << access.read_address or not outputs.read_go:
+                faults.append(f"host read of row {access.read_address}: read_row "
+                              f"{outputs.read_row:04x}, read_go {outputs.read_go}")
+        elif outputs.read_row:
+            refresh_read = single_row(outputs.read_row)
+            if refresh_read is None:
+                faults.append(f"read_row {outputs.read_row:04x} selects several rows")
+            if not outputs.read_go:
+                faults.append(f"read_row {outputs.read_row:04x} without read_go")
+        elif outputs.read_go:
+            faults.append("read_go with no row")
 
-        expected = Outputs(busy=int(fetch or pending is not None),
-                           read_go=int(access.read or fetch),
-                           write_row=write_row,
-                           read_row=read_row,
-                           wbl_data=wbl_data,
-                           read_data=self.read_data)
+        # write port
+        refresh_write = None
+        if access.write:
+            if outputs.write_row != 1 << access.write_address:
+                faults.append(f"host write of row {access.write_address}: write_row "
+                              f"{outputs.write_row:04x}")
+            if outputs.wbl_data != access.write_data:
+                faults.append(f"host write: WBL {outputs.wbl_data:04x}, expected "
+                              f"{access.write_data:04x}")
+        elif outputs.write_row:
+            refresh_write = single_row(outputs.write_row)
+            if refresh_write is None:
+                faults.append(f"write_row {outputs.write_row:04x} selects several rows")
+            elif refresh_write not in self.in_flight:
+                faults.append(f"write back of row {refresh_write}, which has no refresh read "
+                              "waiting")
+            elif outputs.wbl_data != words[refresh_write]:
+                faults.append(f"write back of row {refresh_write}: WBL {outputs.wbl_data:04x}, "
+                              f"row holds {words[refresh_write]:04x}")
+        elif outputs.wbl_data != ALL_ONES:
+            faults.append(f"WBL {outputs.wbl_data:04x} with no write")
+
+        # busy
+        in_flight = bool(self.in_flight) or refresh_read is not None
+        if outputs.busy != int(in_flight):
+            faults.append(f"busy {outputs.busy} with {len(self.in_flight)} rows in flight"
+                          + (" and a refresh read" if refresh_read is not None else ""))
 
         # host read, returned at the next rising edge
         if access.read:
             counts.host_reads += 1
             if access.write and access.write_address == access.read_address:
-                self.read_in_flight = access.write_data
                 counts.host_bypasses += 1
+                self.read_in_flight = access.write_data
             else:
-                if restore and pending.row == access.read_address:
+                if refresh_write == access.read_address:
                     counts.restore_bypasses += 1
-                self.read_in_flight = self.words[access.read_address]
+                self.read_in_flight = words[access.read_address]
 
-        # word in flight
-        if pending is not None:
-            if restore:
-                counts.restores += 1
-                walker.pending = None
-            elif access.write_address == pending.row:
-                counts.dropped_while_waiting += 1
-                walker.pending = None
-            else:
-                counts.waits += 1
-        if fetch:
-            counts.fetches += 1
-            if access.write and access.write_address == fetch_row:
+        # rows in flight
+        if refresh_write in self.in_flight:
+            counts.write_backs += 1
+            del self.in_flight[refresh_write]
+        if access.write and access.write_address in self.in_flight:
+            counts.dropped_while_waiting += 1
+            del self.in_flight[access.write_address]
+        elif access.write and self.in_flight:
+            counts.waits += 1
+        if refresh_read is not None:
+            counts.refresh_reads += 1
+            if access.write and access.write_address == refresh_read:
                 counts.dropped_in_read += 1
             else:
-                walker.pending = Pending(fetch_row, self.words[fetch_row])
-            walker.pointer = (walker.pointer + 1) % ROWS
-
-        # requests
-        if not refresh_enable:
-            walker.stop()
-        else:
-            walker.phase += ROWS
-            due = walker.phase >= interval
-            if due:
-                walker.phase -= interval
-            if due and not fetch:
-                if walker.owed == MOST_OWED:
-                    counts.saturated += 1
-                else:
-                    walker.owed += 1
-            elif fetch and not due:
-                walker.owed -= 1
-            counts.most_owed = max(counts.most_owed, walker.owed)
+                self.in_flight[refresh_read] = cycle
 
         if access.write:
             counts.host_writes += 1
-            self.words[access.write_address] = access.write_data
+            words[access.write_address] = access.write_data
+        return faults
 
-        return expected
 
-
-@dataclass
 class Ages:
-    """Ages of the rows, from the writes that the controller makes.
+    """Age of each row since its last write, each against the bound that the
+    rules for the host give for its window: the bound of the traffic in force,
+    the largest since the row's last write, plus the cost of every reset and
+    every pause of refresh since then."""
 
-    A row's age runs from its last write, or from the moment refresh last
-    started, whichever is later. Time with refresh off or reset asserted is
-    not judged."""
+    def __init__(self, cycle, bound):
+        self.base = bound
+        self.last_write = [cycle] * ROWS
+        self.bound = [bound] * ROWS
+        self.oldest = [0] * ROWS
+        self.oldest_bound = [bound] * ROWS
+        self.over = {}
+        self.stops = 0
+        self.stop = None
 
-    last_write: list = field(default_factory=lambda: [0] * ROWS)
-    oldest: list = field(default_factory=lambda: [0] * ROWS)
-    since: int = 0
-    running: bool = False
-    stall: int = 0
-    longest_stall: int = 0
-    read_was_idle: bool = False
+    def traffic(self, bound):
+        self.base = bound
+        self.bound = [max(limit, bound) for limit in self.bound]
 
-    def start(self, cycle):
-        self.running = True
-        self.since = cycle
-        self.stall = 0
-        self.read_was_idle = False
+    def stopping(self, cycle, interval):
+        self.stop = (cycle, interval)
 
-    def stop(self, cycle):
-        if self.running:
-            self.settle(cycle)
-        self.running = False
+    def stopped(self, cycle):
+        start, interval = self.stop
+        self.stop = None
+        self.stops += 1
+        cost = stop_cost(cycle - start + 1, interval)
+        self.bound = [limit + cost for limit in self.bound]
 
-    def age(self, row, cycle):
-        return cycle - max(self.last_write[row], self.since)
+    def judge(self, row, cycle):
+        # A row written while the walker is stopped has the stop so far in its window.
+        bound = self.bound[row]
+        if self.stop is not None:
+            start, interval = self.stop
+            bound += stop_cost(cycle - start + 1, interval)
+        age = cycle - self.last_write[row]
+        if age > self.oldest[row]:
+            self.oldest[row] = age
+            self.oldest_bound[row] = bound
+        if age > bound and age > self.over.get(row, (0, 0))[0]:
+            self.over[row] = (age, bound)
+
+    def restart_oldest(self):
+        self.oldest = [0] * ROWS
+        self.oldest_bound = list(self.bound)
+
+    def write(self, row, cycle):
+        self.judge(row, cycle)
+        self.last_write[row] = cycle
+        self.bound[row] = self.base
 
     def settle(self, cycle):
         for row in range(ROWS):
-            self.oldest[row] = max(self.oldest[row], self.age(row, cycle))
+            self.judge(row, cycle)
 
-    def cycle(self, cycle, access, write_row):
-        while write_row:
-            row = (write_row & -write_row).bit_length() - 1
-            write_row &= write_row - 1
-            if self.running:
-                self.oldest[row] = max(self.oldest[row], self.age(row, cycle))
-            self.last_write[row] = cycle
-        if not self.running:
-            return
-        self.stall += 1
-        if self.read_was_idle and not access.write:
-            self.longest_stall = max(self.longest_stall, self.stall)
-            self.stall = 0
-        self.read_was_idle = not access.read
-
-    def bound(self, interval):
-        return effective_interval(interval) + max(self.longest_stall, self.stall) + AGE_SLACK
-
-    def over(self, limit):
+    def unrefreshed_past(self, limit):
         return [(row, self.oldest[row]) for row in range(ROWS) if self.oldest[row] > limit]

@@ -52,34 +52,41 @@ def bench_mismatches(summary_file):
     return sum(entry["mismatches"] for entry in found.values()), found
 
 
-RESET_TOTALS = re.compile(r"^reset_tb: samples = (\d+), unknown bits = (\d+)$")
-RESET_EARLY = re.compile(r"^reset_tb: unknown bits before the first rising edge = (\d+)$")
+RESET_TOTALS = re.compile(r"^reset_tb: samples = (\d+), unknown bits = (\d+), "
+                          r"wrong values = (\d+)$")
+RESET_EARLY = re.compile(r"^reset_tb: unknown wbl_data bits before the first rising edge = (\d+)$")
+RESET_OUTPUT = re.compile(r"^reset_tb: (\w+): (\d+) unknown bits, (\d+) wrong values$")
+OUTPUTS = ("busy", "read_go", "write_row", "read_row", "wbl_data", "read_data")
 
 
 def reset_counts(log_text):
-    """Samples and unknown output bits from a reset test's log, and the
-    unknown bits before the first rising edge."""
+    """Samples, unknown output bits and wrong values from a reset test's log,
+    and the unknown WBL bits before the first rising edge. Every output of the
+    controller must have its own line."""
     lines = log_text.splitlines()
     if "reset_tb: done" not in lines:
         raise ResultError("the reset test did not finish")
-    totals = [RESET_TOTALS.match(line) for line in lines]
-    totals = [match for match in totals if match]
-    early = [RESET_EARLY.match(line) for line in lines]
-    early = [match for match in early if match]
+
+    def matches(pattern):
+        return [match for match in map(pattern.match, lines) if match]
+
+    totals = matches(RESET_TOTALS)
+    early = matches(RESET_EARLY)
     if len(totals) != 1 or len(early) != 1:
         raise ResultError("the reset test's totals are missing or repeated")
-    samples, unknown = (int(value) for value in totals[0].groups())
+    named = [match.group(1) for match in matches(RESET_OUTPUT)]
+    if sorted(named) != sorted(OUTPUTS):
+        raise ResultError(f"the reset test judged {', '.join(named) or 'no output'}, "
+                          f"not each of {', '.join(OUTPUTS)} once")
+    samples, unknown, wrong = (int(value) for value in totals[0].groups())
     if samples == 0:
         raise ResultError("the reset test took no sample")
-    return samples, unknown, int(early[0].group(1))
+    return samples, unknown, wrong, int(early[0].group(1))
 
 
-def flow_netlist(output):
-    """The synthesised netlist named on the last line of the flow's output."""
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    if not lines:
-        raise ResultError("the flow printed nothing")
-    path = Path(lines[-1])
+def routed_netlist(flow_dir):
+    """The routed netlist that flow/run.sh leaves in its folder."""
+    path = Path(flow_dir) / "results/sky130hd/coop_ctrl/base/6_final.v"
     if not path.is_file() or path.stat().st_size == 0:
-        raise ResultError(f"the flow's last line names no netlist: {lines[-1]}")
+        raise ResultError(f"the flow left no routed netlist at {path}")
     return path

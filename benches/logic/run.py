@@ -1,4 +1,4 @@
-"""Logic bench of coop_ctrl: the cocotb bench, and the reset test on RTL and netlist."""
+"""Logic bench of coop_ctrl: the cocotb bench, and the reset test on the RTL and the routed netlist."""
 
 import os
 import subprocess
@@ -10,7 +10,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 
 from results import (ResultError, bench_mismatches, cocotb_failures,  # noqa: E402
-                     flow_netlist, reset_counts)
+                     reset_counts, routed_netlist)
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_VERILOG = KIT_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -51,17 +51,18 @@ def cocotb_bench(out):
             print(f"{name}: {note}")
         if entry["mismatches"]:
             print(f"{name}: {entry['mismatches']} mismatches")
-    for name in names:
-        if name not in entries:
-            print(f"{name}: ended without its summary")
+    unfinished = [name for name in names if name not in entries]
+    for name in unfinished:
+        print(f"{name}: ended without its summary")
     if failed:
         print(tail(log))
     print(f"cocotb: {len(names)} tests, {len(failed)} failed ({', '.join(failed) or 'none'}), "
-          f"{mismatches} mismatches")
-    return len(failed) + mismatches
+          f"{len(unfinished)} without a summary, {mismatches} mismatches")
+    return len(failed) + len(unfinished) + mismatches
 
 
 def reset_test(out, label, design):
+    """Unknown output bits and wrong values of the reset test on one design."""
     image = out / f"reset_{label}.vvp"
     defines = [f"-D{key}={value}" for key, value in DEFINES.items()]
     build = subprocess.run(["iverilog", "-g2012", *defines, "-s", "reset_tb", "-o", str(image),
@@ -73,53 +74,52 @@ def reset_test(out, label, design):
     (out / f"reset_{label}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ResultError(f"reset test on the {label} ended with code {run.returncode}")
-    samples, unknown, early = reset_counts(run.stdout)
+    samples, unknown, wrong, early = reset_counts(run.stdout)
     for line in run.stdout.splitlines():
-        if " unknown bits at " in line:
-            print(f"{label}: {line}")
-    print(f"reset test on the {label}: {samples} samples, {unknown} unknown or floating bits; "
-          f"{early} unknown bits before the first rising edge, which is not judged")
-    return unknown
+        if line.startswith("reset_tb: ") and not line.startswith("reset_tb: done"):
+            # no other line may read as a figure
+            print(f"{label}: {line[len('reset_tb: '):]}".replace(" = ", ": "))
+    print(f"reset test on the {label}: {samples} samples, {unknown} unknown or floating bits, "
+          f"{wrong} wrong values; the {early} unknown WBL bits before the first rising edge "
+          "are printed and not counted, because the reset rule asks for a rising edge "
+          "with reset_n low")
+    return unknown, wrong
 
 
-def synthesised_netlist(out):
+def routed(out):
+    """The flow's routed netlist, from the route that the flow bench times."""
     script = ROOT / "flow/run.sh"
     if not script.is_file():
         raise ResultError("flow/run.sh is missing, so there is no netlist to test")
-    synth = out / "synth"
-    run = subprocess.run(["bash", str(script), "synth", str(synth)], capture_output=True,
+    flow = out / "flow"
+    run = subprocess.run(["bash", str(script), "route", str(flow)], capture_output=True,
                          text=True, cwd=ROOT)
-    (out / "synth.log").write_text(run.stdout + run.stderr)
+    (out / "flow.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise ResultError(f"flow/run.sh synth ended with code {run.returncode}")
-    netlist = flow_netlist(run.stdout)
-    if not netlist.is_absolute():
-        netlist = ROOT / netlist
-    return netlist
+        raise ResultError(f"flow/run.sh route ended with code {run.returncode}:\n"
+                          f"{run.stderr[-2000:]}")
+    return routed_netlist(flow)
 
 
 def main():
     out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    complete = True
 
     try:
         failures = cocotb_bench(out)
-        print(f"failures = {failures}")
+        unknown = 0
+        for label, design in (("rtl", CONTROLLER), ("routed netlist", None)):
+            if design is None:
+                design = routed(out)
+            bits, wrong = reset_test(out, label.replace(" ", "_"), design)
+            unknown += bits
+            failures += wrong
     except Exception as error:
-        print(f"the cocotb bench did not run to its end: {error}")
-        complete = False
-
-    unknown = 0
-    try:
-        unknown += reset_test(out, "rtl", CONTROLLER)
-        unknown += reset_test(out, "netlist", synthesised_netlist(out))
-        print(f"reset_unknowns = {unknown}")
-    except ResultError as error:
-        print(f"the reset test did not run to its end: {error}")
-        complete = False
-
-    return 0 if complete else 1
+        print(f"the logic bench did not run to its end: {error}")
+        return 1
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknown}")
+    return 0
 
 
 if __name__ == "__main__":

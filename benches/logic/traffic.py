@@ -1,6 +1,7 @@
 """Host traffic for the controller's bench."""
 
-from reference import Access, IDLE, ROWS, ALL_ONES, RETENTION_CYCLES, effective_interval
+from reference import (Access, IDLE, MOST_OWED, ROWS, ALL_ONES, ceil_div, effective_interval,
+                       longest_burst as rules_longest_burst)
 
 
 def random_word(rng):
@@ -13,60 +14,85 @@ def random_word(rng):
 
 
 class RuleKeeper:
-    """Counts the walker's requests (16 for each refresh interval) and the
-    idle read cycles followed by idle write cycles that the host has left for
-    them."""
+    """Counts the walker's requests (16 for each refresh interval, from the
+    release of reset or the rise of refresh_enable) and the pairs that the host
+    has left for them. A request falls due at the end of a cycle, so its pair is
+    an idle read cycle after that one, followed at once by an idle write cycle."""
 
     def __init__(self, interval):
         self.interval = effective_interval(interval)
-        self.phase = 0
-        self.owed = 0
-        self.read_was_idle = False
+        self.restart()
 
-    def stop(self):
+    def restart(self):
         self.phase = 0
         self.owed = 0
-        self.read_was_idle = False
+        self.since_start = 0
+        self.read_ready = False
+        self.just_due = False
+        self.running = False
 
     def cycles_to_next_request(self):
-        return -(-(self.interval - self.phase) // ROWS)
+        return ceil_div(self.interval - self.phase, ROWS)
+
+    def round_done(self):
+        """Every request has had its pair but one that fell due in the last
+        cycle, and the walker's first 16 requests since it started are among
+        those served."""
+        return self.since_start > ROWS and self.owed <= int(self.just_due)
 
     def record(self, access, refresh_enable):
-        if self.read_was_idle and not access.write and self.owed > 0:
+        if self.read_ready and not access.write:
             self.owed -= 1
-        self.read_was_idle = not access.read
+        self.read_ready = not access.read and self.owed > 0
         if not refresh_enable:
-            self.stop()
+            self.restart()
             return
+        self.running = True
         self.phase += ROWS
-        if self.phase >= self.interval:
+        self.just_due = self.phase >= self.interval
+        if self.just_due:
             self.phase -= self.interval
             self.owed += 1
+            self.since_start += 1
 
 
 class LegalHost:
     """Random host traffic that keeps the rules for the host.
 
-    Between bursts the host leaves a pair of idle cycles for each request
+    Outside bursts the host leaves a pair of idle cycles for each request
     before the next request falls due, and at random earlier. A burst blocks
-    one port or both for up to longest_burst cycles, starts only once every
-    request has had its pair, and is followed by idle cycles until the
-    requests that it held back have theirs."""
+    one port or both for up to longest_burst cycles, and a third of them are
+    exactly that long. It starts only when every request has had its pair and
+    the walker has had its whole round since the last reset or pause, and is
+    followed by the idle cycles that the rules ask for."""
 
     def __init__(self, rng, interval, share=0.5, burst_chance=0.01, longest_burst=None,
                  hint=None, written=range(ROWS)):
         self.rng = rng
         self.written = list(written)
+        self.interval = interval
         self.rules = RuleKeeper(interval)
         self.share = share
         self.burst_chance = burst_chance
-        limit = RETENTION_CYCLES - self.rules.interval - 10
-        self.longest_burst = limit if longest_burst is None else min(longest_burst, limit)
+        self.longest_burst = (rules_longest_burst(interval) if longest_burst is None
+                              else longest_burst)
+        if burst_chance == 0.0:
+            self.longest_burst = 0
         self.hint = hint
         self.burst = 0
         self.burst_ports = (False, False)
-        self.draining = False
+        self.drain = 0
         self.write_idle_next = False
+        self.wants_burst = False
+        self.bursts = []
+
+    def restart(self):
+        """The walker has been reset."""
+        self.rules.restart()
+        self.burst = 0
+        self.drain = 0
+        self.write_idle_next = False
+        self.wants_burst = False
 
     def address(self):
         if self.hint is not None and self.rng.random() < 0.25:
@@ -83,6 +109,12 @@ class LegalHost:
         return Access(write=write, write_address=write_address, write_data=random_word(self.rng),
                       read=read, read_address=read_address)
 
+    def start_burst(self, length, ports=None):
+        self.burst = length
+        self.bursts.append(length)
+        self.requests_before_burst = self.rules.since_start
+        self.burst_ports = ports or self.rng.choice([(True, False), (False, True), (True, True)])
+
     def next(self, refresh_enable):
         rng = self.rng
         rules = self.rules
@@ -96,21 +128,29 @@ class LegalHost:
             read, write = self.burst_ports
             access = self.random_access(read or rng.random() < self.share,
                                         write or rng.random() < self.share)
-            if self.burst == 0:
-                self.draining = True
             rules.record(access, refresh_enable)
+            if self.burst == 0:
+                due = rules.since_start - self.requests_before_burst
+                self.drain = 2 * min(MOST_OWED, due) + 4
             return access
 
-        if self.draining:
-            # Two idle cycles past the last pair let the last write back end.
-            if rules.owed == 0 and rules.read_was_idle:
-                self.draining = False
+        if self.drain > 0:
+            self.drain -= 1
             rules.record(IDLE, refresh_enable)
             return IDLE
 
-        if rules.owed == 0 and not self.write_idle_next and rng.random() < self.burst_chance:
-            self.burst = rng.randint(1, self.longest_burst)
-            self.burst_ports = rng.choice([(True, False), (False, True), (True, True)])
+        if (self.longest_burst > 0 and not self.wants_burst and not self.write_idle_next
+                and rng.random() < self.burst_chance):
+            self.wants_burst = True
+        if self.wants_burst and not self.write_idle_next:
+            # idle until the backlog is clear
+            if not rules.round_done():
+                rules.record(IDLE, refresh_enable)
+                return IDLE
+            self.wants_burst = False
+            longest = not self.bursts or rng.random() < 1 / 3
+            length = self.longest_burst if longest else rng.randint(1, self.longest_burst)
+            self.start_burst(length)
             return self.next(refresh_enable)
 
         read = rng.random() < self.share
@@ -119,7 +159,7 @@ class LegalHost:
             write = False
             self.write_idle_next = False
         elif rules.owed > 0 and (rules.cycles_to_next_request() <= 3 or rng.random() < 0.3):
-            if rules.read_was_idle:
+            if rules.read_ready:
                 write = False
             else:
                 read = False
