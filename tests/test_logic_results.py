@@ -4,8 +4,8 @@ import json
 
 import pytest
 
-from benches.logic.results import (ResultError, bench_mismatches, cocotb_failures, flow_netlist,
-                                   reset_counts)
+from benches.logic.results import (ResultError, bench_mismatches, cocotb_failures, reset_counts,
+                                   routed_netlist)
 
 RESULTS_XML = """<testsuites name="results">
   <testsuite name="all" package="all">
@@ -20,9 +20,16 @@ RESULTS_XML = """<testsuites name="results">
 </testsuites>
 """
 
-RESET_LOG = """reset_tb: unknown bits before the first rising edge = 16
-reset_tb: 2 unknown bits at 51.0 ns: busy x read_go 0
-reset_tb: samples = 2586, unknown bits = 2
+RESET_LOG = """reset_tb: unknown wbl_data bits before the first rising edge = 16
+reset_tb: busy 1 unknown at 51.0 ns
+reset_tb: busy: 1 unknown bits, 0 wrong values
+reset_tb: read_go: 0 unknown bits, 0 wrong values
+reset_tb: write_row: 0 unknown bits, 3 wrong values
+reset_tb: read_row: 0 unknown bits, 0 wrong values
+reset_tb: wbl_data: 1 unknown bits, 0 wrong values
+reset_tb: read_data: 0 unknown bits, 0 wrong values
+reset_tb: rows that lost their word = 0
+reset_tb: samples = 2586, unknown bits = 2, wrong values = 3
 reset_tb: done
 """
 
@@ -76,14 +83,16 @@ def test_bench_mismatches_refuses_a_repeated_test(tmp_path):
 
 
 def test_reset_counts_reads_the_totals():
-    assert reset_counts(RESET_LOG) == (2586, 2, 16)
+    assert reset_counts(RESET_LOG) == (2586, 2, 3, 16)
 
 
 @pytest.mark.parametrize("log", [
     RESET_LOG.replace("reset_tb: done\n", ""),
     RESET_LOG.replace("unknown bits = 2", "unknown bits = two"),
     RESET_LOG.replace("samples = 2586", "samples = 0"),
-    RESET_LOG + "reset_tb: samples = 10, unknown bits = 0\n",
+    RESET_LOG.replace(", wrong values = 3", ""),
+    RESET_LOG + "reset_tb: samples = 10, unknown bits = 0, wrong values = 0\n",
+    RESET_LOG.replace("reset_tb: unknown wbl_data bits before the first rising edge = 16\n", ""),
     "",
 ])
 def test_reset_counts_refuses_an_unfinished_or_garbled_log(log):
@@ -91,13 +100,88 @@ def test_reset_counts_refuses_an_unfinished_or_garbled_log(log):
         reset_counts(log)
 
 
-def test_flow_netlist_is_the_last_line(tmp_path):
-    netlist = tmp_path / "1_2_yosys.v"
-    netlist.write_text("module coop_ctrl; endmodule\n")
-    assert flow_netlist(f"make synth\n{netlist}\n\n") == netlist
-
-
-@pytest.mark.parametrize("output", ["", "flow: make synth failed\n"])
-def test_flow_netlist_refuses_output_without_a_netlist(output):
+@pytest.mark.parametrize("log", [
+    RESET_LOG.replace("reset_tb: read_row: 0 unknown bits, 0 wrong values\n", ""),
+    RESET_LOG + "reset_tb: busy: 0 unknown bits, 0 wrong values\n",
+])
+def test_reset_counts_needs_every_output_once(log):
     with pytest.raises(ResultError):
-        flow_netlist(output)
+        reset_counts(log)
+
+
+def test_routed_netlist_is_the_final_netlist(tmp_path):
+    netlist = tmp_path / "results/sky130hd/coop_ctrl/base/6_final.v"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("module coop_ctrl; endmodule\n")
+    assert routed_netlist(tmp_path) == netlist
+
+
+def test_routed_netlist_refuses_a_missing_or_empty_netlist(tmp_path):
+    with pytest.raises(ResultError):
+        routed_netlist(tmp_path)
+    netlist = tmp_path / "results/sky130hd/coop_ctrl/base/6_final.v"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("")
+    with pytest.raises(ResultError):
+        routed_netlist(tmp_path)
+
+
+# rules for the host and the bench's judge
+from benches.logic.reference import (ALL_ONES, Access, Ages, Judge, Outputs,  # noqa: E402
+                                     RETENTION_CYCLES, age_bound, catch_up, longest_burst,
+                                     stop_cost)
+
+
+def test_rules_give_the_datasheet_figures():
+    assert age_bound(250, 0) == 250 + 16 + 3
+    assert catch_up(1, 250) == 2 * 1 + 4
+    assert catch_up(10000, 32) == 2 * 31 + 4
+    assert longest_burst(250) == 6661
+    assert age_bound(250, 6661) == RETENTION_CYCLES
+    assert age_bound(250, 6662) > RETENTION_CYCLES
+    assert stop_cost(1, 250) == 1 + 250 + 16 + 3
+    assert age_bound(20, 0) == age_bound(32, 0)
+
+
+def idle_outputs(**changes):
+    values = dict(busy=0, read_go=0, write_row=0, read_row=0, wbl_data=ALL_ONES, read_data=0)
+    values.update(changes)
+    return Outputs(**values)
+
+
+def test_judge_follows_a_refresh_row_through_its_write_back():
+    judge = Judge([0x1234] * 16)
+    assert judge.step(Access(), idle_outputs(busy=1, read_go=1, read_row=1 << 3), 1) == []
+    assert judge.step(Access(), idle_outputs(busy=1, write_row=1 << 3, wbl_data=0x1234), 2) == []
+    assert judge.step(Access(), idle_outputs(), 3) == []
+    assert judge.counts.refresh_reads == 1 and judge.counts.write_backs == 1
+
+
+@pytest.mark.parametrize("second", [
+    idle_outputs(busy=0, write_row=1 << 3, wbl_data=0x1234),
+    idle_outputs(busy=1, write_row=1 << 3, wbl_data=0x1235),
+    idle_outputs(busy=1, write_row=1 << 4, wbl_data=0x1234),
+    idle_outputs(busy=1, wbl_data=0x0000),
+])
+def test_judge_finds_a_wrong_busy_word_or_row(second):
+    judge = Judge([0x1234] * 16)
+    judge.step(Access(), idle_outputs(busy=1, read_go=1, read_row=1 << 3), 1)
+    assert judge.step(Access(), second, 2) != []
+
+
+def test_judge_drops_the_row_that_the_host_writes():
+    judge = Judge([0x1234] * 16)
+    judge.step(Access(), idle_outputs(busy=1, read_go=1, read_row=1 << 3), 1)
+    write = Access(write=True, write_address=3, write_data=0x00ff)
+    assert judge.step(write, idle_outputs(busy=1, write_row=1 << 3, wbl_data=0x00ff), 2) == []
+    assert judge.step(Access(), idle_outputs(busy=1, write_row=1 << 3, wbl_data=0x00ff), 3) != []
+
+
+def test_ages_count_a_reset_against_every_row():
+    ages = Ages(0, 100)
+    ages.stopping(50, 250)
+    ages.stopped(52)
+    ages.write(0, 100 + stop_cost(3, 250))
+    assert ages.over == {}
+    ages.write(1, 101 + stop_cost(3, 250))
+    assert list(ages.over) == [1]

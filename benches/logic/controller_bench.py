@@ -250,8 +250,11 @@ class Bench:
         self.ages.settle(self.cycle)
         self.ages.over = {}
         starved = self.ages.unrefreshed_past(RETENTION_CYCLES)
+        oldest = max(self.ages.oldest)
+        self.ages.restart_oldest()
         if not starved:
-            self.note(f"{label}: no row went unrefreshed for longer than the worst retention")
+            self.note(f"{label}: oldest row {oldest} cycles ({microseconds(oldest):.1f} us), "
+                      "no row unrefreshed for longer than the worst retention")
             return
         listing = ", ".join(f"{row} ({age} cycles, {microseconds(age):.1f} us)"
                             for row, age in starved)
