@@ -93,30 +93,94 @@ Every access takes one cycle, and the analog core acts in the high half.
 
 - **Write.** The word is driven onto the write bitlines at the rising edge and the row's
   transmission gates open for the high half. The storage node reaches 90% of its swing
-  within 1.43 ns of the first wordline edge at ss_cold.
+  within 1.43 ns of the first wordline edge at ss_cold. Between writes every WBL is held
+  at vdd.
 - **Read.** The precharge releases about 1 ns after the rising edge and the row's read
   wordline falls. The replica fires the sense amplifiers, which latch within 2.32 ns of
   the read wordline at ss_cold. The controller captures the word at the next rising edge,
   so ``read_data`` is valid one cycle after the read.
-- **Refresh.** The walker reads a row when the read port is idle, captures it at the next
-  rising edge and writes it back in the next cycle whose write port is idle. It drops the
-  write back if the host writes that row first. ``busy`` is high from the refresh read to
-  the end of the write back.
+- **Refresh.** The walker raises 16 requests in every ``refresh_interval`` cycles and
+  counts up to 31 that wait. For each it reads the next row in turn when the read port is
+  idle, captures the word at the next rising edge and writes it back in the next cycle
+  whose write port is idle. It drops the write back if the host writes that row first.
+  ``busy`` is high in every cycle from the refresh read of a row to its write back (or to
+  the host write that drops it), and in no other cycle.
 - **Same row.** A read and a write of one row in one cycle return the written word.
+- **Reset.** ``reset_n`` must be low over at least one rising edge. It clears the walker's
+  pointer, phase and backlog and drops the row in flight, so the walker starts again at
+  row 0 with nothing owed, and ``busy`` and ``read_data`` go low at once. A select that is
+  high when ``reset_n`` falls stays high to the end of its high half, and WBL holds its
+  word until the next rising edge, so a write under way completes. The WBL register
+  clears on the clock only, so from power-up to the first rising edge under reset the 16
+  ``wbl_data`` bits are undefined. No select can rise in that time, so the array is not
+  written.
 
 Rules for the host
 ------------------
 
-- For each row request of the walker (16 in every ``refresh_interval`` cycles), leave one
-  idle read cycle followed by one idle write cycle before the next such pair.
-- Let the walker's backlog clear between two bursts that block a port, and keep every such
-  burst shorter than the worst retention less the refresh interval (5 us at the fast corner
-  with a 5 us interval).
+The rules keep the age of every row (the time since it was last written, by the host or
+by a refresh) within the worst retention that this datasheet publishes, 139.6 us, which is
+6980 cycles at 50 MHz. That figure is the worst of 40 samples at sf, 70 C and 1.4 V, the
+worst crossing (see Retention below).
 
-A host that breaks the second rule, for example with alternating 125-cycle write and read
-bursts at an interval of 250 cycles, can leave a row unrefreshed for several intervals. The
-logic bench runs that traffic and reports the starved rows (14 rows went 70 us without a refresh in its run, against the 10 us that the rules guarantee).
+Take I as ``refresh_interval`` (32 for any value under 32), and number the cycles so that
+cycle 1 ends at the first rising edge after ``reset_n`` rises (or after
+``refresh_enable`` rises). The walker's k-th request falls due at the end of cycle
+ceil(k I / 16), so 16 requests fall due in every I cycles. A pair is an idle read cycle
+after a request has fallen due, followed at once by an idle write cycle.
 
+1. Leave a pair for each request before the next request falls due.
+2. A burst is a run of cycles that does not keep the first rule. Start one only when every
+   request but one that fell due in the last cycle has had its pair, and only after the
+   17th request since the last reset, or since ``refresh_enable`` rose, has fallen due.
+3. After a burst in which n requests fell due, keep both ports idle for 2 min(n, 31) + 4
+   cycles, which is at most 66 cycles.
+4. With B the longest burst, a row's age stays within
+
+   A = I + max(ceil(I / 16), B + 2 min(ceil(16 B / I), 31) + 4) + 3 cycles.
+
+   Keep A within 6980 cycles.
+5. A reset, or ``refresh_enable`` held low, lasting L cycles (counting the cycle in which
+   it starts and the one in which it ends) adds L + I + ceil(I / 16) + 3 cycles to the age
+   of every row whose age spans it, because the walker starts again with nothing owed and
+   the last row of its round falls due a whole interval later. Keep A plus these costs
+   within 6980 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - A with no burst
+     - Longest burst
+     - Cost of a reset over one rising edge (L = 2)
+   * - 32 cycles
+     - 37 cycles
+     - 6879 cycles (137.6 us)
+     - 39 cycles
+   * - 64 cycles
+     - 71 cycles
+     - 6847 cycles (136.9 us)
+     - 73 cycles
+   * - 250 cycles (5 us)
+     - 269 cycles
+     - 6661 cycles (133.2 us)
+     - 271 cycles
+
+For example, at an interval of 250 cycles a 240-cycle burst gives A = 529 cycles, and a
+reset over one rising edge after it adds 271, so no row waits longer than 800 cycles
+(16 us).
+
+A reset clears the walker rather than keeping its pointer and backlog. Registers that kept
+their state through reset would have no defined value at power-up: a simulation would show
+unknown selects from the first request on, and silicon could start with a phase past the
+interval and refresh back to back for up to 8192 cycles. Clearing them costs the one
+interval of rule 5.
+
+A host that breaks the rules, for example with alternating 125-cycle write and read bursts
+at an interval of 250 cycles, can leave a row unrefreshed for several intervals, because a
+word that waits for its write back stops further refresh reads. The logic bench runs that
+traffic and reports its oldest row without judging it: 3500 cycles (70 us) against the 269
+that the rules give for that interval with no burst.
 
 Figures
 -------
@@ -353,11 +417,50 @@ Controller
 sky130_fd_sc_hd: about 884 cells on 8842 um2 at 41% utilisation, timed after routing at the
 slow (ss_n40C_1v40) and fast (ff_n40C_1v95) library corners with a 5% derate, with both a
 9 ns and an 11 ns high half. ``doc/notes/controller_timing.rst`` tells how it closed. The
-cocotb bench (``benches/logic``) checks every read word against a reference of the array and
-the walker, and holds each row's age to the bound that the rules for the host guarantee. Under
-legal traffic at an interval of 64 cycles the oldest row was 487 cycles (9.74 us) against a
-bound of 494. The reset test finds no unknown output in any cycle of reset and of the
-cycles after it, on the RTL and on the flow's synthesised netlist.
+flow's violation count adds the max slew, capacitance and fanout violators at both library
+corners to the router's DRC and antenna counts.
+
+The cocotb bench (``benches/logic``) judges what this datasheet describes rather than a
+copy of the walker. Every host access must drive exactly its own select and word, every
+other select must be a refresh read or the write back of a row in flight with that row's
+word, ``busy`` must be high exactly while a refresh row is in flight, every read must
+return its word and the array must hold every word at the end. Each row's age is held to
+the bound of the rules for the host, carried across every reset and pause of refresh. Its
+legal traffic runs at intervals of 32, 64, 100 and 250 cycles, first with no burst and then
+with bursts that reach the rules' longest, and it resets between two such bursts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Traffic
+     - Oldest row (cycles)
+     - Bound of the rules (cycles)
+   * - Interval 64, no burst
+     - 66
+     - 71
+   * - Interval 250, no burst
+     - 255
+     - 269
+   * - Interval 250, bursts up to 6661 cycles
+     - 6893
+     - 6980
+   * - Interval 32, bursts up to 6879 cycles
+     - 6908
+     - 6980
+   * - Interval 64, two bursts of 6773 cycles with a reset between them
+     - 6884
+     - 6980
+
+The reset test (``benches/logic/reset_tb.sv``) judges each of the six outputs by name,
+twice a cycle, through 16 resets asserted at eight points of the cycle and the cycles
+after them: under reset every select low (but a pulse that was open when reset fell, which
+must run on unchanged), ``busy`` and ``read_data`` low and WBL at all ones after its first
+edge, and after reset single selects, the host's own rows, WBL at all ones with no write,
+every read word right and every word kept. It runs on the RTL and on the flow's routed
+netlist (``6_final.v``). It found no unknown bit and no wrong value on either. The 16
+``wbl_data`` bits that are unknown from power-up to the first rising edge are printed and
+not counted, because the reset rule asks for that edge, and every other output is judged
+at that time. Run: ``signoff sim signoff/coop.toml logic --corner tt`` on commit 747fe30.
 
 Bitcell
 -------

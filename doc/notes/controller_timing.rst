@@ -35,5 +35,13 @@ Result
 ------
 
 ``flow/run.sh route`` (bench ``flow``) ends with 0.338 ns of worst slack at the slow corner
-(hold, ``sense_data`` into the held word) and 0.191 ns at the fast corner (hold), and no
-routing or antenna violation.
+(hold, ``sense_data`` into the held word) and 0.191 ns at the fast corner (hold). The
+violation count now adds the max slew, capacitance and fanout violators of both corners to
+the router's DRC and antenna counts, and a log without one of those counts stops the
+bench. All of them are 0 (``signoff sim signoff/coop.toml flow --corner tt``).
+
+The flow bench and the logic bench's reset test share one route for each state of the RTL,
+this folder, the flow, the kit and the tools. ``flow/run.sh`` keeps it under
+``build/routes``, named by a hash of those inputs, and a lock makes a second bench wait
+for a route that the first has started. A route takes about 4 CPU minutes, the timing of
+both corners from a kept route about 5 s.
