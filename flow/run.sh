@@ -46,10 +46,12 @@ esac
 # shared route
 # The flow bench and the logic bench's reset test both need the route, so one
 # route is kept for each state of its inputs under build/routes, named by a hash
-# of the RTL, this folder, the flow's and the kit's files and the tools' versions.
+# of the RTL, this script and the flow's configuration, the stock flow's and the
+# kit's files and the tools' versions.
 # A lock lets two benches that start together wait for a single route.
 key=$( {
-  cat "$root/rtl/coop_ctrl.sv" "$flow_dir"/config.mk "$flow_dir"/constraint.sdc "$flow_dir"/post_cts.tcl
+  cat "$root/rtl/coop_ctrl.sv" "$flow_dir"/run.sh "$flow_dir"/config.mk "$flow_dir"/constraint.sdc \
+    "$flow_dir"/post_cts.tcl
   echo "$FLOW_HOME $PDK_ROOT"
   git -C "$FLOW_HOME" rev-parse HEAD 2>/dev/null || true
   find -L "$FLOW_HOME/Makefile" "$FLOW_HOME/scripts" "$FLOW_HOME/platforms/sky130hd" -type f \
