@@ -102,7 +102,7 @@ figure() {
 }
 count() {
   local value
-  value=$(figure "$1" "$2")
+  value=$(figure "$1" "$2") || exit 1
   [[ $value =~ ^[0-9]+$ ]] || fail "$1 in $2 is not a count: $value"
   echo "$value"
 }
