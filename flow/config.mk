@@ -26,6 +26,9 @@ override export LIB_FILES = $(SLOW_LIB_FILES)
 
 export NUM_CORES = 2
 
+# The stage reports feed no figure, and the benches time the route themselves.
+export SKIP_REPORT_METRICS = 1
+
 # floorplan and repair
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50

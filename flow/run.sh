@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# coop_ctrl through the stock OpenROAD flow, to synthesis or to a timed route
+# coop_ctrl through the stock OpenROAD flow: to synthesis, to the detailed route's netlist, or
+# to a timed final route
 set -euo pipefail
 
 flow_dir=$(cd "$(dirname "$0")" && pwd)
@@ -18,73 +19,61 @@ orfs_variable() {
 }
 
 orfs() {
-  local work=$1 target=$2 log=$1/$2.log
+  local work=$1 target=$2 log=$1/$3.log
   make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" \
     WORK_HOME="$work" "$target" >"$log" 2>&1 ||
     { tail -40 "$log" >&2; fail "make $target failed, see $log"; }
 }
 
-# Every flow run starts from an empty tree, so make never reuses a stale step.
+# Every flow run starts from an empty tree in its own folder, so make never
+# reuses a stale step and no run sees another's results.
 fresh() {
   mkdir -p "$1"
-  rm -rf "$1/logs" "$1/objects" "$1/reports" "$1/results" "$1/timing" "$1/complete"
+  rm -rf "$1/logs" "$1/objects" "$1/reports" "$1/results" "$1/timing"
 }
 
 design=results/sky130hd/coop_ctrl/base
+results=$out/$design
+logs=$out/logs/sky130hd/coop_ctrl/base
+reports=$out/reports/sky130hd/coop_ctrl/base
+fresh "$out"
 case $mode in
   synth)
-    fresh "$out"
-    orfs "$out" synth
-    test -s "$out/$design/1_2_yosys.v" || fail "no netlist"
-    echo "$out/$design/1_2_yosys.v"
+    orfs "$out" synth synth
+    test -s "$results/1_2_yosys.v" || fail "no netlist"
+    echo "$results/1_2_yosys.v"
     exit 0
     ;;
-  route) ;;
+  netlist)
+    # The netlist comes from the detailed route's database, 5_2_route.odb. Fill
+    # cells and the final step add only cells that write_verilog leaves out,
+    # so it is the logic of 6_final.v.
+    orfs "$out" "$results/5_2_route.odb" netlist
+    lib=$(orfs_variable "$out" SLOW_LIB_FILES)
+    REPORTS_DIR=$reports NETLIST_LIB=$lib NETLIST_ODB=$results/5_2_route.odb \
+      NETLIST_VERILOG=$results/5_2_route.v \
+      openroad -no_init -no_splash -threads 1 -exit "$flow_dir/netlist.tcl" \
+      >"$out/netlist_write.log" 2>&1 || fail "writing the netlist failed, see $out/netlist_write.log"
+    test -s "$results/5_2_route.v" || fail "no netlist"
+    echo "$results/5_2_route.v"
+    exit 0
+    ;;
+  route)
+    # The final step's report gives 6_final.odb and 6_final.spef. The GDS merge
+    # that the finish target adds feeds no figure, so it is left out.
+    orfs "$out" "$logs/6_report.log" finish
+    for file in 6_final.odb 6_final.spef 6_final.v; do
+      test -s "$results/$file" || fail "no $file"
+    done
+    ;;
   *) fail "unknown mode $mode" ;;
 esac
-
-# shared route
-# The flow bench and the logic bench's reset test both need the route, so one
-# route is kept for each state of its inputs under build/routes, named by a hash
-# of the RTL, this script and the flow's configuration, the stock flow's and the
-# kit's files and the tools' versions.
-# A lock lets two benches that start together wait for a single route.
-key=$( {
-  cat "$root/rtl/coop_ctrl.sv" "$flow_dir"/run.sh "$flow_dir"/config.mk "$flow_dir"/constraint.sdc \
-    "$flow_dir"/post_cts.tcl
-  echo "$FLOW_HOME $PDK_ROOT"
-  git -C "$FLOW_HOME" rev-parse HEAD 2>/dev/null || true
-  find -L "$FLOW_HOME/Makefile" "$FLOW_HOME/scripts" "$FLOW_HOME/platforms/sky130hd" -type f \
-    -printf '%P %s %T@\n' | sort
-  find -L "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd" -type f -printf '%P %s %T@\n' | sort
-  openroad -version 2>&1
-  yosys -V 2>&1
-} | sha256sum | cut -c1-16)
-route=$root/build/routes/$key
-mkdir -p "$root/build/routes"
-exec 9>"$route.lock"
-flock 9
-if [ ! -f "$route/complete" ]; then
-  fresh "$route"
-  orfs "$route" finish
-  for file in 6_final.odb 6_final.spef 6_final.v; do
-    test -s "$route/$design/$file" || fail "no $file"
-  done
-  touch "$route/complete"
-fi
-rm -rf "$out/logs" "$out/reports" "$out/results" "$out/timing"
-mkdir -p "$out"
-cp -a "$route/logs" "$route/reports" "$route/results" "$out/"
-echo "$route" >"$out/route"
-flock -u 9
-results=$out/$design
-reports=$out/reports/sky130hd/coop_ctrl/base
 
 # routed timing
 # One library corner a session, so no corner's clock latency leaks into another.
 mkdir -p "$out/timing"
 for corner in slow fast; do
-  lib=$(orfs_variable "$route" "${corner^^}_LIB_FILES")
+  lib=$(orfs_variable "$out" "${corner^^}_LIB_FILES")
   test -f "$lib" || fail "no Liberty file for the $corner corner"
   log=$out/timing/$corner.log
   TIMING_LIB=$lib TIMING_ODB=$results/6_final.odb TIMING_SPEF=$results/6_final.spef \
@@ -123,7 +112,7 @@ done
 # route and antenna violations
 # The reports are empty when clean, so the counts come from the route log, and the
 # reports must exist beside it.
-route_log=$out/logs/sky130hd/coop_ctrl/base/5_2_route.log
+route_log=$logs/5_2_route.log
 for file in "$route_log" "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
   test -f "$file" || fail "no $file"
 done

@@ -109,8 +109,8 @@ def test_reset_counts_needs_every_output_once(log):
         reset_counts(log)
 
 
-def test_routed_netlist_is_the_final_netlist(tmp_path):
-    netlist = tmp_path / "results/sky130hd/coop_ctrl/base/6_final.v"
+def test_routed_netlist_is_the_detailed_route_netlist(tmp_path):
+    netlist = tmp_path / "results/sky130hd/coop_ctrl/base/5_2_route.v"
     netlist.parent.mkdir(parents=True)
     netlist.write_text("module coop_ctrl; endmodule\n")
     assert routed_netlist(tmp_path) == netlist
@@ -119,7 +119,7 @@ def test_routed_netlist_is_the_final_netlist(tmp_path):
 def test_routed_netlist_refuses_a_missing_or_empty_netlist(tmp_path):
     with pytest.raises(ResultError):
         routed_netlist(tmp_path)
-    netlist = tmp_path / "results/sky130hd/coop_ctrl/base/6_final.v"
+    netlist = tmp_path / "results/sky130hd/coop_ctrl/base/5_2_route.v"
     netlist.parent.mkdir(parents=True)
     netlist.write_text("")
     with pytest.raises(ResultError):

@@ -85,8 +85,8 @@ def reset_counts(log_text):
 
 
 def routed_netlist(flow_dir):
-    """The routed netlist that flow/run.sh leaves in its folder."""
-    path = Path(flow_dir) / "results/sky130hd/coop_ctrl/base/6_final.v"
+    """The netlist that flow/run.sh writes from the detailed route's database."""
+    path = Path(flow_dir) / "results/sky130hd/coop_ctrl/base/5_2_route.v"
     if not path.is_file() or path.stat().st_size == 0:
         raise ResultError(f"the flow left no routed netlist at {path}")
     return path

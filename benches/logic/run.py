@@ -87,16 +87,16 @@ def reset_test(out, label, design):
 
 
 def routed(out):
-    """The flow's routed netlist, from the route that the flow bench times."""
+    """The netlist of the controller's own detailed route, in this run's folder."""
     script = ROOT / "flow/run.sh"
     if not script.is_file():
         raise ResultError("flow/run.sh is missing, so there is no netlist to test")
     flow = out / "flow"
-    run = subprocess.run(["bash", str(script), "route", str(flow)], capture_output=True,
+    run = subprocess.run(["bash", str(script), "netlist", str(flow)], capture_output=True,
                          text=True, cwd=ROOT)
     (out / "flow.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise ResultError(f"flow/run.sh route ended with code {run.returncode}:\n"
+        raise ResultError(f"flow/run.sh netlist ended with code {run.returncode}:\n"
                           f"{run.stderr[-2000:]}")
     return routed_netlist(flow)
 
