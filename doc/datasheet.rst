@@ -456,11 +456,14 @@ twice a cycle, through 16 resets asserted at eight points of the cycle and the c
 after them: under reset every select low (but a pulse that was open when reset fell, which
 must run on unchanged), ``busy`` and ``read_data`` low and WBL at all ones after its first
 edge, and after reset single selects, the host's own rows, WBL at all ones with no write,
-every read word right and every word kept. It runs on the RTL and on the flow's routed
-netlist (``6_final.v``). It found no unknown bit and no wrong value on either. The 16
-``wbl_data`` bits that are unknown from power-up to the first rising edge are printed and
-not counted, because the reset rule asks for that edge, and every other output is judged
-at that time. Run: ``signoff sim signoff/coop.toml logic --corner tt`` on commit 747fe30.
+every read word right and every word kept. It runs on the RTL and on the routed netlist,
+which the logic bench takes from its own route of the controller, written from the detailed
+route's database (``5_2_route.odb``). That netlist is identical to the flow's ``6_final.v``,
+because the later steps add only physical-only cells. It found no unknown bit and no wrong
+value on either. The 16 ``wbl_data`` bits that are unknown from power-up to the first rising
+edge are printed and not counted, because the reset rule asks for that edge, and every other
+output is judged at that time. Run: ``signoff sim signoff/coop.toml logic --corner tt`` on
+commit 32f4268.
 
 Bitcell
 -------

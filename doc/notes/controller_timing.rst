@@ -38,10 +38,45 @@ Result
 (hold, ``sense_data`` into the held word) and 0.191 ns at the fast corner (hold). The
 violation count now adds the max slew, capacitance and fanout violators of both corners to
 the router's DRC and antenna counts, and a log without one of those counts stops the
-bench. All of them are 0 (``signoff sim signoff/coop.toml flow --corner tt``).
+bench. All of them are 0 (``signoff sim signoff/coop.toml flow --corner tt`` on commit
+32f4268).
 
-The flow bench and the logic bench's reset test share one route for each state of the RTL,
-this folder, the flow, the kit and the tools. ``flow/run.sh`` keeps it under
-``build/routes``, named by a hash of those inputs, and a lock makes a second bench wait
-for a route that the first has started. A route takes about 4 CPU minutes, the timing of
-both corners from a kept route about 5 s.
+Each bench routes the controller in its own run folder and keeps nothing after the run.
+The flow bench (``flow/run.sh route``) runs the stock flow to the final step's report, which
+writes ``6_final.odb`` and ``6_final.spef``, and times both corners from them. The GDS merge
+of the finish target and the stages' metric reports feed no figure, so they are left out
+(``SKIP_REPORT_METRICS``). The logic bench's reset test runs ``flow/run.sh netlist``, which
+stops after the detailed route and writes the netlist from its database (``5_2_route.odb``)
+with the physical-only cells left out, as the final step does. Fill cells and the final step
+add no logic cell, and in the runs below that netlist is identical to the flow bench's
+``6_final.v``.
+
+Cost of a route
+---------------
+
+Most of a route's CPU time goes to the router. Pin access runs once in the global route
+and again in the detailed route, at about 50 to 60 s each, and the detailed route's four
+passes take about 70 to 80 s. The figures below are user plus system time of the whole
+``signoff sim`` command, on a machine shared with other runs, where the same step's CPU time
+varied by up to 35% between runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time (min)
+     - Of which global and detailed route (min)
+   * - Flow bench, to the final report and timing at both corners
+     - 4.30
+     - 3.30
+   * - Logic bench, cocotb bench, detailed route and both reset tests
+     - 4.95
+     - 3.64
+   * - Logic bench on a copy with the walker fault (failures 137)
+     - 5.11
+     - 3.35
+
+The rest of the logic bench (the cocotb bench, the netlist's writing and both reset tests)
+takes about 55 s. Runs: ``signoff sim signoff/coop.toml flow --corner tt`` and
+``signoff sim signoff/coop.toml logic --corner tt`` on commit 32f4268, the second also in a
+copy with ``tests/faults/walker_pointer_on_request.patch`` applied.
