@@ -79,6 +79,11 @@ cclk clk 0 5f
 .options bypass=1
 .tran 0.2n 1.13u 0 5n
 .control
+* The controller's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole
+* deck. At 2 the run takes a fifth fewer iterations and moved no storage-node extreme
+* by more than 7 mV at tt, ss_cold and ff_hot. At 3 and above the short kicks on the
+* storage nodes moved by up to 17 mV (doc/notes/bench_cost.rst).
+set xtrtol=2
 run
 
 * SAE pulses: every read must fire SAE once, and SAE may fall only after read_go has
