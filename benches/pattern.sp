@@ -82,7 +82,7 @@ cclk clk 0 5f
 * The controller's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole
 * deck. At 2 the run takes a fifth fewer iterations and moved no storage-node extreme
 * by more than 7 mV at tt, ss_cold and ff_hot. At 3 and above the short kicks on the
-* storage nodes moved by up to 17 mV (doc/notes/bench_cost.rst).
+* storage nodes moved by up to 17 mV (notes, CPU time of the pattern and retention benches).
 set xtrtol=2
 run
 

@@ -119,3 +119,7 @@ the search that came with them are in ``doc/notes/level_search.rst``. The patter
 power run keep the trapezoidal rule: their figures are error counts and currents, and on the
 first 400 ns of the pattern at tt gear moved the highest storage-node level by 6 mV and the
 lowest by 0.2 mV.
+
+Under the cosimulation ngspice also lowers ``trtol`` from 7 to 1 for the whole deck. The
+pattern bench sets it to 2, and the runs behind that are in the note on the CPU time of
+the pattern and retention benches.
