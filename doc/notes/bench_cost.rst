@@ -167,6 +167,86 @@ Before the change the pattern runs took 418 to 542 s each (CI: 87 CPU minutes fo
 ten), and a retention run about 45 s (398 s of user and 5 s of system time for the nine
 runs at ff_hot and 1.4 V, eight samples and the nominal column).
 
+With ``xtrtol=2`` (commit b3c56e2, whose deck differs from the one committed after it only
+in a comment) the ten runs of ``signoff sim signoff/coop.toml pattern --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --out build/sim-pat-all -j 3`` took 3863 s of user and 24 s
+of system time, 64.8 CPU minutes, against about 80 for the same ten runs at the cost per run
+measured before. Every run read 34 words with no error and counted 44 SAE pulses for
+44 reads. The extremes in V, with the run before the change where there is one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - node_high
+     - node_low
+     - Before
+     - CPU time (s)
+     - Before (s)
+   * - tt
+     - 1.8795
+     - -0.1666
+     - 1.8795, -0.1603
+     - 402
+     - 495
+   * - ss_cold
+     - 1.4522
+     - -0.1242
+     - 1.4512, -0.1278
+     - 418
+     - 491
+   * - ff_hot
+     - 1.8823
+     - -0.1673
+     - 1.8819, -0.1704
+     - 384
+     - 508
+   * - sf_cold
+     - 1.4604
+     - -0.1233
+     -
+     - 395
+     -
+   * - fs_hot
+     - 1.4540
+     - -0.1335
+     -
+     - 359
+     -
+   * - tt at 1.3 V
+     - 1.3503
+     - -0.1114
+     - 1.3507, -0.1136
+     - 366
+     - 418
+   * - ss_cold at 1.3 V
+     - 1.3569
+     - -0.1142
+     - 1.3537, -0.1067
+     - 385
+     - 421
+   * - ff_hot at 1.3 V
+     - 1.3538
+     - -0.1113
+     - 1.3545, -0.1191
+     - 372
+     - 542
+   * - sf_cold at 1.3 V
+     - 1.3546
+     - -0.1159
+     -
+     - 402
+     -
+   * - fs_hot at 1.3 V
+     - 1.3491
+     - -0.1234
+     -
+     - 397
+     -
+
+The largest move is 7.8 mV (node_low, ff_hot at 1.3 V). The CPU time of each run is the
+elapsed time that ngspice reports for its single thread.
+
 Commands
 --------
 
