@@ -79,6 +79,10 @@ cclk clk 0 5f
 .options bypass=1
 .tran 0.2n 5.4u 0 5n
 .control
+* As in the pattern bench, trtol 2 in place of the 1 that the XSPICE devices impose. At tt
+* it moved the power from 33.731 to 33.836 uW and every cycle's energy by at most 3%,
+* and took 13% less CPU time.
+set xtrtol=2
 run
 meas tran supply_current avg i(vdd) from=0.35u to=5.35u
 let power_uw = -supply_current*v(vdd)[0]*1e6

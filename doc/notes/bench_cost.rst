@@ -247,6 +247,41 @@ measured before. Every run read 34 words with no error and counted 44 SAE pulses
 The largest move is 7.8 mV (node_low, ff_hot at 1.3 V). The CPU time of each run is the
 elapsed time that ngspice reports for its single thread.
 
+The power bench
+---------------
+
+The power bench cosimulates the controller too, so it ran at trtol 1 as well. We ran it
+at tt (its only corner) on commit b30488a as it was and with ``set xtrtol=2`` before
+``run``, side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - power_uw
+     - read_cycle_pj
+     - capture_cycle_pj
+     - writeback_cycle_pj
+     - sae_miscount
+     - CPU (s)
+   * - 1 (before)
+     - 33.731
+     - 8.961
+     - 0.8647
+     - 0.5890
+     - 0
+     - 524
+   * - 2
+     - 33.836
+     - 9.003
+     - 0.8421
+     - 0.5957
+     - 0
+     - 453
+
+The power moved by 0.3% and no cycle's energy by more than 3%, and 17 SAE pulses came for
+17 reads in both, so the power bench sets ``xtrtol=2`` too.
+
 Commands
 --------
 
