@@ -10,11 +10,11 @@ as two command benches of ``signoff/coop.toml``.
 Simulation
 ----------
 
-Each run places eight drawn columns (the extracted netlist, 128 cells) with their sixteen
-row drivers, the sense timer and the replica in one deck (``benches/model_array.spice``).
-The other eight columns load the row and read buses as capacitors. One seed draws the same
-mismatch in every ngspice run of a command, device by device, so the search, the holds and
-the reads below all see the same 128 cells.
+Each run places eight drawn columns (the extracted netlist, 128 cells, each with its own
+drawn amplifier) with their sixteen row drivers, the sense timer and the replica in one deck
+(``benches/model_array.spice``). The other eight columns load the row and read buses as
+capacitors. One seed draws the same mismatch in every ngspice run of a command, device by
+device, so the search and the holds below see the same 128 cells.
 
 1. The decision level of every cell is found by reading, with the same three-step search
    as the retention bench (``doc/notes/level_search.rst``). Each read gives the cell's
@@ -25,55 +25,98 @@ the reads below all see the same 128 cells.
    at vdd, then written with 1s and held with WBL at ground. The hold lasts 4 ms at ff_hot
    and 8 ms at tt.
 3. The sixteen amplifiers of the offset bench are simulated in their own deck, which gives
-   the mean and spread of the input offset.
+   the spread of the input offset.
 
 Equations
 ---------
 
-A column's threshold :math:`\theta_c` is the dynamic threshold of an ideal amplifier plus
-its own amplifier's offset, so the threshold of an amplifier with no offset is
+A column's threshold :math:`\theta_c` holds the offset of its own drawn amplifier, and the
+model takes the mean over the eight columns, :math:`\bar\theta`, as its reference. Along the
+line through its two bracket reads, cell *i* has margin slope
+:math:`s_i = \partial m / \partial V` (negative, because a higher node pulls RBL further
+down) and reaches :math:`\bar\theta` at its level :math:`V_i`. The cell's retention
+:math:`t_i` is the time at which its node crosses :math:`V_i`, taken at the weaker of its two
+states. A cell that holds past the end of the hold is censored at that time.
 
-.. math:: \theta_0 = \overline{\theta_c} - \mu_{os}
+The offset bench uses schematic amplifiers, whose mean offset (about -35 mV) the drawn
+amplifiers do not share: the drawn amplifier's mean offset is -3.0 to +4.7 mV at the five
+corners (row column_mean_offset). So only the bench's spread :math:`\sigma_{os}` enters the
+model, as the offset of an amplifier about the mean of the drawn ones. The bench's mean is
+printed (``offset_mean_mv``) but not used. Subtracting it from :math:`\bar\theta`, as an
+earlier version did, put the fitted median 7 to 10% above that of the columns' mean
+threshold. The fitted median is therefore the median at the eight drawn amplifiers' mean
+threshold. Their mean offset differs from that of an amplifier with no offset by the drawn
+amplifier's own few millivolts plus about :math:`\sigma_{os}/\sqrt{8} \approx 3` mV of
+mismatch, which moves ln t by 0.01 to 0.03.
 
-where :math:`\mu_{os}` is the mean offset of the sixteen amplifiers. Along the line through
-its two bracket reads, cell *i* has margin slope :math:`s_i = \partial m / \partial V` (negative,
-because a higher node pulls RBL further down) and reaches :math:`\theta_0` at its zero-offset
-level :math:`V_i`. The cell's zero-offset retention :math:`t_i` is the time at which its node
-crosses :math:`V_i`, taken at the weaker of its two states. A cell that holds past the end of
-the hold is censored at that time.
-
-The fit takes :math:`\ln t` as normal with mean :math:`\mu` and deviation :math:`\sigma`,
-by maximum likelihood, where a censored cell contributes :math:`1 - \Phi` rather than the
-density.
+The fit takes :math:`\ln t` as normal with mean :math:`\mu` and deviation :math:`\sigma`.
+When every cell crossed its level these are the mean and the n - 1 standard deviation of
+:math:`\ln t`. When some are censored they are the maximum-likelihood estimates, where a
+censored cell contributes :math:`1 - \Phi` rather than the density.
 
 An amplifier offset :math:`v` moves the fail level by :math:`v / s_i`, and the decay turns that
 into time through its local slope :math:`\dot V_i` at the crossing:
 
 .. math:: k_i = \frac{\partial \ln t}{\partial v} = \frac{1}{s_i \, t_i \, \dot V_i}
 
-With :math:`v` normal (:math:`\mu_{os}`, :math:`\sigma_{os}`), :math:`\ln t = \ln t_0 + k v` is
-normal too, and over the simulated sensitivities the per-bit failure probability at refresh
-interval :math:`T` is
+A positive offset raises the threshold, so a falling 1 fails later (:math:`k_i > 0`) and a
+rising 0 earlier. With :math:`v` normal with zero mean and deviation :math:`\sigma_{os}`,
+:math:`\ln t = \ln t_i + k v` is normal too, and over the simulated sensitivities the
+failure probability of the fitted cells at refresh interval :math:`T` is
 
-.. math:: p(T) = \frac{1}{N} \sum_i \Phi\left(\frac{\ln T - \mu - k_i \mu_{os}}{\sqrt{\sigma^2 + k_i^2 \sigma_{os}^2}}\right)
+.. math:: p_{fit}(T) = \frac{1}{N} \sum_i \Phi\left(\frac{\ln T - \mu}{\sqrt{\sigma^2 + k_i^2 \sigma_{os}^2}}\right)
 
-To first order the mean offset cancels: it lowers :math:`\theta_0` and the levels built on it
-as much as it shifts :math:`\ln t` back. The offset bench's schematic amplifiers have a
-mean of about -35 mV that the drawn amplifiers do not share, so this matters, and the
-spread is what the offset adds. The macro fails with probability :math:`1 - (1 - p)^{256}`. The model's median is the
-interval at which :math:`p = 1/2`. The equations are in ``model/fit.py`` and
-``model/failure.py``, with tests in ``tests/test_model.py``.
+The macro fails with probability :math:`1 - (1 - p)^{256}`. The model's median is the
+interval at which :math:`p = 1/2`.
+
+Failed cells
+------------
+
+A cell can lose its data faster than the bench can time it. The search marks a cell failed
+when its node moves more than 100 mV before a read (normal cells move about 10 mV), when it
+is still read on one side only after the last step, or when its margin does not fall with
+its node. A cell whose node is already past its level when a hold starts fails too. A failed
+cell has retention 0 (``cells.csv`` shows it with no level and ``retention_s`` 0), and its
+reads are left out of the column's threshold. The fit takes the other cells, and with a
+failed fraction :math:`f`
+
+.. math:: p(T) = f + (1 - f) \, p_{fit}(T)
+
+When fewer than 32 cells are left, :math:`p = f`. When fewer than 32 are left after the
+search, the holds and the offset run are skipped, because they cannot change
+:math:`p`. A single failed cell gives :math:`p \ge 1/128`, far above the specification's
+limit. A simulator error, a missing raw file or vector, a read without exactly one SAE
+rise and an output between the rails still stop the bench with an error.
+
+The bench prints how far the nodes moved before their first read (``drift_largest_mv``,
+``drift_median_mv``), which shows the mismatch acting even when every cell fails.
 
 Check against transistors
 -------------------------
 
-``model_check`` builds the model at tt, 27 C and 1.8 V and then measures the median of the
-same 128 cells by reading them. Every row is written with 1s and held with WBL at ground for
-a time T, and then all rows are read, each cell by its own column's amplifier with the real
-timer. The first read is at the model's median, and each later hold is placed where a
-normal with the fitted spread, drawn through the count of cells that read 0, puts half of
-them. Up to eight reads narrow the bracket around 64 failures to 6% in T, and the transistor
-median is interpolated in ln T inside it. The bench prints the model's median, the transistors' median and the error in
-percent. Only 1s are read, because the 1 is the weaker state of every cell at tt; the bench
-prints how many cells' stored 0 crossed its level before the transistor median
-(``zeros_before_median``), which must be 0 for that to hold.
+``model_check`` builds the model at tt, 27 C and 1.8 V and then measures the median
+retention of 128 cells of another draw by reading them. Its read decks include a copy of the
+mismatch header with the seed moved by 100000, so the eight columns, their amplifiers and
+the drivers are drawn afresh, and the check sees neither the fitted cells nor their
+amplifiers. Every row is written with 1s and held with WBL at ground for a time T, and then
+all rows are read, each cell by its own column's amplifier with the real timer. The first
+read is at the model's median, and each later hold is placed where a normal with the fitted
+spread, drawn through the count of cells that read 0, puts half of them. The reads stop when
+two of them bracket 64 failures within 10% in T, and the transistor median is interpolated
+in ln T inside that bracket. The bench prints the model's median, the transistors' median
+and the error in percent.
+
+Only 1s are read, because the 1 is the weaker state of every fitted cell at tt. The bench
+counts the fitted cells whose stored 0 crossed its level before the transistor median
+(``zeros_before_median``) and stops with an error when there is any, because reading 1s
+alone would then miss cells that fail.
+
+A run outside CI checks the tail of the fit at the corner where the bit-failure row is
+judged. With the parameter ``quantile_check`` set, the ``model`` bench also holds 128 cells
+of another draw for the model's 5% quantile and counts the cells that read 0:
+
+::
+
+   signoff sim signoff/coop.toml model --corner ff_hot --at vdd=1.4 --at quantile_check=1 --samples 2
+
+The figures are in the crossing table (``doc/crossings.rst``).

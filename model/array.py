@@ -58,11 +58,11 @@ def read_names():
     return names
 
 
-def run_deck(setup, name, parameters, starts, analysis, vectors):
+def run_deck(setup, name, parameters, starts, analysis, vectors, header=None):
     """Write a top deck around the array, run ngspice on it, and read back its raw file."""
     lines = [
         f"* model array: {name}",
-        f".include {setup.header}",
+        f".include {header or setup.header}",
         f".include {setup.netlist}",
         f".include {REPLICA}",
         f".include {ARRAY_DECK}",

@@ -9,30 +9,52 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 from scipy import stats
 
 from measure import MeasurementError
-from measure.rawfile import read_raw
 from measure.waveform import first_crossing
 from model.array import (
-    COLUMNS, CYCLE, HOLD_RECORD_START, ROOT, ROWS, SAMPLE_AFTER, Setup, cell_name, cell_names, index_before, run_deck,
+    COLUMNS, CYCLE, HOLD_RECORD_START, ROOT, ROWS, SAE_WINDOW, SAMPLE_AFTER, Setup, cell_name, cell_names,
+    index_before, run_deck,
 )
 from model.failure import Model, Offset
-from model.fit import fit_log_normal
+from model.fit import FEWEST_CELLS, fit_log_normal
 from model.levels import search
 
 OFFSET_DECK = ROOT / "benches" / "sense_offset.sp"
 REFRESH_INTERVAL = 5e-6
 CURVE_INTERVALS = np.logspace(-6, -2, 81)
 HOLD = {"model": 4e-3, "check": 8e-3}
+CELL_FIELDS = ["column", "row", "level_v", "state", "retention_s", "censored", "sensitivity_per_v", "zero_s", "one_s"]
 
 # transistor median: reads steered by the fail count, up to eight of them
 CHECK_RUNS = 8
 CHECK_WIDEST_STEP = 1.4
-CHECK_RESOLUTION = 1.06
+CHECK_RESOLUTION = 1.10
 CHECK_NUDGE = 1.02
+
+# The check reads cells of another draw: the header's seed moved by this much.
+CHECK_SEED_OFFSET = 100000
+QUANTILE = 0.05
+
+
+def parse_offsets(text, returncode, log_name):
+    """Mean and spread of the offset bench's amplifiers, V, from its log."""
+    values = {}
+    for name in ("offset_mean_mv", "offset_spread_mv"):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if returncode != 0 or len(found) != 1:
+            raise MeasurementError(f"the offset run gave no single {name}; see {log_name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"the offset run's {name} is {found[0]!r}, not a number; see {log_name}") from None
+        if not np.isfinite(values[name]):
+            raise MeasurementError(f"the offset run's {name} is {found[0]}; see {log_name}")
+    return Offset(values["offset_mean_mv"] * 1e-3, values["offset_spread_mv"] * 1e-3)
 
 
 def amplifier_offsets(setup):
@@ -47,14 +69,21 @@ def amplifier_offsets(setup):
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=output,
                                 stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    values = {}
-    for name in ("offset_mean_mv", "offset_spread_mv"):
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if result.returncode != 0 or len(found) != 1:
-            raise MeasurementError(f"the offset run gave no single {name}; see {log.name}")
-        values[name] = float(found[0])
-    return Offset(values["offset_mean_mv"] * 1e-3, values["offset_spread_mv"] * 1e-3)
+    return parse_offsets(log.read_text(errors="replace"), result.returncode, log.name)
+
+
+def other_draw(setup):
+    """A copy of the header with its seed moved, so that the cells read are another draw."""
+    text = setup.header.read_text()
+    pattern = re.compile(r"^(\.options?\s+(?:\S+\s+)*?seed\s*=\s*)(\d+)", re.MULTILINE | re.IGNORECASE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise MeasurementError(f"{setup.header.name} sets no single seed, so there is no other draw to read")
+    seed = int(found[0][1]) + CHECK_SEED_OFFSET
+    path = setup.folder / "header_other_draw.spice"
+    path.write_text(pattern.sub(lambda match: f"{match.group(1)}{seed}", text))
+    print(f"check cells drawn with seed {seed} in place of {found[0][1]}")
+    return path
 
 
 def hold_run(setup, name, wbl_hold, supply, hold):
@@ -75,51 +104,81 @@ def crossing_and_slope(time, voltage, level, direction):
     return crossing - time[0], rate
 
 
-def cell_retention(levels, zeros, ones, offset):
-    """Zero-offset retention and sensitivity of every cell at its weaker state.
+def failed_cell(column, row):
+    return {"column": column, "row": row, "level_v": np.nan, "state": 1, "retention_s": 0.0, "censored": False,
+            "sensitivity_per_v": np.nan, "zero_s": 0.0, "one_s": 0.0, "failed": True}
 
-    The columns' thresholds hold their amplifiers' offsets, so the threshold of an
-    amplifier with no offset is their mean less the sixteen amplifiers' mean offset.
-    The fail level moves along each cell's margin line, d(level)/dv = 1/slope, and
-    the decay turns that into time, d(ln t)/dv = 1 / (slope * t * dV/dt).
+
+def cell_retention(levels, zeros, ones):
+    """Retention at the columns' mean threshold and sensitivity of every cell at its weaker state.
+
+    Each column's threshold holds its own drawn amplifier's offset, so the reference is the
+    mean over the columns, and the model adds the offset spread about it. The fail level
+    moves along each cell's margin line, d(level)/dv = 1/slope, and the decay turns that into
+    time, d(ln t)/dv = 1 / (slope * t * dV/dt). A cell with no level, or past its level when
+    a hold starts, has failed (retention 0).
     """
-    threshold = levels.threshold.mean() - offset.mean
-    level = levels.level(threshold)
+    level = levels.level(np.nanmean(levels.threshold))
+    slope = levels.margin_slope
     rows = []
     for column in range(COLUMNS):
         for row in range(ROWS):
+            if levels.failed[column, row]:
+                rows.append(failed_cell(column, row))
+                continue
             name = cell_name(column, row)
             states = []
             for state, raw, direction in ((0, zeros, "rising"), (1, ones, "falling")):
                 time, voltage = raw.vector("time"), raw.vector(name)
                 held_side = voltage[0] < level[column, row] if direction == "rising" else voltage[0] > level[column, row]
                 if not held_side:
-                    raise MeasurementError(f"{name} starts its {state} hold past its level")
+                    print(f"{name} starts its {state} hold past its level and fails")
+                    break
                 seconds, rate = crossing_and_slope(time, voltage, level[column, row], direction)
                 length = time[-1] - time[0]
                 states.append((state, length if seconds is None else seconds, seconds is None, rate))
-            state, seconds, censored, rate = min(states, key=lambda item: (item[1], item[0]))
-            sensitivity = np.nan if censored else 1 / (levels.margin_slope[column, row] * seconds * rate)
-            rows.append({"column": column, "row": row, "level_v": level[column, row], "state": state,
-                         "retention_s": seconds, "censored": censored, "sensitivity_per_v": sensitivity,
-                         "zero_s": states[0][1], "one_s": states[1][1]})
+            else:
+                state, seconds, censored, rate = min(states, key=lambda item: (item[1], item[0]))
+                sensitivity = np.nan if censored else 1 / (slope[column, row] * seconds * rate)
+                rows.append({"column": column, "row": row, "level_v": level[column, row], "state": state,
+                             "retention_s": seconds, "censored": censored, "sensitivity_per_v": sensitivity,
+                             "zero_s": states[0][1], "one_s": states[1][1], "failed": False})
+                continue
+            rows.append(failed_cell(column, row))
     return rows
 
 
-def build_model(setup, supply, hold):
-    offset = amplifier_offsets(setup)
-    levels = search(setup, supply)
-    zeros = hold_run(setup, "hold_vdd", 1, supply, hold)
-    ones = hold_run(setup, "hold_gnd", 0, supply, hold)
-    cells = cell_retention(levels, zeros, ones, offset)
-    times = np.array([cell["retention_s"] for cell in cells])
-    censored = np.array([cell["censored"] for cell in cells])
+def fit_model(cells, offset):
+    """The model from the cells: p = f + (1 - f) p_fit, or f alone when too few cells are left to fit."""
+    failed = np.array([cell["failed"] for cell in cells])
+    share = float(failed.mean())
+    fitted = [cell for cell in cells if not cell["failed"]]
+    if offset is None or len(fitted) < FEWEST_CELLS:
+        return Model(None, np.nan, [], share), None
+    times = np.array([cell["retention_s"] for cell in fitted])
+    censored = np.array([cell["censored"] for cell in fitted])
     retention = fit_log_normal(times, censored)
-    sensitivity = np.array([cell["sensitivity_per_v"] for cell in cells if not cell["censored"]])
-    model = Model(retention, offset, sensitivity)
+    sensitivity = np.array([cell["sensitivity_per_v"] for cell in fitted if not cell["censored"]])
+    return Model(retention, offset.sigma, sensitivity, share), fitted
+
+
+def build_model(setup, supply, hold):
+    levels = search(setup, supply)
+    offset = None
+    if np.count_nonzero(~levels.failed) >= FEWEST_CELLS:
+        offset = amplifier_offsets(setup)
+        zeros = hold_run(setup, "hold_vdd", 1, supply, hold)
+        ones = hold_run(setup, "hold_gnd", 0, supply, hold)
+        cells = cell_retention(levels, zeros, ones)
+    else:
+        # too few cells left to fit, so p = f and the holds would change nothing
+        cells = [failed_cell(column, row) if levels.failed[column, row] else
+                 {**failed_cell(column, row), "retention_s": np.nan, "zero_s": np.nan, "one_s": np.nan, "failed": False}
+                 for column in range(COLUMNS) for row in range(ROWS)]
+    model, fitted = fit_model(cells, offset)
 
     with open(setup.folder / "cells.csv", "w", newline="") as output:
-        writer = csv.DictWriter(output, fieldnames=list(cells[0]))
+        writer = csv.DictWriter(output, fieldnames=CELL_FIELDS, extrasaction="ignore")
         writer.writeheader()
         writer.writerows(cells)
     with open(setup.folder / "curve.csv", "w", newline="") as output:
@@ -130,54 +189,73 @@ def build_model(setup, supply, hold):
             writer.writerow([f"{interval:.6e}", f"{bit:.6e}", f"{macro:.6e}"])
 
     print(f"cells = {len(cells)}")
-    print(f"cells_censored = {retention.censored}")
-    print(f"cells_weaker_one = {sum(cell['state'] == 1 for cell in cells)}")
-    print(f"fit_median_us = {retention.median * 1e6:.6g}")
-    print(f"fit_sigma_ln = {retention.sigma:.6g}")
+    print(f"cells_failed = {sum(cell['failed'] for cell in cells)}")
+    print(f"drift_largest_mv = {np.abs(levels.drift).max() * 1e3:.6g}")
+    print(f"drift_median_mv = {np.median(np.abs(levels.drift)) * 1e3:.6g}")
+    if fitted is None:
+        print("too few cells are left to fit, so the model is the failed fraction alone")
+        return model, cells
+    times = np.array([cell["retention_s"] for cell in fitted])
+    print(f"cells_censored = {model.retention.censored}")
+    print(f"cells_weaker_one = {sum(cell['state'] == 1 for cell in fitted)}")
+    print(f"fit_median_us = {model.retention.median * 1e6:.6g}")
+    print(f"fit_sigma_ln = {model.retention.sigma:.6g}")
     print(f"offset_mean_mv = {offset.mean * 1e3:.6g}")
     print(f"offset_sigma_mv = {offset.sigma * 1e3:.6g}")
-    print(f"sensitivity_median_per_v = {np.median(sensitivity):.6g}")
-    print(f"threshold_mean_mv = {levels.threshold.mean() * 1e3:.6g}")
-    print(f"level_lowest_v = {min(cell['level_v'] for cell in cells):.6g}")
-    print(f"level_highest_v = {max(cell['level_v'] for cell in cells):.6g}")
+    print(f"sensitivity_median_per_v = {np.median(model.sensitivity):.6g}")
+    print(f"threshold_mean_mv = {np.nanmean(levels.threshold) * 1e3:.6g}")
+    print(f"level_lowest_v = {min(cell['level_v'] for cell in fitted):.6g}")
+    print(f"level_highest_v = {max(cell['level_v'] for cell in fitted):.6g}")
     print(f"shortest_cell_us = {times.min() * 1e6:.6g}")
     return model, cells
 
 
-def failed_reads(setup, hold, supply, run):
-    """Cells whose written 1 reads as 0 after a hold, each read by its own column's amplifier."""
-    read_start = HOLD_RECORD_START + hold
-    starts = np.zeros((COLUMNS, ROWS))
-    raw = run_deck(setup, f"check{run}", {"searching": 0, "wbl_hold": 0, "reading": 1,
-                                           "read_start": f"{read_start:.9g}"}, starts,
-                   f"tran 1u {read_start + 200e-9:.9g} {read_start - 5e-9:.9g} 10u",
-                   ["v(vdd)", "v(sae)"] + [f"v(out{column})" for column in range(COLUMNS)])
+def count_failed_reads(raw, read_start, supply, name):
+    """Cells read as 0, each by its own column's amplifier, over the sixteen reads from read_start."""
     time = raw.vector("time")
+    sae = raw.vector("v(sae)")
     half = supply / 2
     failed = 0
     for row in range(ROWS):
-        at = index_before(time, read_start + CYCLE * row + SAMPLE_AFTER)
+        edge = read_start + CYCLE * row
+        window = (time[:-1] >= edge) & (time[:-1] < edge + SAE_WINDOW)
+        rises = np.count_nonzero(window & (sae[:-1] < half) & (sae[1:] >= half))
+        if rises != 1:
+            raise MeasurementError(f"{name}: read of row {row} has {rises} SAE rises")
+        at = index_before(time, edge + SAMPLE_AFTER)
         for column in range(COLUMNS):
             output = raw.vector(f"v(out{column})")[at]
             if abs(output - half) < 0.3 * supply:
-                raise MeasurementError(f"check{run}: output of column {column} between the rails at row {row}")
+                raise MeasurementError(f"{name}: output of column {column} between the rails at row {row}")
             failed += int(output < half)
     return failed
 
 
-def transistor_median(setup, supply, guess, spread):
+def failed_reads(setup, hold, supply, run, header=None):
+    """Cells whose written 1 reads as 0 after a hold, each read by its own column's amplifier."""
+    read_start = HOLD_RECORD_START + hold
+    starts = np.zeros((COLUMNS, ROWS))
+    name = f"check{run}"
+    raw = run_deck(setup, name, {"searching": 0, "wbl_hold": 0, "reading": 1,
+                                 "read_start": f"{read_start:.9g}"}, starts,
+                   f"tran 1u {read_start + 200e-9:.9g} {read_start - 5e-9:.9g} 10u",
+                   ["v(vdd)", "v(sae)"] + [f"v(out{column})" for column in range(COLUMNS)], header)
+    return count_failed_reads(raw, read_start, supply, name)
+
+
+def transistor_median(setup, supply, guess, spread, header=None):
     """Hold time at which half of the 128 written 1s read as 0.
 
     The first read is at the model's median. Each later hold comes from the fail
     count so far, through the model's spread of ln t, until two reads bracket half
-    the cells within 6% in t. The median is then interpolated in ln t.
+    the cells within 10% in t. The median is then interpolated in ln t.
     """
     cells = COLUMNS * ROWS
     half_count = cells / 2
     low = high = None
     hold = guess
     for run in range(1, CHECK_RUNS + 1):
-        failed = failed_reads(setup, hold, supply, run)
+        failed = failed_reads(setup, hold, supply, run, header)
         print(f"check run {run}: hold {hold * 1e6:.1f} us, {failed} of {cells} read wrong")
         if failed >= half_count:
             high = (hold, failed) if high is None or hold < high[0] else high
@@ -200,8 +278,34 @@ def transistor_median(setup, supply, guess, spread):
         raise MeasurementError(f"{CHECK_RUNS} reads did not bracket the transistor median")
     share = (half_count - low[1]) / (high[1] - low[1])
     median = float(np.exp(np.log(low[0]) + share * (np.log(high[0]) - np.log(low[0]))))
-    print(f"transistor bracket = {low[0] * 1e6:.2f} to {high[0] * 1e6:.2f} us")
+    print(f"transistor bracket: {low[0] * 1e6:.2f} to {high[0] * 1e6:.2f} us")
     return median
+
+
+def check(setup, supply, model, cells):
+    """The model's median against the median of 128 cells of another draw, read after holds."""
+    predicted = model.median()
+    measured = transistor_median(setup, supply, predicted, model.retention.sigma, other_draw(setup))
+    print(f"model_median_us = {predicted * 1e6:.6g}")
+    print(f"transistor_median_us = {measured * 1e6:.6g}")
+
+    # Only 1s are read, which gives the median only while no 0 is the weaker state there.
+    zeros_early = sum(not cell["failed"] and cell["zero_s"] < measured for cell in cells)
+    print(f"zeros_before_median = {zeros_early}")
+    if zeros_early:
+        raise MeasurementError(f"{zeros_early} stored 0s crossed their level before the transistor median, "
+                               "so reading 1s alone does not measure it")
+    print(f"median_error_pct = {abs(predicted - measured) / measured * 100:.6g}")
+
+
+def check_quantile(setup, supply, model):
+    """Share of 128 cells of another draw that read wrong after a hold at the model's 5% quantile."""
+    interval = model.quantile(QUANTILE)
+    failed = failed_reads(setup, interval, supply, "_quantile", other_draw(setup))
+    print(f"quantile_interval_us = {interval * 1e6:.6g}")
+    print(f"quantile_model_pct = {QUANTILE * 100:.6g}")
+    print(f"quantile_cells_failed = {failed}")
+    print(f"quantile_cells_failed_pct = {failed / (COLUMNS * ROWS) * 100:.6g}")
 
 
 def main(argv=None):
@@ -210,20 +314,20 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     setup = Setup.from_environment()
     supply = float(os.environ["SIGNOFF_VDD"])
+    # a run outside CI (--at quantile_check=1) adds the quantile check to the model
+    quantile = float(os.environ.get("SIGNOFF_QUANTILE_CHECK", "0") or 0) > 0
     try:
         model, cells = build_model(setup, supply, HOLD[arguments.mode])
         if arguments.mode == "model":
             print(f"bfp = {model.bit_failure(REFRESH_INTERVAL)[0]:.6e}")
             print(f"bfp_macro = {model.macro_failure(REFRESH_INTERVAL)[0]:.6e}")
             print(f"log10_bfp = {model.log_bit_failure(REFRESH_INTERVAL)[0] / np.log(10):.6g}")
+            if quantile:
+                check_quantile(setup, supply, model)
         else:
-            predicted = model.median()
-            measured = transistor_median(setup, supply, predicted, model.retention.sigma)
-            zeros_early = sum(cell["zero_s"] < measured for cell in cells)
-            print(f"model_median_us = {predicted * 1e6:.6g}")
-            print(f"transistor_median_us = {measured * 1e6:.6g}")
-            print(f"zeros_before_median = {zeros_early}")
-            print(f"median_error_pct = {abs(predicted - measured) / measured * 100:.6g}")
+            if model.retention is None:
+                raise MeasurementError("too few cells are left to fit, so the model has no median to check")
+            check(setup, supply, model, cells)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

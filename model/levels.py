@@ -5,7 +5,9 @@ cell's bit and its margin, RBL less the sampled reference as SAE rises. Each
 column's amplifier decides all of its reads against one threshold in that margin,
 which lies between the largest margin read as a 1 and the smallest read as a 0.
 Each cell keeps the highest node level read as a 0 and the lowest read as a 1, and
-the line through those two reads gives its margin against node level.
+the line through those two reads gives its margin against node level. A cell that
+runs away before its read, reads on one side only or whose margin does not fall with
+its node has no level and is marked failed, and the search goes on with the others.
 """
 
 from dataclasses import dataclass
@@ -27,7 +29,8 @@ DRIFT_LIMIT = 0.1
 
 @dataclass
 class Levels:
-    """Result of the search: a bracket and its two margins for every cell, a threshold bracket a column."""
+    """Result of the search: a bracket and its two margins for every cell, a threshold bracket a column,
+    the cells that failed and how far each node moved before its first read."""
 
     low: np.ndarray
     high: np.ndarray
@@ -36,20 +39,27 @@ class Levels:
     threshold_low: np.ndarray
     threshold_high: np.ndarray
     steps: int
+    failed: np.ndarray
+    drift: np.ndarray
 
     @property
     def threshold(self):
+        """Middle of each column's threshold bracket, nan for a column whose cells all failed."""
         return (self.threshold_low + self.threshold_high) / 2
 
     @property
     def margin_slope(self):
-        """Margin against node level, V/V, from each cell's two bracket reads (negative)."""
-        return (self.margin_high - self.margin_low) / (self.high - self.low)
+        """Margin against node level, V/V, from each cell's two bracket reads (negative); nan if failed."""
+        with np.errstate(divide="ignore", invalid="ignore"):
+            slope = (self.margin_high - self.margin_low) / (self.high - self.low)
+        return np.where(self.failed, np.nan, slope)
 
     def level(self, threshold):
-        """Node level at which each cell's margin meets a threshold, on the line through its bracket."""
+        """Node level at which each cell's margin meets a threshold, on the line through its bracket; nan if failed."""
         threshold = np.broadcast_to(np.asarray(threshold, dtype=float), self.low.shape)
-        return self.low + (self.margin_low - threshold) / -self.margin_slope
+        with np.errstate(divide="ignore", invalid="ignore"):
+            level = self.low + (self.margin_low - threshold) / -self.margin_slope
+        return np.where(self.failed, np.nan, level)
 
 
 def search(setup, supply):
@@ -66,6 +76,7 @@ def search(setup, supply):
     threshold_low = np.full(COLUMNS, -10.0)
     threshold_high = np.full(COLUMNS, 10.0)
     slope = np.ones(COLUMNS)
+    failed = np.zeros((COLUMNS, ROWS), dtype=bool)
     start = trial * supply
 
     for step in range(1, STEPS + 1):
@@ -74,39 +85,21 @@ def search(setup, supply):
             "tran 0.1n 197n 0 0.5n", cell_names() + read_names(),
         )
         reads = judge_reads(raw)
+        if step == 1:
+            first_drift = reads.node - start
+        failed, low, high, margin_low, margin_high, read_low, read_high, threshold_low, threshold_high = take_reads(
+            reads, start, failed, low, high, margin_low, margin_high, read_low, read_high,
+            threshold_low, threshold_high, step)
+        if failed.all():
+            break
         bit, node, margin = reads.bit, reads.node, reads.margin
         drift = node - start
+        good = ~failed
 
-        # A node that runs 100 mV before its read (normal cells drift about 10 mV)
-        # leaks too fast to have a level, so the search stops there.
-        if np.abs(drift).max() > DRIFT_LIMIT:
-            column, row = np.unravel_index(np.abs(drift).argmax(), drift.shape)
-            raise MeasurementError(
-                f"search step {step}: column {column} row {row} moved {drift[column, row] * 1e3:.0f} mV "
-                "before its read, so its node leaks too fast for a decision level"
-            )
-
-        # brackets and thresholds over every read so far
-        high = np.where(bit == 1, node, high)
-        margin_high = np.where(bit == 1, margin, margin_high)
-        read_high = np.where(bit == 1, 1, read_high)
-        low = np.where(bit == 0, node, low)
-        margin_low = np.where(bit == 0, margin, margin_low)
-        read_low = np.where(bit == 0, 1, read_low)
-        threshold_low = np.maximum(threshold_low, np.where(bit == 1, margin, -10).max(axis=1))
-        threshold_high = np.minimum(threshold_high, np.where(bit == 0, margin, 10).min(axis=1))
-        # An amplifier's threshold moves by a few millivolts from read to read with
-        # its history (2.9 mV seen at tt), so close reads can land on either side.
-        if np.any(threshold_low > threshold_high + OVERLAP):
-            raise MeasurementError(f"search step {step}: a column read a 1 well above a 0 in margin")
         threshold = (threshold_low + threshold_high) / 2
         if step == 1:
             threshold = np.minimum(np.maximum(FIRST_THRESHOLD, threshold_low), threshold_high)
-            even, odd = parity == 0, parity == 1
-            slope = (margin[:, even].mean(axis=1) - margin[:, odd].mean(axis=1)) / (
-                node[:, odd].mean(axis=1) - node[:, even].mean(axis=1)
-            )
-            slope = np.clip(slope, 0.5, 3)
+            slope = np.array([first_slope(margin[c], node[c], parity, good[c]) for c in range(COLUMNS)])
         width = high - low
         theta = threshold[:, None]
         column_slope = slope[:, None]
@@ -120,19 +113,56 @@ def search(setup, supply):
         estimate = np.where(both, secant, (low + high) / 2)
         estimate = np.where(only_low, low + (margin_low - theta) / column_slope, estimate)
         estimate = np.where(only_high, high + (margin_high - theta) / column_slope, estimate)
-        if step >= 3 and np.all(read_low * read_high == 1):
+        if step >= 3 and np.all((read_low * read_high == 1) | failed):
             break
         side = np.where(high - estimate > estimate - low, 1, -1)
         reach = np.where(only_low | only_high, ONE_SIDED_REACH, REACH)
         target = estimate + (reach * side if step >= 2 else dither)
         guard = width / 8 - (width / 16 if step == 1 else 0)
         target = np.minimum(np.maximum(target, low + guard), high - guard)
-        start = target - drift
+        start = np.where(failed, start, target - drift)
 
-    one_sided = np.argwhere(read_low * read_high == 0)
-    if len(one_sided):
-        cells = ", ".join(f"column {c} row {r}" for c, r in one_sided)
-        raise MeasurementError(f"no decision level for {cells}: read on one side only")
-    if np.any(margin_low <= margin_high):
-        raise MeasurementError("a cell's margin does not fall with its node level")
-    return Levels(low, high, margin_low, margin_high, threshold_low, threshold_high, step)
+    # no level: read on one side only, or a margin that does not fall with the node
+    failed = failed | (read_low * read_high == 0) | (margin_low <= margin_high)
+    no_cell = failed.all(axis=1)
+    threshold_low = np.where(no_cell, np.nan, threshold_low)
+    threshold_high = np.where(no_cell, np.nan, threshold_high)
+    for column, row in np.argwhere(failed):
+        print(f"search: column {column} row {row} failed, no decision level")
+    return Levels(low, high, margin_low, margin_high, threshold_low, threshold_high, step, failed, first_drift)
+
+
+def take_reads(reads, start, failed, low, high, margin_low, margin_high, read_low, read_high,
+               threshold_low, threshold_high, step):
+    """Fold one step's reads into the brackets; a node that runs away before its read fails."""
+    bit, node, margin = reads.bit, reads.node, reads.margin
+
+    # A node that moves 100 mV before its read (normal cells drift about 10 mV)
+    # leaks too fast to have a level, so the cell fails and its reads are dropped.
+    failed = failed | (np.abs(node - start) > DRIFT_LIMIT)
+    one = (bit == 1) & ~failed
+    zero = (bit == 0) & ~failed
+
+    # brackets and thresholds over every read so far
+    high = np.where(one, node, high)
+    margin_high = np.where(one, margin, margin_high)
+    read_high = np.where(one, 1, read_high)
+    low = np.where(zero, node, low)
+    margin_low = np.where(zero, margin, margin_low)
+    read_low = np.where(zero, 1, read_low)
+    threshold_low = np.maximum(threshold_low, np.where(one, margin, -10).max(axis=1))
+    threshold_high = np.minimum(threshold_high, np.where(zero, margin, 10).min(axis=1))
+    # An amplifier's threshold moves by a few millivolts from read to read with
+    # its history (2.9 mV seen at tt), so close reads can land on either side.
+    if np.any(threshold_low > threshold_high + OVERLAP):
+        raise MeasurementError(f"search step {step}: a column read a 1 well above a 0 in margin")
+    return failed, low, high, margin_low, margin_high, read_low, read_high, threshold_low, threshold_high
+
+
+def first_slope(margin, node, parity, good):
+    """A column's margin slope from the first step's two trial levels, over its good cells."""
+    even, odd = good & (parity == 0), good & (parity == 1)
+    if not (even.any() and odd.any()):
+        return 1.0
+    slope = (margin[even].mean() - margin[odd].mean()) / (node[odd].mean() - node[even].mean())
+    return float(np.clip(slope, 0.5, 3))
