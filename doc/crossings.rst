@@ -235,6 +235,10 @@ Mismatch runs
      - sf_70c_1v4
      - 399
      - second retention command
+   * - Cells of another draw that read wrong after a hold at the model's 5% quantile, 128 cells, samples 1 and 2 (%)
+     - ff_hot, 1.4 V
+     - 11.7 and 15.6 (15 and 20 cells, after 334 and 344 us), against the model's 5. The fitted cells gave 6.3 and 7.0 (``doc/notes/model_check_draw.rst``)
+     - ``signoff sim signoff/coop.toml model --corner ff_hot --at vdd=1.4 --at quantile_check=1 --samples 2 -j 2`` on commit 7539f37
 
 The sf run was made after the replica's bitline load had moved from 43 to 48 fF, while every
 other run here has 43 fF. On the same corner its nominal cell gives 372 us against 336 us

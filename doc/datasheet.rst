@@ -307,8 +307,11 @@ Retention model
 ---------------
 
 The model (``doc/model.rst``) is fitted to 128 cells of eight drawn columns simulated in one
-deck at its corner, each timed at its own decision level in both states, and to the
-sixteen amplifiers of the offset bench.
+deck at its corner, each timed at its own decision level in both states, and takes the
+spread of the offset from the sixteen amplifiers of the offset bench. The figures below
+come from ``signoff sim signoff/coop.toml model --corner ff_hot --at vdd=1.4 --samples 2``
+and ``signoff sim signoff/coop.toml model_check --corner tt --samples 2`` on commit 7539f37,
+not from the CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -316,35 +319,51 @@ sixteen amplifiers of the offset bench.
    * - Figure
      - ff_hot, 1.4 V, samples 1 and 2
      - tt, 1.8 V, samples 1 and 2
-   * - Fitted median of the zero-offset retention (us)
-     - 582, 581
-     - 3224, 3152
+   * - Fitted median at the eight columns' mean threshold (us)
+     - 542, 549
+     - 2882, 2893
    * - Sigma of ln t
-     - 0.289, 0.281
-     - 0.362, 0.336
+     - 0.293, 0.284
+     - 0.327, 0.305
    * - Cells held past the hold (censored)
      - 0, 0
-     - 4, 1
+     - 1, 0
+   * - Failed cells
+     - 0, 0
+     - 0, 0
    * - Shortest cell (us)
-     - 279, 234
-     - 1549, 1749
-   * - Offset mean and sigma of the sixteen amplifiers (mV)
-     - -39.8 and 6.4, -35.0 and 8.5
-     - -32.1 and 10.2, -24.1 and 10.9
+     - 258, 215
+     - 1437, 1661
+   * - Offset sigma of the sixteen amplifiers (mV)
+     - 6.4, 8.5
+     - 10.2, 10.9
    * - Median sensitivity d(ln t)/dv (1/V)
-     - 1.76, 1.54
-     - 3.07, 2.83
+     - 1.83, 1.59
+     - 2.47, 2.40
    * - Bit-failure probability at 5 us
-     - 3.5e-59, 1.3e-62
+     - 1.2e-57, 1.2e-61
      -
-   * - Model median and transistor median (us)
+   * - Model median, and median of 128 cells of another draw read after holds (us)
      -
-     - 2855 and 2725 (sample 1), 2882 and 2766 (sample 2)
+     - 2882 and 2845 (sample 1), 2893 and 2528 (sample 2)
 
-Every cell's weaker state is the 1 held against WBL at ground, apart from the censored cells
-at tt, which held both states for the whole 8 ms hold. No stored 0 crossed its level before
-the transistor median at tt. The amplifier offset hardly matters, because a 10 mV shift of
-the fail level moves ln t by only 0.02 to 0.03.
+The fitted median is the median at the mean threshold of the eight drawn amplifiers, whose
+mean offset is within a few millivolts of none, so it lies within about 2% of the median of
+an amplifier with no offset. The model's median is the same figure, because an offset
+about that mean widens the spread of ln t without moving its centre. Every fitted cell's
+weaker state is the 1 held against WBL at ground, apart from the censored cell at tt, which
+held both states for the whole 8 ms hold. No stored 0 of the fitted cells crossed its level
+before the transistor median at tt. The amplifier offset adds little, because a 10 mV shift
+of the fail level moves ln t by only 0.016 to 0.025.
+
+The check cells of sample 2 at tt had a median 12.6% below the fitted cells'. At ff_hot and
+1.4 V, 11.7 and 15.6% of 128 cells of another draw read wrong after a hold at the model's 5%
+quantile, while the fitted cells themselves gave 6.3 and 7.0% (crossing table,
+``doc/crossings.rst``, and ``doc/notes/model_check_draw.rst``). The model holds the spread
+of the cells of the macro it was fitted to, but not what another draw of the shared blocks
+adds, and for another draw its tail is optimistic by a factor of 2 to 3 at the 5% point.
+What that does to the figure at 5 us, which lies more than 50 decades inside the limit, was
+not measured.
 
 Controller
 ----------

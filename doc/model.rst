@@ -43,8 +43,8 @@ amplifiers do not share: the drawn amplifier's mean offset is -3.0 to +4.7 mV at
 corners (row column_mean_offset). So only the bench's spread :math:`\sigma_{os}` enters the
 model, as the offset of an amplifier about the mean of the drawn ones. The bench's mean is
 printed (``offset_mean_mv``) but not used. Subtracting it from :math:`\bar\theta`, as an
-earlier version did, put the fitted median 7 to 10% above that of the columns' mean
-threshold. The fitted median is therefore the median at the eight drawn amplifiers' mean
+earlier version did, put the fitted median 6 to 12% above that of the columns' mean
+threshold (``doc/notes/model_offset_reference.rst``). The fitted median is therefore the median at the eight drawn amplifiers' mean
 threshold. Their mean offset differs from that of an amplifier with no offset by the drawn
 amplifier's own few millivolts plus about :math:`\sigma_{os}/\sqrt{8} \approx 3` mV of
 mismatch, which moves ln t by 0.01 to 0.03.

@@ -24,7 +24,7 @@ Under the fault every cell is marked failed in the first search step, the holds 
 offset run are skipped, and the bench prints bfp = 1:
 
 ``signoff sim signoff/coop.toml model --corner ff_hot --at vdd=1.4 --samples 2 -j 2`` on a
-copy with the patch applied gave cells_failed = 128, drift_median_mv = 490 and 559,
+copy of commit 7539f37 with the patch applied gave cells_failed = 128, drift_median_mv = 490 and 559,
 bfp = 1 on both samples, and "row bit_failure, missed", in 158 s of CPU time for both.
 
 Why a subtler slip is hard
