@@ -22,8 +22,8 @@ device, so the search and the holds below see the same 128 cells.
    bracket its level, one read as 0 and one as 1, and each column with a bracket on the
    threshold that its amplifier applies to the margin.
 2. Two holds time the decay of every cell. All rows are written with 0s and held with WBL
-   at vdd, then written with 1s and held with WBL at ground. The hold lasts 4 ms at ff_hot
-   and 8 ms at tt.
+   at vdd, then written with 1s and held with WBL at ground. The hold lasts 4 ms in the
+   ``model`` bench (ff_hot) and 8 ms in ``model_check`` (tt).
 3. The sixteen amplifiers of the offset bench are simulated in their own deck, which gives
    the spread of the input offset.
 
@@ -76,8 +76,8 @@ A cell can lose its data faster than the bench can time it. The search marks a c
 when its node moves more than 100 mV before a read (normal cells move about 10 mV), when it
 is still read on one side only after the last step, or when its margin does not fall with
 its node. A cell whose node is already past its level when a hold starts fails too. A failed
-cell has retention 0 (``cells.csv`` shows it with no level and ``retention_s`` 0), and its
-reads are left out of the column's threshold. The fit takes the other cells, and with a
+cell has retention 0 (``cells.csv`` shows it with no level and ``retention_s`` 0). The reads
+of a cell that runs away are left out of its column's threshold from that step on. The fit takes the other cells, and with a
 failed fraction :math:`f`
 
 .. math:: p(T) = f + (1 - f) \, p_{fit}(T)
