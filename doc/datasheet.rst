@@ -83,8 +83,9 @@ Operating conditions
    * - Reference vref
      - vdd - 0.30 V, through about 10 kOhm, with ``vref_decap`` on the bus
    * - Refresh interval
-     - 5 us (250 cycles) for the bit-failure figure below; any interval up to the worst
-       retention less the longest host burst keeps data
+     - 5 us (250 cycles) for the bit-failure figure below. Any interval keeps data while
+       the host keeps the rules below. Note that at 250 cycles a row's age reaches 269
+       cycles (5.38 us) under steady traffic, a little over the interval of that figure.
 
 Timing
 ------
@@ -318,7 +319,7 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - 0
      - 0
      -
-     - RTL and synthesised netlist
+     - RTL and routed netlist
      - CI run
    * - Worst slack, slow library corner, 5% derate
      - at least 0 ns
@@ -332,7 +333,7 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - 0.191 ns
      - routed controller
      - CI run
-   * - Routing and antenna violations
+   * - Routing, antenna, max slew, capacitance and fanout violations, both library corners
      - 0
      - 0
      -

@@ -65,12 +65,16 @@ missing part stands in ``signoff/pending``.
      - Clock gates live in the cosimulated controller, its own requests leave falling-edge
        registers, and every output reaches the core through d_buffers of 0.3 ns, then a
        bridge with 100 ps edges and 500 Ohm (a kit buffer cell before commit d340c8c).
-       Bench host pins change 1 ns after the edge.
-     - ``tests/rtl/tb_coop_ctrl.sv`` checks that no gate enable moves at a rising edge;
-       ``benches/pattern.sp`` with refresh every 64 cycles. The logic bench drives host
-       inputs that change at the edge and are held 0.5 ns, and flags a gate enable that
-       moves at a rising edge. The flow bench times hold at the fast library corner
-       (row flow_slack_fast).
+       No bench moves a host pin at the clock edge itself. The pattern, power and smoke
+       hosts (``benches/pattern_host.sv``, ``power_host.sv``, ``ctrl_smoke_host.sv``)
+       change them 1 ns after the rising edge, and ``tests/rtl/tb_coop_ctrl.sv`` and the
+       logic bench 0.5 ns after it, at the end of the datasheet's hold time.
+     - ``tests/rtl/tb_coop_ctrl.sv`` checks that no gate enable moves at a rising edge.
+       ``benches/pattern.sp`` runs refresh every 64 cycles. The logic bench
+       (``benches/logic/controller_bench.py``) flags a gate enable that moves at a rising
+       edge, and its test ``host_pins_anywhere_in_the_cycle`` moves the host pins at random
+       times from 0.5 ns after the edge to 1 ns before the next one. The flow bench times
+       hold at the fast library corner (row flow_slack_fast).
    * - 7
      - An asynchronous reset in a write back cleared WBL under an open write gate.
      - low
@@ -82,8 +86,9 @@ missing part stands in ``signoff/pending``.
        about one time in ten.
      - medium
      - The transistor median comes from at least 64 cells in one deck.
-     - The model_check bench reads 128 cells of eight drawn columns in one deck (row
-       model_agreement).
+     - The ``model_check`` bench (``python3 -m model.bench check``, row model_agreement)
+       reads 128 cells of eight drawn columns in one deck, of another draw than the
+       model's fit (case 28).
    * - 9
      - The power run with clocked transistor clock gates overruns its budget.
      - low
@@ -228,10 +233,10 @@ crossings that the rows leave out. Cases 14 to 18 and 24 come from that reading,
        an interval, so a bench that required every row inside its interval could not pass,
        and even a legal burst leaves a row unrefreshed for up to two intervals.
      - medium
-     - The logic bench holds each row's age to the interval plus the longest stall that
-       legal traffic made, which the rules keep under the worst retention of 10 us
-       (500 cycles). Traffic that breaks the rules is reported with its starved rows and
-       their ages and does not fail the bench.
+     - The logic bench holds each row's age to the bound that the rules for the host give
+       (case 29), at most 6980 cycles, the worst published retention of 139.6 us. Traffic
+       that breaks the rules is reported with its oldest row and does not fail the bench
+       (3500 cycles, 70 us, for the alternating bursts).
      - ``benches/logic/controller_bench.py`` (row logic_bench)
    * - 22
      - A lone column's extraction sees nothing beyond its edge.
@@ -264,3 +269,141 @@ crossings that the rows leave out. Cases 14 to 18 and 24 come from that reading,
        the write port.
      - Rows node_high (at most 1.95 V) and node_low (at least -0.3 V) on the pattern at every
        corner: 1.88 and -0.17 V at tt on the drawn column.
+
+Review of the model, the controller's benches and the whole macro
+-----------------------------------------------------------------
+
+What landed for the model, the controller's bench and flow, and the datasheet was read as
+a designer would read it, and the macro was run on a clean clone. Cases 25 to 36 come from
+that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - A cell that never read on one side, or that moved hundreds of mV before its first
+       read, stopped the level search with an error, so a fault that drains every cell
+       gave ``bit_failure`` no value instead of a failing one.
+     - high
+     - The search marks such a cell failed (retention 0), as it does a cell whose margin
+       does not fall with its node or that starts a hold past its level. The fit takes
+       the rest, and the model gives p = f + (1 - f) p_fit for a failed fraction f, or f
+       alone when fewer than 32 cells are left, in which case the holds are skipped. A
+       simulator exit, a missing raw file or vector, a wrong SAE count and an output
+       between the rails still stop the bench.
+     - ``tests/test_model.py`` (failed-cell tests). Under
+       ``tests/faults/wwl_driver_wwlb_gate.patch`` every cell runs away before its first
+       read and bfp is 1 on both samples (``signoff sim signoff/coop.toml model --corner
+       ff_hot --at vdd=1.4 --samples 2`` on a patched copy of commit 7539f37), so the
+       fault of ``signoff/coop.toml`` is caught by row bit_failure.
+   * - 26
+     - Nothing tested ``cell_retention``, ``Levels.level``, the margin slope, the offsets or
+       ``failed_reads``, and two tests could not fail.
+     - medium
+     - Tests with known answers for each of them, for the search on synthetic cells, for
+       the failed-cell model and for ``transistor_median`` approached from both sides.
+       The run-count test and the truncated-sample test are gone. Subtracting the offset
+       bench's mean in ``cell_retention``, with either sign, fails
+       ``test_cell_retention_at_the_columns_mean_threshold`` (commit message of 7539f37).
+     - ``make test``
+   * - 27
+     - The datasheet's "zero-offset" medians sat 7 to 10% above those of an amplifier
+       with no offset, ``zeros_before_median`` was asked for and never judged, and the
+       sigma was called a maximum-likelihood estimate.
+     - low
+     - The sign of the old correction was right but its value was not: the offset bench's
+       mean (about -35 mV) belongs to schematic amplifiers, while the drawn amplifiers of
+       the model's columns sit at -3.0 to +4.7 mV. The model's reference is now the eight
+       drawn columns' mean threshold, and only the offset bench's spread enters the
+       model. The check stops with an error when a fitted cell's stored 0 crosses its
+       level before the transistor median. An uncensored fit is described as the mean and
+       the n - 1 deviation.
+     - ``doc/model.rst``, ``doc/notes/model_offset_reference.rst`` and the datasheet's
+       retention model section, read against ``model/``
+   * - 28
+     - The model check read the same 128 cells, with the same seed, as the fit, and showed
+       nothing of the fitted tail.
+     - medium
+     - The check's decks take the header with its seed moved by 100000, so every block of
+       the check is a fresh draw. Outside CI, the model bench with ``--at
+       quantile_check=1`` reads 128 fresh cells after a hold at the model's 5% quantile.
+     - ``model_check``. At ff_hot and 1.4 V, 11.7% and 15.6% of fresh cells failed at the
+       model's 5% quantile, against 6.3% and 7.0% of the fitted cells, so the model's tail
+       is optimistic for another draw of the deck (``doc/crossings.rst``,
+       ``doc/notes/model_check_draw.rst``). The cause is not isolated.
+   * - 29
+     - The logic bench's age bound came from the stalls it saw, and its legal host stopped
+       short of the rules' longest burst, so the age check could not fire.
+     - high
+     - The rules for the host (datasheet) give the bound I + max(ceil(I/16), B + 2
+       min(ceil(16B/I), 31) + 4) + 3 cycles, kept within 6980 cycles (139.6 us, the worst
+       published retention, sf, 70 C, 1.4 V). The bench computes it from the rules, and
+       legal traffic at intervals of 32, 64, 100 and 250 cycles reaches the rules' longest
+       burst (6661 cycles at 250).
+     - Logic bench, test ``legal_traffic`` (row logic_bench). The oldest row came within 72
+       to 87 cycles of the bound. The walker fault gives failures = 137.
+   * - 30
+     - The walker's reference stepped the RTL's own phase and owed counter.
+     - medium
+     - The bench's judge (``benches/logic/reference.py``) checks the datasheet's
+       outcomes: each host access drives its own select and word, every other select is a
+       refresh read or the write back of a row in flight with that row's word, ``busy`` is
+       high exactly while a row is in flight, every read returns its word and the array
+       holds every word. No copy of the walker's counters is left.
+     - Logic bench with ``tests/faults/walker_pointer_on_request.patch`` (failures = 137)
+   * - 31
+     - Reset returned the walker to row 0 and the bench restarted every row's age, so a
+       reset between bursts could exceed the bound unseen.
+     - medium
+     - A reset still clears the walker, because registers kept through reset would have no
+       defined power-up value. The datasheet states its cost, L + I + ceil(I/16) + 3
+       cycles for a reset of L cycles, and the bench carries each row's age across every
+       reset and pause.
+     - Logic bench tests ``reset_between_bursts``, ``reset_in_every_state`` and
+       ``refresh_off_and_on``
+   * - 32
+     - The reset test judged only the outputs it listed, on a fresh synthesis.
+     - low
+     - The reset test (``benches/logic/reset_tb.sv``) judges each of the six outputs by
+       name, twice a cycle, in and after 16 resets, on the RTL and on the routed netlist,
+       written from the detailed route's database (``flow/run.sh netlist``). The 16 WBL
+       bits that are unknown before the first edge in reset are printed and not counted,
+       and the datasheet's reset paragraph states that rule.
+     - Row logic_reset
+   * - 33
+     - ``violations`` added only the router's and antenna counts, so a slew or load
+       violation passed.
+     - medium
+     - It adds the max slew, capacitance and fanout violators at both library corners. A
+       count the script cannot read stops the bench.
+     - Flow bench (row flow_violations)
+   * - 34
+     - An unknown ``write_row`` or ``read_row`` in the low half counted nothing, and a
+       cocotb test that ended without its summary was not a failure.
+     - low
+     - Every select is compared with ``!==``, and a test without its summary counts in
+       ``failures``.
+     - ``benches/logic/harness.sv``, ``benches/logic/run.py``,
+       ``tests/test_logic_results.py``
+   * - 35
+     - This table said that case 6's benches change host pins at the clock edge, and case 8
+       named no bench.
+     - low
+     - Cases 6 and 8 say what each bench does and name it.
+     - This table
+   * - 36
+     - CI used 200.2 CPU minutes and 1707 s on 8 cores, at the limit that lets it land on a
+       2-core machine.
+     - medium
+     - The pattern and power benches override the trtol of 1 that ngspice imposes on a
+       deck with XSPICE devices with 2 (note on the CPU time of the pattern and retention
+       benches). The model check stops at a 10% bracket. The retention bench was profiled
+       and left unchanged. ``.ci/run`` prints each bench's minutes, and the README lists
+       them.
+     - CI log. The 175-minute aim is open in ``signoff/pending`` (ci_time).

@@ -44,17 +44,17 @@ Every analog figure below comes from ngspice. "Drawn" means that the column is t
 | Retention power | at most 50 uW | 33.7 uW | tt, refresh every 5 us | drawn | CI run |
 | Bit-failure probability | at most 1e-6 | 3.5e-59 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
 | Model against transistors, median | at most 25% | 4.8% | tt, 2 samples of 128 cells | model and drawn | CI run |
-| Controller bench failures | 0 | 0 | cocotb on the RTL | RTL | CI run |
-| Unknown outputs in and after reset | 0 | 0 | RTL and the flow's synthesised netlist | Icarus | CI run |
+| Controller bench failures | 0 | 0 | cocotb on the RTL, bursts to the rules' longest, resets between bursts | RTL | CI run |
+| Unknown outputs in and after reset | 0 | 0 | RTL and the flow's routed netlist | Icarus | CI run |
 | Worst slack, slow library corner | at least 0 ns | 0.338 ns | ss_n40C_1v40, 5% derate | routed controller | CI run |
 | Worst slack, fast library corner | at least 0 ns | 0.191 ns | ff_n40C_1v95, 5% derate | routed controller | CI run |
-| Routing and antenna violations | 0 | 0 | | routed controller | CI run |
+| Routing, antenna, max slew, capacitance and fanout violations | 0 | 0 | both library corners | routed controller | CI run |
 
 The macro's own rows hold what the design review asked for: the storage nodes stay between -0.17 and 1.88 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.08 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -3.0 to +4.7 mV (column_mean_offset), all met in the CI run.
 
 The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold.
 
-Four faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench), and the WWLB pull-up's gate on the wrong net. The last is the circuit fault that should move a figure of the model, but under it the model finds no decision level and gives no figure, so signoff does not count it as caught. It stands in `signoff/pending` as a listed miss with the three slips that were tried.
+Four faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench, 137 failures), and the WWLB pull-up's gate on the wrong net, the circuit fault that moves the model. Under the last one every cell runs away before its first read, the model marks all 128 cells failed and gives a bit-failure probability of 1, so bit_failure catches it.
 
 CI took 1813 s on 8 cores and 213.2 CPU minutes, over its budget of 200 CPU minutes (listed as `ci_time` in `signoff/pending`). The pattern takes about 87 minutes of it, the retention rows 77, the model check 25, the model 10 and the planted faults 8.
 
@@ -80,14 +80,17 @@ Every access takes one clock cycle, and the analog core acts in the high half of
 
 A read releases the read-bitline precharge about 1 ns after `read_go` rises, once the WBLs have settled, and then pulls the row's read wordline low. A cell that holds 1 discharges RBL and a cell that holds 0 leaves it high. A replica column (one real cell held at 1, against twice the drawn bitline's load) fires SAE when its bitline crosses about vdd/2. Each sense amplifier then compares RBL with its own sampled copy of vref and latches the result until the next read. Four slow stages after SAE a one-shot release returns the array's read wordline to vdd and restores the precharge, so the unselected 1s stop feeding the bitline. The replica stays on `read_go`, so SAE fires once a read.
 
-The refresh walker reads a row on the read port, captures the sense latches at the next rising edge and writes the word back on the write port. It yields to the host on both ports, counts requests that wait, and drops a write back when the host writes that row first. A host read and a host write to the same row in one cycle return the written word.
+The refresh walker raises 16 requests in every `refresh_interval` cycles and counts up to 31 that wait. For each it reads the next row in turn when the read port is idle, captures the sense latches at the next rising edge and writes the word back in the next cycle whose write port is idle. It drops a write back when the host writes that row first, and `busy` is high exactly while a refresh row is in flight. A host read and a host write to the same row in one cycle return the written word. A reset clears the walker's pointer, phase and backlog and drops the row in flight, and a write under way when `reset_n` falls runs to the end of its high half.
 
 ### Rules for the host
 
-- Leave, for each row request of the walker (16 per `refresh_interval` cycles), one idle read cycle followed by one idle write cycle before the next such pair.
-- Let the walker's backlog clear between two bursts that block a port, and keep every such burst shorter than the worst retention less the refresh interval (5 us at the fast corner with a 5 us interval).
+The rules keep every row's age (the time since it was last written, by the host or by a refresh) within 6980 cycles, which is 139.6 us, the worst retention that the datasheet publishes (40 samples at sf, 70 C and 1.4 V). Take I as `refresh_interval` (32 for any value under 32). The walker's k-th request after `reset_n` or `refresh_enable` rises falls due at the end of cycle ceil(k I / 16).
 
-The second rule covers a host that alternates write and read bursts: a word that waits for its write back stops further refresh reads, so without it a row could go unrefreshed for several intervals.
+- For each request, leave an idle read cycle after it, followed at once by an idle write cycle, before the next request falls due.
+- Start a burst (any run of cycles that breaks the first rule) only when every request but one just due has had its pair, and not before the 17th request after a reset or after `refresh_enable` rises. After a burst in which n requests fell due, keep both ports idle for 2 min(n, 31) + 4 cycles.
+- With B the longest burst, keep I + max(ceil(I / 16), B + 2 min(ceil(16 B / I), 31) + 4) + 3 cycles, plus L + I + ceil(I / 16) + 3 for each reset or refresh pause of L cycles, within 6980 cycles. At a 5 us interval (250 cycles) that allows bursts of 6661 cycles.
+
+A host that breaks these rules, for example with alternating 125-cycle write and read bursts, can leave a row unrefreshed for several intervals, because a word that waits for its write back stops further refresh reads. The datasheet's section on the rules works an example.
 
 ## Getting started
 
