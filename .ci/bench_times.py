@@ -1,9 +1,11 @@
 """Minutes of every bench in the signoff run folders, for the CPU budget.
 
-Each ngspice run and each command bench runs on one thread in its own folder, so
-the span from the first file written there to the last is the time of that run. The
-sum is wall time on a loaded core, which is close to the CPU time when signoff runs
-no more jobs than there are cores.
+signoff writes a `NAME.log.cmd` into a folder as it starts a tool there, and every
+ngspice run and command bench runs on one thread. So a folder that holds such a file,
+and has no folder below it that does, is one run, and the time from its first command
+file to the last file written below it is that run's time. The sum is wall time on a
+loaded core, which is close to the CPU time when signoff runs no more jobs than there
+are cores. A fault's runs are listed under the fault.
 """
 
 import sys
@@ -11,20 +13,28 @@ from collections import defaultdict
 from pathlib import Path
 
 
+def commands(folder):
+    return [path for path in folder.glob("*.log.cmd") if path.is_file()]
+
+
 def run_folders(top):
-    """Folders in which signoff started one run: each holds the run's own log."""
-    return sorted({log.parent for log in top.rglob("run.log")})
+    """Folders where signoff started a tool, and no folder below them where it did."""
+    started = {path.parent for path in top.rglob("*.log.cmd")}
+    return sorted(folder for folder in started
+                  if not any(other != folder and folder in other.parents for other in started))
 
 
 def span_seconds(folder):
-    stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    return max(stamps) - min(stamps)
+    # lstat: a link to a shared image (the cosimulation) carries the image's own time
+    start = min(path.lstat().st_mtime for path in commands(folder))
+    end = max(path.lstat().st_mtime for path in folder.rglob("*"))
+    return max(end - start, 0.0)
 
 
 def bench_of(folder, top):
-    """Configuration, group and bench of a run folder, as the path below the top gives them."""
     parts = folder.relative_to(top).parts
-    return "/".join(parts[:-1]) if len(parts) > 1 else parts[0]
+    name = "/".join(parts[:-1]) if len(parts) > 1 else parts[0]
+    return name.replace("/run/spec/", ": ").replace("/spec/", "/")
 
 
 def main(argv):

@@ -11,8 +11,7 @@ the reference decoupling are schematics with junction areas. The controller is s
 to sky130_fd_sc_hd.
 
 Every figure names the run that made it. "CI run" is ``.ci/run`` on a clean clone of commit
-9ced897 on 2026-12-23, whose ``signoff run signoff/column.toml`` ended SIGNOFF PASS and
-whose ``signoff run signoff/coop.toml`` ended SIGNOFF OPEN with every failure on the pending list.
+9c74d8e on 2026-12-23, whose ``signoff run`` ended SIGNOFF PASS on both configurations.
 
 Pins
 ----
@@ -221,8 +220,8 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - CI run
    * - Lowest storage node over the pattern (node_low)
      - at least -0.3 V
-     - -0.170 V (ff_hot)
-     - 130 mV
+     - -0.167 V (ff_hot)
+     - 133 mV
      - drawn
      - CI run
    * - SAE pulses against reads (one_sae_per_read, one_sae_per_read_power)
@@ -293,20 +292,20 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - CI run
    * - Retention power, tt, refresh every 5 us
      - at most 50 uW
-     - 33.7 uW
+     - 33.8 uW
      - 16 uW
      - drawn
      - CI run
    * - Bit-failure probability, ff_hot 1.4 V, 5 us refresh, worse of 2 samples
      - at most 1e-6
-     - 3.5e-59
-     - 52 decades
+     - 1.2e-57
+     - 51 decades
      - model
      - CI run
    * - Model median against transistors, tt, worse of 2 samples
      - at most 25%
-     - 4.8%
-     - 20 points
+     - 14.5%
+     - 10 points
      - model and drawn
      - CI run
    * - Controller bench failures (logic_bench)
@@ -375,8 +374,8 @@ The model (``doc/model.rst``) is fitted to 128 cells of eight drawn columns simu
 deck at its corner, each timed at its own decision level in both states, and takes the
 spread of the offset from the sixteen amplifiers of the offset bench. The figures below
 come from ``signoff sim signoff/coop.toml model --corner ff_hot --at vdd=1.4 --samples 2``
-and ``signoff sim signoff/coop.toml model_check --corner tt --samples 2`` on commit 7539f37,
-not from the CI run above.
+and ``signoff sim signoff/coop.toml model_check --corner tt --samples 2`` on commit 7539f37.
+The CI run above printed the same bit-failure probabilities, medians and errors.
 
 .. list-table::
    :header-rows: 1

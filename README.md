@@ -27,7 +27,7 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every analog figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 9ced897 on 2026-12-23, whose `signoff run signoff/column.toml` ended SIGNOFF PASS and whose `signoff run signoff/coop.toml` ended SIGNOFF OPEN with every failure on the pending list. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
+Every analog figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 9c74d8e on 2026-12-23, whose `signoff run` ended SIGNOFF PASS on both configurations. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
 
 | Row | Limit | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
@@ -41,22 +41,35 @@ Every analog figure below comes from ngspice. "Drawn" means that the column is t
 | Write time | at most 5 ns | 1.43 ns | ss_cold | drawn | CI run |
 | Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
 | Sense offset sigma | at most 15 mV | 8.60 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
-| Retention power | at most 50 uW | 33.7 uW | tt, refresh every 5 us | drawn | CI run |
-| Bit-failure probability | at most 1e-6 | 3.5e-59 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
-| Model against transistors, median | at most 25% | 4.8% | tt, 2 samples of 128 cells | model and drawn | CI run |
+| Retention power | at most 50 uW | 33.8 uW | tt, refresh every 5 us | drawn | CI run |
+| Bit-failure probability | at most 1e-6 | 1.2e-57 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
+| Model against transistors, median | at most 25% | 14.5% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
 | Controller bench failures | 0 | 0 | cocotb on the RTL, bursts to the rules' longest, resets between bursts | RTL | CI run |
 | Unknown outputs in and after reset | 0 | 0 | RTL and the flow's routed netlist | Icarus | CI run |
 | Worst slack, slow library corner | at least 0 ns | 0.338 ns | ss_n40C_1v40, 5% derate | routed controller | CI run |
 | Worst slack, fast library corner | at least 0 ns | 0.191 ns | ff_n40C_1v95, 5% derate | routed controller | CI run |
 | Routing, antenna, max slew, capacitance and fanout violations | 0 | 0 | both library corners | routed controller | CI run |
 
-The macro's own rows hold what the design review asked for: the storage nodes stay between -0.17 and 1.88 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.08 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -3.0 to +4.7 mV (column_mean_offset), all met in the CI run.
+The macro's own rows hold what the design review asked for: the storage nodes stay between -0.167 and 1.882 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.08 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -3.0 to +4.7 mV (column_mean_offset), all met in the CI run.
 
 The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold.
 
 Four faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench, 137 failures), and the WWLB pull-up's gate on the wrong net, the circuit fault that moves the model. Under the last one every cell runs away before its first read, the model marks all 128 cells failed and gives a bit-failure probability of 1, so bit_failure catches it.
 
-CI took 1813 s on 8 cores and 213.2 CPU minutes, over its budget of 200 CPU minutes (listed as `ci_time` in `signoff/pending`). The pattern takes about 87 minutes of it, the retention rows 77, the model check 25, the model 10 and the planted faults 8.
+CI took 1444 s on 8 cores and 163.7 CPU minutes (user 9654 s, system 167 s), within its budget of 175 CPU minutes, which leaves room for later modes under the 200 that let it land on a 2-core machine. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). The table comes from the script of the next commit run on that CI run's folders, because the version in the CI run measured each run from the moment signoff laid out its folder and summed to 219 minutes:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| retention (rows retention_worst, retention_worst_stretch, retention_median) | 81 | 56.9 |
+| pattern (five corners, at their own supply and at 1.3 V) | 10 | 56.7 |
+| model_check | 2 | 14.9 |
+| model | 2 | 7.8 |
+| retention_power | 1 | 7.4 |
+| sense_offset | 40 | 6.5 |
+| logic | 1 | 3.1 |
+| flow | 1 | 2.7 |
+| planted faults (logic 2.7, model 1.7, write_time 0.3, the column's two under 0.1) | 6 | 4.8 |
+| column_offset, read_access, write_time, bitline_char, column_write | 15 | 1.6 |
 
 ## Ports
 
@@ -123,3 +136,4 @@ Benches that reach the array through `core` probe the drawn column's flat net na
 | `tests/` | tests of the measurement, model, logic-bench and figure code, the plain controller testbench (`tests/rtl`), planted faults (`tests/faults`) |
 | `doc/` | the datasheet, the model, the design review, notes on design failures met on the way, and the datasheet's figures with their generator (`doc/figures/plot.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `.ci/` | the CI script and the report of each bench's minutes that it prints |
