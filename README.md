@@ -56,7 +56,7 @@ The retention figure is the worse of two states for every cell, each timed to th
 
 Four faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench, 137 failures), and the WWLB pull-up's gate on the wrong net, the circuit fault that moves the model. Under the last one every cell runs away before its first read, the model marks all 128 cells failed and gives a bit-failure probability of 1, so bit_failure catches it.
 
-CI took 1444 s on 8 cores and 163.7 CPU minutes (user 9654 s, system 167 s), within its budget of 175 CPU minutes, which leaves room for later modes under the 200 that let it land on a 2-core machine. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). The table comes from the script of the next commit run on that CI run's folders, because the version in the CI run measured each run from the moment signoff laid out its folder and summed to 219 minutes:
+CI took 1444 s on 8 cores and 163.7 CPU minutes (user 9654 s, system 167 s), within its budget of 175 CPU minutes, which leaves room for later modes under the 200 that let it land on a 2-core machine. A second `.ci/run` on a clean clone of 87d0919 (the same circuits and benches, with the bench-minute script of the table) was also green, SIGNOFF PASS on both configurations, in 1588 s and 173.5 CPU minutes (user 10220 s, system 193 s), with the pattern at 62.3 and retention at 57.9 minutes: the same work costs up to 10 CPU minutes more from one run to the next, so the margin under 175 is small. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). The table comes from the script of the next commit run on that CI run's folders, because the version in the CI run measured each run from the moment signoff laid out its folder and summed to 219 minutes:
 
 | Bench | Runs | Minutes |
 |---|---|---|
