@@ -14,32 +14,29 @@ fail() {
 }
 
 orfs_variable() {
-  make -s -C "$1" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" \
-    WORK_HOME="$1" "print-$2" | sed -n "s/^$2: //p"
+  make -s -C "$out" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" \
+    WORK_HOME="$out" "print-$1" | sed -n "s/^$1: //p"
 }
 
 orfs() {
-  local work=$1 target=$2 log=$1/$3.log
-  make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" \
-    WORK_HOME="$work" "$target" >"$log" 2>&1 ||
+  local target=$1 log=$out/$2.log
+  make -C "$out" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" \
+    WORK_HOME="$out" "$target" >"$log" 2>&1 ||
     { tail -40 "$log" >&2; fail "make $target failed, see $log"; }
 }
 
 # Every flow run starts from an empty tree in its own folder, so make never
 # reuses a stale step and no run sees another's results.
-fresh() {
-  mkdir -p "$1"
-  rm -rf "$1/logs" "$1/objects" "$1/reports" "$1/results" "$1/timing"
-}
+mkdir -p "$out"
+rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/timing"
 
-design=results/sky130hd/coop_ctrl/base
-results=$out/$design
+results=$out/results/sky130hd/coop_ctrl/base
 logs=$out/logs/sky130hd/coop_ctrl/base
 reports=$out/reports/sky130hd/coop_ctrl/base
-fresh "$out"
+
 case $mode in
   synth)
-    orfs "$out" synth synth
+    orfs synth synth
     test -s "$results/1_2_yosys.v" || fail "no netlist"
     echo "$results/1_2_yosys.v"
     exit 0
@@ -48,8 +45,8 @@ case $mode in
     # The netlist comes from the detailed route's database, 5_2_route.odb. Fill
     # cells and the final step add only cells that write_verilog leaves out,
     # so it is the logic of 6_final.v.
-    orfs "$out" "$results/5_2_route.odb" netlist
-    lib=$(orfs_variable "$out" SLOW_LIB_FILES)
+    orfs "$results/5_2_route.odb" netlist
+    lib=$(orfs_variable SLOW_LIB_FILES)
     REPORTS_DIR=$reports NETLIST_LIB=$lib NETLIST_ODB=$results/5_2_route.odb \
       NETLIST_VERILOG=$results/5_2_route.v \
       openroad -no_init -no_splash -threads 1 -exit "$flow_dir/netlist.tcl" \
@@ -61,7 +58,7 @@ case $mode in
   route)
     # The final step's report gives 6_final.odb and 6_final.spef. The GDS merge
     # that the finish target adds feeds no figure, so it is left out.
-    orfs "$out" "$logs/6_report.log" finish
+    orfs "$logs/6_report.log" finish
     for file in 6_final.odb 6_final.spef 6_final.v; do
       test -s "$results/$file" || fail "no $file"
     done
@@ -73,7 +70,7 @@ esac
 # One library corner a session, so no corner's clock latency leaks into another.
 mkdir -p "$out/timing"
 for corner in slow fast; do
-  lib=$(orfs_variable "$out" "${corner^^}_LIB_FILES")
+  lib=$(orfs_variable "${corner^^}_LIB_FILES")
   test -f "$lib" || fail "no Liberty file for the $corner corner"
   log=$out/timing/$corner.log
   TIMING_LIB=$lib TIMING_ODB=$results/6_final.odb TIMING_SPEF=$results/6_final.spef \

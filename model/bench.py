@@ -123,29 +123,33 @@ def cell_retention(levels, zeros, ones):
     rows = []
     for column in range(COLUMNS):
         for row in range(ROWS):
-            if levels.failed[column, row]:
+            name = cell_name(column, row)
+            states = None if levels.failed[column, row] else held_states(name, level[column, row], zeros, ones)
+            if states is None:
                 rows.append(failed_cell(column, row))
                 continue
-            name = cell_name(column, row)
-            states = []
-            for state, raw, direction in ((0, zeros, "rising"), (1, ones, "falling")):
-                time, voltage = raw.vector("time"), raw.vector(name)
-                held_side = voltage[0] < level[column, row] if direction == "rising" else voltage[0] > level[column, row]
-                if not held_side:
-                    print(f"{name} starts its {state} hold past its level and fails")
-                    break
-                seconds, rate = crossing_and_slope(time, voltage, level[column, row], direction)
-                length = time[-1] - time[0]
-                states.append((state, length if seconds is None else seconds, seconds is None, rate))
-            else:
-                state, seconds, censored, rate = min(states, key=lambda item: (item[1], item[0]))
-                sensitivity = np.nan if censored else 1 / (slope[column, row] * seconds * rate)
-                rows.append({"column": column, "row": row, "level_v": level[column, row], "state": state,
-                             "retention_s": seconds, "censored": censored, "sensitivity_per_v": sensitivity,
-                             "zero_s": states[0][1], "one_s": states[1][1], "failed": False})
-                continue
-            rows.append(failed_cell(column, row))
+            state, seconds, censored, rate = min(states, key=lambda item: (item[1], item[0]))
+            sensitivity = np.nan if censored else 1 / (slope[column, row] * seconds * rate)
+            rows.append({"column": column, "row": row, "level_v": level[column, row], "state": state,
+                         "retention_s": seconds, "censored": censored, "sensitivity_per_v": sensitivity,
+                         "zero_s": states[0][1], "one_s": states[1][1], "failed": False})
     return rows
+
+
+def held_states(name, level, zeros, ones):
+    """A cell's time to its level and decay rate there in each state, the hold's length for
+    a cell that never reaches it, or None for a cell that starts a hold past its level."""
+    states = []
+    for state, raw, direction in ((0, zeros, "rising"), (1, ones, "falling")):
+        time, voltage = raw.vector("time"), raw.vector(name)
+        held_side = voltage[0] < level if direction == "rising" else voltage[0] > level
+        if not held_side:
+            print(f"{name} starts its {state} hold past its level and fails")
+            return None
+        seconds, rate = crossing_and_slope(time, voltage, level, direction)
+        length = time[-1] - time[0]
+        states.append((state, length if seconds is None else seconds, seconds is None, rate))
+    return states
 
 
 def fit_model(cells, offset):

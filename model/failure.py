@@ -90,6 +90,9 @@ class Model:
         if self.failed >= share:
             raise MeasurementError(f"{self.failed:.3g} of the cells failed outright, so no interval "
                                    f"gives a failure probability of {share}")
+        if self.retention is None:
+            raise MeasurementError(f"too few cells are left to fit, so no interval gives a failure "
+                                   f"probability of {share}")
 
         def excess(log_interval):
             return self.log_bit_failure(np.exp(log_interval))[0] - np.log(share)

@@ -180,7 +180,7 @@ def test_judge_drops_the_row_that_the_host_writes():
 def test_ages_count_a_reset_against_every_row():
     ages = Ages(0, 100)
     ages.stopping(50, 250)
-    ages.stopped(52)
+    ages.stopped(52, 250)
     ages.write(0, 100 + stop_cost(3, 250))
     assert ages.over == {}
     ages.write(1, 101 + stop_cost(3, 250))

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from reference import (Access, Ages, IDLE, Judge, Outputs, RESET_OUTPUTS, ROWS, ALL_ONES,
-                       CYCLE_NS, LONGEST_INTERVAL, RETENTION_CYCLES, age_bound,
+                       CYCLE_NS, LONGEST_INTERVAL, RETENTION_CYCLES, age_bound, catch_up,
                        effective_interval, longest_burst, stop_cost)
 from traffic import AlternatingBursts, DenseHost, LegalHost, random_word
 
@@ -99,8 +99,7 @@ class Bench:
 
     def restarted(self):
         """The walker starts again, and the stop counts against every row."""
-        self.ages.stop = (self.stopped_at, self.interval)
-        self.ages.stopped(self.cycle)
+        self.ages.stopped(self.cycle, self.interval)
         self.stopped_at = None
 
     def traffic(self, bound):
@@ -365,7 +364,7 @@ async def reset_between_bursts(dut):
         await bench.wait_for(host.rules.round_done, host)
         host.start_burst(burst, (True, True))
         run = {"in the burst": burst // 2, "before the catch-up": burst,
-               "after the catch-up": burst + 2 * 31 + 4}[when]
+               "after the catch-up": burst + catch_up(burst, interval)}[when]
         await bench.run(host, run)
 
         await bench.assert_reset(rng.uniform(1.0, 18.0))

@@ -41,11 +41,16 @@ def steady_wait(interval):
     return ceil_div(effective_interval(interval), ROWS)
 
 
+def idle_after(requests):
+    """Idle cycles that the rules ask for after a burst in which requests fell due."""
+    return 2 * min(MOST_OWED, requests) + 4
+
+
 def catch_up(burst, interval):
-    """Idle cycles that the rules ask for after a burst."""
+    """Idle cycles that the rules ask for after a burst, at the most requests it can hold."""
     if burst == 0:
         return 0
-    return 2 * min(MOST_OWED, requests_in(burst, interval)) + 4
+    return idle_after(requests_in(burst, interval))
 
 
 def age_bound(interval, longest_burst):
@@ -262,8 +267,9 @@ class Ages:
     def stopping(self, cycle, interval):
         self.stop = (cycle, interval)
 
-    def stopped(self, cycle):
-        start, interval = self.stop
+    def stopped(self, cycle, interval):
+        """The walker restarts, with the interval that it runs from here on."""
+        start, _ = self.stop
         self.stop = None
         self.stops += 1
         cost = stop_cost(cycle - start + 1, interval)

@@ -1,6 +1,6 @@
 """Host traffic for the controller's bench."""
 
-from reference import (Access, IDLE, MOST_OWED, ROWS, ALL_ONES, ceil_div, effective_interval,
+from reference import (Access, IDLE, ROWS, ALL_ONES, ceil_div, effective_interval, idle_after,
                        longest_burst as rules_longest_burst)
 
 
@@ -131,7 +131,7 @@ class LegalHost:
             rules.record(access, refresh_enable)
             if self.burst == 0:
                 due = rules.since_start - self.requests_before_burst
-                self.drain = 2 * min(MOST_OWED, due) + 4
+                self.drain = idle_after(due)
             return access
 
         if self.drain > 0:
