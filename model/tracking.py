@@ -1,0 +1,13 @@
+"""Timing of the retention tracking mode, shared by the controller's bench, the retention measurement and the model."""
+
+CLOCK_PERIOD = 20e-9
+
+# check period P and the standby multiple, in cycles
+CHECK_PERIOD = 250
+STANDBY_MULTIPLE = 16
+
+# longest host burst B and the trip's sweep S, in cycles
+BURST = 500
+SWEEP = 40
+
+SAFETY = 1.5
