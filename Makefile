@@ -6,7 +6,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 VVP := vvp -n
 
 CONTROLLER := rtl/coop_ctrl.sv
-COSIM_IMAGES := build/cosim/pattern.vvp build/cosim/power.vvp build/cosim/ctrl_smoke.vvp
+COSIM_IMAGES := build/cosim/pattern.vvp build/cosim/power.vvp build/cosim/ctrl_smoke.vvp build/cosim/tracking.vvp
 
 .PHONY: all cosim deps rtl-test test pattern clean
 
@@ -21,6 +21,10 @@ build/cosim/pattern.vvp: benches/pattern_host.sv $(CONTROLLER)
 build/cosim/power.vvp: benches/power_host.sv $(CONTROLLER)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s power_host -o $@ $^ $(KIT_MODELS)
+
+build/cosim/tracking.vvp: benches/tracking_host.sv $(CONTROLLER)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s tracking_host -o $@ $^ $(KIT_MODELS)
 
 build/cosim/ctrl_smoke.vvp: benches/ctrl_smoke_host.sv $(CONTROLLER)
 	@mkdir -p $(@D)

@@ -29,6 +29,8 @@ rtie_wsel12 wsel_in12 0 100k
 rtie_wsel13 wsel_in13 0 100k
 rtie_wsel14 wsel_in14 0 100k
 rtie_wsel15 wsel_in15 0 100k
+rtie_wsel16 wsel_in16 0 100k
+rtie_wsel17 wsel_in17 0 100k
 rtie_rsel0 rsel_in0 0 100k
 rtie_rsel1 rsel_in1 0 100k
 rtie_rsel2 rsel_in2 0 100k
@@ -45,6 +47,8 @@ rtie_rsel12 rsel_in12 0 100k
 rtie_rsel13 rsel_in13 0 100k
 rtie_rsel14 rsel_in14 0 100k
 rtie_rsel15 rsel_in15 0 100k
+rtie_rsel16 rsel_in16 0 100k
+rtie_rsel17 rsel_in17 0 100k
 rtie_data0 data_in0 vccd 100k
 rtie_data1 data_in1 vccd 100k
 rtie_data2 data_in2 vccd 100k
@@ -80,6 +84,8 @@ xbwsel12 wsel_in12 0 0 vccd vccd wsel12 sky130_fd_sc_hd__buf_2
 xbwsel13 wsel_in13 0 0 vccd vccd wsel13 sky130_fd_sc_hd__buf_2
 xbwsel14 wsel_in14 0 0 vccd vccd wsel14 sky130_fd_sc_hd__buf_2
 xbwsel15 wsel_in15 0 0 vccd vccd wsel15 sky130_fd_sc_hd__buf_2
+xbwsel16 wsel_in16 0 0 vccd vccd wsel16 sky130_fd_sc_hd__buf_2
+xbwsel17 wsel_in17 0 0 vccd vccd wsel17 sky130_fd_sc_hd__buf_2
 xbrsel0 rsel_in0 0 0 vccd vccd rsel0 sky130_fd_sc_hd__buf_2
 xbrsel1 rsel_in1 0 0 vccd vccd rsel1 sky130_fd_sc_hd__buf_2
 xbrsel2 rsel_in2 0 0 vccd vccd rsel2 sky130_fd_sc_hd__buf_2
@@ -96,6 +102,8 @@ xbrsel12 rsel_in12 0 0 vccd vccd rsel12 sky130_fd_sc_hd__buf_2
 xbrsel13 rsel_in13 0 0 vccd vccd rsel13 sky130_fd_sc_hd__buf_2
 xbrsel14 rsel_in14 0 0 vccd vccd rsel14 sky130_fd_sc_hd__buf_2
 xbrsel15 rsel_in15 0 0 vccd vccd rsel15 sky130_fd_sc_hd__buf_2
+xbrsel16 rsel_in16 0 0 vccd vccd rsel16 sky130_fd_sc_hd__buf_2
+xbrsel17 rsel_in17 0 0 vccd vccd rsel17 sky130_fd_sc_hd__buf_2
 xbdata0 data_in0 0 0 vccd vccd data0 sky130_fd_sc_hd__buf_2
 xbdata1 data_in1 0 0 vccd vccd data1 sky130_fd_sc_hd__buf_2
 xbdata2 data_in2 0 0 vccd vccd data2 sky130_fd_sc_hd__buf_2
@@ -113,7 +121,7 @@ xbdata13 data_in13 0 0 vccd vccd data13 sky130_fd_sc_hd__buf_2
 xbdata14 data_in14 0 0 vccd vccd data14 sky130_fd_sc_hd__buf_2
 xbdata15 data_in15 0 0 vccd vccd data15 sky130_fd_sc_hd__buf_2
 
-xcore wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 read_go vref out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd 0 core
+xcore wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 wsel16 wsel17 rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 rsel16 rsel17 data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 read_go vref out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 vdd 0 core
 
 * Each output drives a flop input of the controller, about 2 fF.
 cout0 out0 0 2f

@@ -11,3 +11,7 @@ BURST = 500
 SWEEP = 40
 
 SAFETY = 1.5
+
+# The static refresh interval that holds every cell at the worst crossing (sf,
+# 70 C, 1.4 V, worst of 40 samples), against which the mode's power is set.
+STATIC_SAFE_INTERVAL = 139.6e-6

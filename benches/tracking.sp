@@ -1,0 +1,68 @@
+* Body of the tracking bench (measure.tracking): the whole macro in tracking mode, its trips, the sweep and the energies of standby
+
+
+vclk clk_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk clk_source clk 1k
+cclk clk 0 5f
+
+* The bench's own switch pulls every M1 node to ground and every M0 node to
+* vdd through 10 kOhm from pull_start to pull_end, well past their levels.
+* The host's PullStart and PullEnd must match these times.
+.param pull_start=1500n pull_end=1520n
+vpull pull 0 pwl(0 0 {pull_start} 0 {pull_start+0.1n} {vdd} {pull_end} {vdd} {pull_end+0.1n} 0)
+.model pull_switch sw vt={vdd/2} vh=0 ron=10k roff=1e16
+spull_one0 xcore.xarray.xmonitor0.sn16 0 pull 0 pull_switch
+spull_zero0 xcore.xarray.xmonitor0.sn17 vdd pull 0 pull_switch
+spull_one1 xcore.xarray.xmonitor1.sn16 0 pull 0 pull_switch
+spull_zero1 xcore.xarray.xmonitor1.sn17 vdd pull 0 pull_switch
+spull_one2 xcore.xarray.xmonitor2.sn16 0 pull 0 pull_switch
+spull_zero2 xcore.xarray.xmonitor2.sn17 vdd pull 0 pull_switch
+spull_one3 xcore.xarray.xmonitor3.sn16 0 pull 0 pull_switch
+spull_zero3 xcore.xarray.xmonitor3.sn17 vdd pull 0 pull_switch
+spull_one4 xcore.xarray.xmonitor4.sn16 0 pull 0 pull_switch
+spull_zero4 xcore.xarray.xmonitor4.sn17 vdd pull 0 pull_switch
+spull_one5 xcore.xarray.xmonitor5.sn16 0 pull 0 pull_switch
+spull_zero5 xcore.xarray.xmonitor5.sn17 vdd pull 0 pull_switch
+spull_one6 xcore.xarray.xmonitor6.sn16 0 pull 0 pull_switch
+spull_zero6 xcore.xarray.xmonitor6.sn17 vdd pull 0 pull_switch
+spull_one7 xcore.xarray.xmonitor7.sn16 0 pull 0 pull_switch
+spull_zero7 xcore.xarray.xmonitor7.sn17 vdd pull 0 pull_switch
+spull_one8 xcore.xarray.xmonitor8.sn16 0 pull 0 pull_switch
+spull_zero8 xcore.xarray.xmonitor8.sn17 vdd pull 0 pull_switch
+spull_one9 xcore.xarray.xmonitor9.sn16 0 pull 0 pull_switch
+spull_zero9 xcore.xarray.xmonitor9.sn17 vdd pull 0 pull_switch
+spull_one10 xcore.xarray.xmonitor10.sn16 0 pull 0 pull_switch
+spull_zero10 xcore.xarray.xmonitor10.sn17 vdd pull 0 pull_switch
+spull_one11 xcore.xarray.xmonitor11.sn16 0 pull 0 pull_switch
+spull_zero11 xcore.xarray.xmonitor11.sn17 vdd pull 0 pull_switch
+spull_one12 xcore.xarray.xmonitor12.sn16 0 pull 0 pull_switch
+spull_zero12 xcore.xarray.xmonitor12.sn17 vdd pull 0 pull_switch
+spull_one13 xcore.xarray.xmonitor13.sn16 0 pull 0 pull_switch
+spull_zero13 xcore.xarray.xmonitor13.sn17 vdd pull 0 pull_switch
+spull_one14 xcore.xarray.xmonitor14.sn16 0 pull 0 pull_switch
+spull_zero14 xcore.xarray.xmonitor14.sn17 vdd pull 0 pull_switch
+spull_one15 xcore.xarray.xmonitor15.sn16 0 pull 0 pull_switch
+spull_zero15 xcore.xarray.xmonitor15.sn17 vdd pull 0 pull_switch
+
+.save v(vdd) i(vdd) v(clk) v(read_go) v(xcore.sae) v(xcore.rwl0) v(xcore.rwl16) v(xcore.rwl17) v(xcore.wwl15) v(xcore.wwl16) v(xcore.wwl17)
+.save v(xcore.xarray.xmonitor0.sn16) v(xcore.xarray.xmonitor0.sn17)
+.save v(xcore.xarray.xmonitor1.sn16) v(xcore.xarray.xmonitor1.sn17)
+.save v(xcore.xarray.xmonitor2.sn16) v(xcore.xarray.xmonitor2.sn17)
+.save v(xcore.xarray.xmonitor3.sn16) v(xcore.xarray.xmonitor3.sn17)
+.save v(xcore.xarray.xmonitor4.sn16) v(xcore.xarray.xmonitor4.sn17)
+.save v(xcore.xarray.xmonitor5.sn16) v(xcore.xarray.xmonitor5.sn17)
+.save v(xcore.xarray.xmonitor6.sn16) v(xcore.xarray.xmonitor6.sn17)
+.save v(xcore.xarray.xmonitor7.sn16) v(xcore.xarray.xmonitor7.sn17)
+.save v(xcore.xarray.xmonitor8.sn16) v(xcore.xarray.xmonitor8.sn17)
+.save v(xcore.xarray.xmonitor9.sn16) v(xcore.xarray.xmonitor9.sn17)
+.save v(xcore.xarray.xmonitor10.sn16) v(xcore.xarray.xmonitor10.sn17)
+.save v(xcore.xarray.xmonitor11.sn16) v(xcore.xarray.xmonitor11.sn17)
+.save v(xcore.xarray.xmonitor12.sn16) v(xcore.xarray.xmonitor12.sn17)
+.save v(xcore.xarray.xmonitor13.sn16) v(xcore.xarray.xmonitor13.sn17)
+.save v(xcore.xarray.xmonitor14.sn16) v(xcore.xarray.xmonitor14.sn17)
+.save v(xcore.xarray.xmonitor15.sn16) v(xcore.xarray.xmonitor15.sn17)
+
+* Bypass and trtol 2 as in the power bench.
+.options bypass=1
+.param run_end=4u
+.tran 0.2n {run_end} 0 5n
