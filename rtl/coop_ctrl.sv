@@ -7,8 +7,16 @@
 // port, yielding to the host on either port and queueing its requests meanwhile.
 // Its own requests leave falling-edge registers, so no gate enable moves near a
 // rising edge, even in a zero-delay simulation.
+//
+// With refresh_track and refresh_enable high the walker stops and the controller
+// checks the monitor rows (16 holds ones, 17 zeros) every check period instead,
+// or every StandbyMultiple periods with no WBL low since the last check, when only
+// row 17 can decay. A wrong bit trips a rewrite of both monitor rows and then a
+// sweep of the 16 rows through the walker's read and write back path.
 
-module coop_ctrl (
+module coop_ctrl #(
+  parameter int StandbyMultiple = 16
+) (
   input  logic        clk,
   input  logic        reset_n,
   input  logic        write_enable,
@@ -17,33 +25,58 @@ module coop_ctrl (
   input  logic        read_enable,
   input  logic [3:0]  read_address,
   input  logic        refresh_enable,
+  input  logic        refresh_track,
   input  logic [15:0] refresh_interval,
   input  logic [15:0] sense_data,
   output logic [15:0] read_data,
   output logic        busy,
-  output logic [15:0] write_row,
-  output logic [15:0] read_row,
+  output logic [17:0] write_row,
+  output logic [17:0] read_row,
   output logic        read_go,
   output logic [15:0] wbl_data
 );
 
   localparam logic [16:0] ShortestInterval = 17'd32;
   localparam logic [16:0] RowsPerCycle = 17'd16;
+  localparam logic [3:0]  LastPeriod = 4'(StandbyMultiple - 1);
+
+  // Rows 16 and 17 are the monitor rows, told apart by the lowest bit.
+  localparam logic [4:0]  MonitorRows = 5'b10000;
+
+  if (StandbyMultiple < 1 || StandbyMultiple > 16)
+    $error("StandbyMultiple must be 1 to 16");
 
   // walker state, rising edge
   logic [16:0] phase;
   logic [4:0]  owed;
   logic [3:0]  pointer;
-  logic [3:0]  refresh_row;
+  logic [4:0]  refresh_row;
   logic        sensing;
   logic        waiting;
   logic [15:0] held_word;
 
   // requests for the next cycle, falling edge
   logic       fetch_request;
-  logic [3:0] fetch_row;
+  logic [4:0] fetch_row;
   logic       restore_request;
-  logic [3:0] restore_row;
+  logic [4:0] restore_row;
+
+  // tracking state, rising edge
+  logic       tracking;
+  logic       tracking_before;
+  logic       checking;
+  logic       tripped;
+  logic [1:0] rewrite_owed;
+  logic [1:0] check_owed;
+  logic [3:0] periods;
+  logic       low_seen;
+  logic       wrong_word;
+  logic       low_now;
+  logic       check_due;
+  logic       trip;
+  logic       tripped_next;
+  logic [1:0] checked;
+  logic [1:0] rewritten;
 
   // host read pipeline
   logic host_reading;
@@ -53,16 +86,17 @@ module coop_ctrl (
   logic        restore_go;
   logic        fetch_go;
   logic        fetch_overwritten;
-  logic [15:0] write_select;
-  logic [15:0] read_select;
+  logic [17:0] write_select;
+  logic [17:0] read_select;
   logic        go_select;
 
   always_comb begin
+    tracking = refresh_enable && refresh_track;
     restore_go = restore_request && !write_enable;
     fetch_go = fetch_request && !read_enable && !(restore_request && write_enable);
-    fetch_overwritten = write_enable && write_address == fetch_row;
+    fetch_overwritten = write_enable && {1'b0, write_address} == fetch_row;
 
-    for (int row = 0; row < 16; row++) begin
+    for (int row = 0; row < 18; row++) begin
       write_select[row] = reset_n && ((write_enable && write_address == row)
                                       || (restore_go && restore_row == row));
       read_select[row] = reset_n && ((read_enable && read_address == row)
@@ -72,7 +106,7 @@ module coop_ctrl (
   end
 
   // clock gates
-  for (genvar row = 0; row < 16; row++) begin : gates
+  for (genvar row = 0; row < 18; row++) begin : gates
     sky130_fd_sc_hd__dlclkp_1 write_gate (.CLK(clk), .GATE(write_select[row]), .GCLK(write_row[row]));
     sky130_fd_sc_hd__dlclkp_1 read_gate (.CLK(clk), .GATE(read_select[row]), .GCLK(read_row[row]));
   end
@@ -84,10 +118,11 @@ module coop_ctrl (
   logic [16:0] next_phase;
   logic        due;
 
+  // In tracking mode the phase counts cycles of the check period.
   always_comb begin
     effective_interval = refresh_interval < ShortestInterval ? ShortestInterval
                                                              : {1'b0, refresh_interval};
-    next_phase = phase + RowsPerCycle;
+    next_phase = phase + (tracking ? 17'd1 : RowsPerCycle);
     due = next_phase >= effective_interval;
   end
 
@@ -97,9 +132,11 @@ module coop_ctrl (
       owed <= '0;
       pointer <= '0;
     end else begin
-      if (!refresh_enable) begin
+      if (!refresh_enable || tracking != tracking_before) begin
         phase <= '0;
         owed <= '0;
+      end else if (tracking) begin
+        phase <= tripped_next ? '0 : due ? next_phase - effective_interval : next_phase;
       end else begin
         phase <= due ? next_phase - effective_interval : next_phase;
         if (due && !fetch_go && owed != '1)
@@ -108,8 +145,56 @@ module coop_ctrl (
           owed <= owed - 1'b1;
       end
 
-      if (fetch_go)
+      if (trip)
+        pointer <= '0;
+      else if (fetch_go && !fetch_row[4])
         pointer <= pointer + 1'b1;
+    end
+  end
+
+  // monitor checks
+  always_comb begin
+    wrong_word = refresh_row[0] ? sense_data != '0 : sense_data != '1;
+    low_now = low_seen || wbl_data != '1;
+    check_due = tracking && due && (low_now || periods == LastPeriod);
+    trip = tracking && (!tracking_before || (checking && wrong_word && !tripped));
+    tripped_next = tracking && (trip || (tripped && !(fetch_go && fetch_row == 5'd15)));
+    checked = fetch_go && fetch_row[4] ? (fetch_row[0] ? 2'b10 : 2'b01) : 2'b00;
+    rewritten = restore_go && restore_row[4] ? (restore_row[0] ? 2'b10 : 2'b01) : 2'b00;
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      tracking_before <= 1'b0;
+      checking <= 1'b0;
+      tripped <= 1'b0;
+      rewrite_owed <= '0;
+      check_owed <= '0;
+      periods <= '0;
+      low_seen <= 1'b0;
+    end else begin
+      tracking_before <= tracking;
+      checking <= fetch_go && fetch_row[4];
+      tripped <= tripped_next;
+
+      if (!tracking)
+        rewrite_owed <= '0;
+      else if (trip)
+        rewrite_owed <= 2'b11;
+      else
+        rewrite_owed <= rewrite_owed & ~rewritten;
+
+      if (!tracking || trip)
+        check_owed <= '0;
+      else
+        check_owed <= (check_owed & ~checked) | (check_due ? {1'b1, low_now} : 2'b00);
+
+      if (!tracking || tripped_next)
+        periods <= '0;
+      else if (due)
+        periods <= check_due ? '0 : periods + 1'b1;
+
+      low_seen <= tracking && (check_due ? 1'b0 : low_now);
     end
   end
 
@@ -124,11 +209,12 @@ module coop_ctrl (
     end else begin
       if (fetch_go)
         refresh_row <= fetch_row;
-      sensing <= fetch_go && !fetch_overwritten;
-      waiting <= restore_request && write_enable && write_address != restore_row;
+      sensing <= fetch_go && !fetch_row[4] && !fetch_overwritten;
+      waiting <= restore_request && !restore_row[4] && write_enable
+                 && write_address != restore_row[3:0];
       if (sensing)
         held_word <= sense_data;
-      busy <= fetch_go || restore_request;
+      busy <= fetch_go || restore_request || tripped_next;
     end
   end
 
@@ -140,10 +226,22 @@ module coop_ctrl (
       restore_request <= 1'b0;
       restore_row <= '0;
     end else begin
-      fetch_request <= refresh_enable && owed != '0;
-      fetch_row <= pointer;
-      restore_request <= sensing || waiting;
-      restore_row <= refresh_row;
+      // A trip's sweep starts once both monitor rows are rewritten.
+      if (tracking) begin
+        fetch_request <= tripped ? rewrite_owed == '0 : check_owed != '0;
+        fetch_row <= tripped ? {1'b0, pointer} : {MonitorRows[4:1], !check_owed[0]};
+      end else begin
+        fetch_request <= refresh_enable && owed != '0;
+        fetch_row <= {1'b0, pointer};
+      end
+
+      if (!sensing && !waiting && tracking && rewrite_owed != '0) begin
+        restore_request <= 1'b1;
+        restore_row <= {MonitorRows[4:1], !rewrite_owed[0]};
+      end else begin
+        restore_request <= sensing || waiting;
+        restore_row <= refresh_row;
+      end
     end
   end
 
@@ -155,6 +253,8 @@ module coop_ctrl (
       wbl_data <= '1;
     else if (write_enable)
       wbl_data <= write_data;
+    else if (restore_request && restore_row[4])
+      wbl_data <= {16{!restore_row[0]}};
     else if (restore_request)
       wbl_data <= sensing ? sense_data : held_word;
     else

@@ -15,6 +15,7 @@ module logic_harness;
   logic [25:0] host = '0;
   logic        reset_n = 1'b0;
   logic        refresh_enable = 1'b0;
+  logic        refresh_track = 1'b0;
   logic [15:0] refresh_interval = 16'd64;
 
   logic        write_enable;
@@ -25,17 +26,17 @@ module logic_harness;
   logic [15:0] sense_data;
   logic [15:0] read_data;
   logic        busy;
-  logic [15:0] write_row;
-  logic [15:0] read_row;
+  logic [17:0] write_row;
+  logic [17:0] read_row;
   logic        read_go;
   logic [15:0] wbl_data;
 
   assign {write_enable, write_address, write_data, read_enable, read_address} = host;
 
-  coop_ctrl dut (.*);
+  coop_ctrl #(.StandbyMultiple(`STANDBY_MULTIPLE)) dut (.*);
 
   // outputs, read in one access
-  logic [65:0] observed;
+  logic [69:0] observed;
   assign observed = {busy, read_go, write_row, read_row, wbl_data, read_data};
 
   // array
@@ -43,24 +44,54 @@ module logic_harness;
   // SenseTime after read_go rises and the latches hold it until the next
   // read. A read of no row, of two rows, or of a row that is written in the
   // same cycle returns an unknown word.
-  logic [15:0]  cells [16];
-  logic [255:0] array_words;
+  logic [15:0]  cells [18];
+  logic [287:0] array_words;
 
   initial begin
     sense_data = 16'h0000;
     for (int row = 0; row < 16; row++)
       cells[row] = 16'h5a5a ^ (16'h1111 * row);
+    cells[16] = 16'hffff;
+    cells[17] = 16'h0000;
   end
 
-  for (genvar row = 0; row < 16; row++) begin : array_rows
-    always @(negedge write_row[row])
+  // monitor decay
+  // The bench sets a column and two thresholds (0 never decays). Row 16 loses
+  // that column's 1 once the column's WBL has been low in one_threshold cycles
+  // since the row's last write, and row 17 gains a 1 there once zero_threshold
+  // cycles have passed since its last write. Both are counted 1 ns after each
+  // falling edge, after a write's gate has closed.
+  int decay_column = 0;
+  int one_threshold = 0;
+  int zero_threshold = 0;
+  int one_low_cycles = 0;
+  int zero_age = 0;
+
+  always @(negedge clk) begin
+    #1;
+    if (wbl_data[decay_column] === 1'b0)
+      one_low_cycles++;
+    zero_age++;
+    if (one_threshold > 0 && one_low_cycles >= one_threshold)
+      cells[16][decay_column] = 1'b0;
+    if (zero_threshold > 0 && zero_age >= zero_threshold)
+      cells[17][decay_column] = 1'b1;
+  end
+
+  for (genvar row = 0; row < 18; row++) begin : array_rows
+    always @(negedge write_row[row]) begin
       cells[row] = wbl_data;
+      if (row == 16)
+        one_low_cycles = 0;
+      if (row == 17)
+        zero_age = 0;
+    end
     assign array_words[16 * row +: 16] = cells[row];
   end
 
-  function automatic int row_of(input logic [15:0] select);
+  function automatic int row_of(input logic [17:0] select);
     row_of = -1;
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < 18; row++)
       if (select[row] === 1'b1)
         row_of = row;
   endfunction

@@ -1,10 +1,20 @@
 """What the datasheet promises of the controller, judged cycle by cycle, and the
 rules for the host with the age bound that they give."""
 
-from dataclasses import dataclass
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
 from typing import NamedTuple
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from model import tracking  # noqa: E402
+
 ROWS = 16
+MONITOR_ONE = 16
+MONITOR_ZERO = 17
+MONITOR_WORDS = {MONITOR_ONE: 0xFFFF, MONITOR_ZERO: 0x0000}
+ALL_ROWS = (1 << 18) - 1
 ALL_ONES = 0xFFFF
 CYCLE_NS = 20.0
 SHORTEST_INTERVAL = 32
@@ -101,10 +111,10 @@ class Outputs(NamedTuple):
 
     @classmethod
     def unpack(cls, value):
-        return cls(busy=(value >> 65) & 1,
-                   read_go=(value >> 64) & 1,
-                   write_row=(value >> 48) & 0xFFFF,
-                   read_row=(value >> 32) & 0xFFFF,
+        return cls(busy=(value >> 69) & 1,
+                   read_go=(value >> 68) & 1,
+                   write_row=(value >> 50) & ALL_ROWS,
+                   read_row=(value >> 32) & ALL_ROWS,
                    wbl_data=(value >> 16) & 0xFFFF,
                    read_data=value & 0xFFFF)
 
@@ -178,6 +188,9 @@ class Judge:
             refresh_read = single_row(outputs.read_row)
             if refresh_read is None:
                 faults.append(f"read_row {outputs.read_row:04x} selects several rows")
+            elif refresh_read >= ROWS:
+                faults.append(f"monitor row {refresh_read} read with tracking off")
+                refresh_read = None
             if not outputs.read_go:
                 faults.append(f"read_row {outputs.read_row:04x} without read_go")
         elif outputs.read_go:
@@ -303,3 +316,187 @@ class Ages:
 
     def unrefreshed_past(self, limit):
         return [(row, self.oldest[row]) for row in range(ROWS) if self.oldest[row] > limit]
+
+
+# retention tracking mode
+STANDBY_MULTIPLE = tracking.STANDBY_MULTIPLE
+
+# Cycles from the cycle in which a tripping check can first be read to the
+# sweep's last write back, with an idle host: the check read, the compare, the
+# two rewrites, and 16 reads with their write backs one cycle behind.
+SWEEP_CYCLES = 21
+
+
+def check_period(interval, traffic=True):
+    """Cycles between checks: P under traffic, the standby multiple of P otherwise."""
+    period = effective_interval(interval)
+    return period if traffic else STANDBY_MULTIPLE * period
+
+
+def track_bound(interval, threshold, burst, sweep=SWEEP_CYCLES, traffic=False):
+    """Longest time from one write of a row to the next in tracking mode, for a
+    monitor that trips threshold cycles after its rewrite, a host that uses a
+    port in at most burst cycles of any burst + sweep, and the sweep."""
+    return threshold + check_period(interval, traffic) + burst + sweep + SLACK
+
+
+def longest_track_burst(interval, threshold, traffic=False):
+    """Longest burst that keeps the tracking bound within the worst retention."""
+    return RETENTION_CYCLES - track_bound(interval, threshold, 0, traffic=traffic)
+
+
+class Controller:
+    """The controller cycle by cycle in both modes, as the datasheet gives its
+    timing: the walker, and in tracking mode the checks, trips, rewrites and
+    sweeps. Each step takes the host's access, the static pins and the word that
+    the array returned for the previous cycle's read, and gives the outputs of
+    the cycle and the events in it."""
+
+    def __init__(self, words, multiple=STANDBY_MULTIPLE):
+        self.words = list(words)
+        self.multiple = multiple
+        self.trips = []
+        self.checks = []
+        self.dues = []
+        self.clear()
+
+    def clear(self):
+        """Reset."""
+        self.phase = 0
+        self.owed = 0
+        self.pointer = 0
+        self.refresh_row = 0
+        self.sensing = False
+        self.waiting = False
+        self.tracking_before = False
+        self.checking = False
+        self.tripped = False
+        self.rewrite_owed = set()
+        self.check_owed = set()
+        self.periods = 0
+        self.low_seen = False
+        self.read_data = 0
+        self.read_in_flight = None
+
+    def requests(self, enable, tracking):
+        """What the falling edge before a cycle asks of it."""
+        if tracking:
+            fetch = not self.rewrite_owed if self.tripped else bool(self.check_owed)
+            if self.tripped:
+                fetch_row = self.pointer
+            else:
+                fetch_row = MONITOR_ONE if MONITOR_ONE in self.check_owed else MONITOR_ZERO
+        else:
+            fetch = enable and self.owed > 0
+            fetch_row = self.pointer
+        if not self.sensing and not self.waiting and tracking and self.rewrite_owed:
+            restore, restore_row = True, min(self.rewrite_owed)
+        else:
+            restore, restore_row = self.sensing or self.waiting, self.refresh_row
+        return fetch, fetch_row, restore, restore_row
+
+    def step(self, access, enable, track, interval, sensed, last_wbl, cycle):
+        """Expected outputs of one cycle (read_data as judged at its start)."""
+        tracking = enable and track
+        fetch, fetch_row, restore, restore_row = self.requests(enable, tracking)
+
+        # ports
+        restore_go = restore and not access.write
+        fetch_go = fetch and not access.read and not (restore and access.write)
+        fetch_overwritten = access.write and access.write_address == fetch_row
+        read_row = 0
+        if access.read:
+            read_row = 1 << access.read_address
+        elif fetch_go:
+            read_row = 1 << fetch_row
+        write_row = 0
+        if access.write:
+            write_row = 1 << access.write_address
+            wbl = access.write_data
+        elif restore_go:
+            write_row = 1 << restore_row
+            wbl = MONITOR_WORDS.get(restore_row, self.words[restore_row] if restore_row < ROWS
+                                    else ALL_ONES)
+        else:
+            wbl = ALL_ONES
+
+        # host read word
+        if self.read_in_flight is not None:
+            self.read_data = self.read_in_flight
+            self.read_in_flight = None
+        read_data = self.read_data
+
+        # rising edge
+        interval = effective_interval(interval)
+        next_phase = self.phase + (1 if tracking else ROWS)
+        due = next_phase >= interval
+        wrong = sensed != MONITOR_WORDS[MONITOR_ZERO if self.refresh_row & 1 else MONITOR_ONE]
+        low_now = self.low_seen or last_wbl != ALL_ONES
+        check_due = tracking and due and (low_now or self.periods == self.multiple - 1)
+        mode_on = tracking and not self.tracking_before
+        check_trip = tracking and self.checking and wrong and not self.tripped
+        trip = mode_on or check_trip
+        tripped_next = tracking and (trip or (self.tripped and not (fetch_go and fetch_row == 15)))
+
+        if not enable or tracking != self.tracking_before:
+            self.phase, self.owed = 0, 0
+        elif tracking:
+            self.phase = 0 if tripped_next else next_phase - interval if due else next_phase
+        else:
+            self.phase = next_phase - interval if due else next_phase
+            if due and not fetch_go and self.owed != 31:
+                self.owed += 1
+            elif fetch_go and not due:
+                self.owed -= 1
+        if trip:
+            self.pointer = 0
+        elif fetch_go and fetch_row < ROWS:
+            self.pointer = (self.pointer + 1) % ROWS
+
+        if trip:
+            self.trips.append((cycle, "check" if check_trip and not mode_on else "start"))
+        if fetch_go and fetch_row >= ROWS:
+            self.checks.append((cycle, fetch_row))
+        if check_due:
+            self.dues.append((cycle, low_now))
+
+        self.tracking_before = tracking
+        self.checking = fetch_go and fetch_row >= ROWS
+        self.tripped = tripped_next
+        if not tracking:
+            self.rewrite_owed = set()
+        elif trip:
+            self.rewrite_owed = {MONITOR_ONE, MONITOR_ZERO}
+        elif restore_go:
+            self.rewrite_owed.discard(restore_row)
+        if not tracking or trip:
+            self.check_owed = set()
+        else:
+            if fetch_go:
+                self.check_owed.discard(fetch_row)
+            if check_due:
+                self.check_owed |= {MONITOR_ONE, MONITOR_ZERO} if low_now else {MONITOR_ZERO}
+        if not tracking or tripped_next:
+            self.periods = 0
+        elif due:
+            self.periods = 0 if check_due else self.periods + 1
+        self.low_seen = tracking and not check_due and low_now
+
+        if fetch_go:
+            self.refresh_row = fetch_row
+        self.sensing = fetch_go and fetch_row < ROWS and not fetch_overwritten
+        self.waiting = (restore and restore_row < ROWS and access.write
+                        and access.write_address != restore_row)
+        busy = int(fetch_go or restore or tripped_next)
+
+        # host read, returned at the next rising edge
+        if access.read:
+            if access.write and access.write_address == access.read_address:
+                self.read_in_flight = access.write_data
+            else:
+                self.read_in_flight = self.words[access.read_address]
+        if access.write:
+            self.words[access.write_address] = access.write_data
+
+        return Outputs(busy=busy, read_go=int(bool(read_row)), write_row=write_row,
+                       read_row=read_row, wbl_data=wbl, read_data=read_data)

@@ -9,6 +9,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 
+from reference import STANDBY_MULTIPLE  # noqa: E402
 from results import (ResultError, bench_mismatches, cocotb_failures,  # noqa: E402
                      reset_counts, routed_netlist)
 
@@ -33,7 +34,8 @@ def cocotb_bench(out):
     runner = get_runner("icarus")
     runner.build(sources=[HERE / "harness.sv", CONTROLLER, *KIT_MODELS],
                  hdl_toplevel="logic_harness", build_dir=out / "cocotb_build",
-                 defines=DEFINES, build_args=["-g2012"], always=True,
+                 defines={**DEFINES, "STANDBY_MULTIPLE": STANDBY_MULTIPLE},
+                 build_args=["-g2012"], always=True,
                  log_file=out / "cocotb_build.log")
     # The runner hands its own sys.path to the simulator as PYTHONPATH, which is
     # how the bench finds its modules here.
