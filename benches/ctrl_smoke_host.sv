@@ -20,6 +20,14 @@ module ctrl_smoke_host (
   logic [15:0] read_data;
   logic        busy;
 
+  // The harness has no monitor rows yet, and with tracking off the controller
+  // never selects rows 16 and 17.
+  logic [17:0] controller_write_row;
+  logic [17:0] controller_read_row;
+
+  assign write_row = controller_write_row[15:0];
+  assign read_row = controller_read_row[15:0];
+
   coop_ctrl controller (
     .clk,
     .reset_n,
@@ -29,12 +37,13 @@ module ctrl_smoke_host (
     .read_enable,
     .read_address,
     .refresh_enable(1'b1),
+    .refresh_track(1'b0),
     .refresh_interval(16'd32),
     .sense_data,
     .read_data,
     .busy,
-    .write_row,
-    .read_row,
+    .write_row(controller_write_row),
+    .read_row(controller_read_row),
     .read_go,
     .wbl_data
   );

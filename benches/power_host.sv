@@ -14,6 +14,14 @@ module power_host (
   logic [15:0] read_data;
   logic        busy;
 
+  // The harness has no monitor rows yet, and with tracking off the controller
+  // never selects rows 16 and 17.
+  logic [17:0] controller_write_row;
+  logic [17:0] controller_read_row;
+
+  assign write_row = controller_write_row[15:0];
+  assign read_row = controller_read_row[15:0];
+
   coop_ctrl controller (
     .clk,
     .reset_n,
@@ -23,12 +31,13 @@ module power_host (
     .read_enable(1'b0),
     .read_address(4'd0),
     .refresh_enable(1'b1),
+    .refresh_track(1'b0),
     .refresh_interval(16'd250),
     .sense_data,
     .read_data,
     .busy,
-    .write_row,
-    .read_row,
+    .write_row(controller_write_row),
+    .read_row(controller_read_row),
     .read_go,
     .wbl_data
   );

@@ -18,7 +18,7 @@ set_timing_derate -late 1.05
 
 # drive and load
 set host_inputs [get_ports {reset_n write_enable write_address[*] write_data[*] read_enable read_address[*]}]
-set static_inputs [get_ports {refresh_enable refresh_interval[*]}]
+set static_inputs [get_ports {refresh_enable refresh_track refresh_interval[*]}]
 set sense_inputs [get_ports {sense_data[*]}]
 set host_outputs [get_ports {read_data[*] busy}]
 set array_outputs [get_ports {write_row[*] read_row[*] read_go wbl_data[*]}]

@@ -153,15 +153,13 @@ module coop_ctrl #(
   end
 
   // monitor checks
-  always_comb begin
-    wrong_word = refresh_row[0] ? sense_data != '0 : sense_data != '1;
-    low_now = low_seen || wbl_data != '1;
-    check_due = tracking && due && (low_now || periods == LastPeriod);
-    trip = tracking && (!tracking_before || (checking && wrong_word && !tripped));
-    tripped_next = tracking && (trip || (tripped && !(fetch_go && fetch_row == 5'd15)));
-    checked = fetch_go && fetch_row[4] ? (fetch_row[0] ? 2'b10 : 2'b01) : 2'b00;
-    rewritten = restore_go && restore_row[4] ? (restore_row[0] ? 2'b10 : 2'b01) : 2'b00;
-  end
+  assign wrong_word = refresh_row[0] ? sense_data != '0 : sense_data != '1;
+  assign low_now = low_seen || wbl_data != '1;
+  assign check_due = tracking && due && (low_now || periods == LastPeriod);
+  assign trip = tracking && (!tracking_before || (checking && wrong_word && !tripped));
+  assign tripped_next = tracking && (trip || (tripped && !(fetch_go && fetch_row == 5'd15)));
+  assign checked = fetch_go && fetch_row[4] ? (fetch_row[0] ? 2'b10 : 2'b01) : 2'b00;
+  assign rewritten = restore_go && restore_row[4] ? (restore_row[0] ? 2'b10 : 2'b01) : 2'b00;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin

@@ -13,32 +13,38 @@ module reset_tb;
   logic        read_enable = 1'b0;
   logic [3:0]  read_address = '0;
   logic        refresh_enable = 1'b1;
+  logic        refresh_track = 1'b0;
   logic [15:0] refresh_interval = 16'd32;
   logic [15:0] sense_data = 16'h0000;
   logic [15:0] read_data;
   logic        busy;
-  logic [15:0] write_row;
-  logic [15:0] read_row;
+  logic [17:0] write_row;
+  logic [17:0] read_row;
   logic        read_go;
   logic [15:0] wbl_data;
 
   coop_ctrl dut (.*);
 
-  // array
-  logic [15:0] cells [16];
-  logic [15:0] words [16];
+  // array, with the monitor rows at their levels
+  logic [15:0] cells [18];
+  logic [15:0] words [18];
 
   function automatic logic [15:0] first_word(input int row);
     first_word = 16'h5a5a ^ (16'h1111 * row);
   endfunction
 
-  initial
+  initial begin
     for (int row = 0; row < 16; row++) begin
       cells[row] = first_word(row);
       words[row] = first_word(row);
     end
+    for (int row = 16; row < 18; row++) begin
+      cells[row] = row == 16 ? 16'hffff : 16'h0000;
+      words[row] = cells[row];
+    end
+  end
 
-  for (genvar row = 0; row < 16; row++) begin : array_rows
+  for (genvar row = 0; row < 18; row++) begin : array_rows
     always @(negedge write_row[row])
       cells[row] = wbl_data;
   end
@@ -46,8 +52,8 @@ module reset_tb;
   always @(posedge read_go) begin
     #5;
     sense_data = 'x;
-    for (int row = 0; row < 16; row++)
-      if (read_row === 16'b1 << row && write_row[row] === 1'b0)
+    for (int row = 0; row < 18; row++)
+      if (read_row === 18'b1 << row && write_row[row] === 1'b0)
         sense_data = cells[row];
   end
 
@@ -61,18 +67,18 @@ module reset_tb;
   int samples = 0;
   bit sampling = 1'b0;
 
-  function automatic int unknown_in(input logic [15:0] value);
+  function automatic int unknown_in(input logic [17:0] value);
     unknown_in = 0;
-    for (int bit_index = 0; bit_index < 16; bit_index++)
+    for (int bit_index = 0; bit_index < 18; bit_index++)
       if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1)
         unknown_in++;
   endfunction
 
-  function automatic bit one_row_or_none(input logic [15:0] select);
+  function automatic bit one_row_or_none(input logic [17:0] select);
     one_row_or_none = select == 0 || $countones(select) == 1;
   endfunction
 
-  task automatic judge(input int index, input logic [15:0] value, input bit right);
+  task automatic judge(input int index, input logic [17:0] value, input bit right);
     int count;
     count = unknown_in(value);
     unknown_bits[index] += count;
@@ -86,8 +92,8 @@ module reset_tb;
   // state that the sample needs
   bit          asserted_in_high_half = 1'b0;
   bit          edge_since_assert = 1'b1;
-  logic [15:0] held_write_row;
-  logic [15:0] held_read_row;
+  logic [17:0] held_write_row;
+  logic [17:0] held_read_row;
   logic        held_read_go;
   logic [15:0] held_wbl;
 
@@ -155,9 +161,9 @@ module reset_tb;
     end else begin
       judge(1, read_go, read_go === (read_row != 0));
       judge(2, write_row, one_row_or_none(write_row)
-                          && (!write_at[0] || write_row === 16'b1 << write_to_at[0]));
+                          && (!write_at[0] || write_row === 18'b1 << write_to_at[0]));
       judge(3, read_row, one_row_or_none(read_row)
-                         && (!read_at[0] || read_row === 16'b1 << read_from_at[0]));
+                         && (!read_at[0] || read_row === 18'b1 << read_from_at[0]));
       judge(4, wbl_data, write_row != 0 || wbl_data === '1);
     end
 
@@ -273,12 +279,29 @@ module reset_tb;
     traffic(20);
     refresh_enable = 1'b1;
     traffic(80);
+
+    // tracking mode, reset in its checks, rewrites and sweeps
+    refresh_track = 1'b1;
+    traffic(60);
+    for (int pass = 0; pass < 8; pass++) begin
+      traffic(3 + 7 * pass);
+      pulse_reset(offsets[pass], 1 + pass % 2);
+      traffic(30);
+    end
+    refresh_track = 1'b0;
+    traffic(30);
+    refresh_track = 1'b1;
+    traffic(40);
+    refresh_enable = 1'b0;
+    traffic(10);
+    refresh_enable = 1'b1;
+    traffic(80);
     @(posedge clk);
     #12;
 
     // words kept through the resets
     mismatched_rows = 0;
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < 18; row++)
       if (cells[row] !== words[row]) begin
         mismatched_rows++;
         $display("reset_tb: row %0d holds %h, expected %h", row, cells[row], words[row]);

@@ -11,12 +11,13 @@ module tb_coop_ctrl;
   logic        read_enable = 1'b0;
   logic [3:0]  read_address = '0;
   logic        refresh_enable = 1'b0;
+  logic        refresh_track = 1'b0;
   logic [15:0] refresh_interval = 16'd64;
   logic [15:0] sense_data = '0;
   logic [15:0] read_data;
   logic        busy;
-  logic [15:0] write_row;
-  logic [15:0] read_row;
+  logic [17:0] write_row;
+  logic [17:0] read_row;
   logic        read_go;
   logic [15:0] wbl_data;
 
@@ -57,9 +58,9 @@ module tb_coop_ctrl;
     outputs_unknown = (^{read_data, busy, write_row, read_row, read_go, wbl_data}) === 1'bx;
   endfunction
 
-  function automatic int row_of(input logic [15:0] select);
+  function automatic int row_of(input logic [17:0] select);
     row_of = -1;
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < 18; row++)
       if (select[row])
         row_of = row;
   endfunction
