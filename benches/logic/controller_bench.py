@@ -8,9 +8,12 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from reference import (Access, Ages, IDLE, Judge, Outputs, RESET_OUTPUTS, ROWS, ALL_ONES,
-                       CYCLE_NS, LONGEST_INTERVAL, RETENTION_CYCLES, age_bound, catch_up,
-                       effective_interval, longest_burst, stop_cost)
-from traffic import AlternatingBursts, DenseHost, LegalHost, random_word
+                       CYCLE_NS, LONGEST_INTERVAL, MONITOR_ONE, MONITOR_WORDS, MONITOR_ZERO,
+                       RETENTION_CYCLES, STANDBY_MULTIPLE, SWEEP_CYCLES, Controller, age_bound,
+                       catch_up, effective_interval, longest_burst, stop_cost, track_bound)
+from traffic import AlternatingBursts, DenseHost, LegalHost, TrackingHost, random_word
+
+from model import tracking  # noqa: E402  (reference puts the project on the path)
 
 SUMMARY = os.environ.get("LOGIC_SUMMARY", "logic_summary.jsonl")
 SHOWN_MISMATCHES = 12
@@ -41,7 +44,12 @@ class Bench:
         self.lag = 0.0
         self.host_value = None
         self.refresh_enable = False
+        self.refresh_track = False
         self.interval = 64
+        self.model = None
+        self.last_wbl = ALL_ONES
+        self.trace = []
+        self.stop_cost = stop_cost
         self.in_reset = True
         self.judge = None
         self.ages = None
@@ -78,7 +86,10 @@ class Bench:
             self.dut.host.value = value
             self.host_value = value
 
-    def set_refresh(self, enable, interval=None):
+    def set_refresh(self, enable, interval=None, track=None):
+        if track is not None:
+            self.refresh_track = track
+            self.dut.refresh_track.value = int(track)
         if self.ages is not None:
             if self.refresh_enable and not enable and self.stopped_at is None:
                 self.stopping()
@@ -149,13 +160,18 @@ class Bench:
 
         if self.in_reset:
             self.judge.reset()
+            if self.model is not None:
+                self.model.clear()
             if outputs != RESET_OUTPUTS:
                 for name, seen, wanted in zip(Outputs._fields, outputs, RESET_OUTPUTS):
                     if seen != wanted:
                         self.miss(f"under reset: {name} {seen:04x}, expected {wanted:04x}")
+        elif self.model is not None:
+            self.follow_model(access, outputs)
         else:
             for fault in self.judge.step(access, outputs, self.cycle):
                 self.miss(fault)
+        self.last_wbl = outputs.wbl_data
 
         if self.ages is not None:
             rows = outputs.write_row
@@ -166,6 +182,24 @@ class Bench:
             for row in range(ROWS):
                 if outputs.read_row >> row & 1:
                     self.fetch_cycles[row].append(self.cycle)
+
+    def follow_model(self, access, outputs):
+        """Judges a cycle against the controller's cycle-exact timing and keeps
+        the trace of its own reads and writes."""
+        sense = self.dut.sense_data.value
+        sensed = sense.to_unsigned() if sense.is_resolvable else -1
+        last = self.trace[-1] if self.trace else None
+        if last and last[0] == self.cycle - 1 and last[1] == "read" and last[2] >= ROWS:
+            self.trace.append((self.cycle, "sensed", self.trace[-1][2], sensed))
+        expected = self.model.step(access, self.refresh_enable, self.refresh_track,
+                                   self.interval, sensed, self.last_wbl, self.cycle)
+        for name, seen, wanted in zip(Outputs._fields, outputs, expected):
+            if seen != wanted:
+                self.miss(f"{name} {seen:05x}, expected {wanted:05x}")
+        if outputs.read_row and not access.read:
+            self.trace.append((self.cycle, "read", outputs.read_row.bit_length() - 1))
+        if outputs.write_row and not access.write:
+            self.trace.append((self.cycle, "write", outputs.write_row.bit_length() - 1))
 
     async def idle(self, cycles):
         for _ in range(cycles):
@@ -200,9 +234,20 @@ class Bench:
         self.dut.reset_n.value = 1
         self.in_reset = False
         if self.ages is None:
-            self.ages = Ages(self.cycle, self.bound)
+            self.ages = Ages(self.cycle, self.bound, self.stop_cost)
         elif self.stopped_at is not None and self.refresh_enable:
             self.restarted()
+
+    async def begin_tracking(self, interval, bound, track=True, reset_cycles=2):
+        """Resets the controller into tracking mode, judged cycle by cycle
+        against the controller's timing from here on."""
+        self.dut.refresh_track.value = int(track)
+        self.refresh_track = track
+        await self.begin(True, interval, bound=bound, reset_cycles=reset_cycles)
+        if self.model is None:
+            self.model = Controller(self.judge.words)
+        self.model.words = self.judge.words
+        self.model.clear()
 
     async def begin(self, refresh_enable, interval, bound=None, reset_cycles=2):
         """Resets the controller, and from the release on holds the traffic to
@@ -279,8 +324,12 @@ class Bench:
             if count != self.hazards_before[what]:
                 self.miss(f"{what}: {count - self.hazards_before[what]} times")
         counts = self.counts
-        self.note(f"{self.cycle} cycles, {counts.host_reads} host reads checked, "
-                  f"{counts.refresh_reads} refresh reads, {counts.write_backs} write backs")
+        if self.model is not None:
+            self.note(f"{self.cycle} cycles, {len(self.model.checks)} check reads, "
+                      f"{len(self.model.trips)} trips, judged cycle by cycle")
+        else:
+            self.note(f"{self.cycle} cycles, {counts.host_reads} host reads checked, "
+                      f"{counts.refresh_reads} refresh reads, {counts.write_backs} write backs")
         with open(SUMMARY, "a") as summary:
             summary.write(json.dumps({"test": self.name, "mismatches": self.mismatches,
                                       "cycles": self.cycle, "notes": self.notes}) + "\n")
@@ -617,4 +666,292 @@ async def host_pins_anywhere_in_the_cycle(dut):
     host = LegalHost(rng, 64, share=0.5, burst_chance=0.0, hint=pending_row(bench))
     await bench.run(host, 3000, apply_after=CYCLE_NS - 1.0, rng=rng)
     bench.judge_ages("interval 64, pins moving anywhere")
+    await bench.finish()
+
+
+# retention tracking mode
+def set_decay(bench, column=0, one_threshold=0, zero_threshold=0):
+    """Lets the harness's monitor rows decay, 0 for never."""
+    bench.dut.decay_column.value = column
+    bench.dut.one_threshold.value = one_threshold
+    bench.dut.zero_threshold.value = zero_threshold
+
+
+def tracking_stop_cost(burst):
+    """What a reset or a pause costs each row in tracking mode: its length, then
+    the trip's sweep at release under the host's rule, or the walker's restart."""
+    def cost(length, interval):
+        return length + max(burst + SWEEP_CYCLES, stop_cost(0, interval))
+    return cost
+
+
+def own_events(bench, start=0):
+    return [event for event in bench.trace[start:] if event[1] in ("read", "write")]
+
+
+def judge_sweeps(bench, label, start=0):
+    """Every check that reads a wrong word is followed by the rewrite of row 16,
+    then of row 17, and then by the reads of rows 0 to 15 in order, each written
+    back unless the host writes it first, with no other own read or write
+    between. Returns the number of such trips."""
+    trace = bench.trace
+    trips = 0
+    index = start
+    while index < len(trace):
+        cycle, kind, *rest = trace[index]
+        index += 1
+        if kind != "sensed" or rest[1] == MONITOR_WORDS[rest[0]]:
+            continue
+        events = [event for event in trace[index:] if event[1] in ("read", "write")]
+        # the other monitor row may already be on its way
+        if events and events[0][1] == "read" and events[0][2] >= ROWS and events[0][0] == cycle:
+            events = events[1:]
+        writes = [event[2] for event in events if event[1] == "write"]
+        reads = [event[2] for event in events if event[1] == "read"]
+        if len(reads) < ROWS or len(writes) < 2:
+            bench.miss(f"{label}: trip at cycle {cycle} ended without its sweep")
+            break
+        last_read = [event[0] for event in events if event[1] == "read"][ROWS - 1]
+        # A reset or a start of tracking begins the trip anew.
+        if any(cycle < restart <= last_read for restart, cause in bench.model.trips
+               if cause == "start"):
+            continue
+        if writes[:2] != [MONITOR_ONE, MONITOR_ZERO] or reads[:ROWS] != list(range(ROWS)):
+            bench.miss(f"{label}: trip at cycle {cycle}: writes {writes[:4]}, reads "
+                       f"{reads[:ROWS]}")
+        rewrite_done = next(event[0] for event in events
+                            if event[1] == "write" and event[2] == MONITOR_ZERO)
+        first_read = next(event[0] for event in events if event[1] == "read")
+        if first_read <= rewrite_done:
+            bench.miss(f"{label}: sweep read at cycle {first_read} before the rewrite at "
+                       f"{rewrite_done}")
+        trips += 1
+        # past the sweep
+        while index < len(trace) and trace[index][0] <= last_read + 1:
+            index += 1
+    return trips
+
+
+def check_reads(bench, start=0):
+    return [(event[0], event[2]) for event in bench.trace[start:]
+            if event[1] == "read" and event[2] >= ROWS]
+
+
+@cocotb.test()
+async def tracking_checks(dut):
+    """Checks in both periods with an idle host and no decay: the first after
+    the start's trip reads both rows within P, then row 17 alone every standby
+    multiple of P; a write with a 0 brings the next check within P and it reads
+    both rows, a write of all ones does not; steady traffic checks every P."""
+    bench = Bench(dut, "tracking_checks")
+    rng = random.Random(201)
+    interval = 64
+    standby = STANDBY_MULTIPLE * interval
+    set_decay(bench)
+    await bench.begin_tracking(interval, bound=UNBOUNDED)
+    start = len(bench.trace)
+    await bench.idle(4 * standby + 2 * interval)
+    reads = check_reads(bench, start)
+    if bench.counts.host_reads or bench.model.trips[-1][1] != "start":
+        bench.miss("the start's trip is missing")
+    rows = [row for _, row in reads]
+    # The first check reads row 16 ahead of row 17, so the gaps start after it.
+    cycles = [cycle for cycle, row in reads if row == MONITOR_ZERO][1:]
+    gaps = {later - earlier for earlier, later in zip(cycles, cycles[1:])}
+    if rows[:2] != [MONITOR_ONE, MONITOR_ZERO] or MONITOR_ONE in rows[2:] or gaps != {standby}:
+        bench.miss(f"standby checks: rows {rows}, gaps {sorted(gaps)}")
+    bench.note(f"standby: checks of row 17 every {sorted(gaps)} cycles at P = {interval}, "
+               f"multiple {STANDBY_MULTIPLE}")
+
+    for word in (0xFFFE, 0x0000, 0x7FFF, ALL_ONES, 0xFFEF):
+        await bench.idle(rng.randint(1, standby))
+        start = len(bench.trace)
+        await bench.step(Access(write=True, write_address=rng.randrange(ROWS), write_data=word))
+        written = bench.cycle
+        await bench.idle(standby + interval + 2)
+        reads = check_reads(bench, start)
+        low = word != ALL_ONES
+        first = reads[0] if reads else (None, None)
+        if low and (first[1] != MONITOR_ONE or first[0] - written > interval + 1):
+            bench.miss(f"write of {word:04x} at cycle {written}: checks {reads[:3]}")
+        if not low and any(row == MONITOR_ONE for _, row in reads):
+            bench.miss(f"write of all ones at cycle {written}: checks {reads[:3]}")
+        bench.note(f"write of {word:04x}: next check {first[0] - written} cycles after it, "
+                   f"rows {[row for cycle, row in reads if cycle <= first[0] + 1]}")
+
+    # traffic with a 0 in every check period
+    start = len(bench.trace)
+    host = TrackingHost(rng, 40, share=0.3)
+    await bench.run(host, 12 * interval)
+    reads = check_reads(bench, start)
+    cycles = [cycle for cycle, row in reads if row == MONITOR_ONE]
+    gaps = [later - earlier for earlier, later in zip(cycles, cycles[1:])]
+    if len(cycles) < 8 or max(gaps) > interval + 40 or min(gaps) < interval - 40:
+        bench.miss(f"checks under traffic at cycles {cycles}")
+    bench.note(f"traffic: checks of row 16 every {min(gaps)} to {max(gaps)} cycles, "
+               f"host reads holding them {bench.model.yields['check read']} cycles")
+    await bench.finish()
+
+
+@cocotb.test()
+async def tracking_trips(dut):
+    """Trips caused by checks: row 17 decaying with time in standby, then row
+    16 decaying under write traffic, each trip rewriting both rows before the
+    sweep; no row's age passes the mode's bound."""
+    bench = Bench(dut, "tracking_trips")
+    rng = random.Random(211)
+    interval = 64
+    threshold = 2500
+    bench.stop_cost = tracking_stop_cost(0)
+    set_decay(bench, column=5, zero_threshold=threshold)
+    bound = track_bound(interval, threshold, 0)
+    await bench.begin_tracking(interval, bound=bound)
+    await bench.idle(3 * (threshold + STANDBY_MULTIPLE * interval))
+    trips = judge_sweeps(bench, "row 17 in standby")
+    if trips < 2:
+        bench.miss(f"row 17 in standby: {trips} trips caused by checks")
+    bench.judge_ages(f"row 17 decaying after {threshold} cycles, idle host",
+                     within_retention=False)
+    bench.note(f"row 17 in standby: {trips} trips caused by checks, bound {bound} cycles")
+
+    burst = 100
+    threshold = 6000
+    start = len(bench.trace)
+    set_decay(bench, column=12, one_threshold=150, zero_threshold=threshold)
+    bench.traffic(track_bound(interval, threshold, burst, traffic=True))
+    host = TrackingHost(rng, burst, share=0.3)
+    await bench.run(host, 6000)
+    trips = judge_sweeps(bench, "row 16 under traffic", start)
+    one_trips = sum(1 for event in bench.trace[start:]
+                    if event[1] == "sensed" and event[2] == MONITOR_ONE
+                    and event[3] != MONITOR_WORDS[MONITOR_ONE])
+    if trips < 2 or one_trips < 2:
+        bench.miss(f"row 16 under traffic: {trips} trips, {one_trips} wrong reads of row 16")
+    yields = bench.model.yields
+    for what in ("check read", "sweep read", "rewrite", "write back", "dropped write back"):
+        bench.require(f"a {what} held by the host", yields[what])
+    bench.note(f"row 16 under traffic: {trips} trips caused by checks; host held "
+               + ", ".join(f"{what} {count}" for what, count in yields.items()))
+    bench.judge_ages("row 16 decaying after 150 low cycles under traffic",
+                     within_retention=False)
+    await bench.finish()
+
+
+async def quiet_until(bench, host, condition, limit):
+    host.quiet = True
+    reached = await bench.wait_for(lambda: host.used == 0 and condition(), host, limit=limit)
+    host.quiet = False
+    return reached
+
+
+@cocotb.test()
+async def tracking_bursts(dut):
+    """At the datasheet's check period, host bursts as long as the mode's rule
+    allows: on the read port just before a check falls due, and on the write
+    port as a trip starts, holding the rewrite and the sweep. No row's age
+    passes the mode's bound."""
+    bench = Bench(dut, "tracking_bursts")
+    rng = random.Random(221)
+    interval = tracking.CHECK_PERIOD
+    burst = tracking.BURST
+    threshold = 3000
+    standby = STANDBY_MULTIPLE * interval
+    bench.stop_cost = tracking_stop_cost(burst)
+    set_decay(bench, column=9, one_threshold=600, zero_threshold=threshold)
+    bound = track_bound(interval, threshold, burst)
+    await bench.begin_tracking(interval, bound=bound)
+    host = TrackingHost(rng, burst, share=0.25)
+    await bench.run(host, 1500)
+
+    for ports in [(True, False), (True, True)]:
+        reached = await quiet_until(bench, host,
+                                    lambda: bench.model.due_in(interval) == 1,
+                                    limit=standby + 2 * burst)
+        if reached:
+            due = bench.cycle + 1
+            host.start_burst(burst, ports)
+            await bench.run(host, burst + SWEEP_CYCLES + 20)
+            reads = [cycle for cycle, _ in check_reads(bench) if cycle > due - 1]
+            if not reads or reads[0] != due + burst:
+                bench.miss(f"check held by a {burst}-cycle burst from cycle {due}: read at "
+                           f"{reads[:1]}")
+        await bench.run(host, rng.randint(200, 800))
+
+    for ports in [(False, True), (True, True)]:
+        trips = len(bench.model.trips)
+        reached = await quiet_until(bench, host, lambda: len(bench.model.trips) > trips,
+                                    limit=threshold + 2 * standby)
+        if reached:
+            start = bench.cycle
+            host.start_burst(burst, ports)
+            await bench.run(host, burst + SWEEP_CYCLES + 20)
+            writes = [event for event in own_events(bench) if event[0] >= start]
+            if not writes or writes[0][1:] != ("write", MONITOR_ONE) or writes[0][0] < start + burst:
+                bench.miss(f"rewrite held by a burst from cycle {start}: {writes[:2]}")
+        await bench.run(host, rng.randint(200, 800))
+
+    await bench.run(host, 3000)
+    trips = judge_sweeps(bench, "bursts")
+    bench.note(f"{trips} trips caused by checks, bursts {host.bursts}")
+    bench.judge_ages(f"P {interval}, bursts of {burst} cycles, monitors after 600 low cycles "
+                     f"and {threshold} cycles", within_retention=False)
+    await bench.finish()
+
+
+@cocotb.test()
+async def tracking_resets_and_mode_changes(dut):
+    """Reset in a check, a rewrite, a sweep and at rest, tracking switched off
+    and on, and refresh switched off and on, under traffic; each start of
+    tracking trips and sweeps."""
+    bench = Bench(dut, "tracking_resets_and_mode_changes")
+    rng = random.Random(231)
+    interval = 64
+    burst = 100
+    threshold = 2000
+    bench.stop_cost = tracking_stop_cost(burst)
+    set_decay(bench, column=3, one_threshold=300, zero_threshold=threshold)
+    bound = track_bound(interval, threshold, burst)
+    await bench.begin_tracking(interval, bound=bound)
+    host = TrackingHost(rng, burst, share=0.3)
+    model = bench.model
+    states = {
+        "check read": lambda: bool(model.checks) and model.checks[-1][0] == bench.cycle,
+        "rewrite": lambda: bool(model.rewrite_owed) and len(model.trips) > 1,
+        "sweep": lambda: model.tripped and not model.rewrite_owed and model.pointer == 7,
+        "rest": lambda: not model.tripped and not model.check_owed,
+    }
+    for state, reached in states.items():
+        await bench.run(host, rng.randint(100, 400))
+        if not await bench.wait_for(reached, host, limit=6000):
+            continue
+        trips = len(model.trips)
+        await bench.assert_reset(rng.uniform(1.0, 18.0))
+        await bench.idle(rng.randint(1, 3))
+        await bench.release()
+        await bench.run(host, 40)
+        if len(model.trips) != trips + 1 or model.trips[-1][1] != "start":
+            bench.miss(f"reset in {state}: trips {model.trips[trips:]}")
+
+    for change in ("tracking", "refresh"):
+        for _ in range(3):
+            await bench.run(host, rng.randint(100, 1500))
+            trips = len(model.trips)
+            bench.stopping()
+            if change == "tracking":
+                bench.set_refresh(True, track=False)
+            else:
+                bench.set_refresh(False)
+            await bench.run(host, rng.randint(1, 200))
+            if change == "tracking":
+                bench.set_refresh(True, track=True)
+                bench.restarted()
+            else:
+                bench.set_refresh(True)
+            await bench.run(host, 40)
+            if len(model.trips) != trips + 1 or model.trips[-1][1] != "start":
+                bench.miss(f"{change} switched on: trips {model.trips[trips:]}")
+    await bench.run(host, 2000)
+    trips = judge_sweeps(bench, "resets and mode changes")
+    bench.note(f"{len(model.trips)} trips, {trips} of them caused by checks")
+    bench.judge_ages("resets and mode changes", within_retention=False)
     await bench.finish()

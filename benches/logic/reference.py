@@ -263,7 +263,8 @@ class Ages:
     the largest since the row's last write, plus the cost of every reset and
     every pause of refresh since then."""
 
-    def __init__(self, cycle, bound):
+    def __init__(self, cycle, bound, cost=stop_cost):
+        self.cost = cost
         self.base = bound
         self.last_write = [cycle] * ROWS
         self.bound = [bound] * ROWS
@@ -285,7 +286,7 @@ class Ages:
         start, _ = self.stop
         self.stop = None
         self.stops += 1
-        cost = stop_cost(cycle - start + 1, interval)
+        cost = self.cost(cycle - start + 1, interval)
         self.bound = [limit + cost for limit in self.bound]
 
     def judge(self, row, cycle):
@@ -293,7 +294,7 @@ class Ages:
         bound = self.bound[row]
         if self.stop is not None:
             start, interval = self.stop
-            bound += stop_cost(cycle - start + 1, interval)
+            bound += self.cost(cycle - start + 1, interval)
         age = cycle - self.last_write[row]
         if age > self.oldest[row]:
             self.oldest[row] = age
@@ -358,6 +359,8 @@ class Controller:
         self.trips = []
         self.checks = []
         self.dues = []
+        self.yields = {"check read": 0, "sweep read": 0, "rewrite": 0, "write back": 0,
+                       "dropped write back": 0}
         self.clear()
 
     def clear(self):
@@ -404,6 +407,12 @@ class Controller:
         restore_go = restore and not access.write
         fetch_go = fetch and not access.read and not (restore and access.write)
         fetch_overwritten = access.write and access.write_address == fetch_row
+        if fetch and not fetch_go:
+            self.yields["sweep read" if fetch_row < ROWS else "check read"] += 1
+        if restore and not restore_go:
+            self.yields["rewrite" if restore_row >= ROWS else "write back"] += 1
+            if restore_row == access.write_address:
+                self.yields["dropped write back"] += 1
         read_row = 0
         if access.read:
             read_row = 1 << access.read_address
@@ -500,3 +509,13 @@ class Controller:
 
         return Outputs(busy=busy, read_go=int(bool(read_row)), write_row=write_row,
                        read_row=read_row, wbl_data=wbl, read_data=read_data)
+
+    def due_in(self, interval):
+        """Cycles until the next check falls due if no WBL goes low, or None
+        while a trip runs."""
+        if self.tripped or self.rewrite_owed:
+            return None
+        to_boundary = effective_interval(interval) - self.phase
+        if self.low_seen:
+            return to_boundary
+        return to_boundary + (self.multiple - 1 - self.periods) * effective_interval(interval)

@@ -1,7 +1,9 @@
 """Host traffic for the controller's bench."""
 
-from reference import (Access, IDLE, ROWS, ALL_ONES, ceil_div, effective_interval, idle_after,
-                       longest_burst as rules_longest_burst)
+from collections import deque
+
+from reference import (Access, IDLE, ROWS, ALL_ONES, SWEEP_CYCLES, ceil_div, effective_interval,
+                       idle_after, longest_burst as rules_longest_burst)
 
 
 def random_word(rng):
@@ -200,4 +202,51 @@ class DenseHost:
         rng = self.rng
         return Access(write=rng.random() < self.share, write_address=rng.choice(self.written),
                       write_data=random_word(rng), read=rng.random() < self.share,
+                      read_address=rng.randrange(ROWS))
+
+
+class TrackingHost:
+    """Random traffic that keeps the tracking mode's rule for the host: in any
+    burst + sweep consecutive cycles, at most burst cycles use a port. A burst
+    uses its ports in every cycle and starts only when the window is empty, so
+    it can reach the longest that the rule allows. A quiet host is idle."""
+
+    def __init__(self, rng, burst, share=0.3, written=range(ROWS), sweep=SWEEP_CYCLES):
+        self.rng = rng
+        self.burst = burst
+        self.share = share
+        self.written = list(written)
+        self.window = deque([False] * (burst + sweep - 1))
+        self.used = 0
+        self.quiet = False
+        self.burst_left = 0
+        self.burst_ports = (False, False)
+        self.bursts = []
+
+    def start_burst(self, length, ports):
+        if self.used != 0:
+            raise ValueError("a burst starts with an empty window")
+        self.burst_left = min(length, self.burst)
+        self.burst_ports = ports
+        self.bursts.append(self.burst_left)
+
+    def next(self, refresh_enable):
+        rng = self.rng
+        if self.burst_left > 0:
+            self.burst_left -= 1
+            read, write = self.burst_ports
+        elif self.quiet:
+            read = write = False
+        else:
+            read = rng.random() < self.share
+            write = rng.random() < self.share
+        if (read or write) and self.used >= self.burst:
+            read = write = False
+        active = read or write
+        self.used += active - self.window.popleft()
+        self.window.append(active)
+        if not active:
+            return IDLE
+        return Access(write=write, write_address=rng.choice(self.written),
+                      write_data=random_word(rng), read=read,
                       read_address=rng.randrange(ROWS))
