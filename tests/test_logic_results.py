@@ -185,3 +185,92 @@ def test_ages_count_a_reset_against_every_row():
     assert ages.over == {}
     ages.write(1, 101 + stop_cost(3, 250))
     assert list(ages.over) == [1]
+
+
+# tracking mode
+import re  # noqa: E402
+import sys  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+from benches.logic.reference import (MONITOR_ONE, MONITOR_ZERO, STANDBY_MULTIPLE,  # noqa: E402
+                                     SWEEP_CYCLES, Controller, track_bound)
+from model import tracking  # noqa: E402
+
+# The bench's modules import each other by their bare names.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/logic"))
+from traffic import IDLE, TrackingHost  # noqa: E402
+
+MONITOR_LEVELS = {MONITOR_ONE: 0xFFFF, MONITOR_ZERO: 0x0000}
+
+
+def test_track_bound_gives_the_sum_in_cycles():
+    assert track_bound(250, 3000, 500) == 3000 + 16 * 250 + 500 + 21 + 3
+    assert track_bound(250, 3000, 500, traffic=True) == 3000 + 250 + 500 + 21 + 3
+    assert track_bound(20, 100, 0, traffic=True) == track_bound(32, 100, 0, traffic=True)
+    assert SWEEP_CYCLES <= tracking.SWEEP
+
+
+def test_controller_default_multiple_is_the_models():
+    text = Path("rtl/coop_ctrl.sv").read_text()
+    default = re.search(r"parameter int StandbyMultiple = (\d+)", text)
+    assert default and int(default.group(1)) == tracking.STANDBY_MULTIPLE == STANDBY_MULTIPLE
+
+
+def run_idle(controller, cycles, interval, monitor_words=None, start=0):
+    """An idle host; the array returns the monitor rows' words for checks.
+    Returns each cycle's outputs."""
+    words = {**MONITOR_LEVELS, **(monitor_words or {})}
+    seen = []
+    sensed, last_wbl = 0, 0xFFFF
+    for cycle in range(start, start + cycles):
+        outputs = controller.step(Access(), True, True, interval, sensed, last_wbl, cycle)
+        read = outputs.read_row.bit_length() - 1
+        sensed = words.get(read, controller.words[read] if 0 <= read < 16 else 0)
+        last_wbl = outputs.wbl_data
+        seen.append(outputs)
+    return seen
+
+
+def test_controller_starts_with_a_trip_then_checks_at_both_periods():
+    controller = Controller([0x5A5A] * 16, multiple=4)
+    seen = run_idle(controller, 1000, 40)
+    writes = [(cycle, out.write_row.bit_length() - 1) for cycle, out in enumerate(seen)
+              if out.write_row]
+    reads = [(cycle, out.read_row.bit_length() - 1) for cycle, out in enumerate(seen)
+             if out.read_row]
+    assert writes[:3] == [(1, 16), (2, 17), (4, 0)]
+    assert [row for _, row in reads[:16]] == list(range(16)) and reads[0][0] == 3
+    # The rewrite of row 17 drove WBL low, so the first check, a period after
+    # the sweep's last read, reads both rows; then row 17 alone every 4 periods.
+    checks = [(cycle, row) for cycle, row in reads[16:]]
+    assert checks[:3] == [(18 + 40, 16), (18 + 40 + 1, 17), (18 + 40 + 160, 17)]
+    assert all(row == 17 for _, row in checks[2:])
+    assert controller.trips == [(0, "start")]
+    assert seen[0].busy == 1 and seen[19].busy == 1 and seen[20].busy == 0
+
+
+@pytest.mark.parametrize("decayed, other", [(MONITOR_ONE, MONITOR_ZERO),
+                                            (MONITOR_ZERO, MONITOR_ONE)])
+def test_controller_trips_on_either_monitor_row(decayed, other):
+    controller = Controller([0x5A5A] * 16, multiple=4)
+    wrong = {MONITOR_ONE: 0xFFF7, MONITOR_ZERO: 0x0100}
+    run_idle(controller, 70, 40, {decayed: wrong[decayed], other: MONITOR_LEVELS[other]})
+    assert [cause for _, cause in controller.trips] == ["start", "check"]
+    check_cycle = controller.trips[1][0]
+    assert check_cycle == 18 + 40 + (1 if decayed == MONITOR_ONE else 2)
+
+
+def test_controller_counts_an_unknown_word_as_wrong():
+    controller = Controller([0x5A5A] * 16, multiple=4)
+    run_idle(controller, 70, 40, {MONITOR_ZERO: -1})
+    assert [cause for _, cause in controller.trips] == ["start", "check"]
+
+
+def test_tracking_host_keeps_its_window():
+    import random
+    host = TrackingHost(random.Random(5), 30, share=0.9)
+    used = [host.next(True) != IDLE for _ in range(2000)]
+    window = 30 + SWEEP_CYCLES
+    assert max(sum(used[start:start + window]) for start in range(len(used) - window)) == 30
+    with pytest.raises(ValueError):
+        host.start_burst(30, (True, False))
