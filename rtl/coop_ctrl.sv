@@ -267,7 +267,10 @@ module coop_ctrl #(
       read_data <= '0;
     end else begin
       host_reading <= read_enable;
-      bypass <= read_enable && write_select[read_address];
+      // The row compares stand in for write_select[read_address], whose decode
+      // and 16-way mux miss the half cycle from the falling-edge registers.
+      bypass <= read_enable && ((write_enable && write_address == read_address)
+                                || (restore_go && restore_row == {1'b0, read_address}));
       if (host_reading)
         read_data <= bypass ? wbl_data : sense_data;
     end

@@ -847,9 +847,8 @@ async def quiet_until(bench, host, condition, limit):
 @cocotb.test()
 async def tracking_bursts(dut):
     """At the datasheet's check period, host bursts as long as the mode's rule
-    allows: on the read port just before a check falls due, and on the write
-    port as a trip starts, holding the rewrite and the sweep. No row's age
-    passes the mode's bound."""
+    allows: just before a check falls due, as a trip starts and in the middle of
+    a sweep. No row's age passes the mode's bound."""
     bench = Bench(dut, "tracking_bursts")
     rng = random.Random(221)
     interval = tracking.CHECK_PERIOD
@@ -877,17 +876,29 @@ async def tracking_bursts(dut):
                            f"{reads[:1]}")
         await bench.run(host, rng.randint(200, 800))
 
-    for ports in [(False, True), (True, True)]:
-        trips = len(bench.model.trips)
-        reached = await quiet_until(bench, host, lambda: len(bench.model.trips) > trips,
-                                    limit=threshold + 2 * standby)
-        if reached:
-            start = bench.cycle
+    # as a trip starts, holding the rewrite, and in the middle of the sweep
+    model = bench.model
+    for ports, row in [((False, True), MONITOR_ONE), ((True, True), MONITOR_ONE),
+                       ((False, True), 8), ((True, False), 8)]:
+        trips = len(model.trips)
+        if row == MONITOR_ONE:
+            def reached():
+                return len(model.trips) > trips
+        else:
+            def reached():
+                return model.tripped and not model.rewrite_owed and model.pointer == row
+        if await quiet_until(bench, host, reached, limit=threshold + 2 * standby):
+            start = bench.cycle + 1
             host.start_burst(burst, ports)
             await bench.run(host, burst + SWEEP_CYCLES + 20)
-            writes = [event for event in own_events(bench) if event[0] >= start]
-            if not writes or writes[0][1:] != ("write", MONITOR_ONE) or writes[0][0] < start + burst:
-                bench.miss(f"rewrite held by a burst from cycle {start}: {writes[:2]}")
+            # Nothing of the controller's own uses a port that the burst holds.
+            held = [event for event in own_events(bench)
+                    if start <= event[0] < start + burst
+                    and ports[event[1] == "write"]]
+            after = [event for event in own_events(bench) if event[0] >= start]
+            if held or not after:
+                bench.miss(f"burst from cycle {start} on ports {ports}: own reads and writes "
+                           f"{held[:2] or after[:2]}")
         await bench.run(host, rng.randint(200, 800))
 
     await bench.run(host, 3000)
