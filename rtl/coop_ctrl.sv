@@ -136,7 +136,9 @@ module coop_ctrl #(
         phase <= '0;
         owed <= '0;
       end else if (tracking) begin
-        phase <= tripped_next ? '0 : due ? next_phase - effective_interval : next_phase;
+        // Held from the cycle after a trip to the one after the sweep's last
+        // read, and not by tripped_next, which waits on the host's pins.
+        phase <= tripped ? '0 : due ? next_phase - effective_interval : next_phase;
       end else begin
         phase <= due ? next_phase - effective_interval : next_phase;
         if (due && !fetch_go && owed != '1)
@@ -187,7 +189,7 @@ module coop_ctrl #(
       else
         check_owed <= (check_owed & ~checked) | (check_due ? {1'b1, low_now} : 2'b00);
 
-      if (!tracking || tripped_next)
+      if (!tracking || tripped)
         periods <= '0;
       else if (due)
         periods <= check_due ? '0 : periods + 1'b1;

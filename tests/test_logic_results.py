@@ -241,9 +241,10 @@ def test_controller_starts_with_a_trip_then_checks_at_both_periods():
     assert writes[:3] == [(1, 16), (2, 17), (4, 0)]
     assert [row for _, row in reads[:16]] == list(range(16)) and reads[0][0] == 3
     # The rewrite of row 17 drove WBL low, so the first check, a period after
-    # the sweep's last read, reads both rows; then row 17 alone every 4 periods.
+    # the cycle that follows the sweep's last read, reads both rows; then row 17
+    # alone every 4 periods.
     checks = [(cycle, row) for cycle, row in reads[16:]]
-    assert checks[:3] == [(18 + 40, 16), (18 + 40 + 1, 17), (18 + 40 + 160, 17)]
+    assert checks[:3] == [(19 + 40, 16), (19 + 40 + 1, 17), (19 + 40 + 160, 17)]
     assert all(row == 17 for _, row in checks[2:])
     assert controller.trips == [(0, "start")]
     assert seen[0].busy == 1 and seen[19].busy == 1 and seen[20].busy == 0
@@ -257,7 +258,7 @@ def test_controller_trips_on_either_monitor_row(decayed, other):
     run_idle(controller, 70, 40, {decayed: wrong[decayed], other: MONITOR_LEVELS[other]})
     assert [cause for _, cause in controller.trips] == ["start", "check"]
     check_cycle = controller.trips[1][0]
-    assert check_cycle == 18 + 40 + (1 if decayed == MONITOR_ONE else 2)
+    assert check_cycle == 19 + 40 + (1 if decayed == MONITOR_ONE else 2)
 
 
 def test_controller_counts_an_unknown_word_as_wrong():

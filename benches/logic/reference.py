@@ -450,7 +450,7 @@ class Controller:
         if not enable or tracking != self.tracking_before:
             self.phase, self.owed = 0, 0
         elif tracking:
-            self.phase = 0 if tripped_next else next_phase - interval if due else next_phase
+            self.phase = 0 if self.tripped else next_phase - interval if due else next_phase
         else:
             self.phase = next_phase - interval if due else next_phase
             if due and not fetch_go and self.owed != 31:
@@ -485,7 +485,7 @@ class Controller:
                 self.check_owed.discard(fetch_row)
             if check_due:
                 self.check_owed |= {MONITOR_ONE, MONITOR_ZERO} if low_now else {MONITOR_ZERO}
-        if not tracking or tripped_next:
+        if not tracking or self.tripped:
             self.periods = 0
         elif due:
             self.periods = 0 if check_due else self.periods + 1
