@@ -4,8 +4,8 @@
 module pattern_host (
   input  logic        clk,
   input  logic [15:0] sense_data,
-  output logic [15:0] write_row,
-  output logic [15:0] read_row,
+  output logic [17:0] write_row,
+  output logic [17:0] read_row,
   output logic [15:0] wbl_data,
   output logic        read_go
 );
@@ -28,6 +28,7 @@ module pattern_host (
     .read_enable,
     .read_address,
     .refresh_enable(1'b1),
+    .refresh_track(1'b0),
     .refresh_interval(16'd64),
     .sense_data,
     .read_data,
