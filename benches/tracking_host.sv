@@ -15,8 +15,8 @@ module tracking_host (
 
   // The deck's switch holds the monitor nodes past their level from PullStart
   // to PullEnd. These two times must match pull_start and pull_end there.
-  localparam realtime PullStart = 1500.0;
-  localparam realtime PullEnd = 1520.0;
+  localparam realtime PullStart = 1600.0;
+  localparam realtime PullEnd = 1620.0;
 
   // longest wait for any one event, in cycles
   localparam int Patience = 200;
@@ -114,10 +114,9 @@ module tracking_host (
       fail({"no quiet after ", what});
   endtask
 
-  // until the next check has been captured, then whether it tripped
-  task automatic next_check(input string what, output bit tripped);
-    int checks_before = full_checks + zero_checks;
-    int rewrites_before = rewrites;
+  // until a check after the given counts has been captured, then whether it tripped
+  task automatic await_check(input int checks_before, input int rewrites_before, input string what,
+                             output bit tripped);
     int waited = 0;
     while (full_checks + zero_checks == checks_before && waited < Patience) begin
       @(posedge clk);
@@ -131,7 +130,13 @@ module tracking_host (
     settle(what);
   endtask
 
+  task automatic next_check(input string what, output bit tripped);
+    await_check(full_checks + zero_checks, rewrites, what, tripped);
+  endtask
+
   bit tripped;
+  int checks_before;
+  int rewrites_before;
 
   initial begin
     repeat (2) @(posedge clk);
@@ -169,7 +174,10 @@ module tracking_host (
     if (!tripped)
       fail("the check after the pull did not trip");
 
-    // the checkerboard read back after the sweep
+    // The sweep's write backs drove WBL low, so a check on fresh monitors falls
+    // due within one period, while the checkerboard is read back.
+    checks_before = full_checks + zero_checks;
+    rewrites_before = rewrites;
     for (int row = 0; row < 16; row++) begin
       access(0, 0, 0, 1, row);
       @(posedge clk);
@@ -180,10 +188,7 @@ module tracking_host (
         $display("mismatch: row %0d read %h, expected %h, at %0.1f ns", row, read_data, board(row), $realtime);
       end
     end
-
-    // The sweep's write backs drove WBL low, so a check falls due within one
-    // period, on fresh monitors.
-    next_check("on fresh monitors", tripped);
+    await_check(checks_before, rewrites_before, "on fresh monitors", tripped);
     fresh_trips = tripped;
     if (tripped)
       fail("the check on fresh monitors tripped");
