@@ -68,6 +68,7 @@ module coop_ctrl #(
   logic       tripped;
   logic [1:0] rewrite_owed;
   logic [1:0] check_owed;
+  logic [3:0] sweep_row;
   logic [3:0] periods;
   logic       low_seen;
   logic       wrong_word;
@@ -147,9 +148,7 @@ module coop_ctrl #(
           owed <= owed - 1'b1;
       end
 
-      if (trip)
-        pointer <= '0;
-      else if (fetch_go && !fetch_row[4])
+      if (fetch_go)
         pointer <= pointer + 1'b1;
     end
   end
@@ -170,6 +169,7 @@ module coop_ctrl #(
       tripped <= 1'b0;
       rewrite_owed <= '0;
       check_owed <= '0;
+      sweep_row <= '0;
       periods <= '0;
       low_seen <= 1'b0;
     end else begin
@@ -183,6 +183,12 @@ module coop_ctrl #(
         rewrite_owed <= 2'b11;
       else
         rewrite_owed <= rewrite_owed & ~rewritten;
+
+      // A sweep runs from row 0, whatever the walker's pointer.
+      if (trip)
+        sweep_row <= '0;
+      else if (fetch_go && tripped && !fetch_row[4])
+        sweep_row <= sweep_row + 1'b1;
 
       if (!tracking || trip)
         check_owed <= '0;
@@ -229,7 +235,7 @@ module coop_ctrl #(
       // A trip's sweep starts once both monitor rows are rewritten.
       if (tracking) begin
         fetch_request <= tripped ? rewrite_owed == '0 : check_owed != '0;
-        fetch_row <= tripped ? {1'b0, pointer} : {MonitorRows[4:1], !check_owed[0]};
+        fetch_row <= tripped ? {1'b0, sweep_row} : {MonitorRows[4:1], !check_owed[0]};
       end else begin
         fetch_request <= refresh_enable && owed != '0;
         fetch_row <= {1'b0, pointer};

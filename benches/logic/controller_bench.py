@@ -886,7 +886,7 @@ async def tracking_bursts(dut):
                 return len(model.trips) > trips
         else:
             def reached():
-                return model.tripped and not model.rewrite_owed and model.pointer == row
+                return model.tripped and not model.rewrite_owed and model.sweep_row == row
         if await quiet_until(bench, host, reached, limit=threshold + 2 * standby):
             start = bench.cycle + 1
             host.start_burst(burst, ports)
@@ -928,7 +928,7 @@ async def tracking_resets_and_mode_changes(dut):
     states = {
         "check read": lambda: bool(model.checks) and model.checks[-1][0] == bench.cycle,
         "rewrite": lambda: bool(model.rewrite_owed) and len(model.trips) > 1,
-        "sweep": lambda: model.tripped and not model.rewrite_owed and model.pointer == 7,
+        "sweep": lambda: model.tripped and not model.rewrite_owed and model.sweep_row == 7,
         "rest": lambda: not model.tripped and not model.check_owed,
     }
     for state, reached in states.items():

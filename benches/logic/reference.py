@@ -368,6 +368,7 @@ class Controller:
         self.phase = 0
         self.owed = 0
         self.pointer = 0
+        self.sweep_row = 0
         self.refresh_row = 0
         self.sensing = False
         self.waiting = False
@@ -386,7 +387,7 @@ class Controller:
         if tracking:
             fetch = not self.rewrite_owed if self.tripped else bool(self.check_owed)
             if self.tripped:
-                fetch_row = self.pointer
+                fetch_row = self.sweep_row
             else:
                 fetch_row = MONITOR_ONE if MONITOR_ONE in self.check_owed else MONITOR_ZERO
         else:
@@ -457,10 +458,12 @@ class Controller:
                 self.owed += 1
             elif fetch_go and not due:
                 self.owed -= 1
-        if trip:
-            self.pointer = 0
-        elif fetch_go and fetch_row < ROWS:
+        if fetch_go:
             self.pointer = (self.pointer + 1) % ROWS
+        if trip:
+            self.sweep_row = 0
+        elif fetch_go and self.tripped and fetch_row < ROWS:
+            self.sweep_row = (self.sweep_row + 1) % ROWS
 
         if trip:
             self.trips.append((cycle, "check" if check_trip and not mode_on else "start"))
