@@ -220,7 +220,9 @@ module coop_ctrl #(
                  && write_address != restore_row[3:0];
       if (sensing)
         held_word <= sense_data;
-      busy <= fetch_go || restore_request || tripped_next;
+      // The same as fetch_go || restore_request || tripped_next, because the
+      // sweep's last read is a fetch_go, but off the longer path through tripped_next.
+      busy <= fetch_go || restore_request || (tracking && (trip || tripped));
     end
   end
 

@@ -337,13 +337,10 @@ def check_period(interval, traffic=True):
 def track_bound(interval, threshold, burst, sweep=SWEEP_CYCLES, traffic=False):
     """Longest time from one write of a row to the next in tracking mode, for a
     monitor that trips threshold cycles after its rewrite, a host that uses a
-    port in at most burst cycles of any burst + sweep, and the sweep."""
+    port in at most burst cycles of any burst + sweep, and the sweep. The slack
+    covers the cycle after a sweep's last read, from which the check period
+    counts again, and the monitor's decay taken at a falling edge."""
     return threshold + check_period(interval, traffic) + burst + sweep + SLACK
-
-
-def longest_track_burst(interval, threshold, traffic=False):
-    """Longest burst that keeps the tracking bound within the worst retention."""
-    return RETENTION_CYCLES - track_bound(interval, threshold, 0, traffic=traffic)
 
 
 class Controller:
