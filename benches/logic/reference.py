@@ -337,13 +337,10 @@ def check_period(interval, traffic=True):
 def track_bound(interval, threshold, burst, sweep=SWEEP_CYCLES, traffic=False):
     """Longest time from one write of a row to the next in tracking mode, for a
     monitor that trips threshold cycles after its rewrite, a host that uses a
-    port in at most burst cycles of any burst + sweep, and the sweep."""
+    port in at most burst cycles of any burst + sweep, and the sweep. The slack
+    covers the cycle after a sweep's last read, from which the check period
+    counts again, and the monitor's decay taken at a falling edge."""
     return threshold + check_period(interval, traffic) + burst + sweep + SLACK
-
-
-def longest_track_burst(interval, threshold, traffic=False):
-    """Longest burst that keeps the tracking bound within the worst retention."""
-    return RETENTION_CYCLES - track_bound(interval, threshold, 0, traffic=traffic)
 
 
 class Controller:
@@ -368,6 +365,7 @@ class Controller:
         self.phase = 0
         self.owed = 0
         self.pointer = 0
+        self.sweep_row = 0
         self.refresh_row = 0
         self.sensing = False
         self.waiting = False
@@ -386,7 +384,7 @@ class Controller:
         if tracking:
             fetch = not self.rewrite_owed if self.tripped else bool(self.check_owed)
             if self.tripped:
-                fetch_row = self.pointer
+                fetch_row = self.sweep_row
             else:
                 fetch_row = MONITOR_ONE if MONITOR_ONE in self.check_owed else MONITOR_ZERO
         else:
@@ -457,10 +455,12 @@ class Controller:
                 self.owed += 1
             elif fetch_go and not due:
                 self.owed -= 1
-        if trip:
-            self.pointer = 0
-        elif fetch_go and fetch_row < ROWS:
+        if fetch_go:
             self.pointer = (self.pointer + 1) % ROWS
+        if trip:
+            self.sweep_row = 0
+        elif fetch_go and self.tripped and fetch_row < ROWS:
+            self.sweep_row = (self.sweep_row + 1) % ROWS
 
         if trip:
             self.trips.append((cycle, "check" if check_trip and not mode_on else "start"))
