@@ -144,11 +144,14 @@ let half = $supply/2
 let near_one = 0.9*$supply
 let near_zero = 0.1*$supply
 
-* written levels, once both gates of the cycle have closed
+* written levels, once both gates of cycle B have closed (cycle A's nodes have
+* then taken the opposite WBL through cycle B)
 meas tran cell_one_written find v(xone.xcell0.sn) at=44n
 meas tran monitor_one_written find v(xmon_one.sn16) at=44n
 meas tran cell_zero_written find v(xzero.xcell0.sn) at=44n
 meas tran monitor_zero_written find v(xmon_zero.sn17) at=44n
+meas tran m0_in_one_run find v(xmon_one.sn17) at=44n
+meas tran m1_in_zero_run find v(xmon_zero.sn16) at=44n
 
 * write time, WWL at half supply to 90% of the swing
 meas tran wwl_one_open when v(wwl_one16)=$&half rise=1

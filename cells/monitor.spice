@@ -17,7 +17,7 @@
 * held up by the p+ junctions. The nmos copies outnumber the pmos ones so that M1
 * decays further and faster than the bitcell. At 14 to 6 the nmos overlap kick
 * cancels the pmos channel charge when the gate closes, so M1 is written within
-* 2% of vdd and stays under 1.91 V.
+* 3% of vdd and stays under 1.9 V.
 xmwn16_0 wbl wwl16 sn16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0903 as=0.0588 pd=1.06 ps=0.7 $ bitcell's write nfet, fourteen copies set the decay
 xmwn16_1 wbl wwl16 sn16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0903 as=0.0588 pd=1.06 ps=0.7
 xmwn16_2 wbl wwl16 sn16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0903 as=0.0588 pd=1.06 ps=0.7
@@ -45,8 +45,8 @@ xmr16 rbl sn16 rwl16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * junction (hot), and pulled down by the n+ junction. The bitcell's own n+ and p+
 * junctions nearly cancel, so its 0 creeps. M0 has twelve pmos copies for the
 * channel, a node diffusion of 0.6 um on each for the junction, and one nmos, so
-* little n+ pulls it back. Shared minimum node diffusions gave rho 3 to 5 at
-* 70 C, and the bitcell's own 2.85 um diffusion gave under 4 at fs and 0 C.
+* little n+ pulls it back. Shared minimum node diffusions gave rho 3 to 6 at
+* sf and 70 C, and the bitcell's own 2.85 um diffusion under 4 at fs and 0 C.
 xmwn17_0 wbl wwl17 sn17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell's write nfet, one copy writes the 0
 xmwp17_0 wbl wwlb17 sn17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.252 pd=1.42 ps=2.04 $ bitcell's write pfet, twelve copies raise the 0
 xmwp17_1 wbl wwlb17 sn17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.252 pd=1.42 ps=2.04
