@@ -135,7 +135,8 @@ alter vwbl_load dc = $supply
 
 * write and hold
 * A 1000 s run costs little more than 1 s here, and the monitors reach the
-* level within it at every corner.
+* level within it at every corner. The largest step stays at 1 s, because
+* ngspice ties its smallest step to it and a larger one fails at the write edges.
 tran 1u 1000 0 1
 let level = 0.9
 let run_end = 1000
