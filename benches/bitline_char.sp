@@ -1,5 +1,6 @@
 * Read-bitline, reference and replica capacitance by charge injection
 .include ../cells/column.spice
+.include ../cells/monitor.spice
 .include ../cells/replica.spice
 .include vref.spice
 
@@ -14,6 +15,8 @@ vpre pre_source 0 pwl(0 0 1n 0 1.1n {vdd})
 rpre pre_source pre 200
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd data pre 0 vref out rbl wbl vdd 0 column
 xreplica pre rbl_replica vdd 0 replica
+* the column's monitor, idle, on its bitlines
+xmonitor 0 vdd vdd 0 vdd vdd wbl rbl vdd 0 monitor
 
 * 2 fC out of each node at 1.3 ns, as soon as the precharge has let go
 .param charge = 2f

@@ -1,5 +1,6 @@
 * Sense amplifier input offset on the drawn column, read bitline pulled down by a set charge
 .include ../cells/column.spice
+.include ../cells/monitor.spice
 .include vref.spice
 
 vdd vdd 0 {vdd}
@@ -18,6 +19,8 @@ rsae sae_source sae 200
 * before SAE. The search below sets the sink's current.
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd data pre sae vref out rbl wbl vdd 0 column
 cout out 0 10f
+* the column's monitor, idle, on its bitlines
+xmonitor 0 vdd vdd 0 vdd vdd wbl rbl vdd 0 monitor
 isink rbl 0 pwl 0 0 1.4n 0 1.45n 1u 3.3n 1u 3.35n 0
 .nodeset v(xcol.xsense.o1)={vdd} v(xcol.xsense.o2)={vdd} v(xcol.xsense.x1)={vdd} v(xcol.xsense.x2)={vdd} v(xcol.xsense.q)=0 v(xcol.xsense.qb)={vdd}
 

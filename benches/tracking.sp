@@ -8,7 +8,7 @@ cclk clk 0 5f
 * The bench's own switch pulls every M1 node to ground and every M0 node to
 * vdd through 10 kOhm from pull_start to pull_end, well past their levels.
 * The host's PullStart and PullEnd must match these times.
-.param pull_start=1600n pull_end=1620n
+.param pull_start=860n pull_end=880n
 vpull pull 0 pwl(0 0 {pull_start} 0 {pull_start+0.1n} {vdd} {pull_end} {vdd} {pull_end+0.1n} 0)
 .model pull_switch sw vt={vdd/2} vh=0 ron=10k roff=1e16
 spull_one0 xcore.xarray.xmonitor0.sn16 0 pull 0 pull_switch
@@ -64,5 +64,5 @@ spull_zero15 xcore.xarray.xmonitor15.sn17 vdd pull 0 pull_switch
 
 * Bypass and trtol 2 as in the power bench.
 .options bypass=1
-.param run_end=3.05u
+.param run_end=2.3u
 .tran 0.2n {run_end} 0 5n

@@ -15,8 +15,8 @@ module tracking_host (
 
   // The deck's switch holds the monitor nodes past their level from PullStart
   // to PullEnd. These two times must match pull_start and pull_end there.
-  localparam realtime PullStart = 1600.0;
-  localparam realtime PullEnd = 1620.0;
+  localparam realtime PullStart = 860.0;
+  localparam realtime PullEnd = 880.0;
 
   // longest wait for any one event, in cycles
   localparam int Patience = 200;
@@ -136,6 +136,7 @@ module tracking_host (
 
   bit tripped;
   int checks_before;
+  bit read_pending;
   int rewrites_before;
 
   initial begin
@@ -150,44 +151,45 @@ module tracking_host (
     if (forced_trips != 1)
       fail($sformatf("%0d monitor rewrites after reset release", forced_trips));
 
-    // checkerboard, then a check that must pass
+    // The checkerboard drives WBL low, so a check falls due within one period.
+    // The switch pulls the monitors past their level before it.
     for (int row = 0; row < 16; row++)
       access(1, row, board(row), 0, 0);
-    next_check("after the checkerboard", tripped);
-    if (tripped)
-      fail("the first check after the checkerboard tripped");
-    $display("passing_check_end_ns = %0.1f", $realtime);
-
-    // The switch pulls the monitors past their level, then a write with 0s
-    // brings the next check within one period.
+    if (full_checks + zero_checks != 0)
+      fail("a check came before the pull");
     if ($realtime > PullStart)
       fail("the host was late for the pull");
     while ($realtime < PullEnd)
       @(posedge clk);
     #1;
-    access(1, 0, board(0), 0, 0);
-    idle(1);
     $display("sweep_start_ns = %0.1f", $realtime);
     next_check("after the pull", tripped);
-    $display("sweep_end_ns = %0.1f", $realtime);
     check_trips = tripped;
     if (!tripped)
       fail("the check after the pull did not trip");
+    $display("sweep_end_ns = %0.1f", $realtime);
 
     // The sweep's write backs drove WBL low, so a check on fresh monitors falls
-    // due within one period, while the checkerboard is read back.
+    // due within one period, after the checkerboard is read back.
     checks_before = full_checks + zero_checks;
     rewrites_before = rewrites;
-    for (int row = 0; row < 16; row++) begin
-      access(0, 0, 0, 1, row);
-      @(posedge clk);
-      #1;
-      reads++;
-      if (read_data !== board(row)) begin
-        errors++;
-        $display("mismatch: row %0d read %h, expected %h, at %0.1f ns", row, read_data, board(row), $realtime);
+    read_pending = 1'b0;
+    for (int row = 0; row <= 16; row++) begin
+      if (row < 16)
+        access(0, 0, 0, 1, row);
+      else
+        idle(1);
+      if (read_pending) begin
+        reads++;
+        if (read_data !== board(row - 1)) begin
+          errors++;
+          $display("mismatch: row %0d read %h, expected %h, at %0.1f ns", row - 1, read_data, board(row - 1),
+                   $realtime);
+        end
       end
+      read_pending = row < 16;
     end
+    $display("readback_end_ns = %0.1f", $realtime);
     await_check(checks_before, rewrites_before, "on fresh monitors", tripped);
     fresh_trips = tripped;
     if (tripped)

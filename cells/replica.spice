@@ -50,8 +50,13 @@ xcell28 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell29 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell30 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell31 vdd vss vss vdd rbl_replica vdd vss bitcell
+* twice the read devices of a column's monitor
+xcell32 vdd vss vss vdd rbl_replica vdd vss bitcell
+xcell33 vdd vss vss vdd rbl_replica vdd vss bitcell
+xcell34 vdd vss vss vdd rbl_replica vdd vss bitcell
+xcell35 vdd vss vss vdd rbl_replica vdd vss bitcell
 
-* wire, twice the drawn bitline and one read wordline
-cbitline rbl_replica vss 48f
+* wire, twice the drawn bitline with the monitor's share, and one read wordline
+cbitline rbl_replica vss 52.2f
 crwl rwl vss 11.25f
 .ends replica

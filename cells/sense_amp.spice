@@ -7,7 +7,7 @@ xmpp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xmtn vref preb ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one overlap of 0.84 on ref equals the two overlaps of xmdn on rbl
 xmtp vref pre ref vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the precharge PMOS, so both inputs take the same charge when pre rises
 xmdn rbl preb rbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, cancels the feedthrough of xmtn on the RBL side
-xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15 $ 22.2 fF, node 32.9 fF against RBL 32.6 fF at tt, so the kickback at SAE moves both inputs alike
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ node 35.8 fF against RBL 35.2 fF with the monitor at tt, so the kickback at SAE moves both inputs alike
 
 * StrongARM
 xmt tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ o1 and o2 split 0.3 ns after sae at ss_cold, small load on sae

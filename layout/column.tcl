@@ -1,7 +1,7 @@
 # Coop column from the kit's device generators, run from the project root
 
 # side of the square MIM that holds the sampled reference
-set cref 3.15
+set cref 3.35
 
 set width 5.2
 set pitch 3.6

@@ -25,7 +25,7 @@ HOST_IMAGE = ROOT / "build" / "cosim" / "tracking.vvp"
 FIRST_EDGE = 10e-9
 
 HOST_COUNTS = ("errors", "reads", "forced_trips", "check_trips", "fresh_trips", "host_failures")
-HOST_TIMES = ("passing_check_end_ns", "sweep_start_ns", "sweep_end_ns")
+HOST_TIMES = ("sweep_start_ns", "sweep_end_ns", "readback_end_ns")
 MONITOR_NODES = [f"v(xcore.xarray.xmonitor{column}.sn{row})" for column in range(16) for row in (16, 17)]
 
 
@@ -93,24 +93,28 @@ def standby_energies(raw, times):
     supply = float(raw.vector("v(vdd)")[0])
     half = supply / 2
 
-    # idle cycles between the passing check and the pull, with no read in them
-    idle_start = cycle_start(times["passing_check_end_ns"] * 1e-9) + 2 * CLOCK_PERIOD
-    idle_end = cycle_start(times["sweep_start_ns"] * 1e-9) - 2 * CLOCK_PERIOD
-    if idle_end - idle_start < 10 * CLOCK_PERIOD:
-        raise MeasurementError("fewer than ten idle cycles between the passing check and the pull")
-    for node in ("v(xcore.rwl16)", "v(xcore.rwl17)", "v(xcore.rwl0)"):
-        reads = falls(time, raw.vector(node), half)
-        if np.any((reads > idle_start) & (reads < idle_end)):
+    # the check on fresh monitors, the last of the run: its read of row 17 and the capture cycle
+    row16 = falls(time, raw.vector("v(xcore.rwl16)"), half)
+    row17 = falls(time, raw.vector("v(xcore.rwl17)"), half)
+    readback_end = times["readback_end_ns"] * 1e-9
+    fresh16 = row16[row16 > readback_end]
+    fresh17 = row17[row17 > readback_end]
+    if len(fresh16) != 1 or len(fresh17) != 1:
+        raise MeasurementError(f"after the read back row 16 was read {len(fresh16)} times and row 17 "
+                               f"{len(fresh17)} times, not once each")
+    read_start = cycle_start(fresh17[0]) - 0.5e-9
+    check_read = energy(time, current, supply, read_start, read_start + 2 * CLOCK_PERIOD)
+
+    # idle cycles between the read back and that check
+    idle_start = cycle_start(readback_end) + 2 * CLOCK_PERIOD
+    idle_end = cycle_start(fresh16[0]) - CLOCK_PERIOD
+    if idle_end - idle_start < 8 * CLOCK_PERIOD:
+        raise MeasurementError("fewer than eight idle cycles between the read back and the last check")
+    for node in ("v(xcore.rwl0)", "v(xcore.wwl15)"):
+        events = falls(time, raw.vector(node), half)
+        if np.any((events > idle_start) & (events < idle_end)):
             raise MeasurementError(f"{node} falls inside the idle window")
     idle_power = energy(time, current, supply, idle_start, idle_end) / (idle_end - idle_start)
-
-    # the passing check's read of row 17 and its capture cycle
-    row17 = falls(time, raw.vector("v(xcore.rwl17)"), half)
-    passing = row17[row17 < times["passing_check_end_ns"] * 1e-9]
-    if len(passing) == 0:
-        raise MeasurementError("no read of row 17 before the end of the passing check")
-    read_start = cycle_start(passing[-1]) - 0.5e-9
-    check_read = energy(time, current, supply, read_start, read_start + 2 * CLOCK_PERIOD)
 
     # the trip: check, rewrites and the sweep, up to the host's settle
     sweep_start = cycle_start(times["sweep_start_ns"] * 1e-9)
@@ -142,15 +146,18 @@ def static_power(energies):
 
 
 def monitor_zero_trip(setup):
+    # The netlist holds the cells, so the deck's own copies of them are left out.
+    # The extracted column names a cell's storage node xcellN_sn.
+    deck = [line.replace(".xcell0.sn", ".xcell0_sn") for line in MONITOR_DECK.read_text().splitlines()[1:]
+            if not line.startswith(".include ../cells/")]
     lines = [
         "* monitor characterisation for the tracking bench",
         f".include {setup.header}",
         f".include {setup.netlist}",
-        f".include {MONITOR_DECK}",
-        ".end",
+        *deck,
     ]
     text = run_ngspice(setup, "monitor", lines)
-    return host_values(text, ["t_monitor_zero_us"], float)["t_monitor_zero_us"] * 1e-6
+    return host_values(text, ["monitor_zero_us"], float)["monitor_zero_us"] * 1e-6
 
 
 def node_range(raw):
