@@ -1,11 +1,12 @@
-* Eight drawn columns with their row drivers, timer and replica, for the retention model
+* Eight drawn columns with their monitors, row drivers, timer and replica, for the retention model
 
 * Included by the model's top decks, which set the mode parameters and the
 * starting level of every storage node:
-*   searching=1  reads rows 0 to 15 in the cycles that rise at 5 + 12r ns
+*   searching=1  reads rows 0 to 17 in the cycles that rise at 5 + 12r ns
 *   searching=0  writes the opposite of wbl_hold into every row at 5 ns, holds
-*                with every WBL at wbl_hold from 25 ns, and reads rows 0 to 15
+*                with every WBL at wbl_hold from 25 ns, and reads rows 0 to 17
 *                from read_start on if reading=1
+* Rows 16 (M1) and 17 (M0) are the monitors.
 .include vref.spice
 .param searching=1 wbl_hold=1 reading=0 read_start=5n
 .param hold_level = {searching ? vdd : vdd*wbl_hold}
@@ -21,7 +22,7 @@ xdecap vref 0 vref_decap
 * cycle stimulus
 * Selects and data come from sources with 100 ps edges through 500 Ohm, as in
 * the whole-macro benches. The RWL and WWL drivers shape the lines themselves.
-vgo go_in 0 pulse(0 {read_on} {read_at} 0.1n 0.1n 6.9n 12n 16)
+vgo go_in 0 pulse(0 {read_on} {read_at} 0.1n 0.1n 6.9n 12n 18)
 rgo go_in read_go 500
 vrsel0 rsel_in0 0 pulse(0 {read_on} {read_at + 0e-9} 0.1n 0.1n 6.9n 1)
 rread0 rsel_in0 rsel0 500
@@ -55,6 +56,10 @@ vrsel14 rsel_in14 0 pulse(0 {read_on} {read_at + 168e-9} 0.1n 0.1n 6.9n 1)
 rread14 rsel_in14 rsel14 500
 vrsel15 rsel_in15 0 pulse(0 {read_on} {read_at + 180e-9} 0.1n 0.1n 6.9n 1)
 rread15 rsel_in15 rsel15 500
+vrsel16 rsel_in16 0 pulse(0 {read_on} {read_at + 192e-9} 0.1n 0.1n 6.9n 1)
+rread16 rsel_in16 rsel16 500
+vrsel17 rsel_in17 0 pulse(0 {read_on} {read_at + 204e-9} 0.1n 0.1n 6.9n 1)
+rread17 rsel_in17 rsel17 500
 vwsel wsel_in 0 pulse(0 {vdd*(1-searching)} 5n 0.1n 0.1n 9.9n 1)
 rwrite wsel_in wsel 500
 vdata data_in 0 pwl(0 {vdd} 5n {vdd} 5.1n {searching ? vdd : vdd*(1-wbl_hold)} 25n {searching ? vdd : vdd*(1-wbl_hold)} 25.1n {hold_level})
@@ -85,6 +90,8 @@ xwwl12 wsel wwl12 wwlb12 vdd 0 wwl_driver
 xwwl13 wsel wwl13 wwlb13 vdd 0 wwl_driver
 xwwl14 wsel wwl14 wwlb14 vdd 0 wwl_driver
 xwwl15 wsel wwl15 wwlb15 vdd 0 wwl_driver
+xwwl16 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl17 wsel wwl17 wwlb17 vdd 0 wwl_driver
 xrwl0 rsel0 pre rwl0 vdd 0 rwl_driver
 xrwl1 rsel1 pre rwl1 vdd 0 rwl_driver
 xrwl2 rsel2 pre rwl2 vdd 0 rwl_driver
@@ -101,6 +108,8 @@ xrwl12 rsel12 pre rwl12 vdd 0 rwl_driver
 xrwl13 rsel13 pre rwl13 vdd 0 rwl_driver
 xrwl14 rsel14 pre rwl14 vdd 0 rwl_driver
 xrwl15 rsel15 pre rwl15 vdd 0 rwl_driver
+xrwl16 rsel16 pre rwl16 vdd 0 rwl_driver
+xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 xtimer read_go rbl_replica pre pre_replica sae vdd 0 sense_timer
 xreplica pre_replica rbl_replica vdd 0 replica
 
@@ -114,8 +123,19 @@ xcol5 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 xcol6 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out6 rbl6 wbl6 vdd 0 column
 xcol7 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out7 rbl7 wbl7 vdd 0 column
 
+* monitors
+xmon0 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl0 rbl0 vdd 0 monitor
+xmon1 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl1 rbl1 vdd 0 monitor
+xmon2 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl2 rbl2 vdd 0 monitor
+xmon3 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl3 rbl3 vdd 0 monitor
+xmon4 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl4 rbl4 vdd 0 monitor
+xmon5 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl5 rbl5 vdd 0 monitor
+xmon6 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl6 rbl6 vdd 0 monitor
+xmon7 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl7 rbl7 vdd 0 monitor
+
 * The other eight columns of the macro load the row and read buses, at 3.5 fF
 * on each WWL and WWLB, 1.8 fF on RWL, 9 fF on pre and 8.5 fF on sae a column.
+* A monitor row's write gate is sixteen bitcell gates, 33.5 fF a column.
 cpre_rest pre 0 72f
 csae_rest sae 0 68f
 cwwl_rest0 wwl0 0 28f
@@ -166,6 +186,12 @@ crwl_rest14 rwl14 0 14f
 cwwl_rest15 wwl15 0 28f
 cwwlb_rest15 wwlb15 0 27f
 crwl_rest15 rwl15 0 14f
+cwwl_rest16 wwl16 0 268f
+cwwlb_rest16 wwlb16 0 268f
+crwl_rest16 rwl16 0 14f
+cwwl_rest17 wwl17 0 268f
+cwwlb_rest17 wwlb17 0 268f
+crwl_rest17 rwl17 0 14f
 
 * storage nodes start at the levels that the top deck gives
 .ic v(xcol0.xcell0_sn)={start_0_0} v(xcol0.xcell1_sn)={start_0_1} v(xcol0.xcell2_sn)={start_0_2} v(xcol0.xcell3_sn)={start_0_3}
@@ -200,3 +226,11 @@ crwl_rest15 rwl15 0 14f
 + v(xcol7.xcell4_sn)={start_7_4} v(xcol7.xcell5_sn)={start_7_5} v(xcol7.xcell6_sn)={start_7_6} v(xcol7.xcell7_sn)={start_7_7}
 + v(xcol7.xcell8_sn)={start_7_8} v(xcol7.xcell9_sn)={start_7_9} v(xcol7.xcell10_sn)={start_7_10} v(xcol7.xcell11_sn)={start_7_11}
 + v(xcol7.xcell12_sn)={start_7_12} v(xcol7.xcell13_sn)={start_7_13} v(xcol7.xcell14_sn)={start_7_14} v(xcol7.xcell15_sn)={start_7_15}
+.ic v(xmon0.sn16)={start_0_16} v(xmon0.sn17)={start_0_17}
+.ic v(xmon1.sn16)={start_1_16} v(xmon1.sn17)={start_1_17}
+.ic v(xmon2.sn16)={start_2_16} v(xmon2.sn17)={start_2_17}
+.ic v(xmon3.sn16)={start_3_16} v(xmon3.sn17)={start_3_17}
+.ic v(xmon4.sn16)={start_4_16} v(xmon4.sn17)={start_4_17}
+.ic v(xmon5.sn16)={start_5_16} v(xmon5.sn17)={start_5_17}
+.ic v(xmon6.sn16)={start_6_16} v(xmon6.sn17)={start_6_17}
+.ic v(xmon7.sn16)={start_7_16} v(xmon7.sn17)={start_7_17}

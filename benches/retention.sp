@@ -1,6 +1,7 @@
 * Retention: every cell's own decision level found by reading, then the hold decay of solid words written through the write port
 .include ../cells/column.spice
 .include ../cells/replica.spice
+.include ../cells/monitor.spice
 .include vref.spice
 
 * supplies and reference
@@ -11,11 +12,11 @@ rvref vref_source vref 10k
 xdecap vref 0 vref_decap
 
 * A search run reads row r in the cycle that rises at 5 + 12r ns, high for 7 ns,
-* with every WBL at vdd. The decision falls within 5 ns of the rising edge at every
+* with every WBL at vdd, rows 16 (M1) and 17 (M0) of the monitor last. The decision falls within 5 ns of the rising edge at every
 * corner, so the short cycles change no read and save 40% of the search. A hold run
-* writes one word into all 16 rows at once at 5 ns (0s for the run with WBL at vdd,
-* 1s for the run with WBL at ground), and WBL goes to the hold level at the next
-* rising edge, 25 ns.
+* writes one word into all 16 rows and both monitor rows at once at 5 ns (0s for
+* the run with WBL at vdd, 1s for the run with WBL at ground), and WBL goes to the
+* hold level at the next rising edge, 25 ns.
 .param searching=1 hold_data=1
 .param bit = {1 - hold_data}
 .param hold_level = {searching ? vdd : vdd*hold_data}
@@ -29,7 +30,7 @@ xdecap vref 0 vref_decap
 * The row selects come from sources with 100 ps edges through 500 Ohm, since the
 * RWL driver shapes RWL itself. Sixteen kit buffers took a quarter of each search
 * step. read_go, data and the write selects keep the controller's kit buffers.
-vgo go_in 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 6.9n 12n 16)
+vgo go_in 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 6.9n 12n 18)
 vrsel0 rsel_in0 0 pulse(0 {vdd*searching} 5n 0.1n 0.1n 6.9n 1)
 vrsel1 rsel_in1 0 pulse(0 {vdd*searching} 17n 0.1n 0.1n 6.9n 1)
 vrsel2 rsel_in2 0 pulse(0 {vdd*searching} 29n 0.1n 0.1n 6.9n 1)
@@ -46,6 +47,8 @@ vrsel12 rsel_in12 0 pulse(0 {vdd*searching} 149n 0.1n 0.1n 6.9n 1)
 vrsel13 rsel_in13 0 pulse(0 {vdd*searching} 161n 0.1n 0.1n 6.9n 1)
 vrsel14 rsel_in14 0 pulse(0 {vdd*searching} 173n 0.1n 0.1n 6.9n 1)
 vrsel15 rsel_in15 0 pulse(0 {vdd*searching} 185n 0.1n 0.1n 6.9n 1)
+vrsel16 rsel_in16 0 pulse(0 {vdd*searching} 197n 0.1n 0.1n 6.9n 1)
+vrsel17 rsel_in17 0 pulse(0 {vdd*searching} 209n 0.1n 0.1n 6.9n 1)
 vwsel wsel_in 0 pulse(0 {vdd*(1-searching)} 5n 0.1n 0.1n 9.9n 1)
 vdata data_in 0 pwl(0 {vdd} 5n {vdd} 5.1n {searching ? vdd : vdd*bit} 25n {searching ? vdd : vdd*bit} 25.1n {hold_level})
 * The write gates close over 1.5 to 2.5 ns after each falling edge. This idle source
@@ -74,7 +77,9 @@ rread12 rsel_in12 rsel12 500
 rread13 rsel_in13 rsel13 500
 rread14 rsel_in14 rsel14 500
 rread15 rsel_in15 rsel15 500
-* two buffers, eight rows each
+rread16 rsel_in16 rsel16 500
+rread17 rsel_in17 rsel17 500
+* two buffers, nine rows each
 xbwrite_even wsel_in 0 0 vccd vccd wsel_even sky130_fd_sc_hd__buf_2
 xbwrite_odd wsel_in 0 0 vccd vccd wsel_odd sky130_fd_sc_hd__buf_2
 
@@ -95,6 +100,8 @@ xwwl12 wsel_even wwl12 wwlb12 vdd 0 wwl_driver
 xwwl13 wsel_odd wwl13 wwlb13 vdd 0 wwl_driver
 xwwl14 wsel_even wwl14 wwlb14 vdd 0 wwl_driver
 xwwl15 wsel_odd wwl15 wwlb15 vdd 0 wwl_driver
+xwwl16 wsel_even wwl16 wwlb16 vdd 0 wwl_driver
+xwwl17 wsel_odd wwl17 wwlb17 vdd 0 wwl_driver
 xrwl0 rsel0 pre rwl0 vdd 0 rwl_driver
 xrwl1 rsel1 pre rwl1 vdd 0 rwl_driver
 xrwl2 rsel2 pre rwl2 vdd 0 rwl_driver
@@ -111,13 +118,17 @@ xrwl12 rsel12 pre rwl12 vdd 0 rwl_driver
 xrwl13 rsel13 pre rwl13 vdd 0 rwl_driver
 xrwl14 rsel14 pre rwl14 vdd 0 rwl_driver
 xrwl15 rsel15 pre rwl15 vdd 0 rwl_driver
+xrwl16 rsel16 pre rwl16 vdd 0 rwl_driver
+xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 xtimer read_go rbl_replica pre pre_replica sae vdd 0 sense_timer
 xreplica pre_replica rbl_replica vdd 0 replica
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out rbl wbl vdd 0 column
+xmon wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl rbl vdd 0 monitor
 
 * The other fifteen columns load the row and read buses. Per drawn column: 1.5 fF
 * of wire and 2 fF of gate on each WWL and WWLB, 1.3 fF of wire and 0.5 fF of
-* device on RWL, about 9 fF on pre and 8.5 fF on sae.
+* device on RWL, about 9 fF on pre and 8.5 fF on sae. A monitor row's write gate
+* is sixteen bitcell gates, so its WWL and WWLB carry 1.5 + 16 x 2 fF a column.
 cpre_rest pre 0 135f
 csae_rest sae 0 128f
 cwwl_rest0 wwl0 0 52f
@@ -168,11 +179,18 @@ crwl_rest14 rwl14 0 27f
 cwwl_rest15 wwl15 0 52f
 cwwlb_rest15 wwlb15 0 51f
 crwl_rest15 rwl15 0 27f
+cwwl_rest16 wwl16 0 503f
+cwwlb_rest16 wwlb16 0 503f
+crwl_rest16 rwl16 0 27f
+cwwl_rest17 wwl17 0 503f
+cwwlb_rest17 wwlb17 0 503f
+crwl_rest17 rwl17 0 27f
 
 * Storage nodes: in a search each cell starts at its own trial fraction of vdd, and
 * in a hold run at the opposite of the bit that is written, so the write must move it.
 .param fraction0=0.55 fraction1=0.65 fraction2=0.55 fraction3=0.65 fraction4=0.55 fraction5=0.65 fraction6=0.55 fraction7=0.65
 .param fraction8=0.55 fraction9=0.65 fraction10=0.55 fraction11=0.65 fraction12=0.55 fraction13=0.65 fraction14=0.55 fraction15=0.65
+.param fraction16=0.55 fraction17=0.65
 .param start0 = {searching ? fraction0*vdd : (1-bit)*vdd}
 .param start1 = {searching ? fraction1*vdd : (1-bit)*vdd}
 .param start2 = {searching ? fraction2*vdd : (1-bit)*vdd}
@@ -189,19 +207,24 @@ crwl_rest15 rwl15 0 27f
 .param start13 = {searching ? fraction13*vdd : (1-bit)*vdd}
 .param start14 = {searching ? fraction14*vdd : (1-bit)*vdd}
 .param start15 = {searching ? fraction15*vdd : (1-bit)*vdd}
+.param start16 = {searching ? fraction16*vdd : (1-bit)*vdd}
+.param start17 = {searching ? fraction17*vdd : (1-bit)*vdd}
 .ic v(xcol.xcell0.sn)={start0} v(xcol.xcell1.sn)={start1} v(xcol.xcell2.sn)={start2} v(xcol.xcell3.sn)={start3}
 + v(xcol.xcell4.sn)={start4} v(xcol.xcell5.sn)={start5} v(xcol.xcell6.sn)={start6} v(xcol.xcell7.sn)={start7}
 + v(xcol.xcell8.sn)={start8} v(xcol.xcell9.sn)={start9} v(xcol.xcell10.sn)={start10} v(xcol.xcell11.sn)={start11}
 + v(xcol.xcell12.sn)={start12} v(xcol.xcell13.sn)={start13} v(xcol.xcell14.sn)={start14} v(xcol.xcell15.sn)={start15}
-.save v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn) v(out) v(sae) v(vdd) v(rbl) v(xcol.xsense.ref)
++ v(xmon.sn16)={start16} v(xmon.sn17)={start17}
+.save v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn) v(xmon.sn16) v(xmon.sn17) v(out) v(sae) v(vdd) v(rbl) v(xcol.xsense.ref)
 
 
 .control
 * Decision level search
-* Every step reads rows 0 to 15 in turn. A read gives the cell's bit and its
-* margin, RBL less the sampled reference as SAE rises. The amplifier decides
-* every read of the column against one threshold, which lies between the
-* largest margin read as a 1 and the smallest read as a 0. Each cell keeps the
+* Every step reads rows 0 to 15 and the monitor rows 16 and 17 in turn. A read
+* gives the cell's bit and its margin, RBL less the sampled reference as SAE
+* rises. The amplifier decides every read of the column against one threshold,
+* which lies between the largest margin read as a 1 and the smallest read as a 0
+* in rows 0 to 15. The monitors are placed against that threshold and leave it
+* and the column's slope alone, so the array's levels keep their meaning. Each cell keeps the
 * highest node level read as a 0 and the lowest read as a 1, with their
 * margins.
 * Step 1 reads even rows at 0.55 of vdd and odd rows at 0.65, which gives one
@@ -217,25 +240,31 @@ crwl_rest15 rwl15 0 27f
 * A read is taken at the node level at the start of its cycle, and the next
 * start is corrected by the drift seen there.
 let faults = 0
-let parity = vector(16)
+let parity = vector(18)
 let parity = parity - 2*floor(parity/2)
+let monitor = vector(18)*0
+let monitor[16] = 1
+let monitor[17] = 1
+let array = 1 - monitor
+let even = array*(1 - parity)
+let odd = array*parity
 let trial = 0.55 + 0.1*parity
 let dither = 15e-3 - 30e-3*parity
 let slope = 1
-let start = vector(16)*0
-let drift = vector(16)*0
-let node = vector(16)*0
-let margin = vector(16)*0
-let bit = vector(16)*0
-let low = vector(16)*0
-let high = vector(16)*0
-let margin_low = vector(16)*0
-let margin_high = vector(16)*0
-let read_low = vector(16)*0
-let read_high = vector(16)*0
-let target = vector(16)*0
-let estimate = vector(16)*0
-let width = vector(16)*0
+let start = vector(18)*0
+let drift = vector(18)*0
+let node = vector(18)*0
+let margin = vector(18)*0
+let bit = vector(18)*0
+let low = vector(18)*0
+let high = vector(18)*0
+let margin_low = vector(18)*0
+let margin_high = vector(18)*0
+let read_low = vector(18)*0
+let read_high = vector(18)*0
+let target = vector(18)*0
+let estimate = vector(18)*0
+let width = vector(18)*0
 let theta_low = -10
 let theta_high = 10
 let theta = 0
@@ -246,25 +275,25 @@ repeat 4
   let step = step + 1
   * the deck's own fractions are those of the first step
   if step gt 1
-    foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
       let value = trial[$cell]
       alterparam fraction$cell = $&value
     end
     reset
   end
-  tran 0.1n 197n 0 0.5n
+  tran 0.1n 221n 0 0.5n
   if step = 1
     let vsupply = v(vdd)[0]
     let half = vsupply/2
-    let low = vector(16)*0 + 0.25*vsupply
-    let high = vector(16)*0 + 0.95*vsupply
+    let low = vector(18)*0 + 0.25*vsupply
+    let high = vector(18)*0 + 0.95*vsupply
     let start = trial*vsupply
   end
 
   * margin as SAE rises, bit 1 ns before the next cycle
   * SAE rises once in the first 6.5 ns of a read and stays high until then.
   let sae_low = v(sae) lt half
-  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
     let edge = 5e-9 + 12e-9*$cell
     let window = (time ge edge)*(time lt (edge + 6.5e-9))
     let at_edge = length(time)*mean(time lt edge)
@@ -297,6 +326,8 @@ repeat 4
   let node[13] = v(xcol.xcell13.sn)[length(time)*mean(time lt 161e-9)]
   let node[14] = v(xcol.xcell14.sn)[length(time)*mean(time lt 173e-9)]
   let node[15] = v(xcol.xcell15.sn)[length(time)*mean(time lt 185e-9)]
+  let node[16] = v(xmon.sn16)[length(time)*mean(time lt 197e-9)]
+  let node[17] = v(xmon.sn17)[length(time)*mean(time lt 209e-9)]
   let drift = node - start
 
   * brackets and threshold over every read so far
@@ -306,12 +337,12 @@ repeat 4
   let low = (1 - bit)*node + bit*low
   let margin_low = (1 - bit)*margin + bit*margin_low
   let read_low = (1 - bit) + bit*read_low
-  let theta_low = max(theta_low, vecmax(bit*margin - (1 - bit)*10))
-  let theta_high = min(theta_high, vecmin((1 - bit)*margin + bit*10))
+  let theta_low = max(theta_low, vecmax(array*(bit*margin - (1 - bit)*10) - monitor*10))
+  let theta_high = min(theta_high, vecmin(array*((1 - bit)*margin + bit*10) + monitor*10))
   let theta = (theta_low + theta_high)/2
   if step = 1
     let theta = min(max(0.08, theta_low), theta_high)
-    let slope = (mean((1 - parity)*margin) - mean(parity*margin))/(mean(parity*node) - mean((1 - parity)*node))
+    let slope = (mean(even*margin) - mean(odd*margin))/(mean(odd*node) - mean(even*node))
     let slope = min(max(slope, 0.5), 3)
   end
   let width = high - low
@@ -350,24 +381,37 @@ else
       echo no decision level for cell $cell: it was read on one side only
     end
   end
-  let decision_level_lowest_v = vecmin(level)
-  let decision_level_highest_v = vecmax(level)
+  let decision_level_lowest_v = vecmin(level[0,15])
+  let decision_level_highest_v = vecmax(level[0,15])
   let threshold_low_mv = theta_low*1e3
   let threshold_high_mv = theta_high*1e3
-  let bracket_widest_mv = vecmax(width)*1e3
+  let bracket_widest_mv = vecmax(width[0,15])*1e3
   print decision_level_lowest_v decision_level_highest_v threshold_low_mv threshold_high_mv bracket_widest_mv
+  if read_low[16]*read_high[16]
+    let monitor_level_m1_v = level[16]
+    print monitor_level_m1_v
+  else
+    echo monitor M1 was read on one side only and has no level
+  end
+  if read_low[17]*read_high[17]
+    let monitor_level_m0_v = level[17]
+    print monitor_level_m0_v
+  else
+    echo monitor M0 was read on one side only and has no level
+  end
 end
 
 * Hold decay: write 0s and hold for 4 ms with every WBL at vdd (the 0s decay), then
 * write 1s and hold with every WBL at ground (the 1s decay). The record starts at
-* 30 ns, once WBL has reached its hold level.
+* 30 ns, once WBL has reached its hold level. Both monitors take the same word, and
+* each run keeps the one whose state decays (M0, then M1).
 alterparam searching=0
 alterparam hold_data=1
 reset
 tran 1u 4.00003m 30n 10u
-write hold_vdd.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
+write hold_vdd.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn) v(xmon.sn17)
 alterparam hold_data=0
 reset
 tran 1u 4.00003m 30n 10u
-write hold_gnd.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn)
+write hold_gnd.raw v(xcol.xcell0.sn) v(xcol.xcell1.sn) v(xcol.xcell2.sn) v(xcol.xcell3.sn) v(xcol.xcell4.sn) v(xcol.xcell5.sn) v(xcol.xcell6.sn) v(xcol.xcell7.sn) v(xcol.xcell8.sn) v(xcol.xcell9.sn) v(xcol.xcell10.sn) v(xcol.xcell11.sn) v(xcol.xcell12.sn) v(xcol.xcell13.sn) v(xcol.xcell14.sn) v(xcol.xcell15.sn) v(xmon.sn16)
 .endc

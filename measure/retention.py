@@ -1,4 +1,4 @@
-"""Retention figures from the four hold runs of the retention bench."""
+"""Retention figures from the hold runs of the retention bench, and the tracking mode's margin."""
 
 import argparse
 import os
@@ -13,6 +13,7 @@ import numpy as np
 from measure import MeasurementError
 from measure.rawfile import read_raw
 from measure.waveform import first_crossing
+from model import tracking
 
 CELLS = 16
 LOG_NAME = "run.log"
@@ -22,6 +23,11 @@ ONE_FILES = ("hold_gnd.raw",)
 LEVEL_LINE = re.compile(r"^\s*decision_level_v(\S*)\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
 NO_LEVEL_LINE = re.compile(r"^.*no decision level.*$", re.IGNORECASE | re.MULTILINE)
 CELL_NAME = re.compile(r"(?:\S*\.)?xcell(\d+)[._]sn", re.IGNORECASE)
+MONITOR_LEVEL_LINE = re.compile(r"^\s*monitor_level_(m[01])_v\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
+
+# monitor rows: M1 on row 16 times the 1 in the hold with WBL at ground, M0 on row 17 the 0
+MONITORS = {1: ("m1", 16, ONE_FILES[0], "falling"), 0: ("m0", 17, ZERO_FILES[0], "rising")}
+MONITOR_NAME = re.compile(r"(?:\S*\.)?xmon[._]sn(\d+)", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -63,6 +69,81 @@ def decision_levels(log_path):
     if missing:
         raise MeasurementError(f"{log_path}: no decision level for cells {missing}")
     return levels
+
+
+def monitor_levels(log_path):
+    """Decision levels of the monitors that the search placed (monitor_level_m1_v, monitor_level_m0_v)."""
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{log_path}: cannot read log ({error.strerror})") from None
+
+    levels = {}
+    for name, value in MONITOR_LEVEL_LINE.findall(text):
+        name = name.lower()
+        if name in levels:
+            raise MeasurementError(f"{log_path}: monitor {name.upper()} has more than one decision level")
+        try:
+            level = float(value)
+        except ValueError:
+            level = float("nan")
+        if not np.isfinite(level):
+            raise MeasurementError(f"{log_path}: level of monitor {name.upper()} ({value.strip()!r}) is not a finite number")
+        levels[name] = level
+    return levels
+
+
+def monitor_vector(raw, row):
+    found = []
+    for column, name in enumerate(raw.names):
+        bare = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        match = MONITOR_NAME.fullmatch(bare)
+        if match and int(match.group(1)) == row:
+            found.append(raw.values[:, column])
+    if len(found) != 1:
+        raise MeasurementError(f"{raw.path}: {len(found)} vectors for the monitor node of row {row}, not one")
+    return found[0]
+
+
+def monitor_trip(raw, level, state):
+    """Time from the record's start until the monitor of this state reaches its own level."""
+    name, row, _, direction = MONITORS[state]
+    time = raw.vector("time")
+    voltage = monitor_vector(raw, row)
+    held = voltage[0] < level if direction == "rising" else voltage[0] > level
+    if not held:
+        raise MeasurementError(f"monitor {name.upper()} starts at {voltage[0]:.4g} V, past its level of {level:.4g} V")
+    crossing = first_crossing(time, voltage, level, direction)
+    if crossing is None:
+        raise MeasurementError(
+            f"monitor {name.upper()} never reached its level of {level:.4g} V in the "
+            f"{(time[-1] - time[0]) * 1e6:.6g} us run"
+        )
+    return crossing - time[0], voltage[0]
+
+
+def track_figures(zeros, ones, levels, raws):
+    """Each state's weakest cell over SAFETY times its longest wait, and the smaller of the two.
+
+    levels holds the monitors' levels by name and raws the hold runs by file name. A monitor
+    with no level, or that never trips, leaves the mode with no figure.
+    """
+    weakest = {0: worst(zeros).seconds, 1: worst(ones).seconds}
+    results = {}
+    ratios = {}
+    for state in (1, 0):
+        name, _, source, _ = MONITORS[state]
+        if name not in levels:
+            raise MeasurementError(f"the search found no level for monitor {name.upper()}")
+        trip, written = monitor_trip(raws[source], levels[name], state)
+        ratios[state] = weakest[state] / (tracking.SAFETY * tracking.longest_wait(trip, state))
+        word = "one" if state else "zero"
+        results[f"t_m_{word}_us"] = trip * 1e6
+        results[f"monitor_{word}_level_v"] = levels[name]
+        results[f"monitor_{word}_written_v"] = written
+        results[f"track_ratio_{word}"] = ratios[state]
+    results["track_ratio"] = min(ratios.values())
+    return results
 
 
 def cell_vectors(raw):
@@ -170,9 +251,19 @@ def censored_notes(holds):
 def measure_folder(folder):
     folder = Path(folder)
     levels = decision_levels(folder / LOG_NAME)
-    zeros = [hold for name in ZERO_FILES for hold in hold_times(read_raw(folder / name), levels, "rising")]
-    ones = [hold for name in ONE_FILES for hold in hold_times(read_raw(folder / name), levels, "falling")]
-    return figures(zeros, ones, levels), censored_notes(zeros + ones)
+    raws = {name: read_raw(folder / name) for name in ZERO_FILES + ONE_FILES}
+    zeros = [hold for name in ZERO_FILES for hold in hold_times(raws[name], levels, "rising")]
+    ones = [hold for name in ONE_FILES for hold in hold_times(raws[name], levels, "falling")]
+    results = figures(zeros, ones, levels)
+    notes = censored_notes(zeros + ones)
+
+    # The array's figures stand without the monitors, so a monitor that cannot
+    # be timed leaves out the tracking figures alone and says why.
+    try:
+        results.update(track_figures(zeros, ones, monitor_levels(folder / LOG_NAME), raws))
+    except MeasurementError as error:
+        notes.append(f"no track_ratio: {error}")
+    return results, notes
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""Simulations of eight drawn columns (128 cells) for the retention model."""
+"""Simulations of eight drawn columns (128 cells and eight monitors) for the retention model."""
 
 import os
 import subprocess
@@ -12,6 +12,11 @@ from measure.rawfile import read_raw
 
 COLUMNS = 8
 ROWS = 16
+
+# monitor rows below the array, read after it: M1 kept at 1 and M0 kept at 0
+MONITOR_ONE = 16
+MONITOR_ZERO = 17
+READ_ROWS = 18
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY_DECK = ROOT / "benches" / "model_array.spice"
 REPLICA = ROOT / "cells" / "replica.spice"
@@ -51,6 +56,15 @@ def cell_names():
     return [cell_name(column, row) for column in range(COLUMNS) for row in range(ROWS)]
 
 
+def node_name(column, row):
+    """A storage node of the array (rows 0 to 15) or of a column's monitor (rows 16 and 17)."""
+    return cell_name(column, row) if row < ROWS else f"v(xmon{column}.sn{row})"
+
+
+def monitor_names():
+    return [node_name(column, row) for column in range(COLUMNS) for row in (MONITOR_ONE, MONITOR_ZERO)]
+
+
 def read_names():
     names = ["v(sae)", "v(vdd)"]
     for column in range(COLUMNS):
@@ -70,8 +84,10 @@ def run_deck(setup, name, parameters, starts, analysis, vectors, header=None):
         ".options method=gear bypass=1",
     ]
     lines += [f".param {key}={value}" for key, value in parameters.items()]
+    if np.shape(starts) != (COLUMNS, READ_ROWS):
+        raise MeasurementError(f"{name}: starting levels for {np.shape(starts)} nodes, not {(COLUMNS, READ_ROWS)}")
     for column in range(COLUMNS):
-        values = " ".join(f"start_{column}_{row}={starts[column, row]:.6f}" for row in range(ROWS))
+        values = " ".join(f"start_{column}_{row}={starts[column, row]:.6f}" for row in range(READ_ROWS))
         lines.append(f".param {values}")
     lines += [
         ".control",
@@ -109,17 +125,17 @@ class Reads:
     supply: float
 
 
-def judge_reads(raw, first_edge=FIRST_EDGE):
+def judge_reads(raw, first_edge=FIRST_EDGE, rows=READ_ROWS):
     """Node level at each read's edge, margin (RBL less the sampled reference) as SAE rises, and bit."""
     time = raw.vector("time")
     sae = raw.vector("v(sae)")
     supply = float(raw.vector("v(vdd)")[0])
     half = supply / 2
 
-    node = np.zeros((COLUMNS, ROWS))
-    margin = np.zeros((COLUMNS, ROWS))
-    bit = np.zeros((COLUMNS, ROWS), dtype=int)
-    for row in range(ROWS):
+    node = np.zeros((COLUMNS, rows))
+    margin = np.zeros((COLUMNS, rows))
+    bit = np.zeros((COLUMNS, rows), dtype=int)
+    for row in range(rows):
         edge = first_edge + CYCLE * row
         window = (time >= edge) & (time < edge + SAE_WINDOW)
         rising = np.nonzero(window[1:] & (sae[:-1] < half) & (sae[1:] >= half))[0]
@@ -138,5 +154,5 @@ def judge_reads(raw, first_edge=FIRST_EDGE):
                     f"{raw.path.name}: output of column {column} sits between the rails at row {row}"
                 )
             bit[column, row] = int(output > half)
-            node[column, row] = raw.vector(cell_name(column, row))[at_edge]
+            node[column, row] = raw.vector(node_name(column, row))[at_edge]
     return Reads(node, margin, bit, supply)

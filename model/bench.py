@@ -17,18 +17,20 @@ from scipy import stats
 from measure import MeasurementError
 from measure.waveform import first_crossing
 from model.array import (
-    COLUMNS, CYCLE, HOLD_RECORD_START, ROOT, ROWS, SAE_WINDOW, SAMPLE_AFTER, Setup, cell_name, cell_names,
-    index_before, run_deck,
+    COLUMNS, CYCLE, HOLD_RECORD_START, MONITOR_ONE, MONITOR_ZERO, READ_ROWS, ROOT, ROWS, SAE_WINDOW, SAMPLE_AFTER,
+    Setup, cell_name, cell_names, index_before, monitor_names, node_name, run_deck,
 )
 from model.failure import Model, Offset
 from model.fit import FEWEST_CELLS, fit_log_normal
 from model.levels import search
+from model.track import TrackState, fit_monitors, track_failure
 
 OFFSET_DECK = ROOT / "benches" / "sense_offset.sp"
 REFRESH_INTERVAL = 5e-6
 CURVE_INTERVALS = np.logspace(-6, -2, 81)
 HOLD = {"model": 4e-3, "check": 8e-3}
 CELL_FIELDS = ["column", "row", "level_v", "state", "retention_s", "censored", "sensitivity_per_v", "zero_s", "one_s"]
+MONITOR_FIELDS = ["column", "row", "state", "level_v", "trip_s", "sensitivity_per_v"]
 
 # transistor median: reads steered by the fail count, up to eight of them
 CHECK_RUNS = 8
@@ -89,9 +91,10 @@ def other_draw(setup):
 def hold_run(setup, name, wbl_hold, supply, hold):
     """Write every row, then hold with every WBL at wbl_hold; the written node starts at the other rail."""
     written = 1 - wbl_hold
-    starts = np.full((COLUMNS, ROWS), (1 - written) * supply)
+    starts = np.full((COLUMNS, READ_ROWS), (1 - written) * supply)
     return run_deck(setup, name, {"searching": 0, "wbl_hold": wbl_hold}, starts,
-                    f"tran 1u {hold + HOLD_RECORD_START:.8g} {HOLD_RECORD_START:.8g} 10u", cell_names())
+                    f"tran 1u {hold + HOLD_RECORD_START:.8g} {HOLD_RECORD_START:.8g} 10u",
+                    cell_names() + monitor_names())
 
 
 def crossing_and_slope(time, voltage, level, direction):
@@ -128,12 +131,78 @@ def cell_retention(levels, zeros, ones):
             if states is None:
                 rows.append(failed_cell(column, row))
                 continue
-            state, seconds, censored, rate = min(states, key=lambda item: (item[1], item[0]))
-            sensitivity = np.nan if censored else 1 / (slope[column, row] * seconds * rate)
+            by_state = {}
+            for state, seconds, censored, rate in states:
+                sensitivity = np.nan if censored else 1 / (slope[column, row] * seconds * rate)
+                by_state[state] = (seconds, censored, sensitivity)
+            state = min(by_state, key=lambda item: (by_state[item][0], item))
+            seconds, censored, sensitivity = by_state[state]
             rows.append({"column": column, "row": row, "level_v": level[column, row], "state": state,
                          "retention_s": seconds, "censored": censored, "sensitivity_per_v": sensitivity,
-                         "zero_s": states[0][1], "one_s": states[1][1], "failed": False})
+                         "zero_s": by_state[0][0], "one_s": by_state[1][0], "failed": False,
+                         "zero_censored": by_state[0][1], "one_censored": by_state[1][1],
+                         "zero_sensitivity_per_v": by_state[0][2], "one_sensitivity_per_v": by_state[1][2]})
     return rows
+
+
+def monitor_trips(levels, zeros, ones):
+    """Each column's M1 timed in the hold with WBL at ground and M0 in the hold with WBL at vdd,
+    each to its own level at the columns' mean threshold, with its sensitivity as for a cell."""
+    level = levels.level(np.nanmean(levels.threshold))
+    slope = levels.margin_slope
+    monitors = []
+    for state, row, raw, direction in ((1, MONITOR_ONE, ones, "falling"), (0, MONITOR_ZERO, zeros, "rising")):
+        for column in range(COLUMNS):
+            name = f"monitor M{state} of column {column}"
+            if levels.failed[column, row]:
+                raise MeasurementError(f"the search found no level for the {name}")
+            time, voltage = raw.vector("time"), raw.vector(node_name(column, row))
+            held = voltage[0] < level[column, row] if direction == "rising" else voltage[0] > level[column, row]
+            if not held:
+                raise MeasurementError(f"the {name} starts its hold at {voltage[0]:.4g} V, past its level of "
+                                       f"{level[column, row]:.4g} V")
+            seconds, rate = crossing_and_slope(time, voltage, level[column, row], direction)
+            if seconds is None:
+                raise MeasurementError(f"the {name} never reached its level within the hold")
+            monitors.append({"column": column, "row": row, "state": state, "level_v": level[column, row],
+                             "trip_s": seconds, "sensitivity_per_v": 1 / (slope[column, row] * seconds * rate)})
+    return monitors
+
+
+def fit_state(cells, state, offset):
+    """The static model fitted to one state of the cells, with the same failed fraction."""
+    word = "one" if state else "zero"
+    share = float(np.mean([cell["failed"] for cell in cells]))
+    fitted = [cell for cell in cells if not cell["failed"]]
+    times = np.array([cell[f"{word}_s"] for cell in fitted])
+    censored = np.array([cell[f"{word}_censored"] for cell in fitted])
+    retention = fit_log_normal(times, censored)
+    sensitivity = np.array([cell[f"{word}_sensitivity_per_v"] for cell in fitted if not cell[f"{word}_censored"]])
+    return Model(retention, offset.sigma, sensitivity, share)
+
+
+def track_model(cells, monitors, offset):
+    """Both states of the tracking mode, each from its cells and its eight monitors."""
+    states = []
+    for state in (0, 1):
+        own = [monitor for monitor in monitors if monitor["state"] == state]
+        fitted = fit_monitors([monitor["trip_s"] for monitor in own],
+                              [monitor["sensitivity_per_v"] for monitor in own], offset.sigma)
+        states.append(TrackState.at_constants(state, fit_state(cells, state, offset), fitted))
+    return states
+
+
+def print_track(states):
+    """The tracking mode's figures at the constants of the controller."""
+    worst, per_state = track_failure(states)
+    for state in states:
+        word = "one" if state.state else "zero"
+        print(f"t_m_{word}_median_us = {state.monitors.median * 1e6:.6g}")
+        print(f"t_m_{word}_sigma_ln = {state.monitors.sigma:.6g}")
+        print(f"track_fit_{word}_median_us = {state.cells.retention.median * 1e6:.6g}")
+        print(f"track_fit_{word}_sigma_ln = {state.cells.retention.sigma:.6g}")
+        print(f"track_bfp_{word} = {per_state[state.state]:.6e}")
+    print(f"track_bfp = {worst:.6e}")
 
 
 def held_states(name, level, zeros, ones):
@@ -167,13 +236,21 @@ def fit_model(cells, offset):
 
 
 def build_model(setup, supply, hold):
+    """The static model, its cells, and the tracking mode's two states or the reason there are none."""
     levels = search(setup, supply)
     offset = None
-    if np.count_nonzero(~levels.failed) >= FEWEST_CELLS:
+    track = "too few cells are left to fit"
+    if np.count_nonzero(~levels.failed[:, :ROWS]) >= FEWEST_CELLS:
         offset = amplifier_offsets(setup)
         zeros = hold_run(setup, "hold_vdd", 1, supply, hold)
         ones = hold_run(setup, "hold_gnd", 0, supply, hold)
         cells = cell_retention(levels, zeros, ones)
+        try:
+            monitors = monitor_trips(levels, zeros, ones)
+            write_table(setup.folder / "monitors.csv", MONITOR_FIELDS, monitors)
+            track = track_model(cells, monitors, offset)
+        except MeasurementError as error:
+            track = str(error)
     else:
         # too few cells left to fit, so p = f and the holds would change nothing
         cells = [failed_cell(column, row) if levels.failed[column, row] else
@@ -181,10 +258,7 @@ def build_model(setup, supply, hold):
                  for column in range(COLUMNS) for row in range(ROWS)]
     model, fitted = fit_model(cells, offset)
 
-    with open(setup.folder / "cells.csv", "w", newline="") as output:
-        writer = csv.DictWriter(output, fieldnames=CELL_FIELDS, extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(cells)
+    write_table(setup.folder / "cells.csv", CELL_FIELDS, cells)
     with open(setup.folder / "curve.csv", "w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(["interval_s", "bit_failure", "macro_failure"])
@@ -194,11 +268,11 @@ def build_model(setup, supply, hold):
 
     print(f"cells = {len(cells)}")
     print(f"cells_failed = {sum(cell['failed'] for cell in cells)}")
-    print(f"drift_largest_mv = {np.abs(levels.drift).max() * 1e3:.6g}")
-    print(f"drift_median_mv = {np.median(np.abs(levels.drift)) * 1e3:.6g}")
+    print(f"drift_largest_mv = {np.abs(levels.drift[:, :ROWS]).max() * 1e3:.6g}")
+    print(f"drift_median_mv = {np.median(np.abs(levels.drift[:, :ROWS])) * 1e3:.6g}")
     if fitted is None:
         print("too few cells are left to fit, so the model is the failed fraction alone")
-        return model, cells
+        return model, cells, track
     times = np.array([cell["retention_s"] for cell in fitted])
     print(f"cells_censored = {model.retention.censored}")
     print(f"cells_weaker_one = {sum(cell['state'] == 1 for cell in fitted)}")
@@ -211,7 +285,14 @@ def build_model(setup, supply, hold):
     print(f"level_lowest_v = {min(cell['level_v'] for cell in fitted):.6g}")
     print(f"level_highest_v = {max(cell['level_v'] for cell in fitted):.6g}")
     print(f"shortest_cell_us = {times.min() * 1e6:.6g}")
-    return model, cells
+    return model, cells, track
+
+
+def write_table(path, fields, rows):
+    with open(path, "w", newline="") as output:
+        writer = csv.DictWriter(output, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def count_failed_reads(raw, read_start, supply, name):
@@ -238,7 +319,7 @@ def count_failed_reads(raw, read_start, supply, name):
 def failed_reads(setup, hold, supply, run, header=None):
     """Cells whose written 1 reads as 0 after a hold, each read by its own column's amplifier."""
     read_start = HOLD_RECORD_START + hold
-    starts = np.zeros((COLUMNS, ROWS))
+    starts = np.zeros((COLUMNS, READ_ROWS))
     name = f"check{run}"
     raw = run_deck(setup, name, {"searching": 0, "wbl_hold": 0, "reading": 1,
                                  "read_start": f"{read_start:.9g}"}, starts,
@@ -321,11 +402,17 @@ def main(argv=None):
     # a run outside CI (--at quantile_check=1) adds the quantile check to the model
     quantile = float(os.environ.get("SIGNOFF_QUANTILE_CHECK", "0") or 0) > 0
     try:
-        model, cells = build_model(setup, supply, HOLD[arguments.mode])
+        model, cells, track = build_model(setup, supply, HOLD[arguments.mode])
         if arguments.mode == "model":
             print(f"bfp = {model.bit_failure(REFRESH_INTERVAL)[0]:.6e}")
             print(f"bfp_macro = {model.macro_failure(REFRESH_INTERVAL)[0]:.6e}")
             print(f"log10_bfp = {model.log_bit_failure(REFRESH_INTERVAL)[0] / np.log(10):.6g}")
+            # The static figures stand without the monitors, so a mode that cannot
+            # be modelled leaves out its own figures and says why.
+            if isinstance(track, str):
+                print(f"no track_bfp: {track}")
+            else:
+                print_track(track)
             if quantile:
                 check_quantile(setup, supply, model)
         else:

@@ -8,6 +8,8 @@ Each cell keeps the highest node level read as a 0 and the lowest read as a 1, a
 the line through those two reads gives its margin against node level. A cell that
 runs away before its read, reads on one side only or whose margin does not fall with
 its node has no level and is marked failed, and the search goes on with the others.
+The monitors, read after the array, are placed on the same lines but take no part in
+a column's threshold or slope, so the array's levels are those of the array alone.
 """
 
 from dataclasses import dataclass
@@ -15,7 +17,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import MeasurementError
-from model.array import COLUMNS, ROWS, judge_reads, run_deck, read_names, cell_names
+from model.array import (
+    COLUMNS, CYCLE, FIRST_EDGE, READ_ROWS, ROWS, cell_names, judge_reads, monitor_names, read_names, run_deck,
+)
 
 FIRST_TRIAL = (0.55, 0.65)
 FIRST_THRESHOLD = 0.08
@@ -62,35 +66,38 @@ class Levels:
         return np.where(self.failed, np.nan, level)
 
 
-def search(setup, supply):
-    parity = np.arange(ROWS) % 2
+def search(setup, supply, rows=READ_ROWS):
+    """Levels of the rows that a search step reads, the array's sixteen and then the monitors."""
+    parity = np.arange(rows) % 2
+    array = np.arange(rows) < ROWS
     trial = np.tile(np.where(parity == 0, FIRST_TRIAL[0], FIRST_TRIAL[1]), (COLUMNS, 1))
     dither = np.tile(np.where(parity == 0, DITHER, -DITHER), (COLUMNS, 1))
 
-    low = np.full((COLUMNS, ROWS), 0.25 * supply)
-    high = np.full((COLUMNS, ROWS), 0.95 * supply)
-    margin_low = np.zeros((COLUMNS, ROWS))
-    margin_high = np.zeros((COLUMNS, ROWS))
-    read_low = np.zeros((COLUMNS, ROWS))
-    read_high = np.zeros((COLUMNS, ROWS))
+    low = np.full((COLUMNS, rows), 0.25 * supply)
+    high = np.full((COLUMNS, rows), 0.95 * supply)
+    margin_low = np.zeros((COLUMNS, rows))
+    margin_high = np.zeros((COLUMNS, rows))
+    read_low = np.zeros((COLUMNS, rows))
+    read_high = np.zeros((COLUMNS, rows))
     threshold_low = np.full(COLUMNS, -10.0)
     threshold_high = np.full(COLUMNS, 10.0)
     slope = np.ones(COLUMNS)
-    failed = np.zeros((COLUMNS, ROWS), dtype=bool)
+    failed = np.zeros((COLUMNS, rows), dtype=bool)
     start = trial * supply
+    vectors = cell_names() + (monitor_names() if rows > ROWS else []) + read_names()
 
     for step in range(1, STEPS + 1):
         raw = run_deck(
             setup, f"search{step}", {"searching": 1}, start,
-            "tran 0.1n 197n 0 0.5n", cell_names() + read_names(),
+            f"tran 0.1n {(FIRST_EDGE + CYCLE * rows) * 1e9:.6g}n 0 0.5n", vectors,
         )
-        reads = judge_reads(raw)
+        reads = judge_reads(raw, rows=rows)
         if step == 1:
             first_drift = reads.node - start
         failed, low, high, margin_low, margin_high, read_low, read_high, threshold_low, threshold_high = take_reads(
             reads, start, failed, low, high, margin_low, margin_high, read_low, read_high,
-            threshold_low, threshold_high, step)
-        if failed.all():
+            threshold_low, threshold_high, step, array)
+        if failed[:, array].all():
             break
         bit, node, margin = reads.bit, reads.node, reads.margin
         drift = node - start
@@ -99,7 +106,7 @@ def search(setup, supply):
         threshold = (threshold_low + threshold_high) / 2
         if step == 1:
             threshold = np.minimum(np.maximum(FIRST_THRESHOLD, threshold_low), threshold_high)
-            slope = np.array([first_slope(margin[c], node[c], parity, good[c]) for c in range(COLUMNS)])
+            slope = np.array([first_slope(margin[c], node[c], parity, good[c] & array) for c in range(COLUMNS)])
         width = high - low
         theta = threshold[:, None]
         column_slope = slope[:, None]
@@ -124,7 +131,7 @@ def search(setup, supply):
 
     # no level: read on one side only, or a margin that does not fall with the node
     failed = failed | (read_low * read_high == 0) | (margin_low <= margin_high)
-    no_cell = failed.all(axis=1)
+    no_cell = failed[:, array].all(axis=1)
     threshold_low = np.where(no_cell, np.nan, threshold_low)
     threshold_high = np.where(no_cell, np.nan, threshold_high)
     for column, row in np.argwhere(failed):
@@ -133,7 +140,7 @@ def search(setup, supply):
 
 
 def take_reads(reads, start, failed, low, high, margin_low, margin_high, read_low, read_high,
-               threshold_low, threshold_high, step):
+               threshold_low, threshold_high, step, array=None):
     """Fold one step's reads into the brackets; a node that runs away before its read fails."""
     bit, node, margin = reads.bit, reads.node, reads.margin
 
@@ -150,8 +157,9 @@ def take_reads(reads, start, failed, low, high, margin_low, margin_high, read_lo
     low = np.where(zero, node, low)
     margin_low = np.where(zero, margin, margin_low)
     read_low = np.where(zero, 1, read_low)
-    threshold_low = np.maximum(threshold_low, np.where(one, margin, -10).max(axis=1))
-    threshold_high = np.minimum(threshold_high, np.where(zero, margin, 10).min(axis=1))
+    array = np.ones(bit.shape[1], dtype=bool) if array is None else array
+    threshold_low = np.maximum(threshold_low, np.where(one & array, margin, -10).max(axis=1))
+    threshold_high = np.minimum(threshold_high, np.where(zero & array, margin, 10).min(axis=1))
     # An amplifier's threshold moves by a few millivolts from read to read with
     # its history (2.9 mV seen at tt), so close reads can land on either side.
     if np.any(threshold_low > threshold_high + OVERLAP):

@@ -11,3 +11,14 @@ BURST = 500
 SWEEP = 40
 
 SAFETY = 1.5
+
+
+def longest_wait(monitor_trip, state):
+    """T_m + P_eff + B + S, s: how long a bit of this state may go unrefreshed after its monitor trips.
+
+    A 0 decays with every WBL high, which is standby, so its check period is the standby multiple of P.
+    """
+    if state not in (0, 1):
+        raise ValueError(f"a bit holds 0 or 1, not {state!r}")
+    period = CHECK_PERIOD * (STANDBY_MULTIPLE if state == 0 else 1)
+    return monitor_trip + (period + BURST + SWEEP) * CLOCK_PERIOD

@@ -278,7 +278,7 @@ def fake_array(monkeypatch, slope, offset, column_threshold, drift=None):
         steps.append(np.array(starts))
         return np.array(starts)
 
-    def judge_reads(starts):
+    def judge_reads(starts, rows=None):
         node = starts + drift
         margin = offset + slope * node
         bit = (margin < column_threshold[:, None]).astype(int)
@@ -296,7 +296,7 @@ def test_search_brackets_known_levels(monkeypatch):
     level = generator.uniform(0.72, 1.05, (COLUMNS, ROWS))
     offset = column_threshold[:, None] - slope * level
     fake_array(monkeypatch, slope, offset, column_threshold)
-    found = levels.search(None, 1.4)
+    found = levels.search(None, 1.4, rows=ROWS)
     assert not found.failed.any()
     assert np.all((found.low <= level) & (level < found.high))
     assert np.all((found.threshold_low <= column_threshold) & (column_threshold < found.threshold_high))
@@ -315,7 +315,7 @@ def test_search_marks_runaway_and_one_sided_cells_failed(monkeypatch):
     # a cell whose margin hardly moves with its node reads 1 at every trial
     slope[4, 9], offset[4, 9] = -0.01, -0.3
     fake_array(monkeypatch, slope, offset, column_threshold, drift)
-    found = levels.search(None, 1.4)
+    found = levels.search(None, 1.4, rows=ROWS)
     expected = np.zeros((COLUMNS, ROWS), dtype=bool)
     expected[1, 3] = expected[6, 0] = expected[4, 9] = True
     assert np.array_equal(found.failed, expected)
@@ -329,7 +329,7 @@ def test_search_stops_after_one_step_when_every_cell_runs_away(monkeypatch):
     offset = np.full((COLUMNS, ROWS), 1.0)
     steps = fake_array(monkeypatch, slope, offset, np.full(COLUMNS, 0.07),
                        drift=np.full((COLUMNS, ROWS), -0.4))
-    found = levels.search(None, 1.4)
+    found = levels.search(None, 1.4, rows=ROWS)
     assert found.failed.all() and len(steps) == 1
     assert np.allclose(found.drift, -0.4)
     assert np.isnan(found.threshold).all()
