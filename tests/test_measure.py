@@ -10,8 +10,11 @@ import pytest
 
 from measure import MeasurementError
 from measure.rawfile import RawFile, read_raw
-from measure.retention import Hold, decision_levels, figures, hold_times, main, measure_folder, worst
+from measure.retention import (
+    Hold, decision_levels, figures, hold_times, main, measure_folder, monitor_levels, track_figures, worst,
+)
 from measure.waveform import first_crossing
+from model import tracking
 
 REPO = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -28,6 +31,11 @@ R_ONE = [1e6 * (2 + 0.3 * ((cell + 3) % 16)) for cell in range(16)]
 R_ZERO[3] = 1e9
 R_ONE[6] = 1e9
 
+# monitor: M1 (sn16) and M0 (sn17), each with its own level
+MONITOR_LEVELS = {"m1": 1.0, "m0": 0.8}
+R_M1 = 1e6
+R_M0 = 2e6
+
 # A 0 and a 1 leak through different devices, so each test cell gets its own
 # resistance for each state. Every cell holds 0 in the first run and 1 in the second.
 DECK = """\
@@ -40,8 +48,15 @@ c1 sn 0 {capacitance} ic={{vdd*bit}}
 .subckt col wbl
 {cells}
 .ends
+.subckt monitor wbl
+r16 sn16 wbl {r_m1:g}
+c16 sn16 0 {capacitance} ic={{vdd*bit}}
+r17 sn17 wbl {r_m0:g}
+c17 sn17 0 {capacitance} ic={{vdd*bit}}
+.ends
 vwbl wbl 0 {{wbl_level}}
 xcol wbl col
+xmon wbl monitor
 .control
 {levels}
 tran 10n {run_length} uic
@@ -63,13 +78,21 @@ def column_deck():
         f"xcell{cell} wbl cell rzero={R_ZERO[cell]:g} rone={R_ONE[cell]:g}"
         for cell in range(16)
     )
-    vectors = " ".join(f"v(xcol.xcell{cell}.sn)" for cell in range(16))
+    vectors = " ".join(f"v(xcol.xcell{cell}.sn)" for cell in range(16)) + " v(xmon.sn16) v(xmon.sn17)"
     levels = "\n".join(
         f"let decision_level_v{cell} = {LEVELS[cell]:g}\nprint decision_level_v{cell}" for cell in range(16)
     )
+    levels += "".join(f"\nlet monitor_level_{name}_v = {level:g}\nprint monitor_level_{name}_v"
+                      for name, level in MONITOR_LEVELS.items())
     return DECK.format(
-        vdd=VDD, capacitance=CAPACITANCE, levels=levels, run_length=RUN_LENGTH, cells=cells, vectors=vectors
+        vdd=VDD, capacitance=CAPACITANCE, levels=levels, run_length=RUN_LENGTH, cells=cells, vectors=vectors,
+        r_m1=R_M1, r_m0=R_M0,
     )
+
+
+def wait(trip, periods):
+    """T_m + P_eff + B + S, typed out from the controller's constants."""
+    return trip + (periods * 250 + 500 + 40) * 20e-9
 
 
 def expected_figures():
@@ -78,6 +101,10 @@ def expected_figures():
     one = np.minimum(np.array(R_ONE) * CAPACITANCE * np.log(VDD / levels), RUN_LENGTH)
     both = np.concatenate([zero, one])
     worst = int(np.argmin(both))
+    t_m_one = R_M1 * CAPACITANCE * np.log(VDD / MONITOR_LEVELS["m1"])
+    t_m_zero = R_M0 * CAPACITANCE * np.log(VDD / (VDD - MONITOR_LEVELS["m0"]))
+    ratio_one = one.min() / (1.5 * wait(t_m_one, 1))
+    ratio_zero = zero.min() / (1.5 * wait(t_m_zero, 16))
     return {
         "retention_us": both.min() * 1e6,
         "retention_zero_us": zero.min() * 1e6,
@@ -93,6 +120,15 @@ def expected_figures():
         "written_one_lowest_v": VDD,
         "written_lowest_v": 0.0,
         "written_highest_v": VDD,
+        "t_m_one_us": t_m_one * 1e6,
+        "monitor_one_level_v": MONITOR_LEVELS["m1"],
+        "monitor_one_written_v": VDD,
+        "track_ratio_one": ratio_one,
+        "t_m_zero_us": t_m_zero * 1e6,
+        "monitor_zero_level_v": MONITOR_LEVELS["m0"],
+        "monitor_zero_written_v": 0.0,
+        "track_ratio_zero": ratio_zero,
+        "track_ratio": min(ratio_one, ratio_zero),
     }
 
 
@@ -297,7 +333,7 @@ def test_truncated_run_fails_the_command(run_folder, capsys):
     "name, old, new",
     [
         ("hold_vdd.raw", "No. Points: {points}", "No. Points: {points}x"),
-        ("hold_vdd.raw", "No. Variables: 17", "No. Variables: 18"),
+        ("hold_vdd.raw", "No. Variables: 19", "No. Variables: 20"),
         ("hold_vdd.raw", "Flags: real", "Flags: complex"),
         ("hold_vdd.raw", "Flags: real\n", ""),
         ("hold_vdd.raw", "Variables:\n", "Variables\n"),
@@ -369,6 +405,114 @@ def test_missing_level_fails_the_command(run_folder, capsys):
     edit(run_folder / "run.log", "decision_level_v9 =", "decision_level_v9 :")
     assert main([str(run_folder)]) != 0
     assert "[9]" in capsys.readouterr().err
+
+
+# tracking ratio
+
+def monitor_raws(t_m_one, t_m_zero, length=4e-3):
+    """Hold runs whose monitors decay exponentially to their levels at known times."""
+    time = 30e-9 + np.linspace(0, length, 40001)
+    elapsed = time - time[0]
+    levels = {"m1": 0.9, "m0": 0.85}
+    tau_one = t_m_one / np.log(VDD / levels["m1"])
+    tau_zero = t_m_zero / np.log(VDD / (VDD - levels["m0"]))
+    one = VDD * np.exp(-elapsed / tau_one)
+    zero = VDD * (1 - np.exp(-elapsed / tau_zero))
+    names = ["time", "v(xmon.sn16)", "v(xmon.sn17)"]
+    # each run writes both monitors with its word and times the one that decays
+    raws = {
+        "hold_vdd.raw": RawFile(Path("hold_vdd.raw"), "", "", names, np.column_stack([time, 0 * time, zero])),
+        "hold_gnd.raw": RawFile(Path("hold_gnd.raw"), "", "", names, np.column_stack([time, one, VDD + 0 * time])),
+    }
+    return raws, levels
+
+
+def holds_with_weakest(seconds, source, start):
+    """Sixteen holds whose weakest is at cell 5, the others 10% to 160% longer."""
+    return [Hold(cell, seconds * (1 + 0.1 * ((cell + 11) % 16)), False, source, start) for cell in range(16)]
+
+
+@pytest.mark.parametrize("one_ratio, zero_ratio", [(2.0, 3.0), (3.0, 1.25)])
+def test_track_ratio_of_known_trips(one_ratio, zero_ratio):
+    # 1.5 (60 + 5 + 10 + 0.8) us = 113.7 us for the 1, 1.5 (700 + 80 + 10 + 0.8) us = 1186.2 us for the 0
+    raws, levels = monitor_raws(60e-6, 700e-6)
+    ones = holds_with_weakest(113.7e-6 * one_ratio, "hold_gnd.raw", VDD)
+    zeros = holds_with_weakest(1186.2e-6 * zero_ratio, "hold_vdd.raw", 0.0)
+    found = track_figures(zeros, ones, levels, raws)
+    assert found["t_m_one_us"] == pytest.approx(60, rel=1e-4)
+    assert found["t_m_zero_us"] == pytest.approx(700, rel=1e-4)
+    assert found["track_ratio_one"] == pytest.approx(one_ratio, rel=1e-4)
+    assert found["track_ratio_zero"] == pytest.approx(zero_ratio, rel=1e-4)
+    assert found["track_ratio"] == pytest.approx(min(one_ratio, zero_ratio), rel=1e-4)
+    assert found["monitor_one_written_v"] == pytest.approx(VDD)
+
+
+def test_track_ratio_does_not_depend_on_order():
+    raws, levels = monitor_raws(60e-6, 700e-6)
+    ones = holds_with_weakest(200e-6, "hold_gnd.raw", VDD)
+    zeros = holds_with_weakest(2000e-6, "hold_vdd.raw", 0.0)
+    forward = track_figures(zeros, ones, levels, raws)
+    assert track_figures(zeros[::-1], ones[::-1], dict(reversed(list(levels.items()))), raws) == forward
+    assert forward["track_ratio_one"] == pytest.approx(200 / 113.7, rel=1e-4)
+
+
+def test_longest_wait_counts_the_standby_multiple_for_a_zero_alone():
+    assert tracking.longest_wait(60e-6, 1) == pytest.approx(75.8e-6, rel=1e-12)
+    assert tracking.longest_wait(700e-6, 0) == pytest.approx(790.8e-6, rel=1e-12)
+    with pytest.raises(ValueError):
+        tracking.longest_wait(60e-6, 2)
+
+
+def track_case():
+    raws, levels = monitor_raws(60e-6, 700e-6)
+    ones = holds_with_weakest(200e-6, "hold_gnd.raw", VDD)
+    zeros = holds_with_weakest(2000e-6, "hold_vdd.raw", 0.0)
+    return zeros, ones, levels, raws
+
+
+def test_monitor_that_never_trips_gives_no_ratio():
+    zeros, ones, levels, raws = track_case()
+    short, _ = monitor_raws(60e-6, 700e-6, length=500e-6)
+    raws["hold_vdd.raw"] = short["hold_vdd.raw"]
+    with pytest.raises(MeasurementError, match="M0 never reached its level"):
+        track_figures(zeros, ones, levels, raws)
+
+
+def test_monitor_written_past_its_level_gives_no_ratio():
+    zeros, ones, levels, raws = track_case()
+    raws["hold_gnd.raw"].values[:, 1] = 0.0
+    with pytest.raises(MeasurementError, match="M1 starts at"):
+        track_figures(zeros, ones, levels, raws)
+
+
+def test_monitor_without_level_or_vector_gives_no_ratio():
+    zeros, ones, levels, raws = track_case()
+    with pytest.raises(MeasurementError, match="no level for monitor M1"):
+        track_figures(zeros, ones, {"m0": levels["m0"]}, raws)
+    gnd = raws["hold_gnd.raw"]
+    raws["hold_gnd.raw"] = RawFile(gnd.path, "", "", ["time", "v(xmon.sn17)"], gnd.values[:, [0, 2]])
+    with pytest.raises(MeasurementError, match="row 16"):
+        track_figures(zeros, ones, levels, raws)
+
+
+@pytest.mark.parametrize("log", [
+    "monitor_level_m1_v = nan\n",
+    "monitor_level_m0_v = 0.8\nmonitor_level_m0_v = 0.81\n",
+    "monitor_level_m1_v = 1,0\n",
+])
+def test_bad_monitor_level_fails(tmp_path, log):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasurementError):
+        monitor_levels(tmp_path / "run.log")
+
+
+def test_missing_monitor_prints_the_array_figures_without_a_ratio(run_folder, capsys):
+    edit(run_folder / "run.log", "monitor_level_m0_v", "monitor_level_mx_v")
+    assert main([str(run_folder)]) == 0
+    out = capsys.readouterr().out
+    measured = figure_lines(out)
+    assert "retention_us" in measured and "track_ratio" not in measured and "t_m_zero_us" not in measured
+    assert "no track_ratio: the search found no level for monitor M0" in out
 
 
 # end to end

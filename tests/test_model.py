@@ -5,10 +5,11 @@ from scipy import stats
 from measure import MeasurementError
 from measure.rawfile import RawFile
 from model import bench, levels
-from model.array import CYCLE, COLUMNS, HOLD_RECORD_START, ROWS, Reads, cell_name
+from model.array import CYCLE, COLUMNS, HOLD_RECORD_START, READ_ROWS, ROWS, Reads, cell_name, node_name
 from model.failure import Model, Offset
 from model.fit import LogNormal, fit_log_normal
 from model.levels import DRIFT_LIMIT, Levels
+from model.track import Monitors, TrackState, fit_monitors, track_failure
 
 
 def raw_file(vectors):
@@ -564,3 +565,141 @@ def test_every_cell_failed_gives_a_failing_figure_without_holds(monkeypatch, tmp
     assert "bfp = 1.000000e+00" in printed and "cells_failed = 128" in printed
     assert "drift_largest_mv = 400" in printed
     assert bench.main(["check"]) == 1
+
+
+# tracking mode
+def test_search_places_monitors_without_moving_the_threshold(monkeypatch):
+    generator = np.random.default_rng(31)
+    slope = -generator.uniform(0.6, 1.4, (COLUMNS, READ_ROWS))
+    column_threshold = generator.uniform(0.04, 0.10, COLUMNS)
+    level = generator.uniform(0.72, 1.05, (COLUMNS, READ_ROWS))
+    offset = column_threshold[:, None] - slope * level
+    fake_array(monkeypatch, slope[:, :ROWS], offset[:, :ROWS], column_threshold)
+    alone = levels.search(None, 1.4, rows=ROWS)
+
+    # Monitors that read as if their amplifier sat 60 mV away must not move the threshold.
+    monitor_threshold = column_threshold + np.where(np.arange(COLUMNS) % 2, 0.06, -0.06)
+    offset[:, ROWS:] = monitor_threshold[:, None] - slope[:, ROWS:] * level[:, ROWS:]
+    fake_array(monkeypatch, slope, offset, column_threshold)
+    found = levels.search(None, 1.4)
+    assert np.array_equal(found.threshold_low, alone.threshold_low)
+    assert np.array_equal(found.threshold_high, alone.threshold_high)
+    assert np.allclose(found.level(column_threshold[:, None])[:, :ROWS], level[:, :ROWS], atol=1e-9)
+    assert np.allclose(found.level(monitor_threshold[:, None])[:, ROWS:], level[:, ROWS:], atol=1e-9)
+
+
+def test_wait_holds_the_check_period_of_each_state():
+    cells = fixed_model([0.0])
+    monitors = Monitors(np.log(40e-6), 0.2, 8)
+    # P + B + S is 5 + 10 + 0.8 us for a 1 and 80 + 10 + 0.8 us for a 0
+    assert TrackState.at_constants(1, cells, monitors).wait(40e-6) == pytest.approx(55.8e-6, rel=1e-12)
+    assert TrackState.at_constants(0, cells, monitors).wait(40e-6) == pytest.approx(130.8e-6, rel=1e-12)
+
+
+def test_track_failure_with_no_fixed_wait_compares_two_log_normals():
+    cells = fixed_model([0.0])
+    monitors = Monitors(np.log(40e-6), 0.2, 8)
+    found = TrackState(1, cells, monitors, 0.0).bit_failure()
+    expected = stats.norm.cdf((np.log(40e-6) - np.log(100e-6)) / np.hypot(0.3, 0.2))
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("state, wait", [(1, 55.8e-6), (0, 130.8e-6)])
+def test_track_failure_of_a_fixed_monitor_is_the_cells_failure_at_the_wait(state, wait):
+    cells = fixed_model([0.0])
+    found = TrackState.at_constants(state, cells, Monitors(np.log(40e-6), 0.0, 8)).bit_failure()
+    assert found == pytest.approx(stats.norm.cdf((np.log(wait) - np.log(100e-6)) / 0.3), rel=1e-6)
+
+
+def test_track_failure_takes_the_weaker_state_in_either_order():
+    cells = fixed_model([0.0])
+    one = TrackState.at_constants(1, cells, Monitors(np.log(40e-6), 0.1, 8))
+    zero = TrackState.at_constants(0, cells, Monitors(np.log(20e-6), 0.1, 8))
+    worst, per_state = track_failure([one, zero])
+    assert track_failure([zero, one]) == (worst, per_state)
+    assert worst == per_state[0] > per_state[1]
+    with pytest.raises(MeasurementError):
+        track_failure([one, one])
+
+
+def test_monitor_fit_adds_the_offset_to_the_spread():
+    times = np.exp(np.log(50e-6) + np.array([-0.2, -0.1, 0.0, 0.1, 0.2]))
+    alone = fit_monitors(times, np.zeros(5), 10e-3)
+    assert alone.median == pytest.approx(50e-6, rel=1e-12)
+    assert alone.sigma == pytest.approx(np.std(np.log(times), ddof=1), rel=1e-12)
+    # 10 per volt at 10 mV adds 0.01 to the variance
+    widened = fit_monitors(times, np.full(5, 10.0), 10e-3)
+    assert widened.sigma**2 == pytest.approx(alone.sigma**2 + 0.01, rel=1e-12)
+
+
+@pytest.mark.parametrize("times, sensitivity", [
+    ([50e-6], [0.0]),
+    ([50e-6, np.nan], [0.0, 0.0]),
+    ([50e-6, 0.0], [0.0, 0.0]),
+    ([50e-6, 60e-6], [0.0]),
+])
+def test_monitor_fit_refuses_bad_inputs(times, sensitivity):
+    with pytest.raises(MeasurementError):
+        fit_monitors(times, sensitivity, 8e-3)
+
+
+def monitor_case(tau_one, tau_zero, start_one=SUPPLY):
+    """Monitors on known lines at 60 mV, decaying from the rails with their own time constants."""
+    slope = np.full((COLUMNS, READ_ROWS), -1.0)
+    level = np.full((COLUMNS, READ_ROWS), 0.8)
+    level[:, 16] = 0.7 + 0.02 * np.arange(COLUMNS)
+    found, _ = line_levels(0.06, slope, 0.06 - slope * level)
+    time = HOLD_RECORD_START + np.linspace(0, 4e-3, 20001)
+    elapsed = time - time[0]
+    ones, zeros = {"time": time}, {"time": time}
+    for column in range(COLUMNS):
+        ones[node_name(column, 16)] = start_one * np.exp(-elapsed / tau_one[column])
+        zeros[node_name(column, 17)] = SUPPLY * (1 - np.exp(-elapsed / tau_zero[column]))
+    return found, level, raw_file(zeros), raw_file(ones)
+
+
+def test_monitor_trips_at_known_times():
+    tau_one = 100e-6 * (1 + 0.1 * np.arange(COLUMNS))
+    tau_zero = 500e-6 * (1 + 0.05 * np.arange(COLUMNS))
+    found, level, zeros, ones = monitor_case(tau_one, tau_zero)
+    monitors = bench.monitor_trips(found, zeros, ones)
+    trips = {(monitor["state"], monitor["column"]): monitor for monitor in monitors}
+    assert len(trips) == 2 * COLUMNS
+    for column in range(COLUMNS):
+        one = tau_one[column] * np.log(SUPPLY / level[column, 16])
+        zero = tau_zero[column] * np.log(SUPPLY / (SUPPLY - level[column, 17]))
+        assert trips[(1, column)]["trip_s"] == pytest.approx(one, rel=1e-4)
+        assert trips[(0, column)]["trip_s"] == pytest.approx(zero, rel=1e-4)
+        assert trips[(1, column)]["sensitivity_per_v"] > 0 > trips[(0, column)]["sensitivity_per_v"]
+
+
+def test_monitor_written_past_its_level_or_without_one_leaves_no_model():
+    taus = np.full(COLUMNS, 100e-6), np.full(COLUMNS, 500e-6)
+    found, _, zeros, ones = monitor_case(*taus, start_one=0.5)
+    with pytest.raises(MeasurementError, match="past its level"):
+        bench.monitor_trips(found, zeros, ones)
+    found, _, zeros, ones = monitor_case(*taus)
+    found.failed[3, 17] = True
+    with pytest.raises(MeasurementError, match="no level"):
+        bench.monitor_trips(found, zeros, ones)
+    found, _, zeros, ones = monitor_case(np.full(COLUMNS, 100e-6), np.full(COLUMNS, 100e-3))
+    with pytest.raises(MeasurementError, match="never reached"):
+        bench.monitor_trips(found, zeros, ones)
+
+
+def test_each_state_is_fitted_to_its_own_times():
+    generator = np.random.default_rng(5)
+    one = np.exp(generator.normal(np.log(500e-6), 0.3, COLUMNS * ROWS))
+    zero = np.exp(generator.normal(np.log(2e-3), 0.4, COLUMNS * ROWS))
+    cells = synthetic_cells(one, np.zeros(len(one), dtype=bool))
+    for cell, zero_s, one_s in zip(cells, zero, one):
+        cell.update(zero_s=zero_s, one_s=one_s, zero_censored=False, one_censored=False,
+                    zero_sensitivity_per_v=-1.0, one_sensitivity_per_v=2.0)
+    cells[7] = bench.failed_cell(0, 7)
+    offset = Offset(-0.035, 8e-3)
+    for state, times, k in ((0, zero, -1.0), (1, one, 2.0)):
+        model = bench.fit_state(cells, state, offset)
+        alone = fit_log_normal(np.delete(times, 7))
+        assert model.retention.mu == pytest.approx(alone.mu, abs=1e-12)
+        assert model.retention.sigma == pytest.approx(alone.sigma, rel=1e-12)
+        assert model.failed == pytest.approx(1 / 128) and np.all(model.sensitivity == k)
