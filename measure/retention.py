@@ -122,28 +122,36 @@ def monitor_trip(raw, level, state):
     return crossing - time[0], voltage[0]
 
 
+def track_state(holds, levels, raws, state):
+    """One state's monitor figures and its ratio, the weakest cell over SAFETY times its longest wait."""
+    name, _, source, _ = MONITORS[state]
+    if name not in levels:
+        raise MeasurementError(f"the search found no level for monitor {name.upper()}")
+    trip, written = monitor_trip(raws[source], levels[name], state)
+    word = "one" if state else "zero"
+    return {
+        f"t_m_{word}_us": trip * 1e6,
+        f"monitor_{word}_level_v": levels[name],
+        f"monitor_{word}_written_v": written,
+        f"track_ratio_{word}": worst(holds).seconds / (tracking.SAFETY * tracking.longest_wait(trip, state)),
+    }
+
+
 def track_figures(zeros, ones, levels, raws):
-    """Each state's weakest cell over SAFETY times its longest wait, and the smaller of the two.
+    """Each state's figures that can be made, and track_ratio, the smaller ratio, only when both can.
 
     levels holds the monitors' levels by name and raws the hold runs by file name. A monitor
-    with no level, or that never trips, leaves the mode with no figure.
+    with no level, or that never trips, gives its state no figure and a note that says why.
     """
-    weakest = {0: worst(zeros).seconds, 1: worst(ones).seconds}
-    results = {}
-    ratios = {}
-    for state in (1, 0):
-        name, _, source, _ = MONITORS[state]
-        if name not in levels:
-            raise MeasurementError(f"the search found no level for monitor {name.upper()}")
-        trip, written = monitor_trip(raws[source], levels[name], state)
-        ratios[state] = weakest[state] / (tracking.SAFETY * tracking.longest_wait(trip, state))
-        word = "one" if state else "zero"
-        results[f"t_m_{word}_us"] = trip * 1e6
-        results[f"monitor_{word}_level_v"] = levels[name]
-        results[f"monitor_{word}_written_v"] = written
-        results[f"track_ratio_{word}"] = ratios[state]
-    results["track_ratio"] = min(ratios.values())
-    return results
+    results, notes = {}, []
+    for state, holds in ((1, ones), (0, zeros)):
+        try:
+            results.update(track_state(holds, levels, raws, state))
+        except MeasurementError as error:
+            notes.append(f"no track_ratio: {error}")
+    if not notes:
+        results["track_ratio"] = min(results["track_ratio_one"], results["track_ratio_zero"])
+    return results, notes
 
 
 def cell_vectors(raw):
@@ -259,11 +267,9 @@ def measure_folder(folder):
 
     # The array's figures stand without the monitors, so a monitor that cannot
     # be timed leaves out the tracking figures alone and says why.
-    try:
-        results.update(track_figures(zeros, ones, monitor_levels(folder / LOG_NAME), raws))
-    except MeasurementError as error:
-        notes.append(f"no track_ratio: {error}")
-    return results, notes
+    track, track_notes = track_figures(zeros, ones, monitor_levels(folder / LOG_NAME), raws)
+    results.update(track)
+    return results, notes + track_notes
 
 
 def main(argv=None):

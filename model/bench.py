@@ -145,27 +145,28 @@ def cell_retention(levels, zeros, ones):
     return rows
 
 
-def monitor_trips(levels, zeros, ones):
-    """Each column's M1 timed in the hold with WBL at ground and M0 in the hold with WBL at vdd,
-    each to its own level at the columns' mean threshold, with its sensitivity as for a cell."""
+def monitor_trips(levels, zeros, ones, state):
+    """Each column's monitor of one state, M1 timed in the hold with WBL at ground and M0 in the
+    hold with WBL at vdd, to its own level at the columns' mean threshold, with its sensitivity
+    as for a cell."""
     level = levels.level(np.nanmean(levels.threshold))
     slope = levels.margin_slope
+    row, raw, direction = (MONITOR_ONE, ones, "falling") if state else (MONITOR_ZERO, zeros, "rising")
     monitors = []
-    for state, row, raw, direction in ((1, MONITOR_ONE, ones, "falling"), (0, MONITOR_ZERO, zeros, "rising")):
-        for column in range(COLUMNS):
-            name = f"monitor M{state} of column {column}"
-            if levels.failed[column, row]:
-                raise MeasurementError(f"the search found no level for the {name}")
-            time, voltage = raw.vector("time"), raw.vector(node_name(column, row))
-            held = voltage[0] < level[column, row] if direction == "rising" else voltage[0] > level[column, row]
-            if not held:
-                raise MeasurementError(f"the {name} starts its hold at {voltage[0]:.4g} V, past its level of "
-                                       f"{level[column, row]:.4g} V")
-            seconds, rate = crossing_and_slope(time, voltage, level[column, row], direction)
-            if seconds is None:
-                raise MeasurementError(f"the {name} never reached its level within the hold")
-            monitors.append({"column": column, "row": row, "state": state, "level_v": level[column, row],
-                             "trip_s": seconds, "sensitivity_per_v": 1 / (slope[column, row] * seconds * rate)})
+    for column in range(COLUMNS):
+        name = f"monitor M{state} of column {column}"
+        if levels.failed[column, row]:
+            raise MeasurementError(f"the search found no level for the {name}")
+        time, voltage = raw.vector("time"), raw.vector(node_name(column, row))
+        held = voltage[0] < level[column, row] if direction == "rising" else voltage[0] > level[column, row]
+        if not held:
+            raise MeasurementError(f"the {name} starts its hold at {voltage[0]:.4g} V, past its level of "
+                                   f"{level[column, row]:.4g} V")
+        seconds, rate = crossing_and_slope(time, voltage, level[column, row], direction)
+        if seconds is None:
+            raise MeasurementError(f"the {name} never reached its level within the hold")
+        monitors.append({"column": column, "row": row, "state": state, "level_v": level[column, row],
+                         "trip_s": seconds, "sensitivity_per_v": 1 / (slope[column, row] * seconds * rate)})
     return monitors
 
 
@@ -181,28 +182,37 @@ def fit_state(cells, state, offset):
     return Model(retention, offset.sigma, sensitivity, share)
 
 
-def track_model(cells, monitors, offset):
-    """Both states of the tracking mode, each from its cells and its eight monitors."""
-    states = []
-    for state in (0, 1):
-        own = [monitor for monitor in monitors if monitor["state"] == state]
-        fitted = fit_monitors([monitor["trip_s"] for monitor in own],
-                              [monitor["sensitivity_per_v"] for monitor in own], offset.sigma)
-        states.append(TrackState.at_constants(state, fit_state(cells, state, offset), fitted))
+def track_states(setup, levels, zeros, ones, cells, offset):
+    """Each state of the tracking mode from its cells and its eight monitors, or the reason there is none."""
+    states = {}
+    for state in (1, 0):
+        try:
+            monitors = monitor_trips(levels, zeros, ones, state)
+            write_table(setup.folder / f"monitors_{state}.csv", MONITOR_FIELDS, monitors)
+            fitted = fit_monitors([monitor["trip_s"] for monitor in monitors],
+                                  [monitor["sensitivity_per_v"] for monitor in monitors], offset.sigma)
+            states[state] = TrackState.at_constants(state, fit_state(cells, state, offset), fitted)
+        except MeasurementError as error:
+            states[state] = str(error)
     return states
 
 
 def print_track(states):
-    """The tracking mode's figures at the constants of the controller."""
-    worst, per_state = track_failure(states)
-    for state in states:
-        word = "one" if state.state else "zero"
-        print(f"t_m_{word}_median_us = {state.monitors.median * 1e6:.6g}")
-        print(f"t_m_{word}_sigma_ln = {state.monitors.sigma:.6g}")
-        print(f"track_fit_{word}_median_us = {state.cells.retention.median * 1e6:.6g}")
-        print(f"track_fit_{word}_sigma_ln = {state.cells.retention.sigma:.6g}")
-        print(f"track_bfp_{word} = {per_state[state.state]:.6e}")
-    print(f"track_bfp = {worst:.6e}")
+    """The tracking mode's figures at the constants of the controller; track_bfp only with both states."""
+    for state in (1, 0):
+        word = "one" if state else "zero"
+        model = states[state]
+        if isinstance(model, str):
+            print(f"no track_bfp: {model}")
+            continue
+        print(f"t_m_{word}_median_us = {model.monitors.median * 1e6:.6g}")
+        print(f"t_m_{word}_sigma_ln = {model.monitors.sigma:.6g}")
+        print(f"track_fit_{word}_median_us = {model.cells.retention.median * 1e6:.6g}")
+        print(f"track_fit_{word}_sigma_ln = {model.cells.retention.sigma:.6g}")
+        print(f"track_bfp_{word} = {model.bit_failure():.6e}")
+    if not any(isinstance(model, str) for model in states.values()):
+        worst, _ = track_failure(states.values())
+        print(f"track_bfp = {worst:.6e}")
 
 
 def held_states(name, level, zeros, ones):
@@ -239,18 +249,13 @@ def build_model(setup, supply, hold):
     """The static model, its cells, and the tracking mode's two states or the reason there are none."""
     levels = search(setup, supply)
     offset = None
-    track = "too few cells are left to fit"
+    track = dict.fromkeys((1, 0), "too few cells are left to fit")
     if np.count_nonzero(~levels.failed[:, :ROWS]) >= FEWEST_CELLS:
         offset = amplifier_offsets(setup)
         zeros = hold_run(setup, "hold_vdd", 1, supply, hold)
         ones = hold_run(setup, "hold_gnd", 0, supply, hold)
         cells = cell_retention(levels, zeros, ones)
-        try:
-            monitors = monitor_trips(levels, zeros, ones)
-            write_table(setup.folder / "monitors.csv", MONITOR_FIELDS, monitors)
-            track = track_model(cells, monitors, offset)
-        except MeasurementError as error:
-            track = str(error)
+        track = track_states(setup, levels, zeros, ones, cells, offset)
     else:
         # too few cells left to fit, so p = f and the holds would change nothing
         cells = [failed_cell(column, row) if levels.failed[column, row] else
@@ -407,12 +412,9 @@ def main(argv=None):
             print(f"bfp = {model.bit_failure(REFRESH_INTERVAL)[0]:.6e}")
             print(f"bfp_macro = {model.macro_failure(REFRESH_INTERVAL)[0]:.6e}")
             print(f"log10_bfp = {model.log_bit_failure(REFRESH_INTERVAL)[0] / np.log(10):.6g}")
-            # The static figures stand without the monitors, so a mode that cannot
+            # The static figures stand without the monitors, so a state that cannot
             # be modelled leaves out its own figures and says why.
-            if isinstance(track, str):
-                print(f"no track_bfp: {track}")
-            else:
-                print_track(track)
+            print_track(track)
             if quantile:
                 check_quantile(setup, supply, model)
         else:

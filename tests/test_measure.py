@@ -438,7 +438,8 @@ def test_track_ratio_of_known_trips(one_ratio, zero_ratio):
     raws, levels = monitor_raws(60e-6, 700e-6)
     ones = holds_with_weakest(113.7e-6 * one_ratio, "hold_gnd.raw", VDD)
     zeros = holds_with_weakest(1186.2e-6 * zero_ratio, "hold_vdd.raw", 0.0)
-    found = track_figures(zeros, ones, levels, raws)
+    found, notes = track_figures(zeros, ones, levels, raws)
+    assert not notes
     assert found["t_m_one_us"] == pytest.approx(60, rel=1e-4)
     assert found["t_m_zero_us"] == pytest.approx(700, rel=1e-4)
     assert found["track_ratio_one"] == pytest.approx(one_ratio, rel=1e-4)
@@ -451,8 +452,8 @@ def test_track_ratio_does_not_depend_on_order():
     raws, levels = monitor_raws(60e-6, 700e-6)
     ones = holds_with_weakest(200e-6, "hold_gnd.raw", VDD)
     zeros = holds_with_weakest(2000e-6, "hold_vdd.raw", 0.0)
-    forward = track_figures(zeros, ones, levels, raws)
-    assert track_figures(zeros[::-1], ones[::-1], dict(reversed(list(levels.items()))), raws) == forward
+    forward, _ = track_figures(zeros, ones, levels, raws)
+    assert track_figures(zeros[::-1], ones[::-1], dict(reversed(list(levels.items()))), raws)[0] == forward
     assert forward["track_ratio_one"] == pytest.approx(200 / 113.7, rel=1e-4)
 
 
@@ -474,25 +475,28 @@ def test_monitor_that_never_trips_gives_no_ratio():
     zeros, ones, levels, raws = track_case()
     short, _ = monitor_raws(60e-6, 700e-6, length=500e-6)
     raws["hold_vdd.raw"] = short["hold_vdd.raw"]
-    with pytest.raises(MeasurementError, match="M0 never reached its level"):
-        track_figures(zeros, ones, levels, raws)
+    found, notes = track_figures(zeros, ones, levels, raws)
+    assert "track_ratio" not in found and "track_ratio_zero" not in found and "t_m_zero_us" not in found
+    assert found["track_ratio_one"] == pytest.approx(200 / 113.7, rel=1e-4)
+    assert len(notes) == 1 and "M0 never reached its level" in notes[0]
 
 
 def test_monitor_written_past_its_level_gives_no_ratio():
     zeros, ones, levels, raws = track_case()
     raws["hold_gnd.raw"].values[:, 1] = 0.0
-    with pytest.raises(MeasurementError, match="M1 starts at"):
-        track_figures(zeros, ones, levels, raws)
+    found, notes = track_figures(zeros, ones, levels, raws)
+    assert "track_ratio" not in found and "t_m_one_us" not in found and "t_m_zero_us" in found
+    assert len(notes) == 1 and "M1 starts at" in notes[0]
 
 
 def test_monitor_without_level_or_vector_gives_no_ratio():
     zeros, ones, levels, raws = track_case()
-    with pytest.raises(MeasurementError, match="no level for monitor M1"):
-        track_figures(zeros, ones, {"m0": levels["m0"]}, raws)
+    found, notes = track_figures(zeros, ones, {"m0": levels["m0"]}, raws)
+    assert "track_ratio" not in found and "no level for monitor M1" in notes[0]
     gnd = raws["hold_gnd.raw"]
     raws["hold_gnd.raw"] = RawFile(gnd.path, "", "", ["time", "v(xmon.sn17)"], gnd.values[:, [0, 2]])
-    with pytest.raises(MeasurementError, match="row 16"):
-        track_figures(zeros, ones, levels, raws)
+    found, notes = track_figures(zeros, ones, levels, raws)
+    assert "track_ratio" not in found and "row 16" in notes[0]
 
 
 @pytest.mark.parametrize("log", [

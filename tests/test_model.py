@@ -662,7 +662,7 @@ def test_monitor_trips_at_known_times():
     tau_one = 100e-6 * (1 + 0.1 * np.arange(COLUMNS))
     tau_zero = 500e-6 * (1 + 0.05 * np.arange(COLUMNS))
     found, level, zeros, ones = monitor_case(tau_one, tau_zero)
-    monitors = bench.monitor_trips(found, zeros, ones)
+    monitors = bench.monitor_trips(found, zeros, ones, 1) + bench.monitor_trips(found, zeros, ones, 0)
     trips = {(monitor["state"], monitor["column"]): monitor for monitor in monitors}
     assert len(trips) == 2 * COLUMNS
     for column in range(COLUMNS):
@@ -677,14 +677,28 @@ def test_monitor_written_past_its_level_or_without_one_leaves_no_model():
     taus = np.full(COLUMNS, 100e-6), np.full(COLUMNS, 500e-6)
     found, _, zeros, ones = monitor_case(*taus, start_one=0.5)
     with pytest.raises(MeasurementError, match="past its level"):
-        bench.monitor_trips(found, zeros, ones)
+        bench.monitor_trips(found, zeros, ones, 1)
+    assert len(bench.monitor_trips(found, zeros, ones, 0)) == COLUMNS
     found, _, zeros, ones = monitor_case(*taus)
     found.failed[3, 17] = True
     with pytest.raises(MeasurementError, match="no level"):
-        bench.monitor_trips(found, zeros, ones)
+        bench.monitor_trips(found, zeros, ones, 0)
     found, _, zeros, ones = monitor_case(np.full(COLUMNS, 100e-6), np.full(COLUMNS, 100e-3))
     with pytest.raises(MeasurementError, match="never reached"):
-        bench.monitor_trips(found, zeros, ones)
+        bench.monitor_trips(found, zeros, ones, 0)
+
+
+def test_track_bfp_is_printed_only_with_both_states(capsys):
+    cells = fixed_model([0.0])
+    one = TrackState.at_constants(1, cells, Monitors(np.log(40e-6), 0.1, 8))
+    zero = TrackState.at_constants(0, cells, Monitors(np.log(20e-6), 0.1, 8))
+    bench.print_track({1: one, 0: zero})
+    printed = capsys.readouterr().out
+    assert f"track_bfp = {zero.bit_failure():.6e}" in printed
+    bench.print_track({1: one, 0: "the monitor M0 of column 2 never reached its level within the hold"})
+    printed = capsys.readouterr().out
+    assert "track_bfp_one = " in printed and "track_bfp = " not in printed and "track_bfp_zero" not in printed
+    assert "no track_bfp: the monitor M0 of column 2 never reached" in printed
 
 
 def test_each_state_is_fitted_to_its_own_times():
