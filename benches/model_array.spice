@@ -90,8 +90,6 @@ xwwl12 wsel wwl12 wwlb12 vdd 0 wwl_driver
 xwwl13 wsel wwl13 wwlb13 vdd 0 wwl_driver
 xwwl14 wsel wwl14 wwlb14 vdd 0 wwl_driver
 xwwl15 wsel wwl15 wwlb15 vdd 0 wwl_driver
-xwwl16 wsel wwl16 wwlb16 vdd 0 wwl_driver
-xwwl17 wsel wwl17 wwlb17 vdd 0 wwl_driver
 xrwl0 rsel0 pre rwl0 vdd 0 rwl_driver
 xrwl1 rsel1 pre rwl1 vdd 0 rwl_driver
 xrwl2 rsel2 pre rwl2 vdd 0 rwl_driver
@@ -108,8 +106,6 @@ xrwl12 rsel12 pre rwl12 vdd 0 rwl_driver
 xrwl13 rsel13 pre rwl13 vdd 0 rwl_driver
 xrwl14 rsel14 pre rwl14 vdd 0 rwl_driver
 xrwl15 rsel15 pre rwl15 vdd 0 rwl_driver
-xrwl16 rsel16 pre rwl16 vdd 0 rwl_driver
-xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 xtimer read_go rbl_replica pre pre_replica sae vdd 0 sense_timer
 xreplica pre_replica rbl_replica vdd 0 replica
 
@@ -123,7 +119,8 @@ xcol5 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 xcol6 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out6 rbl6 wbl6 vdd 0 column
 xcol7 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out7 rbl7 wbl7 vdd 0 column
 
-* monitors
+* Monitors and their row drivers, after the columns so that every other device
+* keeps the mismatch draw that it had without them.
 xmon0 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl0 rbl0 vdd 0 monitor
 xmon1 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl1 rbl1 vdd 0 monitor
 xmon2 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl2 rbl2 vdd 0 monitor
@@ -132,6 +129,10 @@ xmon4 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl4 rbl4 vdd 0 monitor
 xmon5 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl5 rbl5 vdd 0 monitor
 xmon6 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl6 rbl6 vdd 0 monitor
 xmon7 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl7 rbl7 vdd 0 monitor
+xwwl16 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl17 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xrwl16 rsel16 pre rwl16 vdd 0 rwl_driver
+xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 
 * The other eight columns of the macro load the row and read buses, at 3.5 fF
 * on each WWL and WWLB, 1.8 fF on RWL, 9 fF on pre and 8.5 fF on sae a column.

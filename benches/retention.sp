@@ -100,8 +100,6 @@ xwwl12 wsel_even wwl12 wwlb12 vdd 0 wwl_driver
 xwwl13 wsel_odd wwl13 wwlb13 vdd 0 wwl_driver
 xwwl14 wsel_even wwl14 wwlb14 vdd 0 wwl_driver
 xwwl15 wsel_odd wwl15 wwlb15 vdd 0 wwl_driver
-xwwl16 wsel_even wwl16 wwlb16 vdd 0 wwl_driver
-xwwl17 wsel_odd wwl17 wwlb17 vdd 0 wwl_driver
 xrwl0 rsel0 pre rwl0 vdd 0 rwl_driver
 xrwl1 rsel1 pre rwl1 vdd 0 rwl_driver
 xrwl2 rsel2 pre rwl2 vdd 0 rwl_driver
@@ -118,12 +116,17 @@ xrwl12 rsel12 pre rwl12 vdd 0 rwl_driver
 xrwl13 rsel13 pre rwl13 vdd 0 rwl_driver
 xrwl14 rsel14 pre rwl14 vdd 0 rwl_driver
 xrwl15 rsel15 pre rwl15 vdd 0 rwl_driver
-xrwl16 rsel16 pre rwl16 vdd 0 rwl_driver
-xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 xtimer read_go rbl_replica pre pre_replica sae vdd 0 sense_timer
 xreplica pre_replica rbl_replica vdd 0 replica
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 data pre sae vref out rbl wbl vdd 0 column
+
+* Monitor and its row drivers, after every other device so that each of those
+* keeps the mismatch draw that it had without them.
 xmon wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl rbl vdd 0 monitor
+xwwl16 wsel_even wwl16 wwlb16 vdd 0 wwl_driver
+xwwl17 wsel_odd wwl17 wwlb17 vdd 0 wwl_driver
+xrwl16 rsel16 pre rwl16 vdd 0 rwl_driver
+xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 
 * The other fifteen columns load the row and read buses. Per drawn column: 1.5 fF
 * of wire and 2 fF of gate on each WWL and WWLB, 1.3 fF of wire and 0.5 fF of

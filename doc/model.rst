@@ -11,7 +11,7 @@ Simulation
 ----------
 
 Each run places eight drawn columns (the extracted netlist, 128 cells, each with its own
-drawn amplifier) with their sixteen row drivers, the sense timer and the replica in one deck
+drawn amplifier) with their monitors, eighteen row drivers, the sense timer and the replica in one deck
 (``benches/model_array.spice``). The other eight columns load the row and read buses as
 capacitors. One seed draws the same mismatch in every ngspice run of a command, device by
 device, so the search and the holds below see the same 128 cells.
@@ -90,6 +90,83 @@ rise and an output between the rails still stop the bench with an error.
 
 The bench prints how far the nodes moved before their first read (``drift_largest_mv``,
 ``drift_median_mv``), which shows the mismatch acting even when every cell fails.
+
+Tracking mode
+-------------
+
+In the tracking mode the controller refreshes when a column's monitor trips, so what a bit
+must survive is set by the monitors, not by a fixed interval. Each drawn column of the model
+deck carries its monitor (M1 on row 16, kept at 1, and M0 on row 17, kept at 0) with a
+write-wordline and a read-wordline driver for each monitor row, so one seed draws cells and
+monitors together. The search reads the two monitor rows after the array and places each
+monitor on its own margin line at the columns' mean threshold, as it does a cell. The
+monitors take no part in a column's threshold or slope, so the array's levels are those of
+the array alone. Both holds write the monitors with the array's word, and M1 is timed in the
+hold with WBL at ground, M0 in the hold with WBL at vdd.
+
+A bit of state *s* goes unrefreshed for at most :math:`W_s = T_m + P_s + B + S` after it
+was written, where :math:`T_m` is the trip time of its column's monitor of that state. The
+other terms are the controller's (``model/tracking.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Cycles
+     - Time at 20 ns
+   * - Check period :math:`P_1 = P`, under traffic
+     - 250
+     - 5 us
+   * - Check period :math:`P_0`, standby (16 P)
+     - 4000
+     - 80 us
+   * - Longest host burst :math:`B`
+     - 500
+     - 10 us
+   * - Sweep :math:`S`
+     - 40
+     - 0.8 us
+
+A 0 decays only while WBL is high, which is standby, so it waits the standby period. Each
+state gets its own fit of the cells, as in the equations above but with the times and
+sensitivities of that state, which gives :math:`p_{cell,s}(T)`. The monitors' trip times
+are log-normal too:
+
+.. math:: \ln T_m \sim N(\nu_s, \tau_s^2), \qquad \tau_s^2 = \mathrm{var}(\ln T_m) + \overline{k_m^2}\,\sigma_{os}^2
+
+with the mean and the n - 1 variance over the eight drawn monitors and :math:`k_m` their own
+sensitivities. A cell and its monitor are drawn independently, so with :math:`z` standard
+normal
+
+.. math:: p_s = \int \varphi(z)\, p_{cell,s}\!\left(e^{\nu_s + \tau_s z} + P_s + B + S\right) dz
+
+and ``track_bfp`` is the larger of :math:`p_0` and :math:`p_1`, because a bit may hold
+either state. The failed fraction enters :math:`p_{cell,s}` as in the static model. A
+column's amplifier offset moves a cell's level and its monitor's level the same way, so the
+two times are in fact positively correlated. Taking them as independent overstates the
+spread of :math:`t - W_s`, which errs towards failure. Note that :math:`\tau_s` rests on
+eight monitors a sample.
+
+The ``model`` bench prints, for each state (``one``, ``zero``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``t_m_one_median_us``, ``t_m_one_sigma_ln``
+     - median and spread of the monitors' trip time
+   * - ``track_fit_one_median_us``, ``track_fit_one_sigma_ln``
+     - the cells' fit in that state
+   * - ``track_bfp_one``
+     - :math:`p_s`
+   * - ``track_bfp``
+     - the larger of the two, judged by row track_bfp
+
+A state whose monitor has no level, starts its hold past its level or never reaches it
+within the hold, or whose cells cannot be fitted, prints no figure and a line starting
+``no track_bfp`` that says why. ``track_bfp`` is then left out, so its row fails. The
+static figures do not depend on the monitors and print as before.
 
 Check against transistors
 -------------------------
