@@ -12,8 +12,9 @@ rvref vref_source vref 10k
 xdecap vref 0 vref_decap
 
 * A search run reads row r in the cycle that rises at 5 + 12r ns, high for 7 ns,
-* with every WBL at vdd, rows 16 (M1) and 17 (M0) of the monitor last. The decision falls within 5 ns of the rising edge at every
-* corner, so the short cycles change no read and save 40% of the search. A hold run
+* with every WBL at vdd, and the monitor's rows 16 (M1) and 17 (M0) come last. The
+* decision falls within 5 ns of the rising edge at every corner, so the short
+* cycles change no read and save 40% of the search. A hold run
 * writes one word into all 16 rows and both monitor rows at once at 5 ns (0s for
 * the run with WBL at vdd, 1s for the run with WBL at ground), and WBL goes to the
 * hold level at the next rising edge, 25 ns.
@@ -227,9 +228,9 @@ crwl_rest17 rwl17 0 27f
 * rises. The amplifier decides every read of the column against one threshold,
 * which lies between the largest margin read as a 1 and the smallest read as a 0
 * in rows 0 to 15. The monitors are placed against that threshold and leave it
-* and the column's slope alone, so the array's levels keep their meaning. Each cell keeps the
-* highest node level read as a 0 and the lowest read as a 1, with their
-* margins.
+* and the column's slope alone, so the array's levels keep their meaning. Each
+* cell keeps the highest node level read as a 0 and the lowest read as a 1, with
+* their margins.
 * Step 1 reads even rows at 0.55 of vdd and odd rows at 0.65, which gives one
 * slope of margin against level for the column. Step 2 moves each cell along
 * that slope to the threshold, taken as 80 mV within its bracket, with even rows
