@@ -35,6 +35,15 @@ bit-failure probability of at most 1.9e-57 (1.2e-57 before). Under the WWLB-gate
 copy, every cell of both samples failed in the first search step and the bench stopped the
 search there as before, with a bit-failure probability of 1 (194 s for both samples).
 
+The transistor check at tt does not pass with the monitors on the deck. In both samples the
+level search stopped at step 3 because a column read a 1 more than 5 mV above a 0 in margin
+within one transient (sample 1, column 3: row 0 read as 1 at 60.9 mV and row 6 as 0 at
+55.8 mV, while the column's other reads placed its threshold near 57 mV). The search
+allows 5 mV for the amplifier's threshold moving with its history, and this column moved
+by about that much over one step. The monitor adds its two read devices to RBL without the
+replica and the reference following, which shifts every margin a little, and is the one
+change to the array's reads. The check has not been run again since.
+
 Where the monitor would stand
 -----------------------------
 
