@@ -42,7 +42,11 @@ within one transient (sample 1, column 3: row 0 read as 1 at 60.9 mV and row 6 a
 allows 5 mV for the amplifier's threshold moving with its history, and this column moved
 by about that much over one step. The monitor adds its two read devices to RBL without the
 replica and the reference following, which shifts every margin a little, and is the one
-change to the array's reads. The check has not been run again since.
+change to the array's reads. On f86e657, without the monitors, the same command passed
+(median errors of 1.3 and 14.5%, 796 s), and no column read a 1 more than 0.3 mV above a 0
+within a step. So the monitors widen the read-to-read spread of a column's threshold at tt
+from under 1 mV to about 5 mV, and the cause has not been found yet. The check has not
+been run again since.
 
 Where the monitor would stand
 -----------------------------
