@@ -129,14 +129,29 @@ xmon4 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl4 rbl4 vdd 0 monitor
 xmon5 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl5 rbl5 vdd 0 monitor
 xmon6 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl6 rbl6 vdd 0 monitor
 xmon7 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl7 rbl7 vdd 0 monitor
-xwwl16 wsel wwl16 wwlb16 vdd 0 wwl_driver
-xwwl17 wsel wwl17 wwlb17 vdd 0 wwl_driver
+* each monitor has its own pair of write drivers, as in the core
+xwwl16_0 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl16_1 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl16_2 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl16_3 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl16_4 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl16_5 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl16_6 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl16_7 wsel wwl16 wwlb16 vdd 0 wwl_driver
+xwwl17_0 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xwwl17_1 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xwwl17_2 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xwwl17_3 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xwwl17_4 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xwwl17_5 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xwwl17_6 wsel wwl17 wwlb17 vdd 0 wwl_driver
+xwwl17_7 wsel wwl17 wwlb17 vdd 0 wwl_driver
 xrwl16 rsel16 pre rwl16 vdd 0 rwl_driver
 xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 
 * The other eight columns of the macro load the row and read buses, at 3.5 fF
 * on each WWL and WWLB, 1.8 fF on RWL, 9 fF on pre and 8.5 fF on sae a column.
-* A monitor row's write gate is sixteen bitcell gates, 33.5 fF a column.
+* The monitor rows' write drivers sit in each column and carry no other column.
 cpre_rest pre 0 72f
 csae_rest sae 0 68f
 cwwl_rest0 wwl0 0 28f
@@ -187,11 +202,7 @@ crwl_rest14 rwl14 0 14f
 cwwl_rest15 wwl15 0 28f
 cwwlb_rest15 wwlb15 0 27f
 crwl_rest15 rwl15 0 14f
-cwwl_rest16 wwl16 0 268f
-cwwlb_rest16 wwlb16 0 268f
 crwl_rest16 rwl16 0 14f
-cwwl_rest17 wwl17 0 268f
-cwwlb_rest17 wwlb17 0 268f
 crwl_rest17 rwl17 0 14f
 
 * storage nodes start at the levels that the top deck gives

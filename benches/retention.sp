@@ -131,8 +131,9 @@ xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 
 * The other fifteen columns load the row and read buses. Per drawn column: 1.5 fF
 * of wire and 2 fF of gate on each WWL and WWLB, 1.3 fF of wire and 0.5 fF of
-* device on RWL, about 9 fF on pre and 8.5 fF on sae. A monitor row's write gate
-* is sixteen bitcell gates, so its WWL and WWLB carry 1.5 + 16 x 2 fF a column.
+* device on RWL, about 9 fF on pre and 8.5 fF on sae. Each column's monitor has
+* its own pair of write drivers, so the monitor rows' WWL and WWLB carry this
+* monitor alone.
 cpre_rest pre 0 135f
 csae_rest sae 0 128f
 cwwl_rest0 wwl0 0 52f
@@ -183,11 +184,7 @@ crwl_rest14 rwl14 0 27f
 cwwl_rest15 wwl15 0 52f
 cwwlb_rest15 wwlb15 0 51f
 crwl_rest15 rwl15 0 27f
-cwwl_rest16 wwl16 0 503f
-cwwlb_rest16 wwlb16 0 503f
 crwl_rest16 rwl16 0 27f
-cwwl_rest17 wwl17 0 503f
-cwwlb_rest17 wwlb17 0 503f
 crwl_rest17 rwl17 0 27f
 
 * Storage nodes: in a search each cell starts at its own trial fraction of vdd, and

@@ -8,7 +8,7 @@ STANDBY_MULTIPLE = 16
 
 # longest host burst B and the trip's sweep S, in cycles
 BURST = 500
-SWEEP = 40
+SWEEP = 24
 
 SAFETY = 1.5
 
