@@ -129,7 +129,8 @@ xmon4 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl4 rbl4 vdd 0 monitor
 xmon5 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl5 rbl5 vdd 0 monitor
 xmon6 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl6 rbl6 vdd 0 monitor
 xmon7 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl7 rbl7 vdd 0 monitor
-* each monitor has its own pair of write drivers, as in the core
+* The core drives each monitor row with one driver sixteen times wwl_driver, so
+* each monitor here has one wwl_driver, its sixteenth share.
 xwwl16_0 wsel wwl16 wwlb16 vdd 0 wwl_driver
 xwwl16_1 wsel wwl16 wwlb16 vdd 0 wwl_driver
 xwwl16_2 wsel wwl16 wwlb16 vdd 0 wwl_driver

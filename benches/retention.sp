@@ -131,9 +131,9 @@ xrwl17 rsel17 pre rwl17 vdd 0 rwl_driver
 
 * The other fifteen columns load the row and read buses. Per drawn column: 1.5 fF
 * of wire and 2 fF of gate on each WWL and WWLB, 1.3 fF of wire and 0.5 fF of
-* device on RWL, about 9 fF on pre and 8.5 fF on sae. Each column's monitor has
-* its own pair of write drivers, so the monitor rows' WWL and WWLB carry this
-* monitor alone.
+* device on RWL, about 9 fF on pre and 8.5 fF on sae. The core drives each
+* monitor row with one driver sixteen times wwl_driver, so this monitor's
+* wwl_driver is its sixteenth share and carries no other column.
 cpre_rest pre 0 135f
 csae_rest sae 0 128f
 cwwl_rest0 wwl0 0 52f

@@ -19,41 +19,8 @@ xwwl13 wsel13 wwl13 wwlb13 vdd vss wwl_driver
 xwwl14 wsel14 wwl14 wwlb14 vdd vss wwl_driver
 xwwl15 wsel15 wwl15 wwlb15 vdd vss wwl_driver
 
-* Each monitor row carries sixteen times a bitcell's write gates, so each
-* column's monitor has its own pair of drivers. One driver for the row closed
-* over more than 30 ns, and the next cycle's WBL overwrote the monitors.
-xwwl16_0 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_1 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_2 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_3 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_4 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_5 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_6 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_7 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_8 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_9 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_10 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_11 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_12 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_13 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_14 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl16_15 wsel16 wwl16 wwlb16 vdd vss wwl_driver
-xwwl17_0 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_1 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_2 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_3 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_4 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_5 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_6 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_7 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_8 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_9 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_10 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_11 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_12 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_13 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_14 wsel17 wwl17 wwlb17 vdd vss wwl_driver
-xwwl17_15 wsel17 wwl17 wwlb17 vdd vss wwl_driver
+xwwl16 wsel16 wwl16 wwlb16 vdd vss monitor_wwl_driver
+xwwl17 wsel17 wwl17 wwlb17 vdd vss monitor_wwl_driver
 
 xrwl0 rsel0 pre rwl0 vdd vss rwl_driver
 xrwl1 rsel1 pre rwl1 vdd vss rwl_driver

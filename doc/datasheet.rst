@@ -675,8 +675,11 @@ device in netlist order. The first cut, which timed every cell to cell 0's level
 0.88 fF node, gave 53.5 us, 77 us and 562 us.
 
 A 0 held against WBL at vdd never reached its level within 4 ms. A 1 held against WBL at
-ground leaks mainly through the write PMOS, so it sets every figure, and sf at 70 C is the
-worst process. With 40 samples at sf, 70 C and 1.4 V the worst cell held 139.6 us and the
+ground leaks mainly through the write NMOS's channel (the PMOS turns off once the node has
+dropped a little), so it sets every figure, and sf at 70 C is the worst process. Note that
+these runs keep ngspice's default gmin of 1 pS across every junction, which is a fifth to a
+half of that channel current at 70 C and outweighs it at 27 C, so the figures are
+pessimistic for the 1 and hold a 0 near mid-supply (``doc/notes/monitor_gmin.rst``). With 40 samples at sf, 70 C and 1.4 V the worst cell held 139.6 us and the
 median of 640 cells 399 us (``signoff sim benches/crossings.toml retention --corner
 sf_70c_1v4 --at vdd=1.4``, a run made before the amplifier was redrawn and with the
 trapezoidal rule, against 232.9 us at ff_hot in the same state of the design). The

@@ -60,6 +60,11 @@ READ_SIGNALS = {
     "pre": "v(xcore.pre)",
 }
 
+TRACKING_FOLDER = "tracking/tt"
+TRACKING_FIGURES = ("idle_power_uw", "check_read_pj", "sweep_pj", "t_monitor_zero_us", "static_power_uw",
+                    "track_power_uw")
+TRACK_POWER_LIMIT_UW = 0.5
+
 SIZE = (6.4, 4.2)
 DPI = 100
 
@@ -312,6 +317,10 @@ def load_pattern(run):
 
 
 # drawing
+def load_track_power(run):
+    return read_log(run / TRACKING_FOLDER, TRACKING_FIGURES)
+
+
 def new_figure(rows=1, columns=1, **options):
     figure, axes = plt.subplots(rows, columns, figsize=SIZE, dpi=DPI, **options)
     return figure, axes
@@ -469,12 +478,38 @@ def draw_pattern(pattern):
     return figure
 
 
+def draw_track_power(figures):
+    from model.tracking import CHECK_PERIOD, CLOCK_PERIOD, STANDBY_MULTIPLE
+
+    # the tracking bench's own sum, at each check period
+    periods = np.logspace(np.log10(32), np.log10(65535), 200)
+    standby = STANDBY_MULTIPLE * periods * CLOCK_PERIOD
+    power = (figures["idle_power_uw"] + figures["check_read_pj"] * 1e-6 / standby
+             + figures["sweep_pj"] / figures["t_monitor_zero_us"])
+    figure, axis = new_figure()
+    axis.loglog(periods, power, color="tab:blue", label="tracking mode, standby")
+    axis.axhline(figures["static_power_uw"], color="tab:red", linestyle="--",
+                 label="walker at the static interval safe at the worst crossing")
+    axis.axhline(figures["static_power_uw"] / 4, color="tab:red", linestyle=":", label="a quarter of that")
+    axis.axhline(TRACK_POWER_LIMIT_UW, color="black", linestyle=":", label="aim, 0.5 uW")
+    axis.plot([CHECK_PERIOD], [figures["track_power_uw"]], "o", color="tab:blue")
+    axis.annotate(f"P = {CHECK_PERIOD} cycles: {figures['track_power_uw']:.3g} uW",
+                  (CHECK_PERIOD, figures["track_power_uw"]), textcoords="offset points", xytext=(8, 8), fontsize=8)
+    axis.set_xlabel(f"check period P (cycles of 20 ns), standby check every {STANDBY_MULTIPLE} P")
+    axis.set_ylabel("power from vdd (uW), tt, 27 C, 1.8 V")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    return figure
+
+
 FIGURES = [
     ("decay.png", load_decay, draw_decay),
     ("retention_probability.png", load_probability, draw_probability),
     ("bit_failure.png", load_failure, draw_failure),
     ("read_ss_cold.png", load_read, draw_read),
     ("pattern.png", load_pattern, draw_pattern),
+    ("track_power.png", load_track_power, draw_track_power),
 ]
 
 
