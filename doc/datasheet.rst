@@ -4,7 +4,8 @@ Coop datasheet
 Coop is a 256-bit memory for a packet buffer: 16 words of 16 bits in 3T gain cells, with a
 write port and a read port that work in the same cycle and a controller that refreshes the
 rows itself. It runs from one 1.4 to 1.8 V supply over 0 to 70 C on SKY130 and needs no
-boosted or negative wordline. The column (16 bitcells, the write driver, the precharge and
+boosted or negative wordline. A retention tracking mode refreshes only when a monitor on
+each column says that a refresh is due. The column (16 bitcells, the write driver, the precharge and
 the sense amplifier) is drawn in Magic, and every bench that places a column simulates its
 extracted netlist (capacitance only). The wordline drivers, the sense timer, the replica and
 the reference decoupling are schematics with junction areas. The controller is synthesised
@@ -58,12 +59,18 @@ Pins
    * - busy
      - out
      - 1
-     - high from a refresh read of a row until its write back ends
+     - high from a refresh read of a row until its write back ends, and in tracking mode
+       while a check read, a monitor rewrite or a sweep row is in flight
    * - refresh_enable, refresh_interval
      - static in
      - 1, 16
      - refresh on, and the cycles in which every row is refreshed once (values under 32
        act as 32)
+   * - refresh_track
+     - static in
+     - 1
+     - with refresh_enable, the retention tracking mode, in which refresh_interval is the
+       check period (see Retention tracking mode)
 
 Operating conditions
 --------------------
@@ -809,3 +816,246 @@ the SAE wire and the last of the feeding current), 1.36 pJ from the release to t
 edge (bitline and bus restore) and 2.39 pJ in the low half, most of it the reset of the
 sixteen StrongARMs' internal nodes. Every read counts exactly one SAE pulse (rows
 one_sae_per_read and one_sae_per_read_power).
+
+Retention tracking mode
+-----------------------
+
+In standby the radio holds a frame, so the macro's power is refresh energy, and a fixed
+interval has to cover the worst crossing. The tracking mode refreshes only when it has to.
+Each column carries a monitor on its own WBL and RBL: M1 on row 16 is kept at 1 and M0 on
+row 17 at 0. Each monitor node decays several times faster than a bitcell of the same state
+in the same column, under the same supply, temperature and write traffic, and the
+column's own amplifier reads it against the same sampled reference. The controller reads
+the monitors every check period and refreshes the whole array once a monitor reads wrong.
+
+Operation
+~~~~~~~~~
+
+Tie ``refresh_track`` high with ``refresh_enable`` to use the mode. ``refresh_interval``
+then sets the check period P in cycles (values under 32 act as 32), and the walker stops.
+
+- **Checks.** A 1 decays only while its WBL is low, so a check falls due within P of any
+  cycle that drove a WBL low (a host write or a write back with a 0 in its word) and reads
+  rows 16 and 17. With no WBL low since the last check, the next falls due 16 P after it
+  and reads row 17 alone. Check reads use the read port and yield to host reads as a
+  refresh read does. The word is captured at the next rising edge, and row 16 must read all
+  ones and row 17 all zeros.
+- **Trip.** Any wrong bit trips. Both monitor rows are rewritten first (row 16 with ones,
+  row 17 with zeros, on the write port, yielding to host writes), so a monitor is never
+  younger than a row. Then rows 0 to 15 are refreshed back to back through the walker's
+  read, capture and write back, yielding to the host on either port, and checks resume.
+  With an idle host a trip takes S = 21 cycles from the first check read that can see it
+  to the last write back, and the first check after the sweep comes P + 1 cycles after its
+  last read.
+- **Forced trips.** A trip also runs at reset release and whenever tracking is switched on
+  (``refresh_track`` or ``refresh_enable`` rising with the other high), so the monitors
+  start fresh.
+- ``busy`` is high while a check read, a monitor rewrite or a sweep row is in flight.
+- The host cannot address rows 16 and 17.
+
+Rule for the host
+~~~~~~~~~~~~~~~~~
+
+In the mode a row's age is bounded by its column's monitor rather than by the walker. With
+T_m the monitor's time from its rewrite to its level and B the longest run of cycles in
+which the host keeps a port busy, no row waits longer than
+
+   T_m + P_eff + B + S + 3 cycles,
+
+where P_eff is P for a 1 (which decays under traffic) and 16 P for a 0 (which decays in
+standby), and the 3 cycles cover the check period restarting one cycle after a sweep's last
+read. The host keeps B by using a port in at most B of any B + 21 consecutive cycles. A
+cell keeps its data while 1.5 (T_m + P_eff + B + S) stays below its own retention, in the
+same state, so that the monitor's and the cell's spread over mismatch, and the slower
+corners inside the range, leave margin.
+
+The mode is specified at the figures below, which hold over the whole supply and
+temperature range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Check period P (``refresh_interval``)
+     - 250 cycles (5 us at 50 MHz)
+   * - Standby check, fixed in the controller
+     - every 16 P, 4000 cycles (80 us)
+   * - Longest host burst B
+     - 500 cycles (10 us) in any 521
+   * - Sweep S, with the 3 cycles of slack
+     - 24 cycles
+
+``track_ratio`` is each column's weakest cell over 1.5 (T_m + P_eff + B + S) of the same
+state and sample, the smaller of the two states, from the retention bench, which carries
+the column's monitor and times it to its own decision level in the same deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - track_ratio, worst
+     - State and sample
+     - M1 trip, that sample (us)
+     - Weakest 1, that sample (us)
+     - Run
+   * - ff_hot, 1.4 V
+     - 2
+     - 1.44
+     - 1, sample 2
+     - 89.5
+     - 227.3
+     - A
+   * - ff_hot, 1.8 V
+     - 2
+     - 1.79
+     - 1, sample 1
+     -
+     -
+     - A
+   * - sf, 70 C, 1.4 V
+     - 20
+     - 1.37
+     - 1, sample 2
+     - 58.1
+     - 150.9
+     - B
+   * - sf, 70 C, 1.8 V
+     - 20
+     - 1.69
+     - 1, sample 1
+     - 87.3
+     - 260.7
+     - B
+   * - fs, 70 C, 1.8 V
+     - 20
+     - 2.45
+     - 1, sample 2
+     - 247.8
+     - 966.5
+     - B
+
+The 0 state gave 4.9 to 5.7 in every sample. No stored 0 of the array reached its level
+within the 4 ms hold, so its figure rests on the end of the hold, a lower bound. The CI
+run holds ``track_ratio`` at ff_hot with 40 samples at each supply.
+
+Run A: ``signoff sim signoff/coop.toml retention --corner ff_hot --samples 2`` on the tree
+of commit 7f639f9 with S at 40 cycles, 16 more than now. Run B: ``signoff sim
+benches/crossings.toml retention --corner CORNER --at vdd=SUPPLY --samples 20`` on commit
+7f639f9, one command for each crossing (65 CPU minutes for the 60 runs).
+
+Note that the retention bench keeps ngspice's default gmin of 1 pS across every junction
+(see Retention), as the locked rows' figures do. The monitor bench below cuts it.
+
+The model gives the mode's bit-failure probability at ff_hot and 1.4 V from the 128 cells
+and eight monitors of each model deck, fitted in one simulation (``doc/model.rst``): for
+the 1 state it is 1.8e-7, against 1e-6, with the monitors' trips log-normal around a median
+of 82.4 us (sigma 0.155 in ln). The 0 state gives no figure, because none of the 128 cells
+crossed its level within the 4 ms hold, so row ``track_bfp`` is not met and stands in
+``signoff/pending``. Run: ``signoff sim signoff/coop.toml model --corner ff_hot --samples
+2`` on commit 7f639f9.
+
+Monitor
+~~~~~~~
+
+Each write gate of the monitor is built from separate copies of the bitcell's own
+0.42/0.5 um devices, so every device sits in the bitcell's model bin and follows it over
+process, and the read device is the bitcell's. M1 has 14 NMOS and 6 PMOS copies, because a
+1 held against WBL at ground leaks through the NMOS channel. M0 has 12 PMOS copies and one
+NMOS, because a 0 held against WBL at vdd is raised by the PMOS and pulled down by its n+
+junction. The copies share their diffusions in rows of four fingers, about 3.4 by 14 um in
+all (``cells/monitor.spice``, ``doc/notes/monitor_write_gates.rst``).
+
+rho, the bitcell's time from a fresh write to 0.9 V over the monitor's in the same state,
+from the monitor bench (``benches/monitor_char.sp``, lone cells with ngspice's gmin cut to
+1e-18 S):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rho of the 1
+     - rho of the 0
+   * - tt
+     - 7.63
+     - 14.5
+   * - ss_cold
+     - 7.93
+     - 26.2
+   * - ff_hot
+     - 7.74
+     - 10.3
+   * - sf_cold
+     - 7.31
+     - at least 71
+   * - fs_hot
+     - 9.11
+     - 8.77
+   * - sf, 70 C, 1.4 V
+     - 7.74
+     - 11.0
+   * - sf, 70 C, 1.8 V
+     - 7.89
+     - 11.1
+   * - fs, 70 C, 1.8 V
+     - 9.00
+     - 8.93
+   * - all twelve corners and crossings
+     - 7.31 to 9.11
+     - 7.28 to at least 71
+
+The monitors raise WBL's load 1.46 times and RBL's by 8%, and the replica (four more idle
+cells and 52.2 fF in place of 48 fF) and the sampled reference (a 3.35 um MIM in place of
+3.15 um) follow the longer RBL. Write time at ss_cold is 1.49 ns (1.43 ns without the monitors) against the 2 ns aim, and read access 2.41 ns (2.32 ns).
+The monitor nodes stay between -0.16 and 1.90 V in the monitor bench at every corner, and between -0.22 and 1.91 V over the tracking bench at tt. Runs: ``signoff sim
+signoff/coop.toml monitor_char`` at the five corners and ``signoff sim
+benches/crossings.toml monitor_char`` at the crossings, commit 48cd289's monitor.
+
+Each monitor row has its own driver, ``monitor_wwl_driver``, which is wwl_driver with every
+width sixteen times. A single wwl_driver for the row closed over more than 30 ns under the
+sixteen monitors, and the next cycle's WBL overwrote them
+(``doc/notes/monitor_row_driver.rst``).
+
+Whole-macro tracking bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``measure.tracking`` runs the whole macro at tt with the controller cosimulated, tracking
+on and P = 32. After the trip at reset release the host writes the checkerboard, and a
+switch of the bench (not of the macro) pulls every M1 node to ground and every M0 node to
+vdd through 10 kOhm for 20 ns, past their levels. The next check trips, the monitors are
+rewritten, the 16 rows are refreshed, the host reads the checkerboard back intact, and the
+check on the fresh monitors that follows does not trip. The run ends with 0 failures (row ``tracking``), in 10.7 CPU minutes.
+
+Standby power at tt, 27 C, 1.8 V with no traffic is the sum of the idle power, one read of
+row 17 with its capture cycle every 16 P, and one sweep every M0 trip, each measured in
+that run, with the M0 trip time from the monitor bench's deck run at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Idle power
+     - 0.153 uW
+   * - Read of row 17 and its capture cycle
+     - 6.48 pJ
+   * - Trip: check, rewrites and sweep
+     - 197 pJ
+   * - M0 trip time, lone monitor
+     - 170 ms
+   * - Standby power at P = 250 cycles (row ``track_power``, at most 0.5 uW)
+     - 0.235 uW
+   * - Walker at the static interval safe at the worst crossing, 139.6 us
+     - 1.40 uW
+   * - Ratio (row ``track_power_ratio``, at least 4)
+     - 5.95
+
+Note that the figure is assembled from those energies rather than simulated over a whole
+standby period of 16 P (80 us of the whole macro, about six CPU hours), and that the M0 trip
+at tt comes from a deck without gmin while the sweep's weight in the sum is small.
+
+.. image:: figures/track_power.png
+   :alt: Standby power of the tracking mode against check period
+
+Run: ``signoff sim signoff/coop.toml tracking --corner tt`` on commit 35e4c6b.

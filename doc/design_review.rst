@@ -408,3 +408,79 @@ that reading.
        them.
      - CI log. The CI run of commit 9c74d8e took 163.7 CPU minutes and 1444 s, with the
        minutes of each bench in the README.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+One reviewer read the specification, the plan's section on retention tracking, reverse body
+bias and the drawn periphery, and the built project, and worked five cases by hand from
+the kit's model cards and the datasheet's figures. Lone-cell decks then bounded what a
+monitor of the bitcell's copies can reach. Cases 38 to 42 come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A monitor whose write gate is one device eight times wider adds about 4 fF of
+       junction to its node, so its retention ratio is about 5.7, not 8, and 139.6 us
+       over (70 + 25 + 1) us is 1.46, under the 1.5 that the plan needs. A 3.36 um device
+       also sits in another model bin, which the corners move differently. Copies with
+       their own diffusions saturate near 4.5, and a 0 at sf, 70 C, 1.8 V creeps to an
+       equilibrium near its level.
+     - high
+     - The budget is rho, the leakage ratio over the capacitance ratio, at least 6. Each
+       write gate is separate copies of the bitcell's 0.42/0.5 devices with shared
+       diffusions, 14 NMOS and 6 PMOS for M1 and 12 PMOS and one NMOS for M0, so each node's
+       main leak is multiplied and its other path is not. In the monitor bench, which cuts
+       ngspice's default gmin of 1 pS across every junction to 1e-18 S, that 0 crossed 0.9 V
+       after 45 ms and kept rising, so the creep to mid-supply is mostly gmin's
+       (``doc/notes/monitor_gmin.rst``).
+     - Row monitor_rho at every corner: 7.31 to 8.77. The crossing table: rho 7.28 to 9.11
+       over both states (datasheet, Retention tracking mode). Row track_ratio at ff_hot with
+       40 samples at each supply, and 1.37 to 2.45 over 20 samples at three crossings
+       outside CI.
+   * - 39
+     - The walker's rule for the host allows a 100 us burst of 0s during which a tripped
+       monitor's rewrite and the sweep wait for the write port, so rows reach about 176 us
+       against 139.6 us.
+     - high
+     - The mode has its own rule: a row waits at most T_m + P_eff + B + S + 3 cycles, and
+       the host uses a port in at most B of any B + 21 cycles, with B = 500 at P = 250 held
+       by 1.5 (T_m + P_eff + B + S) under the weakest cell.
+     - The logic bench's tracking_bursts case (bursts before a check and inside a sweep,
+       oldest row 4848 cycles against a bound of 7524) and row track_ratio
+   * - 40
+     - Two reads cost 18.9 pJ at tt, so checks every 25 us cost 0.76 uW, and idle leakage
+       adds 0.1 uW: the mode would sit within twice the static interval's 1.25 to 1.8 uW.
+     - medium
+     - With no WBL low since the last check, the next comes 16 P later and reads row 17
+       alone. Aim of at most 0.5 uW at tt in standby and at least four times below the
+       static interval.
+     - Rows track_power (0.235 uW) and track_power_ratio (5.95) from the tracking bench
+       at tt, with the sweep spread over the M0 trip time
+   * - 41
+     - With vnw at 1.95 V a node at -0.17 V puts the write PMOS past the models' |VBS|,
+       and a step of vnw kicks every node by 0.15 to 0.22 V.
+     - medium
+     - vnw at most 1.95 V plus the lowest node level and never under vdd - 0.3 V; vnw
+       changes only right after a sweep.
+     - Not built: the body-bias mode is the next piece of work, and this row is covered
+       when it is built
+   * - 42
+     - The new benches would take CI to about 250 CPU minutes, and a tracking bench whose
+       monitors start past their level is rewritten by the trip at reset release, so a
+       controller whose checks never trip still passes.
+     - medium
+     - Each new bench is counted in CPU minutes in the README. The tracking bench pulls the
+       monitors past their level with a switch of the bench after the forced trip, and a
+       planted fault in which checks never trip
+       (``tests/faults/track_check_never_trips.patch``) must fail the logic bench.
+     - The tracking bench (row tracking) and the planted fault, which gave 11654 failures
+       on a copy. The CI log's minutes of each bench. CI stays over 200 CPU minutes with the
+       mode in, which ``signoff/pending`` lists (row ci_time).

@@ -83,9 +83,10 @@ CI took 1444 s on 8 cores and 163.7 CPU minutes (user 9654 s, system 167 s), wit
 | write_enable, write_address, write_data | in | 1, 4, 16 | set up before and held 0.5 ns after the rising edge |
 | read_enable, read_address | in | 1, 4 | as the write port |
 | read_data | out | 16 | valid after the rising edge that follows the read, held until the next host read |
-| busy | out | 1 | high from the refresh read of a row until its write back ends |
+| busy | out | 1 | high from the refresh read of a row until its write back ends, and in tracking mode while a check, a monitor rewrite or a sweep row is in flight |
 | refresh_enable | static in | 1 | refresh runs while high |
 | refresh_interval | static in | 16 | clock cycles in which every row is refreshed once; values under 32 act as 32 |
+| refresh_track | static in | 1 | with refresh_enable, the retention tracking mode: refresh_interval becomes the check period of the monitors |
 
 ## Operation
 
@@ -104,6 +105,20 @@ The rules keep every row's age (the time since it was last written, by the host 
 - With B the longest burst, keep I + max(ceil(I / 16), B + 2 min(ceil(16 B / I), 31) + 4) + 3 cycles, plus L + I + ceil(I / 16) + 3 for each reset or refresh pause of L cycles, within 6980 cycles. At a 5 us interval (250 cycles) that allows bursts of 6661 cycles.
 
 A host that breaks these rules, for example with alternating 125-cycle write and read bursts, can leave a row unrefreshed for several intervals, because a word that waits for its write back stops further refresh reads. The datasheet's section on the rules works an example.
+
+### Retention tracking mode
+
+With `refresh_track` and `refresh_enable` high the walker stops and the controller reads two monitor rows instead: on every column a monitor (`cells/monitor.spice`) holds a 1 on row 16 and a 0 on row 17 in nodes that decay 7 to 9 times faster than a bitcell of the same state. A check reads both rows within `refresh_interval` cycles (the check period P) of any cycle that drove a WBL low, and row 17 alone 16 P after the last check otherwise. A wrong bit rewrites both monitor rows and then refreshes the 16 rows back to back, yielding to the host. A trip also runs at reset release and when the mode is switched on. The datasheet's section on the mode gives its rule for the host (at P = 250 cycles, at most 500 busy cycles in any 521) and its figures.
+
+| Own row | Aim | Figure | Corners and samples | Source | Run |
+|---|---|---|---|---|---|
+| Monitor retention ratio rho, both states | at least 6 | 7.31 | every locked corner; 7.28 at the worst crossing | lone monitor and bitcell, gmin cut | `signoff sim` of monitor_char, commit 48cd289 |
+| WBL load with the monitor | at most 1.5 times | 1.47 | worst of five corners | schematic monitor, drawn column | as above |
+| track_ratio | at least 1 | 1.44 | ff_hot at 1.4 and 1.8 V, 2 samples (40 in CI); 1.37 at sf, 70 C, 1.4 V over 20 | drawn | `signoff sim` of retention, commit 7f639f9 |
+| Tracking bench failures | 0 | 0 | tt, whole macro | drawn | `signoff sim` of tracking, commit 35e4c6b |
+| Standby power in the mode | at most 0.5 uW | 0.235 uW | tt, P = 250 cycles | drawn | as above |
+| Static-interval power over the mode's | at least 4 | 5.95 | tt | drawn | as above |
+| Mode's bit-failure probability | at most 1e-6 | 1.8e-7 for the 1; no figure for the 0 (listed in `signoff/pending`) | ff_hot, 1.4 V, 2 samples | model | `signoff sim` of model, commit 7f639f9 |
 
 ## Getting started
 
