@@ -276,5 +276,46 @@ isolated.
 Every other figure stays within the specification's limits at every crossing. The worst
 retention at 1.4 V and 70 C is at sf, both for the nominal cell (336 us, against 598 us at
 ff and 1036 us at fs) and for the worst of 40 samples (139.6 us, against 232.9 us at ff),
-because a 1 held against WBL at ground leaks mainly through the write PMOS. Every figure
-still meets the specification's 10 us and the stretch goal of 40 us.
+because a 1 held against WBL at ground leaks mainly through the write NMOS's channel (the
+write PMOS turns off once the node has dropped a little). Every figure still meets the
+specification's 10 us and the stretch goal of 40 us.
+
+Retention tracking mode
+-----------------------
+
+The monitor bench ran at all seven crossings of the scratch configuration
+(``signoff sim benches/crossings.toml monitor_char --corner CORNERS``, about 10 CPU seconds
+a corner, commit 48cd289's monitor). rho, the bitcell's time to 0.9 V over the monitor's,
+stayed between 7.28 (fs, 0 C, 1.8 V, the 0) and 9.00 (fs, 70 C, 1.8 V, the 1), and the two
+crossings with passives off their corner gave the figures of their transistor corners. The
+datasheet's section on the mode has the table.
+
+The retention bench carried the column's monitor at the three crossings that the plan
+names, 20 samples each, one command a crossing (``signoff sim benches/crossings.toml
+retention --corner CORNER --at vdd=SUPPLY --samples 20``, commit 7f639f9, 65 CPU minutes in
+all):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - track_ratio, worst of 20
+     - Worst retention of 20 (us)
+     - Median of the nominal column (us)
+   * - sf, 70 C, 1.4 V
+     - 1.37
+     - 150.9
+     - 382.3
+   * - sf, 70 C, 1.8 V
+     - 1.69
+     - 241.9
+     - 578.1
+   * - fs, 70 C, 1.8 V
+     - 2.45
+     - 966.5
+     - 1704
+
+The worst retention at sf, 70 C and 1.4 V is 150.9 us over these 20 samples, against the
+139.6 us of the earlier 40, and the datasheet keeps 139.6 us. Every worst case is a 1. No 0
+of the array reached its level within the 4 ms hold at any of the three, so the 0 state's
+ratio (5.1 to 5.7) rests on the end of the hold.
