@@ -318,4 +318,4 @@ all):
 The worst retention at sf, 70 C and 1.4 V is 150.9 us over these 20 samples, against the
 139.6 us of the earlier 40, and the datasheet keeps 139.6 us. Every worst case is a 1. No 0
 of the array reached its level within the 4 ms hold at any of the three, so the 0 state's
-ratio (5.1 to 5.7) rests on the end of the hold.
+ratio (3.78 to 6.48 over the 60 samples) rests on the end of the hold.
