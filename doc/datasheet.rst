@@ -936,7 +936,7 @@ the column's monitor and times it to its own decision level in the same deck:
      - 966.5
      - B
 
-The 0 state gave 4.9 to 5.7 in every sample. No stored 0 of the array reached its level
+The 0 state gave 3.78 to 6.48 over the 64 samples of runs A and B. No stored 0 of the array reached its level
 within the 4 ms hold, so its figure rests on the end of the hold, a lower bound. The CI
 run holds ``track_ratio`` at ff_hot with 40 samples at each supply.
 
