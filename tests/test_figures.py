@@ -99,3 +99,16 @@ def test_pattern_rows_read(tmp_path):
                       "pattern,ff_hot,2.0,,drawn\n", "pattern_low_supply,tt vdd=1.3,0.0,,drawn\n",
                       "pattern_low_supply,ff_hot vdd=1.3,1.0,,drawn\n"])
     assert plot.read_values(tmp_path) == ({"tt": 0, "ff_hot": 2}, {"tt": 0, "ff_hot": 1})
+
+
+# tracking power
+def test_tracking_power_needs_every_figure(tmp_path):
+    folder = tmp_path / "tracking" / "tt"
+    folder.mkdir(parents=True)
+    lines = {name: "1.5" for name in plot.TRACKING_FIGURES}
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in lines.items()))
+    assert plot.load_track_power(tmp_path)["sweep_pj"] == 1.5
+    del lines["sweep_pj"]
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in lines.items()))
+    with pytest.raises(plot.FigureError, match="sweep_pj"):
+        plot.load_track_power(tmp_path)
