@@ -21,3 +21,9 @@ edges matched as the bitcell rows' are.
 The lighter load also makes the closing edges faster than a bitcell row's, so the kick
 into the node is larger. The node range that monitor_char prints covers it (1.90 V highest
 and -0.16 V lowest over all corners and crossings).
+
+In the core each monitor row now has one ``monitor_wwl_driver``, wwl_driver with every width
+sixteen times, so each monitor sees the edges of its own wwl_driver with 240 fewer devices
+in every whole-macro deck than sixteen drivers a row. The single-column benches keep one
+wwl_driver a monitor, the same sizes as the core's share. The tracking bench at tt wrote and
+rewrote the monitors with it (row tracking, no failure).

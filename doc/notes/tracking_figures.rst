@@ -128,3 +128,18 @@ a run (11 to 24 s), which over the 81 retention runs of CI is 15 to 33 CPU minut
 model's deck gains eight monitors and four drivers, 556 devices, and its two samples cost
 215 to 282 s more, about 4 to 5 CPU minutes. ``model_check`` places the same deck and grows
 in proportion.
+
+Outcome
+-------
+
+With the final monitor (``cells/monitor.spice``, 14 and 6 copies on M1, one and 12 on M0)
+and one wwl_driver a monitor in both decks, the sixteenth share of the core's
+``monitor_wwl_driver``, both monitors are written in their cycle. At ff_hot with two samples
+(``signoff sim signoff/coop.toml retention --corner ff_hot --samples 2``) track_ratio was
+1.44 to 1.80, M1 tripped at 89.5 us in the weakest sample at 1.4 V, and M0 tripped at about
+450 us, so the 0 state has a figure. The replica and the reference capacitor now follow the
+longer RBL. The transistor check at tt passed again with the monitors on the deck (median
+errors of 9.0 and 15.2%, ``signoff sim signoff/coop.toml model_check --corner tt --samples
+2``), so the read-to-read spread above went with the unwritten monitors, although it was
+not measured again. The model still gives no figure for the 0 state, because no cell of the
+array crosses its level within the hold (``signoff/pending``).
