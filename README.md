@@ -5,18 +5,19 @@ Coop is a 256-bit dual-port gain-cell eDRAM macro in SKY130, organised as 16 wor
 ## Block diagram
 
 ```
-             write port          read port          refresh_enable, refresh_interval
+             write port          read port          refresh_enable, _track, _interval
                  |                   |                        |
          +-------v-------------------v------------------------v--------+
 clk ---->|  coop_ctrl (SystemVerilog, sky130_fd_sc_hd)                  |--> read_data[15:0]
 reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> busy
          +--+------------+------------+-------------+--------------^----+
-   write_row[15:0]  read_row[15:0]  wbl_data[15:0]  read_go   sense_data[15:0]
+   write_row[17:0]  read_row[17:0]  wbl_data[15:0]  read_go   sense_data[15:0]
             |  (each through a 0.3 ns delay and a sky130_fd_sc_hd__buf_2)  |
       +-----v----+ +-----v----+  +----v-----------------------------+----+
       | wwl_drv  | | rwl_drv  |  |  16 columns (cells/column.spice):     |
-      | x16 rows | | x16 rows |  |   wbl_driver -> WBL                   |
+      | x18 rows | | x18 rows |  |   wbl_driver -> WBL                   |
       | WWL,WWLB | | RWL      |  |   16 x bitcell (TG write, nfet read)  |
+      |          | |          |  |   monitor on rows 16 and 17           |
       +-----+----+ +-----+----+  |   precharge (PMOS) -> RBL             |
             +------------+------>|   sense_amp: sampled reference,       |
                                  |   StrongARM, SR latch                 |
@@ -145,8 +146,8 @@ Benches that reach the array through `core` probe the drawn column's flat net na
 | `layout/` | the column's Magic script, the three-column extraction and the layout picture |
 | `rtl/` | the controller, `coop_ctrl.sv` |
 | `benches/` | ngspice decks, their shared harnesses, the cosimulation tops of the pattern and power benches, the model's array, the controller's cocotb bench and reset test (`benches/logic`), and the crossings' configuration |
-| `measure/` | retention measurement from ngspice raw files |
-| `model/` | the bit-failure model and its two command benches (`doc/model.rst`) |
+| `measure/` | retention measurement from ngspice raw files, and the tracking bench's command (`measure/tracking.py`) |
+| `model/` | the bit-failure model and its two command benches (`doc/model.rst`), and the tracking mode's timing (`model/tracking.py`) |
 | `flow/` | the controller's run through the stock OpenROAD flow and its timing at the slow and fast library corners |
 | `tests/` | tests of the measurement, model, logic-bench and figure code, the plain controller testbench (`tests/rtl`), planted faults (`tests/faults`) |
 | `doc/` | the datasheet, the model, the design review, notes on design failures met on the way, and the datasheet's figures with their generator (`doc/figures/plot.py`) |
