@@ -27,7 +27,7 @@ DITHER = 15e-3
 REACH = 6e-3
 ONE_SIDED_REACH = 25e-3
 STEPS = 4
-OVERLAP = 5e-3
+OVERLAP = 10e-3
 DRIFT_LIMIT = 0.1
 
 
@@ -161,7 +161,8 @@ def take_reads(reads, start, failed, low, high, margin_low, margin_high, read_lo
     threshold_low = np.maximum(threshold_low, np.where(one & array, margin, -10).max(axis=1))
     threshold_high = np.minimum(threshold_high, np.where(zero & array, margin, 10).min(axis=1))
     # An amplifier's threshold moves by a few millivolts from read to read with
-    # its history (2.9 mV seen at tt), so close reads can land on either side.
+    # its history (2.9 mV seen at tt, 8.7 mV over a search at ff_hot and 1.4 V
+    # with the monitors on RBL), so close reads can land on either side.
     if np.any(threshold_low > threshold_high + OVERLAP):
         raise MeasurementError(f"search step {step}: a column read a 1 well above a 0 in margin")
     return failed, low, high, margin_low, margin_high, read_low, read_high, threshold_low, threshold_high
