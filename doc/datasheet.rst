@@ -950,11 +950,12 @@ Note that the retention bench keeps ngspice's default gmin of 1 pS across every 
 
 The model gives the mode's bit-failure probability at ff_hot and 1.4 V from the 128 cells
 and eight monitors of each model deck, fitted in one simulation (``doc/model.rst``): for
-the 1 state it is 1.8e-7, against 1e-6, with the monitors' trips log-normal around a median
-of 82.4 us (sigma 0.155 in ln). The 0 state gives no figure, because none of the 128 cells
+the 1 state it is 1.8e-7 in sample 1 and 7.9e-10 in sample 2, against 1e-6, with the monitors' trips log-normal around a median
+of 82.4 us in sample 1 (sigma 0.155 in ln). The 0 state gives no figure, because none of the 128 cells
 crossed its level within the 4 ms hold, so row ``track_bfp`` is not met and stands in
 ``signoff/pending``. Run: ``signoff sim signoff/coop.toml model --corner ff_hot --samples
-2`` on commit 7f639f9.
+2`` on commit 4aa3d22,
+where the locked bit-failure figure is 9.4e-52 and 2.2e-55.
 
 Monitor
 ~~~~~~~

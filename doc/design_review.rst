@@ -482,5 +482,6 @@ monitor of the bitcell's copies can reach. Cases 38 to 42 come from that reading
        planted fault in which checks never trip
        (``tests/faults/track_check_never_trips.patch``) must fail the logic bench.
      - The tracking bench (row tracking) and the planted fault, which gave 11654 failures
-       on a copy. The CI log's minutes of each bench. CI stays over 200 CPU minutes with the
-       mode in, which ``signoff/pending`` lists (row ci_time).
+       on a copy. The CI log's minutes of each bench. CI is over 200 CPU minutes with the mode
+       in (258.8 in the CI run of commit 38f5de7), which ``signoff/pending`` lists (row
+       ci_time).

@@ -119,7 +119,7 @@ With `refresh_track` and `refresh_enable` high the walker stops and the controll
 | Tracking bench failures | 0 | 0 | tt, whole macro | drawn | `signoff sim` of tracking, commit 35e4c6b |
 | Standby power in the mode | at most 0.5 uW | 0.235 uW | tt, P = 250 cycles | drawn | as above |
 | Static-interval power over the mode's | at least 4 | 5.95 | tt | drawn | as above |
-| Mode's bit-failure probability | at most 1e-6 | 1.8e-7 for the 1; no figure for the 0 (listed in `signoff/pending`) | ff_hot, 1.4 V, 2 samples | model | `signoff sim` of model, commit 7f639f9 |
+| Mode's bit-failure probability | at most 1e-6 | 1.8e-7 for the 1; no figure for the 0 (listed in `signoff/pending`) | ff_hot, 1.4 V, 2 samples | model | `signoff sim` of model, commit 4aa3d22 |
 
 ## Getting started
 
