@@ -483,5 +483,5 @@ monitor of the bitcell's copies can reach. Cases 38 to 42 come from that reading
        (``tests/faults/track_check_never_trips.patch``) must fail the logic bench.
      - The tracking bench (row tracking) and the planted fault, which gave 11654 failures
        on a copy. The CI log's minutes of each bench. CI is over 200 CPU minutes with the mode
-       in (258.8 in the CI run of commit 38f5de7), which ``signoff/pending`` lists (row
+       in (252.3 in the CI run of commit 65219ce, with every bench's minutes in the README), which ``signoff/pending`` lists (row
        ci_time).

@@ -28,49 +28,50 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every analog figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 9c74d8e on 2026-12-23, whose `signoff run` ended SIGNOFF PASS on both configurations. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
+Every analog figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 65219ce on 2026-12-24, with the retention tracking mode in. Its `signoff run` ended SIGNOFF PASS on the column's configuration and SIGNOFF OPEN on the macro's, where every specification row was met and only the mode's own row track_bfp, which `signoff/pending` lists, was not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
 
 | Row | Limit | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
 | Checkerboard and inverse at typical, errors | 0 | 0 | tt | drawn | CI run |
 | Checkerboard and inverse, errors | 0 | 0 | all five corners | drawn | CI run |
 | Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | drawn | CI run |
-| Worst retention | at least 10 us | 202.9 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
-| Worst retention (stretch) | at least 40 us | 202.9 us | as above | drawn | CI run |
-| Median retention | at least 200 us | 2638 us | tt, nominal column | drawn | CI run |
-| Read access | at most 10 ns | 2.32 ns | ss_cold | drawn | CI run |
-| Write time | at most 5 ns | 1.43 ns | ss_cold | drawn | CI run |
+| Worst retention | at least 10 us | 178.4 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
+| Worst retention (stretch) | at least 40 us | 178.4 us | as above | drawn | CI run |
+| Median retention | at least 200 us | 2554 us | tt, nominal column | drawn | CI run |
+| Read access | at most 10 ns | 2.41 ns | ss_cold | drawn | CI run |
+| Write time | at most 5 ns | 1.49 ns | ss_cold | drawn | CI run |
 | Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
-| Sense offset sigma | at most 15 mV | 8.60 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
-| Retention power | at most 50 uW | 33.8 uW | tt, refresh every 5 us | drawn | CI run |
-| Bit-failure probability | at most 1e-6 | 1.2e-57 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
-| Model against transistors, median | at most 25% | 14.5% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
+| Sense offset sigma | at most 15 mV | 8.74 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
+| Retention power | at most 50 uW | 35.3 uW | tt, refresh every 5 us | drawn | CI run |
+| Bit-failure probability | at most 1e-6 | 9.4e-52 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
+| Model against transistors, median | at most 25% | 15.2% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
 | Controller bench failures | 0 | 0 | cocotb on the RTL, bursts to the rules' longest, resets between bursts | RTL | CI run |
 | Unknown outputs in and after reset | 0 | 0 | RTL and the flow's routed netlist | Icarus | CI run |
-| Worst slack, slow library corner | at least 0 ns | 0.338 ns | ss_n40C_1v40, 5% derate | routed controller | CI run |
+| Worst slack, slow library corner | at least 0 ns | 0.191 ns | ss_n40C_1v40, 5% derate | routed controller | CI run |
 | Worst slack, fast library corner | at least 0 ns | 0.191 ns | ff_n40C_1v95, 5% derate | routed controller | CI run |
 | Routing, antenna, max slew, capacitance and fanout violations | 0 | 0 | both library corners | routed controller | CI run |
 
-The macro's own rows hold what the design review asked for: the storage nodes stay between -0.167 and 1.882 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.08 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -3.0 to +4.7 mV (column_mean_offset), all met in the CI run.
+The macro's own rows hold what the design review asked for: the storage nodes stay between -0.167 and 1.882 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.09 times the drawn RBL with its monitor (replica_ratio) and the drawn amplifier's mean offset is -6.5 to +6.5 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too: rho 7.31 to 8.77, WBL load 1.47, track_ratio 1.44 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.235 uW in standby, 5.95 times below the static interval, and the monitor nodes between -0.22 and 1.91 V.
 
-The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold.
+The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold. These decks keep ngspice's default gmin, which pulls a held node towards mid-supply (`signoff/pending`, retention_gmin).
 
-Four faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench, 137 failures), and the WWLB pull-up's gate on the wrong net, the circuit fault that moves the model. Under the last one every cell runs away before its first read, the model marks all 128 cells failed and gives a bit-failure probability of 1, so bit_failure catches it.
+Five faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench, 137 failures), a tracking check that never trips (caught by the logic bench), and the WWLB pull-up's gate on the wrong net, the circuit fault that moves the model. Under the last one every cell runs away before its first read, the model marks all 128 cells failed and gives a bit-failure probability of 1, so bit_failure catches it.
 
-CI took 1444 s on 8 cores and 163.7 CPU minutes (user 9654 s, system 167 s), within its budget of 175 CPU minutes, which leaves room for later modes under the 200 that let it land on a 2-core machine. A second `.ci/run` on a clean clone of 87d0919 (the same circuits and benches, with the bench-minute script of the table) was also green, SIGNOFF PASS on both configurations, in 1588 s and 173.5 CPU minutes (user 10220 s, system 193 s), with the pattern at 62.3 and retention at 57.9 minutes: the same work costs up to 10 CPU minutes more from one run to the next, so the margin under 175 is small. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). The table comes from the script of the next commit run on that CI run's folders, because the version in the CI run measured each run from the moment signoff laid out its folder and summed to 219 minutes:
+CI took 2394 s on 8 cores and 252.3 CPU minutes (user 14901 s, system 235 s). That is over the 200 CPU minutes that let it land on a 2-core machine, and `signoff/pending` lists it (ci_time). Before the tracking mode the same CI took 1494 s and 171.7 CPU minutes (commit 7838021). The monitors and their drivers add about 30% to the devices of every deck that carries the array, so the whole-macro benches and both model decks grew most, and the mode's own benches add the rest. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). In the CI run:
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| retention (rows retention_worst, retention_worst_stretch, retention_median) | 81 | 56.9 |
-| pattern (five corners, at their own supply and at 1.3 V) | 10 | 56.7 |
-| model_check | 2 | 14.9 |
-| model | 2 | 7.8 |
-| retention_power | 1 | 7.4 |
-| sense_offset | 40 | 6.5 |
-| logic | 1 | 3.1 |
-| flow | 1 | 2.7 |
-| planted faults (logic 2.7, model 1.7, write_time 0.3, the column's two under 0.1) | 6 | 4.8 |
-| column_offset, read_access, write_time, bitline_char, column_write | 15 | 1.6 |
+| Bench | Runs | Minutes | Before the mode |
+|---|---|---|---|
+| pattern (five corners, at their own supply and at 1.3 V) | 10 | 78.2 | 61.1 |
+| retention (rows retention_worst, retention_worst_stretch, retention_median, track_ratio) | 81 | 76.5 | 61.3 |
+| model_check | 2 | 27.9 | 13.9 |
+| model (rows bit_failure, track_bfp) | 2 | 15.6 | 7.5 |
+| retention_power | 1 | 11.2 | 7.0 |
+| tracking (whole macro in tracking mode) | 1 | 10.6 | new |
+| sense_offset | 40 | 7.9 | 7.4 |
+| logic | 1 | 4.6 | 3.2 |
+| flow | 1 | 3.5 | 2.7 |
+| planted faults (logic 3.5 and 3.2, model 2.9, write_time 0.3, the column's two under 0.1) | 6 | 10.0 | 4.8 |
+| monitor_char, column_offset, read_access, write_time, bitline_char, column_write | 20 | 2.9 | 1.6 |
 
 ## Ports
 
