@@ -39,12 +39,32 @@ class Hold:
     start: float = float("nan")
 
 
-def decision_levels(log_path):
-    """Every cell's own decision level, as the bench prints it (decision_level_vN = X)."""
+def read_log(log_path):
     try:
-        text = Path(log_path).read_text(errors="replace")
+        return Path(log_path).read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{log_path}: cannot read log ({error.strerror})") from None
+
+
+def finite_level(log_path, value, what):
+    """A printed level as a number, or a MeasurementError that names it."""
+    try:
+        level = float(value)
+    except ValueError:
+        level = float("nan")
+    if not np.isfinite(level):
+        raise MeasurementError(f"{log_path}: {what} ({value.strip()!r}) is not a finite number")
+    return level
+
+
+def bare_name(name):
+    """A raw file's vector name without its v( )."""
+    return name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+
+
+def decision_levels(log_path):
+    """Every cell's own decision level, as the bench prints it (decision_level_vN = X)."""
+    text = read_log(log_path)
 
     refused = NO_LEVEL_LINE.search(text)
     if refused:
@@ -57,13 +77,7 @@ def decision_levels(log_path):
         cell = int(suffix)
         if cell in levels:
             raise MeasurementError(f"{log_path}: cell {cell} has more than one decision level")
-        try:
-            level = float(value)
-        except ValueError:
-            level = float("nan")
-        if not np.isfinite(level):
-            raise MeasurementError(f"{log_path}: decision level of cell {cell} ({value.strip()!r}) is not a finite number")
-        levels[cell] = level
+        levels[cell] = finite_level(log_path, value, f"decision level of cell {cell}")
 
     missing = [cell for cell in range(CELLS) if cell not in levels]
     if missing:
@@ -73,31 +87,19 @@ def decision_levels(log_path):
 
 def monitor_levels(log_path):
     """Decision levels of the monitors that the search placed (monitor_level_m1_v, monitor_level_m0_v)."""
-    try:
-        text = Path(log_path).read_text(errors="replace")
-    except OSError as error:
-        raise MeasurementError(f"{log_path}: cannot read log ({error.strerror})") from None
-
     levels = {}
-    for name, value in MONITOR_LEVEL_LINE.findall(text):
+    for name, value in MONITOR_LEVEL_LINE.findall(read_log(log_path)):
         name = name.lower()
         if name in levels:
             raise MeasurementError(f"{log_path}: monitor {name.upper()} has more than one decision level")
-        try:
-            level = float(value)
-        except ValueError:
-            level = float("nan")
-        if not np.isfinite(level):
-            raise MeasurementError(f"{log_path}: level of monitor {name.upper()} ({value.strip()!r}) is not a finite number")
-        levels[name] = level
+        levels[name] = finite_level(log_path, value, f"level of monitor {name.upper()}")
     return levels
 
 
 def monitor_vector(raw, row):
     found = []
     for column, name in enumerate(raw.names):
-        bare = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
-        match = MONITOR_NAME.fullmatch(bare)
+        match = MONITOR_NAME.fullmatch(bare_name(name))
         if match and int(match.group(1)) == row:
             found.append(raw.values[:, column])
     if len(found) != 1:
@@ -157,8 +159,7 @@ def track_figures(zeros, ones, levels, raws):
 def cell_vectors(raw):
     cells = {}
     for column, name in enumerate(raw.names):
-        bare = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
-        match = CELL_NAME.fullmatch(bare)
+        match = CELL_NAME.fullmatch(bare_name(name))
         if not match:
             continue
         cell = int(match.group(1))

@@ -1,7 +1,6 @@
 """Tracking bench: the whole macro in tracking mode, and its standby power from the energies it measures."""
 
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 
 from measure import MeasurementError
 from measure.rawfile import read_raw
-from model.array import ROOT, Setup
+from model.array import ROOT, Setup, run_ngspice
 from model.tracking import CHECK_PERIOD, CLOCK_PERIOD, STANDBY_MULTIPLE, STATIC_SAFE_INTERVAL
 
 TRACKING_DECK = ROOT / "benches" / "tracking.sp"
@@ -41,19 +40,6 @@ def host_values(text, names, kind):
         except ValueError:
             raise MeasurementError(f"the host's {name} is {found[0]!r}, not a number") from None
     return values
-
-
-def run_ngspice(setup, name, lines):
-    deck = setup.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = setup.folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice failed on {deck.name}; see {log.name}")
-    return text
 
 
 def energy(time, current, supply, start, end):

@@ -97,6 +97,14 @@ def run_deck(setup, name, parameters, starts, analysis, vectors, header=None):
         ".endc",
         ".end",
     ]
+    text = run_ngspice(setup, name, lines)
+    if "error" in text.lower().replace("reltol", ""):
+        raise MeasurementError(f"ngspice failed on {name}.sp; see {name}.log")
+    return read_raw(setup.folder / f"{name}.raw")
+
+
+def run_ngspice(setup, name, lines):
+    """Write a deck into the run folder, run ngspice on it in batch, and return its log."""
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     log = setup.folder / f"{name}.log"
@@ -105,9 +113,9 @@ def run_deck(setup, name, parameters, starts, analysis, vectors, header=None):
             ["ngspice", "-b", deck.name], cwd=setup.folder, stdout=output, stderr=subprocess.STDOUT
         )
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+    if result.returncode != 0:
         raise MeasurementError(f"ngspice failed on {deck.name}; see {log.name}")
-    return read_raw(setup.folder / f"{name}.raw")
+    return text
 
 
 def index_before(time, moment):
