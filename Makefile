@@ -52,13 +52,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: layout abutted
 
-layout: build/layout/column.gds
+LEAVES := column
+layout: $(LEAVES:%=build/layout/%.gds)
 
 # Magic exits 0 even when the script fails, so the GDS itself is the check.
-build/layout/column.gds: layout/column.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
-	$(MAGIC) $< </dev/null >build/layout/magic.log 2>&1 || true
-	@test -s $@ || { tail -40 build/layout/magic.log; echo "no layout written; see build/layout/magic.log"; exit 1; }
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || true
+	@test -s $@ || { tail -40 build/layout/$*.log; echo "no layout written; see build/layout/$*.log"; exit 1; }
 
 # coupling of one column to its neighbours, from three abutted columns (outside CI)
 abutted: build/layout/column.gds

@@ -4,7 +4,7 @@
 set width 5.2
 file mkdir build/layout/abutted
 cd build/layout/abutted
-path search ../
+path search ../column
 snap internal
 
 load abutted
