@@ -99,12 +99,13 @@ proc mos {kind w l above gate below {contact left}} {
 }
 
 # A dummy NMOS with its gate and stripes strapped across to both edge shields,
-# so that the straps cross the tracks of both halves alike.
+# so that the straps cross the tracks of both halves alike. The straps run edge
+# to edge and merge with the next column's.
 proc dummy {w l} {
     global levels width
     mos n $w $l vss vss vss
     foreach y $levels {
-        rect metal1 0.035 [expr {$y - 0.13}] [expr {$width - 0.035}] [expr {$y + 0.13}]
+        rect metal1 0 [expr {$y - 0.13}] $width [expr {$y + 0.13}]
         via1 [expr {$width - 0.195}] $y
     }
 }
@@ -131,9 +132,9 @@ proc bus {net {shields 0} {extra {}}} {
         via2 $x $y
         on_track $net $x $y
     }
+    # one shield via only, as the next column's would sit too close across the edge
     if {$shields} {
         via2 0.165 $y
-        via2 [expr {$width - 0.165}] $y
     }
     label_at metal3 0 $y $net
     set cursor [expr {$y - 0.5}]

@@ -1,0 +1,301 @@
+# Coop core: the drawn leaves placed by abutment and joined by straps on fixed tracks,
+# run from the project root after layout/pins.py has written build/layout/core/pins.tcl
+
+source layout/draw.tcl
+
+set leaves {column monitor wwl_driver rwl_driver monitor_wwl_driver sense_timer replica vref_decap}
+
+file mkdir build/layout/core
+file delete -force build/layout/core.gds
+cd build/layout/core
+foreach old [glob -nocomplain *.mag] { file delete $old }
+snap internal
+units microns
+source pins.tcl
+foreach leaf $leaves { gds read ../$leaf.gds }
+load core
+
+set width 5.2
+set pitch 3.6
+set columns 16
+set rows 16
+set array_right [expr {$columns * $width}]
+set array_top [expr {$rows * $pitch}]
+
+# gaps between blocks, wide enough for the n-well spacing across them
+set gap 0.6
+set monitor_base [expr {$array_top + 0.5}]
+
+proc pin {cell name} {
+    global pins
+    if {![info exists pins($cell,$name)]} { error "no pin $name on $cell" }
+    return [lrange [lindex $pins($cell,$name) 0] 0 1]
+}
+
+proc size {cell} {
+    global bbox
+    lassign $bbox($cell) x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+proc put {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    select clear
+}
+
+# metal3 along y from x1 to x2, and metal2 along x from y1 to y2
+proc hstrap {y x1 x2} {
+    rect metal3 [expr {min($x1, $x2)}] [expr {$y - 0.165}] [expr {max($x1, $x2)}] [expr {$y + 0.165}]
+}
+
+proc vstrap {x y1 y2 {half 0.15}} {
+    rect metal2 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# metal4 vertical rail with a via3 where a metal3 strap meets it
+proc rail {x y1 y2 {half 0.5}} {
+    rect metal4 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# metal3 from a pin to a metal4 vertical at xv, and on at another y to a second pin
+proc dogleg {xa ya xv xb yb} {
+    hstrap $ya $xa $xv
+    via3 $xv $ya
+    rail $xv $ya $yb 0.25
+    via3 $xv $yb
+    hstrap $yb $xv $xb
+}
+
+# a port label on a patch of the pin's own metal in the top cell
+proc port {layer x y net} {
+    if {$layer eq "metal2"} {
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    } else {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.165}] [expr {$x + 0.2}] [expr {$y + 0.165}]
+    }
+    label_at $layer $x $y $net
+}
+
+# columns and their monitors
+for {set i 0} {$i < $columns} {incr i} {
+    set x [expr {$i * $width}]
+    put column $x 0
+    put monitor $x $monitor_base
+    foreach net {wbl rbl vdd} top {56.35 54.75 57.3} {
+        set xt [expr {$x + [lindex [pin monitor $net] 0]}]
+        vstrap $xt $top [expr {$monitor_base + 0.2}] 0.13
+    }
+    rect metal2 $x [expr {$array_top - 0.1}] [expr {$x + 0.33}] [expr {$monitor_base + 0.1}]
+    rect metal2 [expr {$x + $width - 0.33}] [expr {$array_top - 0.1}] [expr {$x + $width}] [expr {$monitor_base + 0.1}]
+    lassign [pin column data] xd yd
+    port metal2 [expr {$x + $xd}] $yd data$i
+    lassign [pin column out] xo yo
+    port metal2 [expr {$x + $xo}] $yo out$i
+}
+
+# bitcell rows' drivers: write on the left, read on the right
+lassign [size wwl_driver] wwl_width
+lassign [size rwl_driver] rwl_width
+set wwl_x [expr {-$gap - $wwl_width}]
+set rwl_x [expr {$array_right + $gap}]
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {$r * $pitch}]
+    put wwl_driver $wwl_x $y
+    put rwl_driver $rwl_x $y
+    foreach net {wwl wwlb} {
+        hstrap [expr {$y + [lindex [pin wwl_driver $net] 1]}] [expr {-$gap - 0.1}] 0.1
+    }
+    hstrap [expr {$y + [lindex [pin rwl_driver rwl] 1]}] [expr {$array_right - 0.1}] [expr {$rwl_x + 0.1}]
+    lassign [pin wwl_driver sel] xs ys
+    port metal3 [expr {$wwl_x + $xs}] [expr {$y + $ys}] wsel$r
+    lassign [pin rwl_driver sel] xs ys
+    port metal3 [expr {$rwl_x + $xs}] [expr {$y + $ys}] rsel$r
+}
+
+# monitor rows' read drivers, each beside its monitor row's RWL
+set monitor_rwl {}
+foreach r {17 16} {
+    set y [expr {$monitor_base + [lindex [pin monitor rwl$r] 1] - [lindex [pin rwl_driver rwl] 1]}]
+    put rwl_driver $rwl_x $y
+    lappend monitor_rwl $y
+    hstrap [expr {$monitor_base + [lindex [pin monitor rwl$r] 1]}] [expr {$array_right - 0.1}] [expr {$rwl_x + 0.1}]
+    lassign [pin rwl_driver sel] xs ys
+    port metal3 [expr {$rwl_x + $xs}] [expr {$y + $ys}] rsel$r
+}
+
+# The read drivers' vertical tracks run on across the gaps to rows 17 and 16.
+lassign $monitor_rwl y17 y16
+if {$y17 < $array_top || $y16 < $y17 + $pitch} { error "monitor read drivers overlap: $y17 $y16" }
+foreach net {vdd vss pre} {
+    set xt [expr {$rwl_x + [lindex [pin rwl_driver $net] 0]}]
+    vstrap $xt [expr {$array_top - 0.1}] [expr {$y17 + 0.1}]
+    vstrap $xt [expr {$y17 + $pitch - 0.1}] [expr {$y16 + 0.1}]
+}
+
+# monitor rows' write drivers, stacked left of the monitor band with a channel of
+# four metal4 doglegs between them and the array
+lassign [size monitor_wwl_driver] mwd_width mwd_height
+set channel 4.4
+set mwd_x [expr {-$gap - $channel - $mwd_width}]
+set mwd_y17 [expr {$monitor_base + 1.6}]
+set mwd_y16 [expr {$mwd_y17 + $mwd_height}]
+put monitor_wwl_driver $mwd_x $mwd_y17
+put monitor_wwl_driver $mwd_x $mwd_y16
+set xv [expr {-$gap - 0.45}]
+foreach r {16 17} y [list $mwd_y16 $mwd_y17] {
+    foreach net {wwl wwlb} {
+        lassign [pin monitor_wwl_driver $net] xp yp
+        dogleg [expr {$mwd_x + $xp - 0.1}] [expr {$y + $yp}] $xv 0.1 [expr {$monitor_base + [lindex [pin monitor $net$r] 1]}]
+        set xv [expr {$xv - 1.0}]
+    }
+    lassign [pin monitor_wwl_driver sel] xs ys
+    port metal3 [expr {$mwd_x + $xs}] [expr {$y + $ys}] wsel$r
+}
+
+# Their supply tracks sit as far from the cell's right edge as the bitcell rows'
+# drivers' do. A metal1 jog above row 15 carries each across the channel, under
+# the doglegs' metal3 and metal4.
+foreach net {vdd vss} jog {58.3 59.0} {
+    set xa [expr {$wwl_x + [lindex [pin wwl_driver $net] 0]}]
+    set xb [expr {$mwd_x + [lindex [pin monitor_wwl_driver $net] 0]}]
+    vstrap $xa [expr {$array_top - 0.1}] [expr {$jog + 0.2}]
+    via1 $xa $jog
+    rect metal1 [expr {min($xa, $xb)}] [expr {$jog - 0.15}] [expr {max($xa, $xb)}] [expr {$jog + 0.15}]
+    via1 $xb $jog
+    vstrap $xb [expr {$jog - 0.2}] [expr {$mwd_y17 + 0.1}]
+}
+
+# supply and read-control straps below the bitcell rows' drivers
+set vss_strap -0.65
+set pre_strap -1.3
+set vdd_strap -2.0
+foreach net {vss vdd} y [list $vss_strap $vdd_strap] {
+    set xt [expr {$wwl_x + [lindex [pin wwl_driver $net] 0]}]
+    vstrap $xt 0.1 [expr {$y - 0.2}]
+    via2 $xt $y
+}
+foreach net {vss pre vdd} y [list $vss_strap $pre_strap $vdd_strap] {
+    set xt [expr {$rwl_x + [lindex [pin rwl_driver $net] 0]}]
+    vstrap $xt 0.1 [expr {$y - 0.2}]
+    via2 $xt $y
+}
+
+# Left channel: vss and vdd rails, and the reference's dogleg to the decap.
+set vss_left [expr {-$gap - 0.9}]
+set vdd_left [expr {$vss_left - 1.5}]
+set vref_left [expr {$vdd_left - 1.3}]
+set bottom -71.165
+set bus_vss {-0.65 -27.105}
+set bus_vdd {-21.55 -48.275}
+rail $vss_left [expr {$bottom + 0.5}] [expr {$vss_strap + 0.25}]
+rail $vdd_left [expr {$bottom + 0.5}] [expr {$vdd_strap + 0.25}]
+hstrap $vss_strap [expr {min($vss_left, $wwl_x + [lindex [pin wwl_driver vss] 0])}] 0.1
+via3 $vss_left $vss_strap
+hstrap $vdd_strap [expr {$wwl_x + [lindex [pin wwl_driver vdd] 0]}] [expr {$vdd_left}]
+via3 $vdd_left $vdd_strap
+foreach y [lrange $bus_vss 1 end] {
+    hstrap $y $vss_left 0.1
+    via3 $vss_left $y
+}
+foreach y $bus_vdd {
+    hstrap $y $vdd_left 0.1
+    via3 $vdd_left $y
+}
+
+lassign [size vref_decap] decap_width decap_height
+set decap_x [expr {$vref_left - 0.6 - $decap_width}]
+set decap_y $bottom
+put vref_decap $decap_x $decap_y
+lassign [pin vref_decap vref] xp yp
+dogleg 0.1 -20.7 $vref_left [expr {$decap_x + $xp - 0.1}] [expr {$decap_y + $yp}]
+lassign [pin vref_decap vss] xp yp
+hstrap [expr {$decap_y + $yp}] [expr {$decap_x + $xp - 0.1}] $vss_left
+via3 $vss_left [expr {$decap_y + $yp}]
+port metal3 -0.3 -20.7 vref
+
+# Right channel: vss, vdd, pre and sae rails between the column periphery and
+# the timer. The column buses run on into it.
+set vss_right [expr {$array_right + $gap + 0.9}]
+set vdd_right [expr {$vss_right + 1.5}]
+set pre_right [expr {$vdd_right + 1.3}]
+set sae_right [expr {$pre_right + 1.0}]
+set timer_x [expr {$sae_right + 0.9}]
+lassign [size sense_timer] timer_width timer_height
+set bus_pre -19.85
+set bus_sae -37.965
+
+# Move the timer down until no pin of it lands within 0.8 um of a strap in the channel.
+set busy [concat $bus_vss $bus_vdd [list $bus_pre $bus_sae $pre_strap $vdd_strap]]
+set timer_y [expr {-3.0 - $timer_height}]
+set pin_ys {}
+foreach net {read_go pre sae vdd vss} { lappend pin_ys [lindex [pin sense_timer $net] 1] }
+for {set tries 0} {$tries < 200} {incr tries} {
+    set clear 1
+    foreach yp $pin_ys {
+        foreach yb $busy {
+            if {abs($timer_y + $yp - $yb) < 0.8} { set clear 0 }
+        }
+    }
+    if {$clear} { break }
+    set timer_y [expr {$timer_y - 0.1}]
+}
+if {!$clear} { error "no clear place for the timer's pins" }
+put sense_timer $timer_x $timer_y
+
+rail $vss_right [expr {min($bottom, $timer_y) + 0.5}] [expr {$vss_strap + 0.25}]
+rail $vdd_right [expr {min($bottom, $timer_y) + 0.5}] [expr {$vdd_strap + 0.25}]
+hstrap $vss_strap [expr {$array_right - 0.1}] [expr {max($vss_right, $rwl_x + [lindex [pin rwl_driver vss] 0])}]
+via3 $vss_right $vss_strap
+hstrap $vdd_strap [expr {$rwl_x + [lindex [pin rwl_driver vdd] 0]}] $vdd_right
+via3 $vdd_right $vdd_strap
+foreach y [lrange $bus_vss 1 end] {
+    hstrap $y [expr {$array_right - 0.1}] $vss_right
+    via3 $vss_right $y
+}
+foreach y $bus_vdd {
+    hstrap $y [expr {$array_right - 0.1}] $vdd_right
+    via3 $vdd_right $y
+}
+
+# pre from the timer to the column bus and up to the read drivers' track
+lassign [pin sense_timer pre] xp yp
+hstrap [expr {$timer_y + $yp}] [expr {$timer_x + $xp + 0.1}] $pre_right
+via3 $pre_right [expr {$timer_y + $yp}]
+rail $pre_right [expr {$timer_y + $yp}] $pre_strap 0.25
+via3 $pre_right $bus_pre
+hstrap $bus_pre [expr {$array_right - 0.1}] $pre_right
+via3 $pre_right $pre_strap
+hstrap $pre_strap [expr {$rwl_x + [lindex [pin rwl_driver pre] 0]}] $pre_right
+
+lassign [pin sense_timer sae] xp yp
+dogleg [expr {$timer_x + $xp + 0.1}] [expr {$timer_y + $yp}] $sae_right [expr {$array_right - 0.1}] $bus_sae
+
+foreach net {vdd vss} xr [list $vdd_right $vss_right] {
+    lassign [pin sense_timer $net] xp yp
+    hstrap [expr {$timer_y + $yp}] [expr {$timer_x + $xp + 0.1}] $xr
+    via3 $xr [expr {$timer_y + $yp}]
+}
+lassign [pin sense_timer read_go] xp yp
+port metal3 [expr {$timer_x + $xp + 0.1}] [expr {$timer_y + $yp}] read_go
+
+# the replica right of the timer, its pins facing the timer's across the gap
+lassign [size sense_timer] timer_width
+set replica_x [expr {$timer_x + $timer_width + $gap}]
+set replica_y [expr {$timer_y + [lindex [pin sense_timer pre_replica] 1] - [lindex [pin replica pre] 1]}]
+put replica $replica_x $replica_y
+foreach net {pre_replica rbl_replica} own {pre rbl_replica} {
+    set ya [expr {$timer_y + [lindex [pin sense_timer $net] 1]}]
+    set yb [expr {$replica_y + [lindex [pin replica $own] 1]}]
+    if {abs($ya - $yb) > 0.001} { error "the replica's $own does not face the timer's $net" }
+    hstrap $ya [expr {$replica_x - $gap - 0.1}] [expr {$replica_x + 0.1}]
+}
+
+# supply ports on the rails
+port metal4 $vdd_left [expr {$bottom + 1.0}] vdd
+port metal4 $vss_left [expr {$bottom + 1.0}] vss
+
+select top cell
+save core
+gds write ../core.gds
+quit -noprompt
