@@ -22,10 +22,6 @@ set rows 16
 set array_right [expr {$columns * $width}]
 set array_top [expr {$rows * $pitch}]
 
-# gaps between blocks, wide enough for the n-well spacing across them
-set gap 0.6
-set monitor_base [expr {$array_top + 0.5}]
-
 proc pin {cell name} {
     global pins
     if {![info exists pins($cell,$name)]} { error "no pin $name on $cell" }
@@ -37,6 +33,14 @@ proc size {cell} {
     lassign $bbox($cell) x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
+
+# gaps between blocks, wide enough for the n-well spacing across them
+set gap 0.6
+
+# The monitors sit just above the array, at the height that puts their row 17
+# read wordline level with a read driver stacked on row 15's.
+set monitor_base [expr {$array_top + 1.15 - [lindex [pin monitor rwl17] 1]}]
+if {$monitor_base < $array_top + 0.1} { error "monitor rwl17 too high for its driver" }
 
 proc put {cell x y} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -156,7 +160,7 @@ foreach r {16 17} y [list $mwd_y16 $mwd_y17] {
 # Their supply tracks sit as far from the cell's right edge as the bitcell rows'
 # drivers' do. A metal1 jog above row 15 carries each across the channel, under
 # the doglegs' metal3 and metal4.
-foreach net {vdd vss} jog {58.3 59.0} {
+foreach net {vdd vss} jog [list [expr {$monitor_base + 0.5}] [expr {$monitor_base + 1.2}]] {
     set xa [expr {$wwl_x + [lindex [pin wwl_driver $net] 0]}]
     set xb [expr {$mwd_x + [lindex [pin monitor_wwl_driver $net] 0]}]
     vstrap $xa [expr {$array_top - 0.1}] [expr {$jog + 0.2}]
@@ -168,8 +172,8 @@ foreach net {vdd vss} jog {58.3 59.0} {
 
 # supply and read-control straps below the bitcell rows' drivers
 set vss_strap -0.65
-set pre_strap -1.3
-set vdd_strap -2.0
+set pre_strap -1.45
+set vdd_strap -2.25
 foreach net {vss vdd} y [list $vss_strap $vdd_strap] {
     set xt [expr {$wwl_x + [lindex [pin wwl_driver $net] 0]}]
     vstrap $xt 0.1 [expr {$y - 0.2}]
@@ -214,81 +218,60 @@ hstrap [expr {$decap_y + $yp}] [expr {$decap_x + $xp - 0.1}] $vss_left
 via3 $vss_left [expr {$decap_y + $yp}]
 port metal3 -0.3 -20.7 vref
 
-# Right channel: vss, vdd, pre and sae rails between the column periphery and
-# the timer. The column buses run on into it.
-set vss_right [expr {$array_right + $gap + 0.9}]
+# Right channel, between the read drivers and the timer: vss, vdd and pre rails.
+# The timer's pins sit level with the column buses, which run straight on to them.
+lassign [size rwl_driver] rwl_width
+set vss_right [expr {$rwl_x + $rwl_width + 0.9}]
 set vdd_right [expr {$vss_right + 1.5}]
 set pre_right [expr {$vdd_right + 1.3}]
-set sae_right [expr {$pre_right + 1.0}]
-set timer_x [expr {$sae_right + 0.9}]
-lassign [size sense_timer] timer_width timer_height
+set timer_x [expr {$pre_right + 0.9}]
+set timer_y $bottom
+put sense_timer $timer_x $timer_y
 set bus_pre -19.85
 set bus_sae -37.965
-
-# Move the timer down until no pin of it lands within 0.8 um of a strap in the channel.
-set busy [concat $bus_vss $bus_vdd [list $bus_pre $bus_sae $pre_strap $vdd_strap]]
-set timer_y [expr {-3.0 - $timer_height}]
-set pin_ys {}
-foreach net {read_go pre sae vdd vss} { lappend pin_ys [lindex [pin sense_timer $net] 1] }
-for {set tries 0} {$tries < 200} {incr tries} {
-    set clear 1
-    foreach yp $pin_ys {
-        foreach yb $busy {
-            if {abs($timer_y + $yp - $yb) < 0.8} { set clear 0 }
-        }
+foreach net {pre vdd vss sae} {
+    set y [expr {$timer_y + [lindex [pin sense_timer $net] 1]}]
+    set level 0
+    foreach yb [concat $bus_vss $bus_vdd $bus_pre $bus_sae] {
+        if {abs($y - $yb) < 0.001} { set level 1 }
     }
-    if {$clear} { break }
-    set timer_y [expr {$timer_y - 0.1}]
+    if {!$level} { error "the timer's $net pin at $y meets no column bus" }
+    hstrap $y [expr {$array_right - 0.1}] [expr {$timer_x + 0.1}]
 }
-if {!$clear} { error "no clear place for the timer's pins" }
-put sense_timer $timer_x $timer_y
 
-rail $vss_right [expr {min($bottom, $timer_y) + 0.5}] [expr {$vss_strap + 0.25}]
-rail $vdd_right [expr {min($bottom, $timer_y) + 0.5}] [expr {$vdd_strap + 0.25}]
-hstrap $vss_strap [expr {$array_right - 0.1}] [expr {max($vss_right, $rwl_x + [lindex [pin rwl_driver vss] 0])}]
+set rail_bottom [expr {$bottom + 0.5}]
+rail $vss_right $rail_bottom [expr {$vss_strap + 0.25}]
+rail $vdd_right $rail_bottom [expr {$vdd_strap + 0.25}]
+rail $pre_right $bus_pre [expr {$pre_strap + 0.25}]
+hstrap $vss_strap [expr {$array_right - 0.1}] $vss_right
 via3 $vss_right $vss_strap
 hstrap $vdd_strap [expr {$rwl_x + [lindex [pin rwl_driver vdd] 0]}] $vdd_right
 via3 $vdd_right $vdd_strap
-foreach y [lrange $bus_vss 1 end] {
-    hstrap $y [expr {$array_right - 0.1}] $vss_right
+hstrap $pre_strap [expr {$rwl_x + [lindex [pin rwl_driver pre] 0]}] $pre_right
+via3 $pre_right $pre_strap
+via3 $pre_right $bus_pre
+foreach y $bus_vss {
+    if {$y != $vss_strap} { hstrap $y [expr {$array_right - 0.1}] $vss_right }
     via3 $vss_right $y
 }
 foreach y $bus_vdd {
     hstrap $y [expr {$array_right - 0.1}] $vdd_right
     via3 $vdd_right $y
 }
-
-# pre from the timer to the column bus and up to the read drivers' track
-lassign [pin sense_timer pre] xp yp
-hstrap [expr {$timer_y + $yp}] [expr {$timer_x + $xp + 0.1}] $pre_right
-via3 $pre_right [expr {$timer_y + $yp}]
-rail $pre_right [expr {$timer_y + $yp}] $pre_strap 0.25
-via3 $pre_right $bus_pre
-hstrap $bus_pre [expr {$array_right - 0.1}] $pre_right
-via3 $pre_right $pre_strap
-hstrap $pre_strap [expr {$rwl_x + [lindex [pin rwl_driver pre] 0]}] $pre_right
-
-lassign [pin sense_timer sae] xp yp
-dogleg [expr {$timer_x + $xp + 0.1}] [expr {$timer_y + $yp}] $sae_right [expr {$array_right - 0.1}] $bus_sae
-
-foreach net {vdd vss} xr [list $vdd_right $vss_right] {
-    lassign [pin sense_timer $net] xp yp
-    hstrap [expr {$timer_y + $yp}] [expr {$timer_x + $xp + 0.1}] $xr
-    via3 $xr [expr {$timer_y + $yp}]
-}
 lassign [pin sense_timer read_go] xp yp
 port metal3 [expr {$timer_x + $xp + 0.1}] [expr {$timer_y + $yp}] read_go
 
-# the replica right of the timer, its pins facing the timer's across the gap
+# the replica right of the timer, its four pins facing the timer's across the gap
 lassign [size sense_timer] timer_width
-set replica_x [expr {$timer_x + $timer_width + $gap}]
-set replica_y [expr {$timer_y + [lindex [pin sense_timer pre_replica] 1] - [lindex [pin replica pre] 1]}]
+set replica_x [expr {$timer_x + $timer_width + 1.0}]
+set replica_y $bottom
+if {$replica_x < $rwl_x + $rwl_width + 1.3} { error "the replica meets the read drivers" }
 put replica $replica_x $replica_y
-foreach net {pre_replica rbl_replica} own {pre rbl_replica} {
+foreach net {pre_replica rbl_replica vdd vss} own {pre rbl_replica vdd vss} {
     set ya [expr {$timer_y + [lindex [pin sense_timer $net] 1]}]
     set yb [expr {$replica_y + [lindex [pin replica $own] 1]}]
     if {abs($ya - $yb) > 0.001} { error "the replica's $own does not face the timer's $net" }
-    hstrap $ya [expr {$replica_x - $gap - 0.1}] [expr {$replica_x + 0.1}]
+    hstrap $ya [expr {$replica_x - 1.1}] [expr {$replica_x + 0.1}]
 }
 
 # supply ports on the rails

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {(68, 20): "metal1", (69, 20): "metal2", (70, 20): "metal3", (71, 20): "metal4",
+LAYERS = {(67, 20): "locali", (67, 5): "locali", (67, 16): "locali", (68, 20): "metal1", (69, 20): "metal2", (70, 20): "metal3", (71, 20): "metal4",
           (68, 5): "metal1", (69, 5): "metal2", (70, 5): "metal3", (71, 5): "metal4",
           (68, 16): "metal1", (69, 16): "metal2", (70, 16): "metal3", (71, 16): "metal4"}
 
