@@ -56,7 +56,5 @@ xcell33 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell34 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell35 vdd vss vss vdd rbl_replica vdd vss bitcell
 
-* wire, twice the drawn bitline with the monitor's share, and one read wordline
-cbitline rbl_replica vss 52.2f
-crwl rwl vss 11.25f
+* The bitline's and wordline's wire now come from the drawn replica's extraction.
 .ends replica

@@ -1,0 +1,507 @@
+# Coop replica column, run from the project root
+#
+# Two stacks of eighteen bitcell rows, each drawn as the column is with its
+# precharge and amplifier below, side by side with their RBLs joined at the top.
+# So the replica bitline is twice a column's RBL with its monitor's two rows.
+# The stacks keep the column's y, and the cell is moved up at the end so that
+# its corner sits at the origin.
+
+set cref 3.35
+
+set width 5.2
+set pitch 3.6
+set rows 18
+set read_rows 8
+set one_row 7
+
+source layout/draw.tcl
+start_layout replica
+set draft $top
+
+# column's track bookkeeping
+set open_runs [dict create]
+set run_count 0
+
+proc set_tracks {map} {
+    global track open_runs
+    foreach key [dict keys $open_runs] {
+        lassign [split $key ,] net x
+        if {![dict exists $map $net] || [dict get $map $net] != $x} {
+            dict unset open_runs $key
+        }
+    }
+    set track $map
+}
+
+proc last_via {net x} {
+    global open_runs runs
+    return [lindex $runs([dict get $open_runs $net,$x]) end]
+}
+
+proc on_track {net x y} {
+    global open_runs run_count runs
+    set key $net,$x
+    if {![dict exists $open_runs $key]} {
+        incr run_count
+        dict set open_runs $key $run_count
+        set runs($run_count) [list $x]
+    }
+    lappend runs([dict get $open_runs $key]) $y
+}
+
+proc draw_runs {} {
+    global runs run_count open_runs
+    foreach id [array names runs] {
+        set x [lindex $runs($id) 0]
+        set ys [lsort -real [lrange $runs($id) 1 end]]
+        rect metal2 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
+    }
+    array unset runs
+    set open_runs [dict create]
+}
+
+proc reach {xt} {
+    return [expr {$xt < 0.3 ? 0.195 : $xt}]
+}
+
+proc stub {net x1 x2 y} {
+    global track
+    set xt [reach [dict get $track $net]]
+    set lo [expr {max($x1 + 0.15, min($xt, $x2 - 0.15))}]
+    if {$x2 - $x1 < 0.4} { set lo [expr {($x1 + $x2) / 2.0}] }
+    mcon $lo $y
+    rect metal1 [expr {min($lo, $xt) - 0.16}] [expr {$y - 0.13}] [expr {max($lo, $xt) + 0.16}] [expr {$y + 0.13}]
+    net_via $net $y
+}
+
+proc net_via {net y} {
+    global track
+    set xt [dict get $track $net]
+    if {$xt < 0.3} {
+        via1 0.195 $y
+    } else {
+        via1 $xt $y
+        on_track $net $xt $y
+    }
+}
+
+set cursor 0.0
+set centre 2.75
+proc mos {kind w l above gate below {contact left}} {
+    global cursor centre levels
+    set cx $centre
+    set kit [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    set name [device $kit $w $l {topc 0}]
+    set side [expr {$l / 2.0 + 0.145}]
+    set cy [expr {$cursor - ($side + 0.55)}]
+    set offset [place $name [expr {$contact eq "right" ? 270 : 90}] $cx $cy]
+    set xg [expr {$cx + $offset}]
+    set yg [expr {$cy + $side + 0.42}]
+    rect locali [expr {$xg - 0.085}] $cy [expr {$xg + 0.085}] [expr {$yg + 0.085}]
+    mcon $xg $yg
+    global track
+    set xt [reach [dict get $track $gate]]
+    rect metal1 [expr {min($xg, $xt) - 0.16}] [expr {$yg - 0.13}] [expr {max($xg, $xt) + 0.16}] [expr {$yg + 0.13}]
+    net_via $gate $yg
+    set left [expr {$cx - $w / 2.0}]
+    set right [expr {$cx + $w / 2.0}]
+    stub $above $left $right [expr {$cy + $side}]
+    stub $below $left $right [expr {$cy - $side}]
+    set levels [list $yg [expr {$cy + $side}] [expr {$cy - $side}]]
+    set cursor [expr {$cy - $l / 2.0 - 0.29 - 0.3}]
+}
+
+set dummy_levels {}
+proc dummy {w l} {
+    global levels width dummy_levels
+    mos n $w $l vss vss vss
+    lappend dummy_levels {*}$levels
+    foreach y $levels {
+        rect metal1 0.035 [expr {$y - 0.13}] [expr {$width - 0.035}] [expr {$y + 0.13}]
+        via1 [expr {$width - 0.195}] $y
+    }
+}
+
+proc tap_row {kind net} {
+    global cursor track
+    set y [expr {$cursor - 0.35}]
+    set x [dict get $track $net]
+    if {$x < 0.3} { set x 0.75 }
+    tap $kind $x $y
+    stub $net [expr {$x - 0.2}] [expr {$x + 0.2}] $y
+    set cursor [expr {$y - 0.5}]
+}
+
+# Buses as the column's, unlabelled: the replica's own pins are labelled in
+# the top cell. Each bus's y is kept for the top cell.
+proc bus {net {shields 0} {extra {}}} {
+    global cursor width track bus_y
+    set y [expr {$cursor - 0.35}]
+    rect metal3 0 [expr {$y - 0.165}] $width [expr {$y + 0.165}]
+    set xs $extra
+    if {[dict exists $track $net] && [dict get $track $net] > 0.3} {
+        lappend xs [dict get $track $net]
+    }
+    foreach x $xs {
+        via2 $x $y
+        on_track $net $x $y
+    }
+    if {$shields} {
+        via2 0.165 $y
+        via2 [expr {$width - 0.165}] $y
+    }
+    lappend bus_y($net) $y
+    set cursor [expr {$y - 0.5}]
+}
+
+proc well {top bottom {left 0} {right {}}} {
+    global width
+    if {$right eq ""} { set right $width }
+    rect nwell $left $bottom $right $top
+}
+
+# one stack, drawn once and placed twice
+set top replica_stack
+load $top
+
+# Gain cell rows as the column's, with the wordlines tied instead of labelled:
+# every write gate open (wwl on vdd, wwlb on vss), the rows above the read rows
+# idle with RWL on vdd. WBL is drawn in the top cell, as one row of the second
+# stack writes a 1.
+set wn [device nfet_01v8 0.42 0.5 {topc 0}]
+set wp [device pfet_01v8 0.42 0.5 {botc 0}]
+set rd [device nfet_01v8 0.42 0.15 {botc 0}]
+load $top
+set rail_track 2.10
+set shield_track 2.58
+set rbl_track 4.50
+set wbl_track 0.66
+for {set row 0} {$row < $rows} {incr row} {
+    set y0 [expr {$row * $pitch}]
+    set yn [expr {$y0 + 0.75}]
+    set yp [expr {$y0 + 2.35}]
+    set row_yn($row) $yn
+    set row_yp($row) $yp
+
+    # write pair and read device
+    set gn [place $wn 0 1.055 $yn]
+    set gp [place $wp 0 1.055 $yp]
+    set gr [place $rd 0 4.28 $yn]
+
+    # storage node
+    rect ndiff 1.305 [expr {$yn - 0.21}] 3.205 [expr {$yn + 0.21}]
+    rect pdiff 1.305 [expr {$yp - 0.21}] 4.155 [expr {$yp + 0.21}]
+    rect locali 1.36 $yn 1.53 $yp
+    rect locali 1.36 [expr {$yn + $gr - 0.085}] 4.365 [expr {$yn + $gr + 0.085}]
+
+    # bitline contacts
+    mcon $wbl_track $yn
+    via1 $wbl_track $yn
+    mcon $wbl_track $yp
+    via1 $wbl_track $yp
+    mcon $rbl_track $yn
+    via1 $rbl_track $yn 1
+
+    # wordlines, tied to the vdd and vss tracks
+    set ywwl [expr {$yn + $gn}]
+    set ywwlb [expr {$yp + $gp}]
+    set yrwl [expr {$y0 + 1.15}]
+    set row_rwl($row) $yrwl
+    foreach y [list $ywwl $ywwlb] {
+        mcon 1.1 $y
+        via1 1.1 $y
+        via2 1.1 $y
+        rect metal3 0 [expr {$y - 0.165}] $width [expr {$y + 0.165}]
+    }
+    via2 $rail_track $ywwl
+    via2 $shield_track $ywwlb
+    mcon 4.06 $yn
+    via1 4.06 $yn 1
+    rect metal2 3.93 $yn 4.19 $yrwl
+    via2 4.06 $yrwl
+    rect metal3 0 [expr {$yrwl - 0.165}] $width [expr {$yrwl + 0.165}]
+    if {$row >= $read_rows} {
+        via2 $rail_track $yrwl
+    }
+
+    # ties
+    tap p 0.4 [expr {$y0 + 1.45}]
+    rect metal1 0.035 [expr {$y0 + 1.32}] 0.4 [expr {$y0 + 1.58}]
+    via1 0.165 [expr {$y0 + 1.45}] 1
+    tap n 4.67 $yp
+    rect metal1 4.525 $yp 4.815 [expr {$y0 + 3.35}]
+
+    # vss pad between RBL's contact and the next column's WBL contact
+    set xs [expr {$width - 0.165}]
+    rect locali [expr {$xs - 0.085}] [expr {$yn - 0.165}] [expr {$xs + 0.085}] [expr {$yn + 0.165}]
+    mcon $xs $yn
+    via1 $xs $yn 1
+
+    # vdd rail
+    rect metal1 0 [expr {$y0 + 3.2}] $width [expr {$y0 + 3.5}]
+    via1 $rail_track [expr {$y0 + 3.35}]
+    rect nwell 0 [expr {$y0 + 1.94}] $width [expr {$y0 + 2.9}]
+}
+set array_top [expr {$rows * $pitch}]
+
+# Above the top row, WBL meets the vss track on metal3, and RBL rises to the
+# level where the two stacks join.
+set wbl_tie [expr {$array_top + 0.3}]
+set rbl_join [expr {$array_top + 1.0}]
+set_tracks [dict create vdd $rail_track vss $shield_track rbl $rbl_track]
+on_track vdd $rail_track [expr {$array_top - 0.3}]
+on_track vss $shield_track $wbl_tie
+on_track rbl $rbl_track [expr {$array_top - $pitch + 0.75}]
+on_track rbl $rbl_track $rbl_join
+via2 $wbl_track $wbl_tie
+via2 $shield_track $wbl_tie
+rect metal3 [expr {$wbl_track - 0.165}] [expr {$wbl_tie - 0.165}] [expr {$shield_track + 0.165}] [expr {$wbl_tie + 0.165}]
+via2 $rbl_track $rbl_join
+
+# No write driver: its rows are left empty, so that the periphery keeps the
+# column's levels and RBL its length. WBL ends on the vss bus.
+set cursor -0.3
+set_tracks [dict create vss 2.58 vdd 2.10 rbl 4.50]
+bus vss 1
+via2 $wbl_track [lindex $bus_y(vss) 0]
+set wbl_bottom [lindex $bus_y(vss) 0]
+set gap_top $cursor
+set cursor [expr {$cursor - 4 * 1.435 - 2 * 0.85 - 0.3}]
+set gap_bottom $cursor
+
+# precharge and reference sample, as the column's
+set_tracks [dict create vss 2.58 ref 0.66 vref 1.14 vdd 2.10 pre 3.06 preb 3.54 vddr 4.02 rbl 4.50]
+on_track vddr 4.02 $cursor
+set wtop $cursor
+mos p 1.0 0.15 rbl pre vdd
+mos p 0.84 0.15 preb pre vdd
+mos p 1.0 0.15 vref pre ref
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+set cursor [expr {$cursor - 0.3}]
+mos n 0.42 0.15 rbl preb rbl
+mos n 0.42 0.15 preb pre vss
+mos n 0.84 0.15 vref preb ref
+tap_row p vss
+bus pre
+bus vref
+bus vdd 0 {1.14 4.02}
+on_track vddr 4.02 [expr {$cursor + 0.5}]
+
+# StrongARM as the column's
+set centre 2.58
+set_tracks [dict create vss 0.165 ref 0.66 vdd 1.14 x2 2.10 tail 2.58 x1 3.06 vddr 4.02 rbl 4.50]
+set pair_top $cursor
+dummy 1.5 0.4
+mos n 1.5 0.4 x1 rbl tail right
+set x1_top [lindex $levels 1]
+mos n 1.5 0.4 x2 ref tail left
+on_track x2 2.10 $x1_top
+mos n 1.5 0.4 tail ref x2 left
+mos n 1.5 0.4 tail rbl x1 right
+on_track ref 0.66 [last_via rbl 4.50]
+dummy 1.5 0.4
+
+# reference capacitor over the pair
+set cap [device cap_mim_m3_1 $cref $cref {}]
+load $top
+set cy [expr {($pair_top + $cursor) / 2.0}]
+set yref [expr {$cy + $cref / 2.0 + 1.85}]
+via2 0.66 $yref
+via3 0.66 $yref
+box [um $centre] [um $cy] [um $centre] [um $cy]
+getcell $cap child 0 0
+select clear
+rect metal4 [expr {$centre - 0.4}] $cy $centre $yref
+rect metal4 0.41 [expr {$yref - 0.25}] $centre [expr {$yref + 0.25}]
+rect metal3 0 [expr {$cy - 0.3}] $width [expr {$cy + 0.3}]
+via2 [expr {$width - 0.165}] $cy
+lappend bus_y(vss) $cy
+
+# latch pair, tail switch and resets
+set_tracks [dict create vss 0.165 sae 0.66 vdd 1.14 o2 1.62 x2 2.10 tail 2.58 x1 3.06 o1 3.54 vddr 4.02 saer 4.50]
+mos n 2.0 0.3 o1 o2 x1 left
+on_track o1 3.54 [lindex $levels 0]
+mos n 2.0 0.3 o2 o1 x2 right
+mos n 1.5 0.15 tail sae vss
+on_track saer 4.50 [last_via sae 0.66]
+tap_row p vss
+bus sae 0 4.50
+on_track saer 4.50 [expr {$cursor + 0.5}]
+set wtop $cursor
+mos p 0.42 0.15 o1 saer vddr right
+mos p 0.42 0.15 o2 sae vdd left
+mos p 1.0 0.15 o1 o2 vddr left
+mos p 1.0 0.15 o2 o1 vdd right
+mos p 0.42 0.15 x1 saer vddr right
+mos p 0.42 0.15 x2 sae vdd left
+on_track x1 3.06 [last_via x2 2.10]
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+bus vdd 0 {4.02 2.58}
+on_track vddr 4.02 [expr {$cursor + 0.5}]
+
+# output buffers, NOR latch and driver, as the column's with out left open
+set_tracks [dict create vss 0.165 nq 0.66 nqb 0.66 s 1.14 o2 1.62 qb 2.10 vdd 2.58 q 3.06 o1 3.54 r 4.02 out 4.50]
+mos p 1.26 0.15 r o1 vdd right
+mos p 1.26 0.15 s o2 vdd
+mos p 2.0 0.15 q qb nq
+mos p 2.0 0.15 nq r vdd
+mos p 2.0 0.15 qb q nqb
+mos p 2.0 0.15 nqb s vdd
+mos p 1.68 0.15 out qb vdd
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}]
+set cursor [expr {$cursor - 0.3}]
+mos n 0.64 0.15 r o1 vss right
+mos n 0.64 0.15 s o2 vss
+on_track o1 3.54 [last_via o2 1.62]
+mos n 0.64 0.15 q r vss
+mos n 0.64 0.15 q qb vss
+mos n 0.64 0.15 qb s vss
+mos n 0.64 0.15 qb q vss
+mos n 0.84 0.15 out qb vss
+tap_row p vss
+set bottom [expr {$cursor - 0.3}]
+
+load $top
+draw_runs
+rect metal2 0 $bottom 0.33 $array_top
+rect metal2 [expr {$width - 0.33}] $bottom $width $array_top
+save $top
+
+# the two stacks
+set top $draft
+load $top
+foreach x0 [list 0 $width] {
+    box [um $x0] 0um [um $x0] 0um
+    getcell replica_stack child 0 0
+    select clear
+}
+set right_stack [expr {2 * $width}]
+
+# Where the stacks meet, the dummies' vss straps end 0.07 apart on metal1 and
+# the vss bus's shield vias 0.05 apart, so both are joined across the seam.
+foreach y $dummy_levels {
+    rect metal1 [expr {$width - 0.2}] [expr {$y - 0.13}] [expr {$width + 0.2}] [expr {$y + 0.13}]
+}
+set y [lindex $bus_y(vss) 0]
+rect via2 [expr {$width - 0.2}] [expr {$y - 0.14}] [expr {$width + 0.2}] [expr {$y + 0.14}]
+
+# WBL: on vss in the first stack, and in the second but for the row that holds
+# the 1, whose write gate takes vdd from its own rail
+proc wbl_run {x y1 y2} {
+    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+set x [expr {$wbl_track}]
+wbl_run $x [expr {$wbl_bottom - 0.185}] [expr {$wbl_tie + 0.185}]
+set x [expr {$width + $wbl_track}]
+set r $one_row
+wbl_run $x [expr {$wbl_bottom - 0.185}] [expr {$row_yp([expr {$r - 1}]) + 0.16}]
+set rail [expr {$r * $pitch + 3.35}]
+wbl_run $x [expr {$row_yn($r) - 0.16}] [expr {$rail + 0.16}]
+via1 $x $rail
+wbl_run $x [expr {$row_yn([expr {$r + 1}]) - 0.16}] [expr {$wbl_tie + 0.185}]
+
+# RBLs joined above the stacks
+rect metal3 [expr {$rbl_track - 0.165}] [expr {$rbl_join - 0.165}] [expr {$width + $rbl_track + 0.165}] [expr {$rbl_join + 0.165}]
+
+# rbl_replica leaves on metal3 through the empty driver rows
+set rbl_pin [expr {($gap_top + $gap_bottom) / 2.0}]
+via2 $rbl_track $rbl_pin
+rect metal3 0 [expr {$rbl_pin - 0.165}] [expr {$rbl_track + 0.165}] [expr {$rbl_pin + 0.165}]
+
+# Read wordline driver beside the second stack, the rwl_driver's circuit with
+# sel on vdd. Its tracks stay right of the stack and its well keeps the well
+# spacing from the stack's.
+set x0 [expr {$right_stack + 0.8}]
+set tracks [dict create vss $x0 pre [expr {$x0 + 0.48}] rwl [expr {$x0 + 0.96}] vdd [expr {$x0 + 1.68}] rwln [expr {$x0 + 2.16}] mid [expr {$x0 + 2.64}] rwlb [expr {$x0 + 3.12}]]
+set_tracks $tracks
+set centre [expr {$x0 + 5.2}]
+set edge [expr {$centre + 3.0 + 0.18 + 0.8}]
+set well_left [expr {$right_stack + 1.3}]
+set cursor [expr {$gap_top - 0.4}]
+set wtop $cursor
+mos p 0.84 0.15 rwln vdd vdd
+mos p 0.84 0.15 rwln pre vdd
+mos p 1.5 0.15 rwlb rwln vdd
+mos p 3 0.15 rwl rwlb vdd
+tap_row n vdd
+well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}] $well_left [expr {$edge - 0.75}]
+set cursor [expr {$cursor - 0.3}]
+mos n 0.84 0.15 rwln vdd mid
+mos n 0.84 0.15 mid pre vss
+mos n 1 0.15 rwlb rwln vss
+mos n 6 0.15 rwl rwlb vss
+tap_row p vss
+
+# The stack's buses run on to the driver's tracks: vss, pre and vdd to the
+# right edge, and vref and sae, which the replica's amplifiers hold at vdd and
+# vss, to their supply tracks.
+proc extend {y xend} {
+    global right_stack
+    rect metal3 $right_stack [expr {$y - 0.165}] $xend [expr {$y + 0.165}]
+}
+set vss_x [dict get $tracks vss]
+set vdd_x [dict get $tracks vdd]
+set pre_x [dict get $tracks pre]
+foreach y $bus_y(vss) {
+    extend $y $edge
+    via2 $vss_x $y
+    on_track vss $vss_x $y
+}
+foreach y $bus_y(vdd) {
+    extend $y $edge
+    via2 $vdd_x $y
+    on_track vdd $vdd_x $y
+}
+set y [lindex $bus_y(pre) 0]
+extend $y $edge
+via2 $pre_x $y
+on_track pre $pre_x $y
+set y [lindex $bus_y(vref) 0]
+extend $y [expr {$vdd_x + 0.165}]
+via2 $vdd_x $y
+on_track vdd $vdd_x $y
+set y [lindex $bus_y(sae) 0]
+extend $y [expr {$vss_x + 0.165}]
+via2 $vss_x $y
+on_track vss $vss_x $y
+
+# read rows' RWL out to the driver
+set rwl_x [dict get $tracks rwl]
+for {set row 0} {$row < $read_rows} {incr row} {
+    set y $row_rwl($row)
+    extend $y [expr {$rwl_x + 0.165}]
+    via2 $rwl_x $y
+    on_track rwl $rwl_x $y
+}
+draw_runs
+
+# Pins on metal3 from the left edge. The kit's MIM reaches 0.025 um left of
+# the stack, so the edge is there.
+set left -0.025
+set pins [list pre [lindex $bus_y(pre) 0] vdd [lindex $bus_y(vdd) 0] vss [lindex $bus_y(vss) 1] rbl_replica $rbl_pin]
+foreach {net y} $pins {
+    rect metal3 $left [expr {$y - 0.165}] 0.2 [expr {$y + 0.165}]
+}
+puts "replica: bottom $bottom, pins $pins, right edge $edge"
+
+# Flattened, moved so that the corner sits at the origin, and labelled there,
+# as flattening would prefix a child's labels.
+load $top
+select top cell
+expand
+flatten replica
+load replica
+select top cell
+select area
+move e [um [expr {-$left}]]
+move n [um [expr {-$bottom}]]
+select clear
+foreach {net y} $pins {
+    label_at metal3 0.1 [expr {$y - $bottom}] $net
+}
+save replica
+gds write ../replica.gds
+quit -noprompt
