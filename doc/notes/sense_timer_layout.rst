@@ -1,0 +1,180 @@
+Drawn sense timer and replica
+=============================
+
+The sense timer and the replica column are two leaves, drawn by ``layout/sense_timer.tcl``
+and ``layout/replica.tcl`` and signed off together by ``signoff/sense_timer.toml``. They sit
+below the read wordline drivers, right of the column periphery, and are placed as one group.
+
+Floorplan
+---------
+
+Both cells have their origin at the lower-left corner, level with the bottom of the columns
+(macro y -71.165). The replica is placed 1.0 um right of the timer, and the four pins they
+share meet across that gap at equal y, so the core draws four short metal3 straps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - sense_timer
+     - 13.6
+     - 70.95
+     - 965
+   * - replica
+     - 20.4
+     - 137.15
+     - 2799
+
+The replica's bitcell rows sit at macro y 3.6 r like the array's, so its upper part
+(macro y 0 to 66) lies right of the read wordline drivers. Those must end at least 1.3 um
+left of the replica, which is 14.6 um right of the timer's left edge.
+
+Pins
+----
+
+Every pin is metal3, 0.33 um tall. The timer's pins that go to the array sit at the y of the
+column's own buses, so their straps run straight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Edge
+     - y in the cell (um)
+     - Macro y (um)
+   * - sense_timer
+     - read_go
+     - left
+     - 70.765
+     - -0.4
+   * - sense_timer
+     - pre
+     - left
+     - 51.315
+     - -19.85
+   * - sense_timer
+     - vdd
+     - left and right
+     - 49.615
+     - -21.55
+   * - sense_timer
+     - vss
+     - left and right
+     - 44.06
+     - -27.105
+   * - sense_timer
+     - sae
+     - left
+     - 33.2
+     - -37.965
+   * - sense_timer
+     - pre_replica
+     - right
+     - 51.315
+     - -19.85
+   * - sense_timer
+     - rbl_replica
+     - right
+     - 66.145
+     - -5.02
+   * - replica
+     - pre
+     - left
+     - 51.315
+     - -19.85
+   * - replica
+     - vdd
+     - left
+     - 49.615
+     - -21.55
+   * - replica
+     - vss
+     - left
+     - 44.06
+     - -27.105
+   * - replica
+     - rbl_replica
+     - left
+     - 66.145
+     - -5.02
+
+The replica's vref, sae, second vss and second vdd buses also reach its left edge. They are
+not pins, and the timer keeps its own metal3 away from its right edge at those levels.
+
+Replica
+-------
+
+The replica must load its bitline twice as the column loads RBL, at every corner. We get
+that by construction: it holds two stacks of eighteen rows (sixteen rows and the monitor's
+two read devices each), drawn with the column's own bitcell rows, tracks and periphery, and
+joined on metal3 just above the top row. Each stack keeps the column's precharge and
+amplifier, so the replica's two precharges and two idle amplifiers are the column's
+drawing. The write driver is left out, but its rows stay empty so that the periphery keeps
+the column's levels and each RBL the column's length. The rbl_replica pin leaves through
+those empty rows.
+
+Every write gate is open, with wwl on vdd and wwlb on vss. WBL is on vss in both stacks,
+except in row 7 of the second stack, whose WBL takes vdd from its own rail, so that cell
+holds the 1. Rows 0 to 7 of both stacks are the sixteen read cells on the replica's RWL.
+Rows 8 to 17 have RWL on vdd and hold 0, so they stay idle.
+
+The replica's RWL comes from its own copy of the rwl_driver circuit, with sel on vdd, drawn
+right of the second stack below the array. Its tracks run up beside the stack to the eight
+read rows. The amplifiers' vref and sae buses are tied to vdd and vss there.
+
+Where the stacks meet, the dummies' vss straps end 0.07 um apart on metal1 and the vss
+bus's shield vias 0.05 um apart. The column has the same gaps against a neighbour, so the
+replica joins them across the seam.
+
+Sense timer
+-----------
+
+Each transistor has a row of its own, with its gate across the cell, and every net has a
+metal2 track of its own, as in the column periphery. Each stage's PMOS and NMOS are in
+adjacent rows, and the stages alternate between PMOS first and NMOS first, so that two PMOS
+rows share one n-well. A tap sits on the supply track beside each source row.
+
+The first drawing put all PMOS above all NMOS. Each stage's output then ran about 35 um
+of metal2, and the four slow stages of 0.42/0.5 um devices slowed down about four times:
+at ss_cold SAE did not rise within 12 ns of read_go. Adjacent rows fixed that. Two n-wells
+without a tap near their ends also failed the latch-up rule (15 um to a tap), which the
+taps beside the source rows removed.
+
+Figures
+-------
+
+Both cells are clean in DRC (KLayout and Magic) and LVS. The figures below are from
+``signoff sim signoff/sense_timer.toml sae_timing`` and ``signoff sim signoff/coop.toml
+bitline_char`` on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limits
+   * - SAE after the array RWL (ns), extracted
+     - 0.62
+     - 1.53
+     - 0.49
+     - 1.5 to 6
+   * - SAE after the array RWL (ns), schematic
+     - 0.12
+     - 0.32
+     - 0.09
+     - 1.5 to 6
+   * - Replica bitline over the drawn RBL
+     - 2.09
+     -
+     -
+     - 1.8 to 2.2
+
+The row sae_delay is met only at ss_cold. The schematic misses it at every corner by a wider
+margin, because the replica's fresh 1 crosses vdd/2 on twice the RBL's load within about
+0.3 ns at tt. SAE can only come 1.5 ns after RWL if the timer's circuit changes.
