@@ -178,3 +178,14 @@ bitline_char`` on the extracted cells.
 The row sae_delay is met only at ss_cold. The schematic misses it at every corner by a wider
 margin, because the replica's fresh 1 crosses vdd/2 on twice the RBL's load within about
 0.3 ns at tt. SAE can only come 1.5 ns after RWL if the timer's circuit changes.
+
+With both cells' layout keys in the macro's configuration, the macro benches that they bear
+on were run at tt with ``signoff sim signoff/coop.toml BENCH --corner tt``. The pattern read
+the checkerboard with no error at 1.8 and 1.3 V, with one SAE a read (44 of 44) and the
+storage nodes between -0.164 and 1.877 V. read_access gave 1.11 ns and bitline_char a
+replica ratio of 2.09. sense_offset (8.74 mV sigma over 40 samples) holds neither cell, so it
+does not move. No other corner was run.
+
+The drawn timer is slower than its schematic, because each slow stage now drives about
+4 fF of wire besides the next gate. The array's RWL falls 2.06 ns after read_go at tt
+(1.10 ns on the schematic) and 5.38 ns at ss_cold (2.63 ns).
