@@ -181,10 +181,11 @@ rect metal1 0.5 [expr {$ystrap - 0.13}] [expr {[column_x 4] + 0.115}] [expr {$ys
 via1 0.66 $ystrap
 
 # The right shield has no tap of its own, so a metal1 strap over the top
-# joins it to the left one.
-set ytop [expr {$yr16 + 0.44}]
-set height [expr {ceil(max($ytop + 0.23, $ypad + 0.265) * 20) / 20.0}]
-rect metal1 0.035 [expr {$ytop - 0.13}] [expr {$width - 0.035}] [expr {$ytop + 0.13}]
+# joins it to the left one. The strap runs edge to edge and joins the
+# neighbours' as well.
+set ytop [expr {$yr16 + 0.48}]
+set height [expr {ceil(max($ytop + 0.26, $ypad + 0.265) * 20) / 20.0}]
+rect metal1 0 [expr {$ytop - 0.16}] $width [expr {$ytop + 0.16}]
 via1 0.165 $ytop 1
 via1 [expr {$width - 0.165}] $ytop 1
 
