@@ -17,8 +17,9 @@
 * A 1 held against WBL at ground leaks mostly through the nmos channel and is
 * held up by the p+ junctions. The nmos copies outnumber the pmos ones so that M1
 * decays further and faster than the bitcell. At 14 to 6 the nmos overlap kick
-* cancels the pmos channel charge when the gate closes, so M1 is written within
-* 3% of vdd and stays under 1.9 V.
+* cancels the pmos channel charge when the gate closes. The drawn node's own
+* coupling to wwl16 (0.38 fF) then kicks it down further, so M1 is written
+* within 7% of vdd (1.71 V at tt, 1.69 V at ff_hot) and stays under 1.9 V.
 xmwn16_0 wbl wwl16 sn16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ bitcell's write nfet, fourteen copies set the decay
 xmwn16_1 wbl wwl16 sn16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xmwn16_2 wbl wwl16 sn16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71

@@ -23,7 +23,7 @@ set p4 [device pfet_01v8 0.42 0.5 {nf 4 topc 0 botc 0}]
 set rd [device nfet_01v8 0.42 0.15 {topc 0 botc 0}]
 
 proc row_of {name fingers y} {
-    global x0 pitch
+    global x0
     place $name 0 [expr {$x0 + 0.29 + ($fingers * 0.5 + ($fingers - 1) * 0.29) / 2.0}] $y
 }
 
@@ -36,7 +36,6 @@ proc gate {k y1 y2} {
 # A poly bar across all four gate columns joins a group's gates below its
 # first row. Its contact sits over gate column k and climbs to the wordline.
 proc gate_bar {y k net} {
-    global width
     rect poly [expr {[gate_x 0] - 0.25}] [expr {$y - 0.165}] [expr {[gate_x 3] + 0.25}] [expr {$y + 0.165}]
     wordline_stack [gate_x $k] $y $net
 }
@@ -95,7 +94,8 @@ mcon 4.50 $ya
 via1 4.50 $ya 1
 
 # M0's pmos: six rows of two mirrored fingers, each with a 0.6 um node
-# diffusion of its own
+# diffusion of its own. A poly contact keeps 0.235 um from p+ (0.19 um from
+# n+), so pmos rows start 0.32 um above their bar's centre.
 set ybar17 1.63
 gate_bar $ybar17 3 wwlb17
 set yb [expr {$ybar17 + 0.32 + 0.21}]
