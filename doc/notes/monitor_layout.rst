@@ -102,7 +102,7 @@ Results
 -------
 
 ``signoff run signoff/monitor.toml`` ends SIGNOFF PASS (DRC in KLayout and Magic, LVS,
-extraction and the row at three corners, 23 CPU seconds). Its bench,
+extraction and the row at three corners, 22 CPU seconds). Its bench,
 ``benches/monitor_rho.sp``, is the write and hold of ``monitor_char`` on the extracted
 monitor and column, with the wordline drivers as schematics of its own. The macro's
 ``monitor_char`` on the extracted monitor (``signoff sim signoff/coop.toml monitor_char``):
@@ -112,30 +112,35 @@ monitor and column, with the wordline drivers as schematics of its own. The macr
 
    * - Corner
      - rho, leaf row
-     - rho, monitor_char
+     - rho_one
+     - rho_zero
      - wbl_load_ratio
      - M1 written (V)
      - Monitor nodes (V)
    * - tt
      - 10.85
-     - 10.81
+     - 10.79
+     - 15.8
      - 1.440
      - 1.709
      - -0.17 to 1.87
    * - ss_cold
      - 12.05
-     - 11.75
+     - 11.73
+     - 47.8
      - 1.447
      - 1.361
      - -0.05 to 1.43
    * - ff_hot
      - 11.30
-     - 11.25
+     - 11.23
+     - 12.1
      - 1.422
      - 1.689
      - -0.14 to 1.87
 
-Each ``monitor_char`` run costs 10 to 29 CPU seconds. No mismatch was run in either.
+rho_one and rho_zero are from ``monitor_char``, and RBL's load ratio there is 1.079. Each
+``monitor_char`` run costs 8 to 27 CPU seconds. No mismatch was run in either.
 
 The retention bench at ff_hot with two samples (``signoff sim signoff/coop.toml retention
 --corner ff_hot --samples 2``, 278 CPU seconds), against the same run with the schematic
@@ -179,6 +184,14 @@ M1 starts its hold at 1.20 V at 1.4 V and 1.52 V at 1.8 V (1.41 and 1.81 V with 
 schematic), and M0 at 0.10 to 0.11 V (-0.03 to -0.05 V). The 0 state's track_ratio is 4.70
 to 6.46 (4.21 to 6.36). The weakest cells move by less than 2%, because the bitlines carry a
 little less load.
+
+RBL grows by 0.16 fF over its estimate. ``bitline_char`` gives replica_ratio 1.984, 2.078 and
+2.016 at tt, ss_cold and ff_hot (5 CPU seconds each), inside 1.8 to 2.2.
+
+The whole-macro tracking bench at tt (630 CPU seconds) ends with no failure, 0.237 uW in
+standby, 5.90 times below the static interval, and the monitor nodes between -0.258 and
+1.895 V. The low end was -0.22 V with the schematic monitor. It comes nearer the -0.3 V of
+the models' range because WBL's kick now reaches the nodes that the bench pulls to ground.
 
 Traps met
 ---------
