@@ -52,7 +52,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: layout abutted
 
-LEAVES := column
+LEAVES := column wwl_driver rwl_driver monitor_wwl_driver
 layout: $(LEAVES:%=build/layout/%.gds)
 
 # Magic exits 0 even when the script fails, so the GDS itself is the check.

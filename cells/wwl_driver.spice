@@ -1,6 +1,8 @@
 * Complementary write-wordline driver
 .subckt wwl_driver sel wwl wwlb vdd vss
 
+* The wire on every net comes from extraction of the drawn cell.
+
 * local inverse
 xmp0 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn0 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
