@@ -7,11 +7,9 @@ xmn0 selb sel vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 
 
 * A monitor row carries sixteen monitors, each with as many write gates as a
 * bitcell row's column or more, so every device is sixteen times the bitcell
-* row's driver. Each monitor then sees the edges that one wwl_driver gives it,
-* with the fall of WWL and the rise of WWLB matched as there. Every device is
-* drawn as fingers (WWL's pull-down as 3 x 2.24 um) and the wire comes from
-* extraction.
-xmp1 wwlb sel vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ slow rise, matched to the WWL fall
+* row's driver. Every device is drawn as fingers (WWL's pull-down as
+* 3 x 2.24 um), and the wire comes from extraction.
+xmp1 wwlb sel vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ slow rise, as the bitcell row's driver
 xmn1 wwlb sel vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp3 wwl selb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn3 wwl selb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ slow fall over the sixteen monitors' gates

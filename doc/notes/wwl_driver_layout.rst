@@ -82,6 +82,17 @@ at the far cell. The drawn driver misses it at every corner, as the schematic do
 
 The schematic gave -265, above +2000 (WWLB had not crossed within 8 ns) and -678 ps. The
 pmos that makes WWLB's slow rise loses far more drive than the long nmos at 1.4 V and 0 C,
-so no single pair of sizes holds both edges within 100 ps from ss_cold to ff_hot. With this
+so no single pair of sizes holds both edges within 100 ps from ss_cold to ff_hot. A
+schematic sweep of the two lengths (the WWLB pull-up from 0.5 to 1.5 um, the WWL pull-down
+from 2 to 4 um) never brought ss_cold within 1.3 ns of ff_hot, and at every pair the skew
+at ss_cold was at least 0.8 ns from zero or another corner was. With this
 row's load both edges also take 3 to 10 ns, not the 1.4 to 2.5 ns that the schematic's
 comment gives.
+
+Macro figures
+-------------
+
+With the three drawn drivers in the macro's configuration, ``signoff sim`` at tt gave a
+write time of 0.58 ns (1.48 ns at ss_cold, limit 5 ns), a read access of 0.89 ns, the
+checkerboard with no error at 1.8 and 1.3 V with storage nodes between -0.141 and 1.858 V,
+and the controller smoke bench with no mismatch.
