@@ -60,7 +60,8 @@ bins.
      - x 25.48 (1.22 um from the right edge), full height
 
 Substrate ties sit at both ends of the nmos row and well ties at both ends of the pmos row,
-so that no diffusion is more than 15 um from a tie.
+so that no diffusion is more than 15 um from a tie. Two copies stacked at 7.0 um are
+DRC-clean in Magic.
 
 Closing row
 -----------

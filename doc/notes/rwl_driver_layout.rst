@@ -35,7 +35,8 @@ of contacts are joined at the right end of the device, where RWLB arrives.
      - x 22.58, full height
 
 The well starts 9.2 um from the left edge, clear of the column's well across the gap.
-Three stacked copies are DRC-clean in Magic.
+Three stacked copies are DRC-clean in Magic, and so is a trial of three rows placed 0.5 um
+right of the drawn column with metal3 straps across the gap.
 
 Holding row and the change of size
 ----------------------------------

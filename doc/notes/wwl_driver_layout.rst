@@ -37,7 +37,8 @@ kept 0.1 um in from the edges, and each joins its metal2 track once.
 The n-well stays 0.7 um from the top and bottom edges and 3.1 um from the right edge, so it
 keeps the 1.27 um well spacing to the column's well across the 0.5 um gap. WWL's via2 sits
 0.085 um above the pin's centre on a widened piece of metal3, which keeps metal2 0.1 um from
-the bottom edge. Three stacked copies are DRC-clean in Magic.
+the bottom edge. Three stacked copies are DRC-clean in Magic, and so is a trial of three
+rows placed 0.5 um left of the drawn column with metal3 straps across the gap.
 
 What was matched
 ----------------
