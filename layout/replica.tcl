@@ -424,7 +424,7 @@ set cursor [expr {$gap_top - 0.4}]
 set wtop $cursor
 mos p 0.84 0.15 rwln vdd vdd
 mos p 0.84 0.15 rwln pre vdd
-mos p 1.5 0.15 rwlb rwln vdd
+mos p 4 0.15 rwlb rwln vdd
 mos p 3 0.15 rwl rwlb vdd
 tap_row n vdd
 well [expr {$wtop + 0.1}] [expr {$cursor + 0.05}] $well_left [expr {$edge - 0.75}]
@@ -432,7 +432,11 @@ set cursor [expr {$cursor - 0.3}]
 mos n 0.84 0.15 rwln vdd mid
 mos n 0.84 0.15 mid pre vss
 mos n 1 0.15 rwlb rwln vss
-mos n 6 0.15 rwl rwlb vss
+
+# the 36.8 um pull-down as eight rows of 4.6 um
+for {set finger 0} {$finger < 8} {incr finger} {
+    mos n 4.6 0.15 rwl rwlb vss
+}
 tap_row p vss
 
 # The stack's buses run on to the driver's tracks: vss, pre and vdd to the
