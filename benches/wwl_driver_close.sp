@@ -166,7 +166,7 @@ xmr15 vdd sn15 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 .ic v(sn0)={vdd} v(sn1)=0 v(sn2)={vdd} v(sn3)=0 v(sn4)={vdd} v(sn5)=0 v(sn6)={vdd} v(sn7)=0 v(sn8)={vdd} v(sn9)=0 v(sn10)={vdd} v(sn11)=0 v(sn12)={vdd} v(sn13)=0 v(sn14)={vdd} v(sn15)=0
 
-.save v(vdd) v(wwl_e16) v(wwlb_e16)
+.save v(vdd) v(wwl_e16) v(wwlb_e16) v(sn0) v(sn1) v(sn14) v(sn15)
 .tran 10p 60n 0 50p
 .control
 run
@@ -180,4 +180,13 @@ let close_skew_ps = (t_wwlb - t_wwl)*1e12
 let wwl_fall_ns = (t_wwl - 8.05n)*1e9
 let wwlb_rise_ns = (t_wwlb - 8.05n)*1e9
 print close_skew_ps wwl_fall_ns wwlb_rise_ns
+
+* storage nodes of the near and far cells through the closing and after it
+meas tran one_near max v(sn0) from=8n to=60n
+meas tran one_far max v(sn15) from=8n to=60n
+meas tran zero_near min v(sn1) from=8n to=60n
+meas tran zero_far min v(sn14) from=8n to=60n
+let node_high = max(one_near, one_far)
+let node_low = min(zero_near, zero_far)
+print node_high node_low
 .endc
