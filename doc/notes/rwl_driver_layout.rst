@@ -74,6 +74,6 @@ The limit is 100 mV, and the row passes at every corner.
 
 The price is read energy. With the three drawn drivers, ``signoff sim`` of retention_power
 at tt gave 40.5 uW (read cycle 10.34 pJ) against 35.3 uW (8.73 pJ) on the schematic drivers
-with the 6 um output nmos, within the 50 uW limit. Most of the difference is read current,
-since sixteen cells conduct harder into an RWL held nearer ground, and the wider gate adds
-about 0.2 pJ. The read access at tt fell from 0.95 to 0.89 ns.
+with the 6 um output nmos, within the 50 uW limit. The wider gate's own charge is only
+about 0.2 pJ by estimate, so most of the difference should be read current, as sixteen cells
+conduct harder into an RWL held nearer ground. The read access at tt is 0.89 ns.
