@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
@@ -53,7 +54,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: layout abutted
 
 LEAVES := column vref_decap sense_timer replica monitor wwl_driver rwl_driver monitor_wwl_driver
-layout: $(LEAVES:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/core.gds
 
 # Magic exits 0 even when the script fails, so the GDS itself is the check.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -61,6 +62,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || true
 	@test -s $@ || { tail -40 build/layout/$*.log; echo "no layout written; see build/layout/$*.log"; exit 1; }
+
+# the core from the leaves, with their pins read from the GDS
+build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/pins.py $(LEAVES:%=build/layout/%.gds)
+	rm -f $@
+	$(PYTHON_EXE) layout/pins.py build/layout/core/pins.tcl $(LEAVES:%=build/layout/%.gds)
+	$(MAGIC) $< </dev/null >build/layout/core.log 2>&1 || true
+	@test -s $@ || { tail -40 build/layout/core.log; echo "no layout written; see build/layout/core.log"; exit 1; }
 
 # coupling of one column to its neighbours, from three abutted columns (outside CI)
 abutted: build/layout/column.gds
@@ -74,12 +82,14 @@ flow:
 	flow/run.sh route build/flow
 
 # the drawn column as a picture for the documents (outside all)
-PYTHON_EXE ?= python3
 
 .PHONY: picture
 
-picture: build/layout/column.gds
-	$(PYTHON_EXE) layout/picture.py
+picture: build/layout/column.gds build/layout/core.gds
+	$(PYTHON_EXE) layout/picture.py column
+	$(PYTHON_EXE) layout/picture.py core
+	signoff extract signoff/core.toml core --to build/extracted
+	python3 layout/core_caps.py build/extracted/core.spice
 
 # the datasheet's figures, drawn from the last run of signoff/coop.toml (outside all)
 .PHONY: figures

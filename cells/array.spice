@@ -37,22 +37,4 @@ xmonitor13 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl13 rbl13 vdd vss monitor
 xmonitor14 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl14 rbl14 vdd vss monitor
 xmonitor15 wwl16 wwlb16 rwl16 wwl17 wwlb17 rwl17 wbl15 rbl15 vdd vss monitor
 
-* A column's extraction sees nothing beyond its edge. Three abutted columns put
-* 0.046 fF between each RBL and the WBL of the column to its right, so that
-* coupling is added here.
-crbl_neighbour0 rbl0 wbl1 0.046f
-crbl_neighbour1 rbl1 wbl2 0.046f
-crbl_neighbour2 rbl2 wbl3 0.046f
-crbl_neighbour3 rbl3 wbl4 0.046f
-crbl_neighbour4 rbl4 wbl5 0.046f
-crbl_neighbour5 rbl5 wbl6 0.046f
-crbl_neighbour6 rbl6 wbl7 0.046f
-crbl_neighbour7 rbl7 wbl8 0.046f
-crbl_neighbour8 rbl8 wbl9 0.046f
-crbl_neighbour9 rbl9 wbl10 0.046f
-crbl_neighbour10 rbl10 wbl11 0.046f
-crbl_neighbour11 rbl11 wbl12 0.046f
-crbl_neighbour12 rbl12 wbl13 0.046f
-crbl_neighbour13 rbl13 wbl14 0.046f
-crbl_neighbour14 rbl14 wbl15 0.046f
 .ends array

@@ -1,12 +1,15 @@
-# Draws build/layout/column.gds into doc/column_layout.png, cut into strips side by side
+# Draws a layout into a PNG for the documents: the column cut into strips side by
+# side, or the whole core
+import sys
+
 import klayout.db as db
 import klayout.lay as lay
 
-SOURCE = "build/layout/column.gds"
-TARGET = "doc/column_layout.png"
-STRIPS = 6
+PICTURES = {
+    "column": ("build/layout/column.gds", "doc/column_layout.png", 6, (1800, 1150)),
+    "core": ("build/layout/core.gds", "doc/core_layout.png", 1, (1600, 1300)),
+}
 GAP = 1.5
-PIXELS = (1800, 1150)
 
 # layer, datatype, name, fill, frame, stipple
 STYLE = [
@@ -28,19 +31,20 @@ STYLE = [
 ]
 
 
-def main():
+def main(name):
+    source, target, strips, pixels = PICTURES[name]
     layout = db.Layout()
-    layout.read(SOURCE)
-    column = layout.top_cell()
-    box = column.dbbox()
+    layout.read(source)
+    block = layout.top_cell()
+    box = block.dbbox()
 
-    # the column cut into strips that read top to bottom, left to right
+    # cut into strips that read top to bottom, left to right
     sheet = layout.create_cell("sheet")
-    height = box.height() / STRIPS
-    for index in range(STRIPS):
+    height = box.height() / strips
+    for index in range(strips):
         top = box.top - index * height
         window = db.DBox(box.left, top - height - 0.01, box.right, top + 0.01)
-        piece = layout.clip(column, window)
+        piece = layout.clip(block, window)
         shift = db.DVector(index * (box.width() + GAP) - box.left, -(top - height))
         sheet.insert(db.DCellInstArray(piece, db.DTrans(shift)))
 
@@ -61,7 +65,7 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(TARGET, PIXELS[0], PIXELS[1], 1, 1, 0, db.DBox(), False)
+    view.save_image_with_options(target, pixels[0], pixels[1], 1, 1, 0, db.DBox(), False)
 
 
-main()
+main(sys.argv[1] if len(sys.argv) > 1 else "column")

@@ -25,7 +25,7 @@ FIRST_EDGE = 10e-9
 
 HOST_COUNTS = ("errors", "reads", "forced_trips", "check_trips", "fresh_trips", "host_failures")
 HOST_TIMES = ("sweep_start_ns", "sweep_end_ns", "readback_end_ns")
-MONITOR_NODES = [f"v(xcore.xarray.xmonitor{column}.sn{row})" for column in range(16) for row in (16, 17)]
+MONITOR_NODES = [f"v(xcore.xarray_xmonitor{column}_sn{row})" for column in range(16) for row in (16, 17)]
 
 
 def host_values(text, names, kind):
