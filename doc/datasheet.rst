@@ -524,12 +524,15 @@ Run: ``signoff sim signoff/coop.toml bitcell_char --corner tt,ff_hot,ss_cold --a
 vdd=1.4,1.8``. On the drawn column the node adds 0.81 fF of wiring, of which 0.37 fF goes to
 vss and 0.18 fF to vdd (``signoff extract signoff/column.toml column``).
 
-The write wordline driver opens fast and closes slowly. WWL falls through a 0.42/4 NMOS and
-WWLB rises through a 0.42/1 PMOS, so the two edges take about 1.4 ns at tt and 2.5 ns at
-ss_cold and cross together. Their overlap kicks cancel and most of the conducting device's
-channel charge drains back into the driven WBL. Over the whole-macro pattern on the drawn
-column the storage nodes stay between -0.17 and 1.88 V at every corner (rows node_low and
-node_high), inside the range of the kit's 1.8 V models.
+The write wordline driver opens fast and closes slowly: WWL falls through a 0.42/4 NMOS
+and WWLB rises through a 0.42/1 PMOS, so most of the conducting device's channel charge
+drains back into the driven WBL. The two closing edges are not matched over the corners.
+At the far cell of a row they cross mid-supply 0.3 ns (tt) and 0.7 ns (ff_hot) apart with
+WWLB first, and at ss_cold WWLB trails by 3.5 ns, where the weak PMOS loses most drive.
+What the match was for holds: after the closing the near and far nodes stay between -0.07
+and 1.85 V on the drawn driver's own bench, and over the whole-macro pattern the storage
+nodes stay inside the range of the kit's 1.8 V models at every corner (rows node_low and
+node_high).
 
 Drawn column
 ------------
@@ -580,11 +583,135 @@ The picture shows the column cut into six strips, array at the top left
 The capacitances come from charge injection on the extracted netlist (``signoff sim
 signoff/coop.toml bitline_char --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``), the wiring and
 couplings from the column's own extraction and from one extraction of three abutted columns
-(``make abutted``). A lone column's extraction sees nothing beyond its edge, so
-``cells/array.spice`` adds the 0.046 fF between each RBL and the next column's WBL. The
-replica's wire (48 fF) is twice the drawn bitline's wiring, and the rows replica_ratio and
-column_mean_offset hold the replica's ratio and the drawn amplifier's mean offset at every
-corner.
+(``make abutted``). A lone column's extraction sees nothing beyond its edge, but the
+whole-macro benches simulate the extracted core, where every column has its neighbours.
+The rows replica_ratio and column_mean_offset hold the drawn replica's ratio and the drawn
+amplifier's mean offset at every corner.
+
+Drawn core
+----------
+
+Every block of the core is drawn in Magic from the kit's device generators, each by a short
+script of its own under ``layout/``, and each is signed off alone by a configuration of its
+own (DRC in KLayout and Magic, LVS, extraction and one or more rows on that block).
+``layout/core.tcl`` then places the sixteen columns with their monitors on top, the write
+drivers on the left, the read drivers on the right, the sense timer and its replica right of
+the read drivers and the vref decap left of the column periphery, and joins them with
+straps on fixed tracks (``doc/notes/core_layout.rst``). The whole-macro benches simulate the
+extracted core, so the checkerboard at every corner runs on it.
+
+.. image:: core_layout.png
+   :width: 100%
+
+The core is 25,747 um2, of which the bitcells take 4,792 um2 (``make picture`` redraws the
+picture). Its own configuration (``signoff/core.toml``) passes DRC, LVS (2,890 devices) and
+extraction, and reads the checkerboard back with no error at tt.
+
+.. list-table:: Drawn leaves and their own rows (CI run)
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - wwl_driver
+     - 8.97 x 3.6
+     - nodes after the closing (V)
+     - -0.07 to 1.84
+     - -0.06 to 1.42
+     - -0.07 to 1.85
+     - -0.3 to 1.95
+   * - monitor_wwl_driver
+     - 26.7 x 7.0
+     - monitor nodes after the closing (V)
+     - -0.06 to 1.91
+     - -0.06 to 1.42
+     - -0.04 to 1.92
+     - -0.3 to 1.95
+   * - rwl_driver
+     - 22.93 x 3.6
+     - RWL with sixteen 1s reading (mV)
+     - 66.3
+     - 32.9
+     - 79.5
+     - at most 100
+   * - sense_timer with replica
+     - 13.6 x 70.95, 20.4 x 137.15
+     - release after SAE (ns)
+     - 1.89
+     - 4.89
+     - 1.64
+     - at least 0.8
+   * - monitor
+     - 5.2 x 11.8
+     - rho
+     - 10.85
+     - 12.05
+     - 11.30
+     - at least 6
+   * - vref_decap
+     - 24.06 x 24.35
+     - capacitance (pF)
+     - 1.048
+     - 1.172
+     - 0.930
+     - at least 0.9
+
+The write drivers' closing skew is printed beside their rows and not met: 310 ps (tt),
+3.5 ns (ss_cold) and 0.7 ns (ff_hot) against 100 ps, and 0.8 to 3.3 ns for the monitor
+rows' driver (``signoff/pending``, wwl_close_skew). The read driver's pull-down is 36.8 um,
+six times the first estimate, because sixteen 1s lifted RWL to 0.26 to 0.33 V through
+6 um. Its larger read energy raises the retention power by about 5 uW.
+
+Wiring capacitance of the extracted core by net class, counting every capacitor on a net
+(``layout/core_caps.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Count
+     - Mean (fF)
+     - Largest (fF)
+   * - bitcell storage nodes
+     - 256
+     - 0.81
+     - 0.82
+   * - monitor nodes
+     - 32
+     - 1.75
+     - 1.83
+   * - write wordlines (WWL, WWLB)
+     - 36
+     - 26.3
+     - 50.4
+   * - read wordlines
+     - 18
+     - 26.6
+     - 31.4
+   * - write bitlines
+     - 16
+     - 23.5
+     - 23.5
+   * - read bitlines
+     - 16
+     - 25.3
+     - 25.4
+   * - replica bitline
+     - 1
+     - 54.9
+     - 54.9
+   * - pre and sae
+     - 2
+     - 138.9
+     - 145.0
+   * - vref
+     - 1
+     - 113.3
+     - 113.3
 
 Read and write
 --------------

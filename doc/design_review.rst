@@ -485,3 +485,73 @@ monitor of the bitcell's copies can reach. Cases 38 to 42 come from that reading
        on a copy. The CI log's minutes of each bench. CI is over 200 CPU minutes with the mode
        in (252.3 in the CI run of commit 65219ce, with every bench's minutes in the README), which ``signoff/pending`` lists (row
        ci_time).
+
+Drawing the core
+----------------
+
+The leaves were drawn one by one, each signed off by its own configuration, and the core was
+assembled from them. The runs on the way found the cases below, which the design now meets
+or which stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - With its 6 um pull-down the read driver let sixteen 1s lift RWL to 0.26 to 0.33 V,
+       which cuts every read device's current in a word of 1s.
+     - medium
+     - Pull-down 36.8 um in sixteen fingers, buffer PMOS 4 um, in the leaf and in the
+       replica's copy. The read energy rises and with it the retention power.
+     - Row rwl_hold of ``signoff/rwl_driver.toml`` (at most 100 mV); retention_power
+   * - 44
+     - The write driver's closing edges do not cross together: WWLB trails WWL by 3.5 ns
+       at ss_cold and leads by 0.3 to 0.7 ns elsewhere at the far cell, so the kicks on
+       the node do not cancel. A sweep of the two closing lengths found no pair that holds
+       both ss_cold and ff_hot within 1.3 ns.
+     - medium
+     - The node's range is what the match was for, and it holds: node rows on both write
+       drivers' own benches. The skew is printed as a stretch row and listed in
+       ``signoff/pending``.
+     - Rows wwl_driver_node_high and _low, monitor_wwl_driver_node_high and _low, and the
+       macro's node_high and node_low at every corner
+   * - 45
+     - The drawn timer is slower than its schematic, as each slow stage drives about 4 fF
+       of wire: read_go to the array's RWL takes 5.4 ns at ss_cold, where its own release
+       would come 12 ns after read_go, past the 9 ns high half.
+     - medium
+     - At ss_cold ``read_go`` ends the read 1.7 ns after SAE, which leaves the latches
+       twice the 0.8 ns that they need. The timer's row is the release after SAE.
+     - Row release_after_sae of ``signoff/sense_timer.toml``; the checkerboard at ss_cold
+       with 0 errors and read access 2.75 ns on the drawn timer (``signoff sim``); the CI run
+   * - 46
+     - The drawn monitor's M1 node couples 0.66 fF to WBL through the parallel li columns
+       of its node and WBL. A check made after WBL returns to vdd reads M1 up to about
+       0.2 V higher than its level with WBL low, so it can trip later than track_ratio,
+       whose bench holds WBL low, assumes.
+     - medium
+     - None yet. A bound from the monitor bench at ff_hot, 1.4 V, sample 2: with WBL low
+       the drawn M1 takes 96.9 us to fall 0.2 V below its level, against 83.6 us for the
+       schematic monitor to reach it, whose track_ratio was 1.44. Joining each row's WBL
+       contacts on metal1 instead of li columns would cut the coupling.
+     - Not covered by a row; listed in ``signoff/pending`` (monitor_wbl_coupling)
+   * - 47
+     - Two abutted columns broke metal1 and via2 spacing at their common edge, so no
+       core of them could pass DRC.
+     - high
+     - The amplifier dummies' straps run edge to edge and the vss bus keeps one shield
+       via.
+     - DRC of ``signoff/core.toml``; ``signoff/column.toml``
+   * - 48
+     - The planted write-driver faults change only its schematic, which no macro bench
+       simulates once the drawn driver is in, so they are no longer caught.
+     - medium
+     - Both stay in as listed misses. Two more plant a driver error in both the schematic
+       and the layout, so LVS still matches and the benches see it.
+     - ``tests/faults/wwl_driver_pullup_open_drawn.patch`` (write_time) and
+       ``tests/faults/wwl_driver_wwlb_gate_drawn.patch`` (bit_failure) in the CI run

@@ -6,47 +6,6 @@ start_layout rwl_driver
 set height 3.6
 set width 22.25
 
-# A fingered device from the kit's generator, placed with its channel centred
-# at (cx, cy). At L = 0.15 the generator alternates the gate contacts above and
-# below the fingers, so each row of contacts gets an li strip of its own, and
-# the strips reach out to xjoin where they are tied together. Returns the
-# x of every source or drain stripe, left to right.
-proc fingers {kind w l nf cx cy xjoin} {
-    global top
-    set name [device $kind $w $l [list nf $nf]]
-    load $name
-    box -20um -20um 20um 20um
-    select area [expr {$kind eq "nfet_01v8" ? "ndiff" : "pdiff"}]
-    set diff [select bbox]
-    select clear
-    set rows {}
-    foreach {lo hi} {0 20 -20 0} {
-        box -20um ${lo}um 20um ${hi}um
-        select area polycont
-        lappend rows [select bbox]
-        select clear
-    }
-    load $top
-    set x0 [expr {[lindex $diff 0] / 200.0}]
-    set y0 [expr {([lindex $diff 1] + [lindex $diff 3]) / 400.0}]
-    place $name 0 $cx $cy
-    set dx [expr {$cx - $x0 - ([lindex $diff 2] / 200.0 - $x0) / 2.0}]
-    set dy [expr {$cy - $y0}]
-    foreach row $rows {
-        lassign [lmap v $row {expr {$v / 200.0}}] left bottom right up
-        set left [expr {min($left + $dx - 0.08, $xjoin - 0.085)}]
-        set right [expr {max($right + $dx + 0.08, $xjoin + 0.085)}]
-        rect locali $left [expr {$bottom + $dy}] $right [expr {$up + $dy}]
-    }
-    set ys [lmap row $rows {expr {([lindex $row 1] + [lindex $row 3]) / 400.0 + $dy}}]
-    rect locali [expr {$xjoin - 0.085}] [expr {[lindex $ys 1] - 0.085}] [expr {$xjoin + 0.085}] [expr {[lindex $ys 0] + 0.085}]
-    set xs {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend xs [expr {$x0 + $dx + 0.145 + $k * ($l + 0.33)}]
-    }
-    return $xs
-}
-
 # single devices, gate contact below (pmos) or above (nmos)
 proc single {kind w x y} {
     global top

@@ -7,6 +7,7 @@
 # moved up at the end so that its corner sits at the origin.
 
 source layout/draw.tcl
+source layout/tracks.tcl
 start_layout sense_timer
 
 set nets {read_go pre sae vss vdd d1 d2 d3 d4 pren mid pre_replica det saeb e1 e2 e3 e4 releaseb hold tie release pren_array mid_array rbl_replica}
@@ -21,110 +22,7 @@ set well_left 0.7
 set well_right [expr {$width - 0.7}]
 set bottom -71.165
 
-# column's track bookkeeping
-set open_runs [dict create]
-set run_count 0
-
-proc set_tracks {map} {
-    global track open_runs
-    foreach key [dict keys $open_runs] {
-        lassign [split $key ,] net x
-        if {![dict exists $map $net] || [dict get $map $net] != $x} {
-            dict unset open_runs $key
-        }
-    }
-    set track $map
-}
-
-proc last_via {net x} {
-    global open_runs runs
-    return [lindex $runs([dict get $open_runs $net,$x]) end]
-}
-
-proc on_track {net x y} {
-    global open_runs run_count runs
-    set key $net,$x
-    if {![dict exists $open_runs $key]} {
-        incr run_count
-        dict set open_runs $key $run_count
-        set runs($run_count) [list $x]
-    }
-    lappend runs([dict get $open_runs $key]) $y
-}
-
-proc draw_runs {} {
-    global runs run_count open_runs
-    foreach id [array names runs] {
-        set x [lindex $runs($id) 0]
-        set ys [lsort -real [lrange $runs($id) 1 end]]
-        rect metal2 [expr {$x - 0.13}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.13}] [expr {[lindex $ys end] + 0.16}]
-    }
-    array unset runs
-    set open_runs [dict create]
-}
-
-proc reach {xt} {
-    return [expr {$xt < 0.3 ? 0.195 : $xt}]
-}
-
-proc stub {net x1 x2 y} {
-    global track
-    set xt [reach [dict get $track $net]]
-    set lo [expr {max($x1 + 0.15, min($xt, $x2 - 0.15))}]
-    if {$x2 - $x1 < 0.4} { set lo [expr {($x1 + $x2) / 2.0}] }
-    mcon $lo $y
-    rect metal1 [expr {min($lo, $xt) - 0.16}] [expr {$y - 0.13}] [expr {max($lo, $xt) + 0.16}] [expr {$y + 0.13}]
-    net_via $net $y
-}
-
-proc net_via {net y} {
-    global track
-    set xt [dict get $track $net]
-    if {$xt < 0.3} {
-        via1 0.195 $y
-    } else {
-        via1 $xt $y
-        on_track $net $xt $y
-    }
-}
-
-set cursor 0.0
-set centre 2.75
-proc mos {kind w l above gate below {contact left}} {
-    global cursor centre levels
-    set cx $centre
-    set kit [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
-    set name [device $kit $w $l {topc 0}]
-    set side [expr {$l / 2.0 + 0.145}]
-    set cy [expr {$cursor - ($side + 0.55)}]
-    set offset [place $name [expr {$contact eq "right" ? 270 : 90}] $cx $cy]
-    set xg [expr {$cx + $offset}]
-    set yg [expr {$cy + $side + 0.42}]
-    rect locali [expr {$xg - 0.085}] $cy [expr {$xg + 0.085}] [expr {$yg + 0.085}]
-    mcon $xg $yg
-    global track
-    set xt [reach [dict get $track $gate]]
-    rect metal1 [expr {min($xg, $xt) - 0.16}] [expr {$yg - 0.13}] [expr {max($xg, $xt) + 0.16}] [expr {$yg + 0.13}]
-    net_via $gate $yg
-    set left [expr {$cx - $w / 2.0}]
-    set right [expr {$cx + $w / 2.0}]
-    stub $above $left $right [expr {$cy + $side}]
-    stub $below $left $right [expr {$cy - $side}]
-    set levels [list $yg [expr {$cy + $side}] [expr {$cy - $side}]]
-    set cursor [expr {$cy - $l / 2.0 - 0.29 - 0.3}]
-}
-
 set dummy_levels {}
-proc tap_row {kind net} {
-    global cursor track
-    set y [expr {$cursor - 0.35}]
-    set x [dict get $track $net]
-    if {$x < 0.3} { set x 0.75 }
-    tap $kind $x $y
-    stub $net [expr {$x - 0.2}] [expr {$x + 0.2}] $y
-    set cursor [expr {$y - 0.5}]
-}
-
 
 proc well {top bottom} {
     global well_left well_right
