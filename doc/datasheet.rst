@@ -1092,12 +1092,14 @@ Each write gate of the monitor is built from separate copies of the bitcell's ow
 process, and the read device is the bitcell's. M1 has 14 NMOS and 6 PMOS copies, because a
 1 held against WBL at ground leaks through the NMOS channel. M0 has 12 PMOS copies and one
 NMOS, because a 0 held against WBL at vdd is raised by the PMOS and pulled down by its n+
-junction. The copies share their diffusions in rows of four fingers, about 3.4 by 14 um in
-all (``cells/monitor.spice``, ``doc/notes/monitor_write_gates.rst``).
+junction. The copies share their diffusions in rows of four or two fingers, and the drawn monitor is
+5.2 by 11.8 um, one a column above its array (``cells/monitor.spice``,
+``doc/notes/monitor_write_gates.rst``, ``doc/notes/monitor_layout.rst``).
 
 rho, the bitcell's time from a fresh write to 0.9 V over the monitor's in the same state,
 from the monitor bench (``benches/monitor_char.sp``, lone cells with ngspice's gmin cut to
-1e-18 S):
+1e-18 S), on the schematic monitor with its estimated wire, before it was drawn (the drawn
+monitor's figures follow the table):
 
 .. list-table::
    :header-rows: 1

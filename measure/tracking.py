@@ -13,10 +13,9 @@ from model.array import ROOT, Setup, run_ngspice
 from model.tracking import CHECK_PERIOD, CLOCK_PERIOD, STANDBY_MULTIPLE, STATIC_SAFE_INTERVAL
 
 TRACKING_DECK = ROOT / "benches" / "tracking.sp"
-# The netlist that signoff gives holds the drawn column and the leaf cells; the
-# levels above them and the wiring come from the project.
-MACRO_FILES = [ROOT / "cells" / "core.spice", ROOT / "cells" / "array.spice", ROOT / "cells" / "replica.spice",
-               ROOT / "benches" / "macro_wiring.spice"]
+# The netlist that signoff gives holds the drawn core, column and leaves; the
+# wiring around the core comes from the project.
+MACRO_FILES = [ROOT / "benches" / "macro_wiring.spice"]
 MONITOR_DECK = ROOT / "benches" / "monitor_char.sp"
 HOST_IMAGE = ROOT / "build" / "cosim" / "tracking.vvp"
 

@@ -19,7 +19,6 @@ MONITOR_ZERO = 17
 READ_ROWS = 18
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY_DECK = ROOT / "benches" / "model_array.spice"
-REPLICA = ROOT / "cells" / "replica.spice"
 
 # read cycles of a search: row r rises at 5 + 12r ns and is judged 11 ns later
 FIRST_EDGE = 5e-9
@@ -78,7 +77,6 @@ def run_deck(setup, name, parameters, starts, analysis, vectors, header=None):
         f"* model array: {name}",
         f".include {header or setup.header}",
         f".include {setup.netlist}",
-        f".include {REPLICA}",
         f".include {ARRAY_DECK}",
         "* Gear, as in the retention bench; the trapezoidal rule set decision levels high.",
         ".options method=gear bypass=1",

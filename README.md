@@ -131,20 +131,32 @@ make pattern    # builds the cosimulation and runs the whole-macro checkerboard 
 make test       # installs the Python packages, runs the plain controller testbench and the Python tests
 ```
 
-`make` alone builds the cosimulation images and draws the column in Magic (`build/layout/column.gds`). `make logic` runs the controller's cocotb bench and reset test, and `make flow` takes the controller through the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) to a timed route. `make abutted` extracts three abutted columns once for their coupling, `make picture` redraws `doc/column_layout.png`, and `make figures` redraws the datasheet's figures from the last `signoff run signoff/coop.toml`. These last three are not part of CI.
+`make` alone builds the cosimulation images, draws every block of the core in Magic and assembles the core (`build/layout/*.gds`). `make logic` runs the controller's cocotb bench and reset test, and `make flow` takes the controller through the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) to a timed route. `make abutted` extracts three abutted columns once for their coupling, `make picture` redraws `doc/column_layout.png` and `doc/core_layout.png` and prints the core's wiring capacitance by net class, and `make figures` redraws the datasheet's figures from the last `signoff run signoff/coop.toml`. These last three are not part of CI.
 
 ## Sign-off
 
-The project needs `signoff`, which runs our benches at every corner of the locked limits and judges each figure against the specification's. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. There are two configurations. `signoff/coop.toml` holds the macro's rows, with the drawn column extracted wherever a bench places it, and `signoff/column.toml` holds the drawn column alone (DRC, LVS, extraction and its write time). CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints its wall and CPU time.
+The project needs `signoff`, which runs our benches at every corner of the locked limits and judges each figure against the specification's. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `signoff/coop.toml` holds the macro's rows, with the extracted core in the whole-macro benches and each drawn block extracted wherever a bench places it alone. Every drawn block is also signed off by a configuration of its own (DRC, LVS, extraction and its own rows):
 
-Benches that reach the array through `core` probe the drawn column's flat net names (`xcore.xarray.xcolumn0.xcell5_sn`), so they no longer run with `signoff sim --schematic`.
+| Configuration | Block | Own rows |
+|---|---|---|
+| `signoff/core.toml` | the core: columns, monitors, drivers, timer, replica, decap | checkerboard at tt on the extracted core |
+| `signoff/column.toml` | the column: bitcells, WBL driver, precharge, sense amplifier | write time of the column alone |
+| `signoff/wwl_driver.toml` | write-wordline driver | node levels after the closing; closing skew (stretch) |
+| `signoff/monitor_wwl_driver.toml` | write-wordline driver of a monitor row | monitor node levels after the closing; closing skew (stretch) |
+| `signoff/rwl_driver.toml` | read-wordline driver | RWL level with sixteen 1s reading |
+| `signoff/sense_timer.toml` | sense timer and replica | release of the read after SAE |
+| `signoff/monitor.toml` | retention monitor | rho |
+| `signoff/vref_decap.toml` | vref decap | capacitance |
+ CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints its wall and CPU time.
+
+The whole-macro benches simulate the extracted core and probe its flat net names (`xcore.xarray_xcolumn0_xcell5_sn`), so they do not run with `signoff sim --schematic`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file; `column`, `replica`, `array` and `core` only place blocks and loads |
-| `layout/` | the column's Magic script, the three-column extraction and the layout picture |
+| `layout/` | a Magic script for each drawn block, their shared procedures, the core's assembly and its pin reader, the three-column extraction, the layout pictures and the core's capacitance by net class |
 | `rtl/` | the controller, `coop_ctrl.sv` |
 | `benches/` | ngspice decks, their shared harnesses, the cosimulation tops of the pattern and power benches, the model's array, the controller's cocotb bench and reset test (`benches/logic`), and the crossings' configuration |
 | `measure/` | retention measurement from ngspice raw files, and the tracking bench's command (`measure/tracking.py`) |
