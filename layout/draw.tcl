@@ -2,6 +2,8 @@
 # A script sources this from the project root, calls start_layout, draws into
 # its top cell and ends with finish_layout, which flattens it and writes the GDS.
 
+set root [pwd]
+
 proc start_layout {name} {
     global top
     file mkdir build/layout/$name

@@ -1,7 +1,7 @@
-# Track bookkeeping and the one-transistor-a-row drawing shared by the column, the
-# replica and the sense timer. A net's segment on a track runs on into the next group
-# of rows only while that group keeps the net on the same track, so one x can carry
-# different nets further down.
+# Track bookkeeping, the one-transistor-a-row drawing and the gain cell, shared by
+# the column, the replica and the sense timer. A net's segment on a track runs on
+# into the next group of rows only while that group keeps the net on the same track,
+# so one x can carry different nets further down.
 
 set open_runs [dict create]
 set run_count 0
@@ -107,4 +107,33 @@ proc tap_row {kind net} {
     tap $kind $x $y
     stub $net [expr {$x - 0.2}] [expr {$x + 0.2}] $y
     set cursor [expr {$y - 0.5}]
+}
+
+# One gain cell at the row starting at y0, with the column's devices wn, wp and rd
+# and its bitline tracks: the write pair, the read device, the storage node joined
+# to the read gate, and the WBL and RBL contacts. Returns yn yp gn gp gr.
+proc bitcell {y0} {
+    global wn wp rd wbl_track rbl_track
+    set yn [expr {$y0 + 0.75}]
+    set yp [expr {$y0 + 2.35}]
+
+    # write pair and read device
+    set gn [place $wn 0 1.055 $yn]
+    set gp [place $wp 0 1.055 $yp]
+    set gr [place $rd 0 4.28 $yn]
+
+    # storage node: long n+ and p+ sources, joined on li to the read gate
+    rect ndiff 1.305 [expr {$yn - 0.21}] 3.205 [expr {$yn + 0.21}]
+    rect pdiff 1.305 [expr {$yp - 0.21}] 4.155 [expr {$yp + 0.21}]
+    rect locali 1.36 $yn 1.53 $yp
+    rect locali 1.36 [expr {$yn + $gr - 0.085}] 4.365 [expr {$yn + $gr + 0.085}]
+
+    # bitlines
+    mcon $wbl_track $yn
+    via1 $wbl_track $yn
+    mcon $wbl_track $yp
+    via1 $wbl_track $yp
+    mcon $rbl_track $yn
+    via1 $rbl_track $yn 1
+    return [list $yn $yp $gn $gp $gr]
 }

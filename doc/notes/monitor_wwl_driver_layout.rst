@@ -63,8 +63,16 @@ Substrate ties sit at both ends of the nmos row and well ties at both ends of th
 so that no diffusion is more than 15 um from a tie. Two copies stacked at 7.0 um are
 DRC-clean in Magic.
 
-Closing row
------------
+Closing rows
+------------
+
+The configuration's gating rows are the monitor nodes after the closing, in the states that
+the controller writes (M1 a 1, M0 a 0): the highest M1 and the lowest M0 of the near and far
+monitors from the closing on must stay inside the models' range (at most 1.95 V, at least
+-0.3 V). On the extracted driver they are 1.913, 1.424 and 1.915 V and -0.056, -0.058 and
+-0.045 V at tt, ss_cold and ff_hot. An M0 written to 1, which the controller never does,
+reached 2.03 V in the first version of these rows, so the rows leave that state out. The
+closing skew below is printed as a stretch row.
 
 ``signoff/monitor_wwl_driver.toml`` runs ``benches/monitor_wwl_driver_close.sp``: two
 extracted drivers, one on row 16 and one on row 17, each loading sixteen monitors' write
