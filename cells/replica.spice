@@ -50,11 +50,6 @@ xcell28 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell29 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell30 vdd vss vss vdd rbl_replica vdd vss bitcell
 xcell31 vdd vss vss vdd rbl_replica vdd vss bitcell
-* twice the read devices of a column's monitor
-xcell32 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell33 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell34 vdd vss vss vdd rbl_replica vdd vss bitcell
-xcell35 vdd vss vss vdd rbl_replica vdd vss bitcell
 
 * The bitline's and wordline's wire now come from the drawn replica's extraction.
 .ends replica

@@ -639,7 +639,7 @@ extraction, and reads the checkerboard back with no error at tt.
      - 79.5
      - at most 100
    * - sense_timer with replica
-     - 13.6 x 70.95, 20.4 x 137.15
+     - 13.6 x 70.95, 20.4 x 129.95
      - release after SAE (ns)
      - 1.89
      - 4.89
@@ -702,8 +702,8 @@ Wiring capacitance of the extracted core by net class, counting every capacitor 
      - 25.4
    * - replica bitline
      - 1
-     - 54.9
-     - 54.9
+     - 51.2
+     - 51.2
    * - pre and sae
      - 2
      - 138.9

@@ -1,8 +1,10 @@
 # Coop replica column, run from the project root
 #
-# Two stacks of eighteen bitcell rows, each drawn as the column is with its
+# Two stacks of sixteen bitcell rows, each drawn as the column is with its
 # precharge and amplifier below, side by side with their RBLs joined at the top.
-# So the replica bitline is twice a column's RBL with its monitor's two rows.
+# Eighteen rows a stack, as a column with its monitor's two read devices, gave
+# 2.08 to 2.27 times the drawn RBL over the corners, and seventeen 2.01 to 2.18,
+# so the stacks leave the monitor's rows out and the spread sits around 2.
 # The stacks keep the column's y, and the cell is moved up at the end so that
 # its corner sits at the origin.
 
@@ -10,7 +12,7 @@ set cref 3.35
 
 set width 5.2
 set pitch 3.6
-set rows 18
+set rows 16
 set read_rows 8
 set one_row 7
 

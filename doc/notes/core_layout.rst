@@ -68,7 +68,7 @@ The core is 25,747 um2 by signoff's area figure, of which the 256 bitcells take 
 The read drivers, 22.9 um wide for their 36.8 um pull-downs, and the replica, which must
 sit clear of them, set the width on the right. ``signoff run signoff/core.toml`` passes DRC
 (KLayout and Magic), LVS (netgen: circuits match uniquely, 2,890 devices) and extraction
-(9,889 capacitors). Wiring capacitance by net class, from ``layout/core_caps.py`` on the
+(9,889 capacitors before the replica lost its two idle rows). Wiring capacitance by net class, from ``layout/core_caps.py`` on the
 extracted core (every capacitor on the net, to ground or to another net):
 
 .. list-table::
@@ -104,8 +104,8 @@ extracted core (every capacitor on the net, to ground or to another net):
      - 25.36
    * - replica bitline
      - 1
-     - 54.93
-     - 54.93
+     - 51.19
+     - 51.19
    * - pre and sae
      - 2
      - 138.94
@@ -116,7 +116,7 @@ extracted core (every capacitor on the net, to ground or to another net):
      - 113.25
 
 The largest write wordlines are the monitor rows', which cross sixteen monitors and the
-doglegs. The replica bitline carries 2.17 times an RBL's wiring.
+doglegs. The replica bitline carries 2.02 times an RBL's wiring.
 
 What went wrong on the way
 --------------------------

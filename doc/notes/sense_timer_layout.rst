@@ -25,11 +25,11 @@ share meet across that gap at equal y, so the core draws four short metal3 strap
      - 965
    * - replica
      - 20.4
-     - 137.15
-     - 2799
+     - 129.95
+     - 2652
 
 The replica's bitcell rows sit at macro y 3.6 r like the array's, so its upper part
-(macro y 0 to 66) lies right of the read wordline drivers. Those must end at least 1.3 um
+(macro y 0 to 58.8) lies right of the read wordline drivers. Those must end at least 1.3 um
 left of the replica, which is 14.6 um right of the timer's left edge.
 
 Pins
@@ -109,9 +109,9 @@ Replica
 -------
 
 The replica must load its bitline twice as the column loads RBL, at every corner. We get
-that by construction: it holds two stacks of eighteen rows (sixteen rows and the monitor's
-two read devices each), drawn with the column's own bitcell rows, tracks and periphery, and
-joined on metal3 just above the top row. Each stack keeps the column's precharge and
+that by construction: it holds two stacks of sixteen rows, drawn with the column's own
+bitcell rows, tracks and periphery (the same code in ``layout/tracks.tcl`` and
+``layout/periphery.tcl``), and joined on metal3 just above the top row. Each stack keeps the column's precharge and
 amplifier, so the replica's two precharges and two idle amplifiers are the column's
 drawing. The write driver is left out, but its rows stay empty so that the periphery keeps
 the column's levels and each RBL the column's length. The rbl_replica pin leaves through
@@ -120,7 +120,14 @@ those empty rows.
 Every write gate is open, with wwl on vdd and wwlb on vss. WBL is on vss in both stacks,
 except in row 7 of the second stack, whose WBL takes vdd from its own rail, so that cell
 holds the 1. Rows 0 to 7 of both stacks are the sixteen read cells on the replica's RWL.
-Rows 8 to 17 have RWL on vdd and hold 0, so they stay idle.
+Rows 8 to 15 have RWL on vdd and hold 0, so they stay idle.
+
+The first drawing had eighteen rows a stack, standing for a column with its monitor's two
+read devices as the schematic's estimate did. In the CI run of commit 0100461 its bitline
+measured 2.08 to 2.27 times the drawn RBL (2.27 at fs_hot and 2.26 at ss_cold), over the row
+replica_ratio's 2.2, because the join and the pin run add wire that a column does not have.
+Seventeen rows a stack gave 2.01 to 2.18 and sixteen 1.93 to 2.10 (``signoff sim
+signoff/coop.toml bitline_char`` at the five corners), so the stacks have sixteen rows.
 
 The replica's RWL comes from its own copy of the rwl_driver circuit, with sel on vdd, drawn
 right of the second stack below the array. Its tracks run up beside the stack to the eight
@@ -192,7 +199,7 @@ With both cells' layout keys in the macro's configuration, the macro benches tha
 on were run at tt with ``signoff sim signoff/coop.toml BENCH --corner tt``. The pattern read
 the checkerboard with no error at 1.8 and 1.3 V, with one SAE a read (44 of 44) and the
 storage nodes between -0.164 and 1.877 V. read_access gave 1.11 ns and bitline_char a
-replica ratio of 2.09. sense_offset (8.74 mV sigma over 40 samples) holds neither cell, so it
+replica ratio of 2.09 (eighteen rows a stack, before the change above). sense_offset (8.74 mV sigma over 40 samples) holds neither cell, so it
 does not move. No other corner was run.
 
 The drawn timer is slower than its schematic, because each slow stage now drives about
