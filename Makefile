@@ -9,27 +9,37 @@ VVP := vvp -n
 CONTROLLER := rtl/coop_ctrl.sv
 COSIM_IMAGES := build/cosim/pattern.vvp build/cosim/power.vvp build/cosim/ctrl_smoke.vvp build/cosim/tracking.vvp
 
+# The cosimulated controller runs on a build copy of the kit's zero-delay models
+# with a 10 ps time precision, because ngspice's Icarus shim voids a run whenever
+# ngspice backs up a rejected step by more than one Icarus tick.
+COSIM_KIT := build/cosim/kit_models_10ps.v
+
 .PHONY: all cosim deps rtl-test test pattern clean
 
 all: cosim layout
 
 cosim: $(COSIM_IMAGES)
 
-build/cosim/pattern.vvp: benches/pattern_host.sv $(CONTROLLER)
+build/cosim/pattern.vvp: benches/pattern_host.sv $(CONTROLLER) $(COSIM_KIT)
 	@mkdir -p $(@D)
-	$(IVERILOG) -s pattern_host -o $@ $^ $(KIT_MODELS)
+	$(IVERILOG) -s pattern_host -o $@ $^
 
-build/cosim/power.vvp: benches/power_host.sv $(CONTROLLER)
+build/cosim/power.vvp: benches/power_host.sv $(CONTROLLER) $(COSIM_KIT)
 	@mkdir -p $(@D)
-	$(IVERILOG) -s power_host -o $@ $^ $(KIT_MODELS)
+	$(IVERILOG) -s power_host -o $@ $^
 
-build/cosim/tracking.vvp: benches/tracking_host.sv $(CONTROLLER)
+build/cosim/tracking.vvp: benches/tracking_host.sv $(CONTROLLER) $(COSIM_KIT)
 	@mkdir -p $(@D)
-	$(IVERILOG) -s tracking_host -o $@ $^ $(KIT_MODELS)
+	$(IVERILOG) -s tracking_host -o $@ $^
 
-build/cosim/ctrl_smoke.vvp: benches/ctrl_smoke_host.sv $(CONTROLLER)
+build/cosim/ctrl_smoke.vvp: benches/ctrl_smoke_host.sv $(CONTROLLER) $(COSIM_KIT)
 	@mkdir -p $(@D)
-	$(IVERILOG) -s ctrl_smoke_host -o $@ $^ $(KIT_MODELS)
+	$(IVERILOG) -s ctrl_smoke_host -o $@ $^
+
+$(COSIM_KIT): $(KIT_MODELS)
+	@mkdir -p $(@D)
+	sed 's|`timescale 1ns / 1ps|`timescale 1ns / 10ps|' $(KIT_MODELS) > $@
+	! grep -q 'timescale 1ns / 1ps' $@
 
 build/rtl/tb_coop_ctrl.vvp: tests/rtl/tb_coop_ctrl.sv $(CONTROLLER)
 	@mkdir -p $(@D)

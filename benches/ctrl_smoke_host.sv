@@ -1,6 +1,6 @@
 // Host of the controller smoke bench, run in d_cosim against a stand-in core
 // whose sense outputs follow the buffered write bitlines.
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module ctrl_smoke_host (
   input  logic        clk,

@@ -1,5 +1,5 @@
 // Host and checker of the whole-macro pattern bench, run in d_cosim.
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module pattern_host (
   input  logic        clk,

@@ -1,5 +1,5 @@
 // Host of the retention-power bench, run in d_cosim: refresh only, no port traffic.
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module power_host (
   input  logic        clk,

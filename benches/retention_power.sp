@@ -77,9 +77,7 @@ cclk clk 0 5f
 * Bypass skips the devices of idle rows and columns. It moved the power at tt by
 * 0.05% and saves about a tenth of the CPU time.
 .options bypass=1
-* At a 5 ns step limit the run on the extracted core backed up a rejected step past the
-* controller's last time point, and the cosimulation stopped on 'time reversal'.
-.tran 0.2n 5.4u 0 4n
+.tran 0.2n 5.4u 0 5n
 .control
 * As in the pattern bench, trtol 2 in place of the 1 that the XSPICE devices impose. At tt
 * it moved the power from 33.731 to 33.836 uW and every cycle's energy by at most 3%,
