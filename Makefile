@@ -67,14 +67,14 @@ LEAVES := column vref_decap sense_timer replica monitor wwl_driver rwl_driver mo
 layout: $(LEAVES:%=build/layout/%.gds) build/layout/core.gds
 
 # Magic exits 0 even when the script fails, so the GDS itself is the check.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/tracks.tcl layout/periphery.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || true
 	@test -s $@ || { tail -40 build/layout/$*.log; echo "no layout written; see build/layout/$*.log"; exit 1; }
 
 # the core from the leaves, with their pins read from the GDS
-build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/pins.py $(LEAVES:%=build/layout/%.gds)
+build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/tracks.tcl layout/periphery.tcl layout/pins.py $(LEAVES:%=build/layout/%.gds)
 	rm -f $@
 	$(PYTHON_EXE) layout/pins.py build/layout/core/pins.tcl $(LEAVES:%=build/layout/%.gds)
 	$(MAGIC) $< </dev/null >build/layout/core.log 2>&1 || true
