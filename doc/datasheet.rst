@@ -12,7 +12,10 @@ the reference decoupling are schematics with junction areas. The controller is s
 to sky130_fd_sc_hd.
 
 Every figure names the run that made it. "CI run" is ``.ci/run`` on a clean clone of commit
-9c74d8e on 2026-12-23, whose ``signoff run`` ended SIGNOFF PASS on both configurations.
+26fae6e on 2026-12-24, with every block of the core drawn, whose ``signoff run`` ended SIGNOFF
+PASS on the core's, the column's and each drawn leaf's configuration and SIGNOFF OPEN on the
+macro's, with every specification row met. "CI run of 9c74d8e" is the same on that commit of
+2026-12-23, before the retention tracking mode and the drawn periphery.
 
 Pins
 ----
@@ -193,8 +196,8 @@ Figures
 -------
 
 Every row of the specification, with its limit, its figure and where the figure comes from.
-"Drawn" means the extracted netlist of the drawn column (capacitance only) wherever a bench
-places a column, with the other blocks as schematics with junction areas. "Model" is the
+"Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in
+the whole-macro benches, and each drawn block wherever a bench places it alone. "Model" is the
 Python model fitted to simulations of the drawn columns. Margins are against the limit.
 
 .. list-table::
@@ -221,14 +224,14 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - CI run
    * - Highest storage node over the pattern (node_high)
      - at most 1.95 V
-     - 1.882 V (ff_hot)
-     - 68 mV
+     - 1.868 V (ff_hot)
+     - 82 mV
      - drawn
      - CI run
    * - Lowest storage node over the pattern (node_low)
      - at least -0.3 V
-     - -0.167 V (ff_hot)
-     - 133 mV
+     - -0.178 V (ff_hot)
+     - 122 mV
      - drawn
      - CI run
    * - SAE pulses against reads (one_sae_per_read, one_sae_per_read_power)
@@ -239,38 +242,38 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - CI run
    * - Worst retention, 40 samples, ff_hot 1.4 V
      - at least 10 us
-     - 202.9 us
+     - 196.8 us
      - 20 times
      - drawn
      - CI run
    * - Worst retention, 40 samples, ff_hot 1.8 V
      - at least 10 us
-     - 342.1 us
-     - 34 times
+     - 334.4 us
+     - 33 times
      - drawn
      - CI run
    * - Worst retention (stretch)
      - at least 40 us
-     - 202.9 us
-     - 5 times
+     - 196.8 us
+     - 4.9 times
      - drawn
      - CI run
    * - Median retention, tt, nominal column
      - at least 200 us
-     - 2638 us
+     - 2523 us
      - 13 times
      - drawn
      - CI run
    * - Read access, ss_cold
      - at most 10 ns
-     - 2.32 ns
-     - 7.7 ns
+     - 2.38 ns
+     - 7.6 ns
      - drawn
      - CI run
    * - Write time, ss_cold
      - at most 5 ns
-     - 1.43 ns
-     - 3.6 ns
+     - 1.49 ns
+     - 3.5 ns
      - drawn
      - CI run
    * - Write time of the column alone, tt, ss_cold, ff_hot
@@ -281,38 +284,38 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - CI run, column configuration
    * - Sense offset sigma, 40 samples, tt
      - at most 15 mV
-     - 8.60 mV
-     - 6.4 mV
+     - 8.75 mV
+     - 6.2 mV
      - schematic amplifiers on drawn bitline loads
      - CI run
    * - Mean offset of the drawn amplifier (column_mean_offset)
      - within 20 mV
-     - -3.0 to +4.7 mV
-     - 15 mV
+     - -5.1 to +5.9 mV
+     - 14 mV
      - drawn
      - CI run
    * - Replica bitline over the drawn RBL (replica_ratio)
      - 1.8 to 2.2
-     - 1.99 to 2.08
-     - 0.12
+     - 1.93 to 2.10
+     - 0.10
      - drawn
      - CI run
    * - Retention power, tt, refresh every 5 us
      - at most 50 uW
-     - 33.8 uW
-     - 16 uW
+     - 47.4 uW
+     - 2.6 uW
      - drawn
      - CI run
    * - Bit-failure probability, ff_hot 1.4 V, 5 us refresh, worse of 2 samples
      - at most 1e-6
-     - 1.2e-57
-     - 51 decades
+     - 3.4e-57
+     - 50 decades
      - model
      - CI run
    * - Model median against transistors, tt, worse of 2 samples
      - at most 25%
-     - 14.5%
-     - 10 points
+     - 12.7%
+     - 12 points
      - model and drawn
      - CI run
    * - Controller bench failures (logic_bench)
@@ -329,8 +332,8 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - CI run
    * - Worst slack, slow library corner, 5% derate
      - at least 0 ns
-     - 0.338 ns (hold)
-     - 0.338 ns
+     - 0.191 ns (hold)
+     - 0.191 ns
      - routed controller
      - CI run
    * - Worst slack, fast library corner, 5% derate
@@ -350,7 +353,8 @@ Curves
 ------
 
 The figures below are drawn by ``doc/figures/plot.py`` (``make figures``) from the run
-folders of the CI run.
+folders of the CI run of 9c74d8e, before the periphery was drawn, and were not redrawn from
+the CI run.
 
 .. image:: figures/decay.png
 
@@ -382,7 +386,8 @@ deck at its corner, each timed at its own decision level in both states, and tak
 spread of the offset from the sixteen amplifiers of the offset bench. The figures below
 come from ``signoff sim signoff/coop.toml model --corner ff_hot --at vdd=1.4 --samples 2``
 and ``signoff sim signoff/coop.toml model_check --corner tt --samples 2`` on commit 7539f37.
-The CI run above printed the same bit-failure probabilities, medians and errors.
+The CI run of 9c74d8e printed the same bit-failure probabilities, medians and errors. The CI
+run, on the drawn core, gave 3.4e-57 at worst and a median error of 12.7%.
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +612,7 @@ The core is 25,747 um2, of which the bitcells take 4,792 um2 (``make picture`` r
 picture). Its own configuration (``signoff/core.toml``) passes DRC, LVS (2,890 devices) and
 extraction, and reads the checkerboard back with no error at tt.
 
-.. list-table:: Drawn leaves and their own rows (CI run)
+.. list-table:: Drawn leaves and their own rows (CI run; the replica row from ``signoff sim`` at the five corners)
    :header-rows: 1
 
    * - Block
@@ -1134,6 +1139,11 @@ monitor's figures follow the table):
    * - all twelve corners and crossings
      - 7.31 to 9.11
      - 7.28 to at least 71
+
+On the drawn monitor rho is 10.23 to 12.03 over the five corners and the WBL load 1.42 to
+1.45 times (CI run). The drawn node couples 0.66 fF to WBL, which shortens M1's hold after
+a WBL-low cycle and lifts it by up to 0.2 V when WBL returns to vdd (``signoff/pending``,
+monitor_wbl_coupling). The paragraph below is the schematic monitor's.
 
 The monitors raise WBL's load 1.46 times and RBL's by 8%, and the replica (four more idle
 cells and 52.2 fF in place of 48 fF) and the sampled reference (a 3.35 um MIM in place of

@@ -28,50 +28,51 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every analog figure below comes from ngspice. "Drawn" means that the column is the extracted netlist of the drawn layout (capacitance only) wherever the bench places a column, with the other blocks as schematics with junction areas. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 65219ce on 2026-12-24, with the retention tracking mode in. Its `signoff run` ended SIGNOFF PASS on the column's configuration and SIGNOFF OPEN on the macro's, where every specification row was met and only the mode's own row track_bfp, which `signoff/pending` lists, was not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
+Every analog figure below comes from ngspice. "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in the whole-macro benches, and the drawn column, monitor, replica, timer, drivers and decap wherever a bench places them alone. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 26fae6e on 2026-12-24, with every block of the core drawn. Its `signoff run` ended SIGNOFF PASS on the core's, the column's and each drawn leaf's configuration, and SIGNOFF OPEN on the macro's, where every specification row was met and only the open items that `signoff/pending` lists were not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
 
 | Row | Limit | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
-| Checkerboard and inverse at typical, errors | 0 | 0 | tt | drawn | CI run |
-| Checkerboard and inverse, errors | 0 | 0 | all five corners | drawn | CI run |
-| Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | drawn | CI run |
-| Worst retention | at least 10 us | 178.4 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
-| Worst retention (stretch) | at least 40 us | 178.4 us | as above | drawn | CI run |
-| Median retention | at least 200 us | 2554 us | tt, nominal column | drawn | CI run |
-| Read access | at most 10 ns | 2.41 ns | ss_cold | drawn | CI run |
-| Write time | at most 5 ns | 1.49 ns | ss_cold | drawn | CI run |
+| Checkerboard and inverse at typical, errors | 0 | 0 | tt | drawn core | CI run |
+| Checkerboard and inverse, errors | 0 | 0 | all five corners | drawn core | CI run |
+| Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | drawn core | CI run |
+| Worst retention | at least 10 us | 196.8 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
+| Worst retention (stretch) | at least 40 us | 196.8 us | as above | drawn | CI run |
+| Median retention | at least 200 us | 2523 us | tt, nominal column | drawn | CI run |
+| Read access | at most 10 ns | 2.38 ns | ss_cold | drawn core | CI run |
+| Write time | at most 5 ns | 1.49 ns | ss_cold | drawn core | CI run |
 | Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
 | Sense offset sigma | at most 15 mV | 8.74 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
-| Retention power | at most 50 uW | 35.3 uW | tt, refresh every 5 us | drawn | CI run |
-| Bit-failure probability | at most 1e-6 | 9.4e-52 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
-| Model against transistors, median | at most 25% | 15.2% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
+| Retention power | at most 50 uW | 47.4 uW | tt, refresh every 5 us | drawn core | CI run |
+| Bit-failure probability | at most 1e-6 | 3.4e-57 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
+| Model against transistors, median | at most 25% | 12.7% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
 | Controller bench failures | 0 | 0 | cocotb on the RTL, bursts to the rules' longest, resets between bursts | RTL | CI run |
 | Unknown outputs in and after reset | 0 | 0 | RTL and the flow's routed netlist | Icarus | CI run |
 | Worst slack, slow library corner | at least 0 ns | 0.191 ns | ss_n40C_1v40, 5% derate | routed controller | CI run |
 | Worst slack, fast library corner | at least 0 ns | 0.191 ns | ff_n40C_1v95, 5% derate | routed controller | CI run |
 | Routing, antenna, max slew, capacitance and fanout violations | 0 | 0 | both library corners | routed controller | CI run |
 
-The macro's own rows hold what the design review asked for: the storage nodes stay between -0.167 and 1.882 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the replica bitline is 1.99 to 2.09 times the drawn RBL with its monitor (replica_ratio) and the drawn amplifier's mean offset is -6.5 to +6.5 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too: rho 7.31 to 8.77, WBL load 1.47, track_ratio 1.44 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.235 uW in standby, 5.95 times below the static interval, and the monitor nodes between -0.22 and 1.91 V.
+The macro's own rows hold what the design review asked for: the storage nodes stay between -0.178 and 1.868 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the drawn replica's bitline is 1.93 to 2.10 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -5.1 to +5.9 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too, on the drawn monitor: rho 10.23 to 12.03, WBL load 1.45, track_ratio 2.10 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.294 uW in standby, 6.30 times below the static interval, and the monitor nodes between -0.26 and 1.88 V. The retention power rose from 35.3 uW, because the read driver's pull-down grew sixfold to hold RWL under 100 mV and the extracted core adds 139 to 145 fF of wire on pre and sae.
 
 The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold. These decks keep ngspice's default gmin, which pulls a held node towards mid-supply (`signoff/pending`, retention_gmin).
 
-Five faults are planted under `tests/faults` and rerun by `signoff run`: a slow WWL pull-up (caught by write_time), a missing WBL contact in the drawn column (caught by LVS in the column configuration), the refresh walker's pointer advancing on its request instead of its grant (caught by the logic bench, 137 failures), a tracking check that never trips (caught by the logic bench), and the WWLB pull-up's gate on the wrong net, the circuit fault that moves the model. Under the last one every cell runs away before its first read, the model marks all 128 cells failed and gives a bit-failure probability of 1, so bit_failure catches it.
+Eight faults are planted under `tests/faults` and rerun by `signoff run`. Caught: a missing WBL contact in the gain cell's drawing and a long WBL-driver pull-up (both by LVS in the column's configuration), the refresh walker's pointer advancing on its request instead of its grant and a tracking check that never trips (both by the logic bench), the WWL pull-up's source left open in the drawn driver and its schematic (write_time), and the WWLB pull-up's gate on the wrong net in the drawn driver and its schematic (bit_failure, where every cell runs away and the model gives a bit-failure probability of 1). Not caught, and listed in `signoff/pending`: the same two write-driver errors planted in the schematic alone, which the macro no longer simulates now that the driver is drawn (the driver's LVS refuses them).
 
-CI took 2394 s on 8 cores and 252.3 CPU minutes (user 14901 s, system 235 s). That is over the 200 CPU minutes that let it land on a 2-core machine, and `signoff/pending` lists it (ci_time). Before the tracking mode the same CI took 1494 s and 171.7 CPU minutes (commit 7838021). The monitors and their drivers add about 30% to the devices of every deck that carries the array, so the whole-macro benches and both model decks grew most, and the mode's own benches add the rest. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). In the CI run:
+CI took 4493 s on 8 cores and 383.8 CPU minutes (user 22748 s, system 283 s). That is far over the 200 CPU minutes that let it land on a 2-core machine, and `signoff/pending` lists it (ci_time). Its first minutes overlapped the end of a cancelled CI run on the same machine, so both figures are a little high: the CI run of commit 0100461, which had the replica's first drawing and ran alone, took 4105 s and 337.4 CPU minutes. Before the drawn core the same CI took 2394 s and 252.3 CPU minutes (commit 65219ce). The drawn replica and timer roughly double the devices and wire of every retention deck, and the whole-macro benches now carry the extracted core's wire. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). In the CI run:
 
-| Bench | Runs | Minutes | Before the mode |
+| Configuration and bench | Runs | Minutes | Before the drawn core |
 |---|---|---|---|
-| pattern (five corners, at their own supply and at 1.3 V) | 10 | 78.2 | 61.1 |
-| retention (rows retention_worst, retention_worst_stretch, retention_median, track_ratio) | 81 | 76.5 | 61.3 |
-| model_check | 2 | 27.9 | 13.9 |
-| model (rows bit_failure, track_bfp) | 2 | 15.6 | 7.5 |
-| retention_power | 1 | 11.2 | 7.0 |
-| tracking (whole macro in tracking mode) | 1 | 10.6 | new |
-| sense_offset | 40 | 7.9 | 7.4 |
-| logic | 1 | 4.6 | 3.2 |
-| flow | 1 | 3.5 | 2.7 |
-| planted faults (logic 3.5 and 3.2, model 2.9, write_time 0.3, the column's two under 0.1) | 6 | 10.0 | 4.8 |
-| monitor_char, column_offset, read_access, write_time, bitline_char, column_write | 20 | 2.9 | 1.6 |
+| coop: retention (rows retention_worst, retention_worst_stretch, retention_median, track_ratio) | 81 | 149.1 | 76.5 |
+| coop: pattern (five corners, at their own supply and at 1.3 V) | 10 | 98.8 | 78.2 |
+| coop: model_check | 2 | 34.8 | 27.9 |
+| coop: model (rows bit_failure, track_bfp) | 2 | 15.3 | 15.6 |
+| coop: tracking (whole macro in tracking mode) | 1 | 14.8 | 10.6 |
+| coop: retention_power | 1 | 13.4 | 11.2 |
+| core: checkerboard at tt on the extracted core | 1 | 9.6 | new |
+| coop: sense_offset | 40 | 8.3 | 7.9 |
+| coop: logic, flow | 2 | 7.6 | 8.1 |
+| coop: planted faults (model 17.3 and 5.2, logic 3.7 and 3.3, write_time 0.4 twice) | 8 | 30.3 | 10.0 |
+| coop: monitor_char, column_offset, read_access, write_time, bitline_char | 17 | 3.3 | 2.9 |
+| leaves (column, monitor, wwl_driver, monitor_wwl_driver, rwl_driver, sense_timer, vref_decap): DRC, LVS, extraction and their benches | 7 configurations | under 2 | 0.3 |
 
 ## Ports
 
@@ -110,17 +111,19 @@ A host that breaks these rules, for example with alternating 125-cycle write and
 
 ### Retention tracking mode
 
-With `refresh_track` and `refresh_enable` high the walker stops and the controller reads two monitor rows instead: on every column a monitor (`cells/monitor.spice`) holds a 1 on row 16 and a 0 on row 17 in nodes that decay 7 to 9 times faster than a bitcell of the same state. A check reads both rows within `refresh_interval` cycles (the check period P) of any cycle that drove a WBL low, and row 17 alone 16 P after the last check otherwise. A wrong bit rewrites both monitor rows and then refreshes the 16 rows back to back, yielding to the host. A trip also runs at reset release and when the mode is switched on. The datasheet's section on the mode gives its rule for the host (at P = 250 cycles, at most 500 busy cycles in any 521) and its figures.
+With `refresh_track` and `refresh_enable` high the walker stops and the controller reads two monitor rows instead: on every column a monitor (`cells/monitor.spice`) holds a 1 on row 16 and a 0 on row 17 in nodes that decay 10 to 12 times faster than a bitcell of the same state (drawn monitor, CI run). A check reads both rows within `refresh_interval` cycles (the check period P) of any cycle that drove a WBL low, and row 17 alone 16 P after the last check otherwise. A wrong bit rewrites both monitor rows and then refreshes the 16 rows back to back, yielding to the host. A trip also runs at reset release and when the mode is switched on. The datasheet's section on the mode gives its rule for the host (at P = 250 cycles, at most 500 busy cycles in any 521) and its figures.
 
 | Own row | Aim | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
-| Monitor retention ratio rho, both states | at least 6 | 7.31 | every locked corner; 7.28 at the worst crossing | lone monitor and bitcell, gmin cut | `signoff sim` of monitor_char, commit 48cd289 |
-| WBL load with the monitor | at most 1.5 times | 1.47 | worst of five corners | schematic monitor, drawn column | as above |
-| track_ratio | at least 1 | 1.44 | ff_hot at 1.4 and 1.8 V, 2 samples (40 in CI); 1.37 at sf, 70 C, 1.4 V over 20 | drawn | `signoff sim` of retention, commit 7f639f9 |
-| Tracking bench failures | 0 | 0 | tt, whole macro | drawn | `signoff sim` of tracking, commit 35e4c6b |
-| Standby power in the mode | at most 0.5 uW | 0.235 uW | tt, P = 250 cycles | drawn | as above |
-| Static-interval power over the mode's | at least 4 | 5.95 | tt | drawn | as above |
+| Monitor retention ratio rho, both states | at least 6 | 10.23 | every locked corner | drawn monitor and lone bitcell, gmin cut | CI run |
+| WBL load with the monitor | at most 1.5 times | 1.45 | worst of five corners | drawn monitor and column | CI run |
+| track_ratio | at least 1 | 2.10 | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
+| Tracking bench failures | 0 | 0 | tt, whole macro | drawn core | CI run |
+| Standby power in the mode | at most 0.5 uW | 0.294 uW | tt, P = 250 cycles | drawn core | CI run |
+| Static-interval power over the mode's | at least 4 | 6.30 | tt | drawn core | CI run |
 | Mode's bit-failure probability | at most 1e-6 | 1.8e-7 for the 1; no figure for the 0 (listed in `signoff/pending`) | ff_hot, 1.4 V, 2 samples | model | `signoff sim` of model, commit 4aa3d22 |
+
+The drawn monitor's M1 node couples 0.66 fF to WBL, which track_ratio's bench, holding WBL low, does not see; `signoff/pending` lists it (monitor_wbl_coupling).
 
 ## Getting started
 
