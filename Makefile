@@ -20,21 +20,9 @@ all: cosim layout
 
 cosim: $(COSIM_IMAGES)
 
-build/cosim/pattern.vvp: benches/pattern_host.sv $(CONTROLLER) $(COSIM_KIT)
+build/cosim/%.vvp: benches/%_host.sv $(CONTROLLER) $(COSIM_KIT)
 	@mkdir -p $(@D)
-	$(IVERILOG) -s pattern_host -o $@ $^
-
-build/cosim/power.vvp: benches/power_host.sv $(CONTROLLER) $(COSIM_KIT)
-	@mkdir -p $(@D)
-	$(IVERILOG) -s power_host -o $@ $^
-
-build/cosim/tracking.vvp: benches/tracking_host.sv $(CONTROLLER) $(COSIM_KIT)
-	@mkdir -p $(@D)
-	$(IVERILOG) -s tracking_host -o $@ $^
-
-build/cosim/ctrl_smoke.vvp: benches/ctrl_smoke_host.sv $(CONTROLLER) $(COSIM_KIT)
-	@mkdir -p $(@D)
-	$(IVERILOG) -s ctrl_smoke_host -o $@ $^
+	$(IVERILOG) -s $*_host -o $@ $^
 
 $(COSIM_KIT): $(KIT_MODELS)
 	@mkdir -p $(@D)
@@ -91,7 +79,8 @@ abutted: build/layout/column.gds
 flow:
 	flow/run.sh route build/flow
 
-# the drawn column as a picture for the documents (outside all)
+# the drawn column and core as pictures for the documents, and the core's wiring
+# capacitance by net class (outside all)
 
 .PHONY: picture
 

@@ -3,8 +3,6 @@
 
 source layout/draw.tcl
 
-set leaves {column monitor wwl_driver rwl_driver monitor_wwl_driver sense_timer replica vref_decap}
-
 file mkdir build/layout/core
 file delete -force build/layout/core.gds
 cd build/layout/core
@@ -12,7 +10,7 @@ foreach old [glob -nocomplain *.mag] { file delete $old }
 snap internal
 units microns
 source pins.tcl
-foreach leaf $leaves { gds read ../$leaf.gds }
+foreach leaf [array names bbox] { gds read ../$leaf.gds }
 load core
 
 set width 5.2
@@ -26,6 +24,12 @@ proc pin {cell name} {
     global pins
     if {![info exists pins($cell,$name)]} { error "no pin $name on $cell" }
     return [lrange [lindex $pins($cell,$name) 0] 0 1]
+}
+
+# the y of every label of a net on a cell, top first
+proc levels {cell net} {
+    global pins
+    return [lsort -real -decreasing [lmap entry $pins($cell,$net) {lindex $entry 1}]]
 }
 
 proc size {cell} {
@@ -60,6 +64,12 @@ proc vstrap {x y1 y2 {half 0.15}} {
 # metal4 vertical rail with a via3 where a metal3 strap meets it
 proc rail {x y1 y2 {half 0.5}} {
     rect metal4 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# metal3 from x to a rail at xr, with its via3 there
+proc to_rail {y x xr} {
+    hstrap $y $x $xr
+    via3 $xr $y
 }
 
 # metal3 from a pin to a metal4 vertical at xv, and on at another y to a second pin
@@ -170,8 +180,18 @@ foreach net {vdd vss} jog [list [expr {$monitor_base + 0.5}] [expr {$monitor_bas
     vstrap $xb [expr {$jog - 0.2}] [expr {$mwd_y17 + 0.1}]
 }
 
-# supply and read-control straps below the bitcell rows' drivers
-set vss_strap -0.65
+# The column periphery's buses, from its labels: vss under the array and at the
+# MIM, vdd twice, pre, vref and sae.
+set bottom [lindex $bbox(column) 1]
+set bus_vss [levels column vss]
+set bus_vdd [levels column vdd]
+set bus_pre [levels column pre]
+set bus_vref [levels column vref]
+set bus_sae [levels column sae]
+
+# supply and read-control straps below the bitcell rows' drivers, the first on the
+# column's top vss bus
+set vss_strap [lindex $bus_vss 0]
 set pre_strap -1.45
 set vdd_strap -2.25
 foreach net {vss vdd} y [list $vss_strap $vdd_strap] {
@@ -189,46 +209,32 @@ foreach net {vss pre vdd} y [list $vss_strap $pre_strap $vdd_strap] {
 set vss_left [expr {-$gap - 0.9}]
 set vdd_left [expr {$vss_left - 1.5}]
 set vref_left [expr {$vdd_left - 1.3}]
-set bottom -71.165
-set bus_vss {-0.65 -27.105}
-set bus_vdd {-21.55 -48.275}
 rail $vss_left [expr {$bottom + 0.5}] [expr {$vss_strap + 0.25}]
 rail $vdd_left [expr {$bottom + 0.5}] [expr {$vdd_strap + 0.25}]
 hstrap $vss_strap [expr {min($vss_left, $wwl_x + [lindex [pin wwl_driver vss] 0])}] 0.1
 via3 $vss_left $vss_strap
-hstrap $vdd_strap [expr {$wwl_x + [lindex [pin wwl_driver vdd] 0]}] [expr {$vdd_left}]
-via3 $vdd_left $vdd_strap
-foreach y [lrange $bus_vss 1 end] {
-    hstrap $y $vss_left 0.1
-    via3 $vss_left $y
-}
-foreach y $bus_vdd {
-    hstrap $y $vdd_left 0.1
-    via3 $vdd_left $y
-}
+to_rail $vdd_strap [expr {$wwl_x + [lindex [pin wwl_driver vdd] 0]}] $vdd_left
+foreach y [lrange $bus_vss 1 end] { to_rail $y 0.1 $vss_left }
+foreach y $bus_vdd { to_rail $y 0.1 $vdd_left }
 
 lassign [size vref_decap] decap_width decap_height
 set decap_x [expr {$vref_left - 0.6 - $decap_width}]
 set decap_y $bottom
 put vref_decap $decap_x $decap_y
 lassign [pin vref_decap vref] xp yp
-dogleg 0.1 -20.7 $vref_left [expr {$decap_x + $xp - 0.1}] [expr {$decap_y + $yp}]
+dogleg 0.1 $bus_vref $vref_left [expr {$decap_x + $xp - 0.1}] [expr {$decap_y + $yp}]
 lassign [pin vref_decap vss] xp yp
-hstrap [expr {$decap_y + $yp}] [expr {$decap_x + $xp - 0.1}] $vss_left
-via3 $vss_left [expr {$decap_y + $yp}]
-port metal3 -0.3 -20.7 vref
+to_rail [expr {$decap_y + $yp}] [expr {$decap_x + $xp - 0.1}] $vss_left
+port metal3 -0.3 $bus_vref vref
 
 # Right channel, between the read drivers and the timer: vss, vdd and pre rails.
 # The timer's pins sit level with the column buses, which run straight on to them.
-lassign [size rwl_driver] rwl_width
 set vss_right [expr {$rwl_x + $rwl_width + 0.9}]
 set vdd_right [expr {$vss_right + 1.5}]
 set pre_right [expr {$vdd_right + 1.3}]
 set timer_x [expr {$pre_right + 0.9}]
 set timer_y $bottom
 put sense_timer $timer_x $timer_y
-set bus_pre -19.85
-set bus_sae -37.965
 foreach net {pre vdd vss sae} {
     set y [expr {$timer_y + [lindex [pin sense_timer $net] 1]}]
     set level 0
@@ -243,21 +249,11 @@ set rail_bottom [expr {$bottom + 0.5}]
 rail $vss_right $rail_bottom [expr {$vss_strap + 0.25}]
 rail $vdd_right $rail_bottom [expr {$vdd_strap + 0.25}]
 rail $pre_right $bus_pre [expr {$pre_strap + 0.25}]
-hstrap $vss_strap [expr {$array_right - 0.1}] $vss_right
-via3 $vss_right $vss_strap
-hstrap $vdd_strap [expr {$rwl_x + [lindex [pin rwl_driver vdd] 0]}] $vdd_right
-via3 $vdd_right $vdd_strap
-hstrap $pre_strap [expr {$rwl_x + [lindex [pin rwl_driver pre] 0]}] $pre_right
-via3 $pre_right $pre_strap
+to_rail $vdd_strap [expr {$rwl_x + [lindex [pin rwl_driver vdd] 0]}] $vdd_right
+to_rail $pre_strap [expr {$rwl_x + [lindex [pin rwl_driver pre] 0]}] $pre_right
 via3 $pre_right $bus_pre
-foreach y $bus_vss {
-    if {$y != $vss_strap} { hstrap $y [expr {$array_right - 0.1}] $vss_right }
-    via3 $vss_right $y
-}
-foreach y $bus_vdd {
-    hstrap $y [expr {$array_right - 0.1}] $vdd_right
-    via3 $vdd_right $y
-}
+foreach y $bus_vss { to_rail $y [expr {$array_right - 0.1}] $vss_right }
+foreach y $bus_vdd { to_rail $y [expr {$array_right - 0.1}] $vdd_right }
 lassign [pin sense_timer read_go] xp yp
 port metal3 [expr {$timer_x + $xp + 0.1}] [expr {$timer_y + $yp}] read_go
 
