@@ -92,8 +92,9 @@ Operating conditions
    * - Reference vref
      - vdd - 0.30 V, through about 10 kOhm, with ``vref_decap`` on the bus
    * - Refresh interval
-     - 5 us (250 cycles) for the bit-failure figure below. Any interval keeps data while
-       the host keeps the rules below. Note that at 250 cycles a row's age reaches 269
+     - 5 us (250 cycles) for the bit-failure figure below. At the specification's corners
+       any interval keeps data while the host keeps the rules below; at sf, 70 C and 1.4 V
+       they fail near their bound. Note that at 250 cycles a row's age reaches 269
        cycles (5.38 us) under steady traffic, a little over the interval of that figure.
 
 Timing
@@ -128,10 +129,12 @@ Every access takes one cycle, and the analog core acts in the high half.
 Rules for the host
 ------------------
 
-The rules keep the age of every row (the time since it was last written, by the host or
-by a refresh) within the worst retention that this datasheet publishes, 139.6 us, which is
-6980 cycles at 50 MHz. That figure is the worst of 40 samples at sf, 70 C and 1.4 V, the
-worst crossing (see Retention below).
+The rules keep every row's age (the time since it was last written, by the host or by a
+refresh) within 6980 cycles (139.6 us), the worst of 40 samples at sf, 70 C and 1.4 V in a
+run made before the sense amplifier was redrawn. At the specification's corners the worst
+cell holds longer (196.8 us at ff_hot). At sf, 70 C and 1.4 V a host that keeps these rules
+with 6661-cycle bursts at an interval of 250 cycles fails, so there bursts and intervals
+that bring a row's age near 6980 cycles lose data.
 
 Take I as ``refresh_interval`` (32 for any value under 32), and number the cycles so that
 cycle 1 ends at the first rising edge after ``reset_n`` rises (or after
@@ -778,6 +781,10 @@ node just before the cell's own read. The bench then writes 0s into every row th
 write port and holds for 4 ms with every WBL at vdd (the 0s decay), writes 1s and holds
 with every WBL at ground (the 1s decay), and times each cell to its own level. The other
 fifteen columns load the row and read buses.
+
+Each level is found with the other fifteen cells of the read row loading RWL as
+capacitance, as they do holding 0. Cells that hold 1 lift RWL and raise a 1's level, so a
+cell in a word of 1s holds for less than these figures.
 
 .. list-table::
    :header-rows: 1

@@ -555,3 +555,10 @@ or which stay open.
        and the layout, so LVS still matches and the benches see it.
      - ``tests/faults/wwl_driver_pullup_open_drawn.patch`` (write_time) and
        ``tests/faults/wwl_driver_wwlb_gate_drawn.patch`` (bit_failure) in the CI run
+   * - 49
+     - At sf, 70 C and 1.4 V the weakest 1 holds for less than the host rules' 6980 cycles,
+       and levels found with the read row's other cells as capacitance overstate a word of
+       1s.
+     - medium
+     - The README and the datasheet bound both claims.
+     - Rules for the host and Retention in ``doc/datasheet.rst``

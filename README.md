@@ -53,7 +53,7 @@ Every analog figure below comes from ngspice. "Drawn" means the extracted netlis
 
 The macro's own rows hold what the design review asked for: the storage nodes stay between -0.178 and 1.868 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the drawn replica's bitline is 1.93 to 2.10 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -5.1 to +5.9 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too, on the drawn monitor: rho 10.23 to 12.03, WBL load 1.45, track_ratio 2.10 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.294 uW in standby, 6.30 times below the static interval, and the monitor nodes between -0.26 and 1.88 V. The retention power rose from 35.3 uW, because the read driver's pull-down grew sixfold to hold RWL under 100 mV and the extracted core adds 139 to 145 fF of wire on pre and sae.
 
-The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold. These decks keep ngspice's default gmin, which pulls a held node towards mid-supply (`signoff/pending`, retention_gmin).
+The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). Each level is found with the other fifteen cells of the read row loading RWL as capacitance, as they do holding 0. Cells that hold 1 lift RWL and raise a 1's level, so a cell in a word of 1s holds for less than these figures. The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold. These decks keep ngspice's default gmin, which pulls a held node towards mid-supply (`signoff/pending`, retention_gmin).
 
 Eight faults are planted under `tests/faults` and rerun by `signoff run`. Caught: a missing WBL contact in the gain cell's drawing and a long WBL-driver pull-up (both by LVS in the column's configuration), the refresh walker's pointer advancing on its request instead of its grant and a tracking check that never trips (both by the logic bench), the WWL pull-up's source left open in the drawn driver and its schematic (write_time), and the WWLB pull-up's gate on the wrong net in the drawn driver and its schematic (bit_failure, where every cell runs away and the model gives a bit-failure probability of 1). Not caught, and listed in `signoff/pending`: the same two write-driver errors planted in the schematic alone, which the macro no longer simulates now that the driver is drawn (the driver's LVS refuses them).
 
@@ -101,11 +101,11 @@ The refresh walker raises 16 requests in every `refresh_interval` cycles and cou
 
 ### Rules for the host
 
-The rules keep every row's age (the time since it was last written, by the host or by a refresh) within 6980 cycles, which is 139.6 us, the worst retention that the datasheet publishes (40 samples at sf, 70 C and 1.4 V). Take I as `refresh_interval` (32 for any value under 32). The walker's k-th request after `reset_n` or `refresh_enable` rises falls due at the end of cycle ceil(k I / 16).
+The rules keep every row's age (the time since it was last written, by the host or by a refresh) within 6980 cycles (139.6 us), the worst of 40 samples at sf, 70 C and 1.4 V in a run made before the sense amplifier was redrawn. At the specification's corners the worst cell holds longer (196.8 us at ff_hot). At sf, 70 C and 1.4 V a host that keeps these rules with 6661-cycle bursts at an interval of 250 cycles fails, so there bursts and intervals that bring a row's age near 6980 cycles lose data. Take I as `refresh_interval` (32 for any value under 32). The walker's k-th request after `reset_n` or `refresh_enable` rises falls due at the end of cycle ceil(k I / 16).
 
 - For each request, leave an idle read cycle after it, followed at once by an idle write cycle, before the next request falls due.
 - Start a burst (any run of cycles that breaks the first rule) only when every request but one just due has had its pair, and not before the 17th request after a reset or after `refresh_enable` rises. After a burst in which n requests fell due, keep both ports idle for 2 min(n, 31) + 4 cycles.
-- With B the longest burst, keep I + max(ceil(I / 16), B + 2 min(ceil(16 B / I), 31) + 4) + 3 cycles, plus L + I + ceil(I / 16) + 3 for each reset or refresh pause of L cycles, within 6980 cycles. At a 5 us interval (250 cycles) that allows bursts of 6661 cycles.
+- With B the longest burst, keep I + max(ceil(I / 16), B + 2 min(ceil(16 B / I), 31) + 4) + 3 cycles, plus L + I + ceil(I / 16) + 3 for each reset or refresh pause of L cycles, within 6980 cycles. At a 5 us interval (250 cycles) that allows bursts of 6661 cycles at the specification's corners.
 
 A host that breaks these rules, for example with alternating 125-cycle write and read bursts, can leave a row unrefreshed for several intervals, because a word that waits for its write back stops further refresh reads. The datasheet's section on the rules works an example.
 
