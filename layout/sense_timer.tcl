@@ -10,7 +10,7 @@ source layout/draw.tcl
 source layout/tracks.tcl
 start_layout sense_timer
 
-set nets {read_go pre sae vss vdd d1 d2 d3 d4 pren mid pre_replica det saeb e1 e2 e3 e4 releaseb hold tie release pren_array mid_array rbl_replica}
+set nets {read_go pre sae vss vdd d1 d2 d3 d4 pren mid pre_replica det saeb e1 e2 releaseb hold tie release pren_array mid_array rbl_replica}
 set tracks [dict create]
 set x 1.2
 foreach net $nets {
@@ -102,19 +102,17 @@ stage {6 0.15 sae saeb vdd} {3 0.15 sae saeb vss}
 # release delay after SAE
 stage {0.42 0.5 e1 sae vdd} {0.42 0.5 e1 sae vss}
 stage {0.42 0.5 e2 e1 vdd} {0.42 0.5 e2 e1 vss}
-stage {0.42 0.5 e3 e2 vdd} {0.42 0.5 e3 e2 vss}
-stage {0.42 0.5 e4 e3 vdd} {0.42 0.5 e4 e3 vss}
 
 # one-shot release
 stage {0.84 0.15 releaseb read_go vdd} {0.84 0.15 releaseb read_go tie}
-stage {0.84 0.15 releaseb e4 hold} {0.84 0.15 tie e4 vss}
+stage {0.84 0.15 releaseb e2 hold} {0.84 0.15 tie e2 vss}
 stage {0.84 0.15 hold release vdd} {0.84 0.15 tie release vss}
 stage {0.84 0.15 release releaseb vdd} {0.42 0.15 release releaseb vss}
 
 # array read
 stage {1 0.15 pren_array pre_replica vdd} {1 0.15 pren_array pre_replica mid_array}
 stage {1 0.15 pren_array releaseb vdd} {1 0.15 mid_array releaseb vss}
-stage {6 0.15 pre pren_array vdd} {3 0.15 pre pren_array vss}
+stage {6 0.15 pre pren_array vdd} {6 0.15 pre pren_array vss}
 if {$in_well} {
     well [expr {$wtop - 0.06}] [expr {$cursor + 0.05}]
 }
