@@ -303,12 +303,12 @@ Python model fitted to simulations of the drawn columns. Margins are against the
      - 0.10
      - drawn
      - CI run
-   * - Retention power, tt, refresh every 5 us
+   * - Retention power, tt, refresh every 5 us, all ones held (the worst data)
      - at most 50 uW
-     - 47.4 uW
-     - 2.6 uW
+     - 45.2 uW
+     - 4.8 uW
      - drawn
-     - CI run
+     - ``signoff sim``, commit b97bc08
    * - Bit-failure probability, ff_hot 1.4 V, 5 us refresh, worse of 2 samples
      - at most 1e-6
      - 3.4e-57
@@ -611,11 +611,11 @@ extracted core, so the checkerboard at every corner runs on it.
 .. image:: core_layout.png
    :width: 100%
 
-The core is 25,747 um2, of which the bitcells take 4,792 um2 (``make picture`` redraws the
-picture). Its own configuration (``signoff/core.toml``) passes DRC, LVS (2,890 devices) and
+The core is 25,608 um2, of which the bitcells take 4,792 um2 (``make picture`` redraws the
+picture). Its own configuration (``signoff/core.toml``) passes DRC, LVS (2,874 devices) and
 extraction, and reads the checkerboard back with no error at tt.
 
-.. list-table:: Drawn leaves and their own rows (CI run; the replica row from ``signoff sim`` at the five corners)
+.. list-table:: Drawn leaves and their own rows (CI run; the replica row from ``signoff sim`` at the five corners, the timer's row from ``signoff run signoff/sense_timer.toml`` at commit b97bc08)
    :header-rows: 1
 
    * - Block
@@ -647,11 +647,11 @@ extraction, and reads the checkerboard back with no error at tt.
      - 79.5
      - at most 100
    * - sense_timer with replica
-     - 13.6 x 70.95, 20.4 x 129.95
+     - 12.64 x 70.95, 20.4 x 129.95
      - release after SAE (ns)
-     - 1.89
-     - 4.89
-     - 1.64
+     - 1.11
+     - 2.87
+     - 0.96
      - at least 0.8
    * - monitor
      - 5.2 x 11.8
@@ -726,9 +726,9 @@ Read and write
 
 A read releases the precharge about 1 ns after ``read_go`` rises and pulls the row's RWL
 low. The replica, whose read cell is held at 1, fires SAE when its bitline crosses about
-vdd/2. Four slow stages after SAE a one-shot release returns the array's RWL to vdd and
-restores the precharge and the reference switches, so the unselected 1s stop feeding the
-bitline once the latches have captured. The release is cleared only when ``read_go`` falls,
+vdd/2. Two slow stages after SAE (1.1 ns at tt) a one-shot release returns the array's RWL
+to vdd and restores the precharge and the reference switches, so the unselected 1s stop
+feeding the bitline once the latches have captured. The release is cleared only when ``read_go`` falls,
 and the replica stays on ``read_go``, so SAE fires once a read.
 
 .. list-table::
@@ -903,9 +903,49 @@ ss_cold,ff_hot`` before the reference capacitor was resized.
 Power
 -----
 
-Retention power from vdd with refresh every 250 cycles (5 us) and no port traffic, over one
-whole refresh period, drawn column, ``signoff sim signoff/coop.toml retention_power --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot``:
+Retention power is drawn from vdd with refresh every 250 cycles (5 us) and no port traffic,
+averaged over one whole refresh period on the extracted core with the controller
+cosimulated. It depends on the data held. A read of a 1 pulls RBL below vdd - Vt, and every
+unselected cell of that column that holds 1 then conducts from its RWL at vdd into RBL and
+on through the selected cell, until the release returns RWL to vdd two slow stages after
+SAE. A word of 1s therefore costs the most, and the row retention_power is judged with
+every cell holding 1. At tt (``signoff sim signoff/coop.toml retention_power --corner tt``
+with ``--at held_data=1``, ``2`` and ``0``, commit b97bc08):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data held
+     - Power (uW)
+     - Read cycle (pJ)
+     - SAE to release (pJ)
+     - Capture cycle (pJ)
+     - Write-back cycle (pJ)
+   * - All ones
+     - 45.2
+     - 14.88
+     - 6.74
+     - 0.33
+     - 0.01
+   * - Checkerboard
+     - 42.4
+     - 10.98
+     - 4.19
+     - 1.07
+     - 0.76
+   * - All zeros
+     - 32.9
+     - 7.67
+     - 2.42
+     - 1.78
+     - 1.52
+
+The limit is 50 uW at tt, so the worst data leaves 4.8 uW. With all zeros no column feeds
+its bitline, and the 2.42 pJ from SAE to the release is the sixteen latches regenerating
+and the SAE wire. A 0 costs its write back instead, since its WBL is driven to ground and
+back to vdd, which shows in the two cycles after the read.
+
+With all ones at the other corners (the same command, commit b97bc08):
 
 .. list-table::
    :header-rows: 1
@@ -913,48 +953,38 @@ tt,ss_cold,ff_hot,sf_cold,fs_hot``:
    * - Corner
      - Power (uW)
      - Read cycle (pJ)
-     - Capture cycle (pJ)
-     - Write-back cycle (pJ)
+     - Release after SAE (ns)
      - Idle cycle (pJ)
    * - tt
-     - 33.7
-     - 8.57
-     - 0.86
-     - 0.59
-     - 0.002
+     - 45.2
+     - 14.88
+     - 1.11
+     - 0.003
    * - ss_cold
-     - 20.0
-     - 5.19
-     - 0.49
-     - 0.39
+     - 26.5
+     - 8.23
+     - 2.85
      - 0.0001
    * - ff_hot
-     - 39.8
-     - 8.82
-     - 0.99
-     - 0.70
-     - 0.13
+     - 53.9
+     - 14.07
+     - 0.97
+     - 0.170
    * - sf_cold
-     - 22.4
-     - 5.87
-     - 0.50
-     - 0.36
+     - 35.3
+     - 11.53
+     - 2.75
      - 0.0001
    * - fs_hot
-     - 20.2
-     - 4.78
-     - 0.52
-     - 0.42
-     - 0.02
+     - 25.4
+     - 7.28
+     - 1.92
+     - 0.037
 
-The limit is 50 uW at tt. Before the read release the figure was 41.8 uW on the schematic,
-and with it 22.4 uW on the schematic. The drawn column's wiring raises it to 33.7 uW, above
-the 25 uW that we aimed at. In a read cycle at tt 0.30 pJ goes before the precharge
-releases, 0.88 pJ up to SAE, 3.54 pJ from SAE to the release (sixteen latches regenerating,
-the SAE wire and the last of the feeding current), 1.36 pJ from the release to the falling
-edge (bitline and bus restore) and 2.39 pJ in the low half, most of it the reset of the
-sixteen StrongARMs' internal nodes. Every read counts exactly one SAE pulse (rows
-one_sae_per_read and one_sae_per_read_power).
+The specification holds the power at tt only. At ff_hot, 1.8 V and 70 C the leakage of idle
+cycles alone comes to 8.5 uW, and the macro draws 53.9 uW holding all ones. Every read
+counts exactly one SAE pulse at each of these corners (rows one_sae_per_read and
+one_sae_per_read_power).
 
 Retention tracking mode
 -----------------------

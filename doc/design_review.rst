@@ -177,7 +177,7 @@ crossings that the rows leave out. Cases 14 to 18 and 24 come from that reading,
        41.8 uW.
      - medium
      - A one-shot release in ``cells/sense_timer.spice`` returns the array's RWL, the
-       precharge and the reference switches four slow stages after SAE (about 1 ns at tt).
+       precharge and the reference switches two slow stages after SAE (1.1 ns at tt).
      - Row retention_power: 22.4 uW on the schematic and 33.6 uW on the drawn column at tt
        (``signoff sim signoff/coop.toml retention_power --corner tt``). The 25 uW aim is met
        on the schematic only; see the datasheet's breakdown.
@@ -562,3 +562,9 @@ or which stay open.
      - medium
      - The README and the datasheet bound both claims.
      - Rules for the host and Retention in ``doc/datasheet.rst``
+   * - 50
+     - Holding all ones, every column's unselected 1s fed its bitline until the release, and
+       retention power was 55.0 uW at tt.
+     - medium
+     - The release comes two slow stages after SAE, and the power bench holds all ones.
+     - Row retention_power; ``doc/notes/retention_power_data.rst``

@@ -64,10 +64,10 @@ vss on the left rails.
 Figures
 -------
 
-The core is 25,747 um2 by signoff's area figure, of which the 256 bitcells take 4,792 um2.
+The core is 25,608 um2 by signoff's area figure, of which the 256 bitcells take 4,792 um2.
 The read drivers, 22.9 um wide for their 36.8 um pull-downs, and the replica, which must
 sit clear of them, set the width on the right. ``signoff run signoff/core.toml`` passes DRC
-(KLayout and Magic), LVS (netgen: circuits match uniquely, 2,890 devices) and extraction
+(KLayout and Magic), LVS (netgen: circuits match uniquely, 2,874 devices) and extraction
 (9,889 capacitors before the replica lost its two idle rows). Wiring capacitance by net class, from ``layout/core_caps.py`` on the
 extracted core (every capacitor on the net, to ground or to another net):
 
@@ -104,19 +104,19 @@ extracted core (every capacitor on the net, to ground or to another net):
      - 25.36
    * - replica bitline
      - 1
-     - 51.19
-     - 51.19
+     - 51.04
+     - 51.04
    * - pre and sae
      - 2
-     - 138.94
-     - 144.97
+     - 138.43
+     - 143.95
    * - vref
      - 1
      - 113.25
      - 113.25
 
 The largest write wordlines are the monitor rows', which cross sixteen monitors and the
-doglegs. The replica bitline carries 2.02 times an RBL's wiring.
+doglegs. The replica bitline carries 2.01 times an RBL's wiring.
 
 What went wrong on the way
 --------------------------

@@ -20,9 +20,9 @@ share meet across that gap at equal y, so the core draws four short metal3 strap
      - Height (um)
      - Area (um2)
    * - sense_timer
-     - 13.6
+     - 12.64
      - 70.95
-     - 965
+     - 897
    * - replica
      - 20.4
      - 129.95
@@ -159,7 +159,7 @@ Both cells are clean in DRC (KLayout and Magic) and LVS. The row of
 (pre falling), which must leave the latches the 0.8 ns that they need at ss_cold. The bench
 loads pre and sae with the array as one extracted column gives it, sixteen times over, plus
 the read drivers' gates. Figures from ``signoff run signoff/sense_timer.toml`` on the
-extracted cells:
+extracted cells, commit b97bc08:
 
 .. list-table::
    :header-rows: 1
@@ -170,23 +170,26 @@ extracted cells:
      - ff_hot
      - Limit
    * - Release after SAE
-     - 1.89
-     - 4.89
-     - 1.64
+     - 1.11
+     - 2.87
+     - 0.96
      - at least 0.8
    * - SAE after pre rises
-     - 0.79
-     - 1.94
-     - 0.64
+     - 0.72
+     - 1.81
+     - 0.58
      -
    * - Release after read_go rises
-     - 4.68
-     - 12.08
-     - 4.02
+     - 3.87
+     - 9.97
+     - 3.31
      -
 
 At ss_cold the timer's own release comes after read_go has fallen in the shortest (9 ns)
-high half, so there the controller's read_go ends the read, 1.7 ns after SAE.
+high half, so there the controller's read_go ends the read, about 1.9 ns after SAE in this
+bench. The release waits two slow stages after SAE, not more, because every unselected 1
+of a column that reads a 1 feeds its bitline until then
+(``doc/notes/retention_power_data.rst``).
 
 A first row asked for SAE 1.5 to 6 ns after the array's RWL falls. The drawn timer gave
 0.62, 1.53 and 0.49 ns and the schematic 0.12, 0.32 and 0.09 ns, because the replica's

@@ -42,7 +42,7 @@ Every analog figure below comes from ngspice. "Drawn" means the extracted netlis
 | Write time | at most 5 ns | 1.49 ns | ss_cold | drawn core | CI run |
 | Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
 | Sense offset sigma | at most 15 mV | 8.74 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
-| Retention power | at most 50 uW | 47.4 uW | tt, refresh every 5 us | drawn core | CI run |
+| Retention power, worst data (all ones) | at most 50 uW | 45.2 uW | tt, refresh every 5 us | drawn core | `signoff sim` of retention_power, commit b97bc08 |
 | Bit-failure probability | at most 1e-6 | 3.4e-57 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
 | Model against transistors, median | at most 25% | 12.7% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
 | Controller bench failures | 0 | 0 | cocotb on the RTL, bursts to the rules' longest, resets between bursts | RTL | CI run |
@@ -51,7 +51,7 @@ Every analog figure below comes from ngspice. "Drawn" means the extracted netlis
 | Worst slack, fast library corner | at least 0 ns | 0.191 ns | ff_n40C_1v95, 5% derate | routed controller | CI run |
 | Routing, antenna, max slew, capacitance and fanout violations | 0 | 0 | both library corners | routed controller | CI run |
 
-The macro's own rows hold what the design review asked for: the storage nodes stay between -0.178 and 1.868 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the drawn replica's bitline is 1.93 to 2.10 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -5.1 to +5.9 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too, on the drawn monitor: rho 10.23 to 12.03, WBL load 1.45, track_ratio 2.10 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.294 uW in standby, 6.30 times below the static interval, and the monitor nodes between -0.26 and 1.88 V. The retention power rose from 35.3 uW, because the read driver's pull-down grew sixfold to hold RWL under 100 mV and the extracted core adds 139 to 145 fF of wire on pre and sae.
+The macro's own rows hold what the design review asked for: the storage nodes stay between -0.178 and 1.868 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the drawn replica's bitline is 1.93 to 2.10 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -5.1 to +5.9 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too, on the drawn monitor: rho 10.23 to 12.03, WBL load 1.45, track_ratio 2.10 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.294 uW in standby, 6.30 times below the static interval, and the monitor nodes between -0.26 and 1.88 V. Retention power depends on the data held, because every 1 in a column that reads a 1 feeds its bitline until the read is released: at tt the macro draws 45.2 uW holding all ones, the worst data and the one the row is judged on, 42.4 uW holding the checkerboard and 32.9 uW holding all zeros (`signoff sim` of retention_power at tt with `--at held_data=1`, `2` and `0`, commit b97bc08).
 
 The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). Each level is found with the other fifteen cells of the read row loading RWL as capacitance, as they do holding 0. Cells that hold 1 lift RWL and raise a 1's level, so a cell in a word of 1s holds for less than these figures. The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold. These decks keep ngspice's default gmin, which pulls a held node towards mid-supply (`signoff/pending`, retention_gmin).
 
@@ -95,7 +95,7 @@ CI took 4493 s on 8 cores and 383.8 CPU minutes (user 22748 s, system 283 s). Th
 
 Every access takes one clock cycle, and the analog core acts in the high half of the clock. A write drives the write bitlines with the word at the rising edge and opens one row's transmission gates for the high half. Between writes every WBL is held at vdd, so a stored 0 is the state that decays with no traffic.
 
-A read releases the read-bitline precharge about 1 ns after `read_go` rises, once the WBLs have settled, and then pulls the row's read wordline low. A cell that holds 1 discharges RBL and a cell that holds 0 leaves it high. A replica column (one real cell held at 1, against twice the drawn bitline's load) fires SAE when its bitline crosses about vdd/2. Each sense amplifier then compares RBL with its own sampled copy of vref and latches the result until the next read. Four slow stages after SAE a one-shot release returns the array's read wordline to vdd and restores the precharge, so the unselected 1s stop feeding the bitline. The replica stays on `read_go`, so SAE fires once a read.
+A read releases the read-bitline precharge about 1 ns after `read_go` rises, once the WBLs have settled, and then pulls the row's read wordline low. A cell that holds 1 discharges RBL and a cell that holds 0 leaves it high. A replica column (one real cell held at 1, against twice the drawn bitline's load) fires SAE when its bitline crosses about vdd/2. Each sense amplifier then compares RBL with its own sampled copy of vref and latches the result until the next read. Two slow stages after SAE (1.1 ns at tt) a one-shot release returns the array's read wordline to vdd and restores the precharge, so the unselected 1s stop feeding the bitline. The replica stays on `read_go`, so SAE fires once a read.
 
 The refresh walker raises 16 requests in every `refresh_interval` cycles and counts up to 31 that wait. For each it reads the next row in turn when the read port is idle, captures the sense latches at the next rising edge and writes the word back in the next cycle whose write port is idle. It drops a write back when the host writes that row first, and `busy` is high exactly while a refresh row is in flight. A host read and a host write to the same row in one cycle return the written word. A reset clears the walker's pointer, phase and backlog and drops the row in flight, and a write under way when `reset_n` falls runs to the end of its high half.
 
