@@ -51,8 +51,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: layout abutted
 
+# Blocks whose transistor fingers the macro's benches simulate merged into one
+# instance each (layout/merge_fingers.py says how and why), from Magic's netlist
+# as each block's own configuration extracts and signs it off.
+MERGED := rwl_driver
+MERGE_CONFIG_rwl_driver := signoff/rwl_driver.toml
+
 LEAVES := column vref_decap sense_timer replica monitor wwl_driver rwl_driver monitor_wwl_driver
-layout: $(LEAVES:%=build/layout/%.gds) build/layout/core.gds
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/core.gds $(MERGED:%=build/merged/%.spice)
 
 # Magic exits 0 even when the script fails, so the GDS itself is the check.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/tracks.tcl layout/periphery.tcl
@@ -67,6 +73,11 @@ build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/tracks.tcl layout/
 	$(PYTHON_EXE) layout/pins.py build/layout/core/pins.tcl $(LEAVES:%=build/layout/%.gds)
 	$(MAGIC) $< </dev/null >build/layout/core.log 2>&1 || true
 	@test -s $@ || { tail -40 build/layout/core.log; echo "no layout written; see build/layout/core.log"; exit 1; }
+
+build/merged/%.spice: build/layout/%.gds cells/%.spice layout/merge_fingers.py
+	@mkdir -p $(@D) build/magic
+	signoff extract $(MERGE_CONFIG_$*) $* --to build/magic --out build/magic/$*_log >build/magic/$*.log 2>&1 || { cat build/magic/$*.log; exit 1; }
+	python3 layout/merge_fingers.py build/magic/$*.spice $@
 
 # coupling of one column to its neighbours, from three abutted columns (outside CI)
 abutted: build/layout/column.gds

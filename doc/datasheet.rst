@@ -5,11 +5,12 @@ Coop is a 256-bit memory for a packet buffer: 16 words of 16 bits in 3T gain cel
 write port and a read port that work in the same cycle and a controller that refreshes the
 rows itself. It runs from one 1.4 to 1.8 V supply over 0 to 70 C on SKY130 and needs no
 boosted or negative wordline. A retention tracking mode refreshes only when a monitor on
-each column says that a refresh is due. The column (16 bitcells, the write driver, the precharge and
-the sense amplifier) is drawn in Magic, and every bench that places a column simulates its
-extracted netlist (capacitance only). The wordline drivers, the sense timer, the replica and
-the reference decoupling are schematics with junction areas. The controller is synthesised
-to sky130_fd_sc_hd.
+each column says that a refresh is due. The core (sixteen columns of 16 bitcells, the write driver, the
+precharge and the sense amplifier, their monitors, the wordline drivers, the sense timer,
+the replica and the reference decoupling) is drawn in Magic, and the benches simulate the
+extracted netlists (capacitance only), with the read-wordline driver's fingers merged into
+one instance each where a bench places it alone. The controller is synthesised to
+sky130_fd_sc_hd.
 
 Every figure names the run that made it. "CI run" is ``.ci/run`` on a clean clone of commit
 26fae6e on 2026-12-24, with every block of the core drawn, whose ``signoff run`` ended SIGNOFF
@@ -200,8 +201,8 @@ Figures
 
 Every row of the specification, with its limit, its figure and where the figure comes from.
 "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in
-the whole-macro benches, and each drawn block wherever a bench places it alone. "Model" is the
-Python model fitted to simulations of the drawn columns. Margins are against the limit.
+the whole-macro benches, and each drawn block wherever a bench places it alone (the read
+driver with its fingers merged). "Model" is the Python model fitted to simulations of the drawn columns. Margins are against the limit.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,8 @@ which lies between the largest margin read as a 1 and the smallest read as a 0.
 Each cell keeps the highest node level read as a 0 and the lowest read as a 1, and
 the line through those two reads gives its margin against node level. A cell that
 runs away before its read, reads on one side only or whose margin does not fall with
-its node has no level and is marked failed, and the search goes on with the others.
+its node over a bracket wider than OVERLAP has no level and is marked failed, and the
+search goes on with the others.
 The monitors, read after the array, are placed on the same lines but take no part in
 a column's threshold or slope, so the array's levels are those of the array alone.
 """
@@ -129,6 +130,8 @@ def search(setup, supply, rows=READ_ROWS):
         target = np.minimum(np.maximum(target, low + guard), high - guard)
         start = np.where(failed, start, target - drift)
 
+    margin_low, margin_high = crossed_to_middle(low, high, margin_low, margin_high, read_low * read_high == 1,
+                                                (threshold_low + threshold_high) / 2, slope)
     # no level: read on one side only, or a margin that does not fall with the node
     failed = failed | (read_low * read_high == 0) | (margin_low <= margin_high)
     no_cell = failed[:, array].all(axis=1)
@@ -137,6 +140,21 @@ def search(setup, supply, rows=READ_ROWS):
     for column, row in np.argwhere(failed):
         print(f"search: column {column} row {row} failed, no decision level")
     return Levels(low, high, margin_low, margin_high, threshold_low, threshold_high, step, failed, first_drift)
+
+
+def crossed_to_middle(low, high, margin_low, margin_high, both, threshold, slope):
+    """Bracket margins with a cell whose crossed close bracket is moved onto its column's slope.
+
+    Two bracket reads closer than the amplifier's scatter from read to read can show
+    their margins the wrong way round (at ff_hot and 1.4 V a 2.5 mV bracket whose 0 read
+    0.9 mV below its 1). The level is then known to within the bracket, so the cell's
+    two margins are put on its column's slope through the bracket's middle at the
+    column's threshold. A crossed bracket wider than OVERLAP is left as it is and fails.
+    """
+    close = both & (margin_low <= margin_high) & (high - low <= OVERLAP)
+    middle, theta, slope = (low + high) / 2, np.asarray(threshold)[:, None], np.asarray(slope)[:, None]
+    return (np.where(close, theta + slope * (middle - low), margin_low),
+            np.where(close, theta - slope * (high - middle), margin_high))
 
 
 def take_reads(reads, start, failed, low, high, margin_low, margin_high, read_low, read_high,

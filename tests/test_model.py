@@ -325,6 +325,23 @@ def test_search_marks_runaway_and_one_sided_cells_failed(monkeypatch):
     assert np.all((found.threshold_low <= column_threshold) & (column_threshold < found.threshold_high))
 
 
+def test_a_close_bracket_with_crossed_margins_goes_to_its_middle():
+    # column 0: a 2.5 mV bracket whose 0 read 0.9 mV below its 1, a 40 mV one crossed
+    # the same way, and one whose margins fall as they should
+    low = np.array([[0.9487, 0.90, 0.90]])
+    high = np.array([[0.9512, 0.94, 0.92]])
+    margin_low = np.array([[0.0923, 0.092, 0.11]])
+    margin_high = np.array([[0.0932, 0.093, 0.07]])
+    both = np.ones((1, 3), dtype=bool)
+    new_low, new_high = levels.crossed_to_middle(low, high, margin_low, margin_high, both, [0.09], [2.0])
+    found = Levels(low, high, new_low, new_high, np.array([0.088]), np.array([0.092]), 4,
+                   np.zeros((1, 3), dtype=bool), np.zeros((1, 3)))
+    assert found.level(found.threshold[:, None])[0, 0] == pytest.approx((0.9487 + 0.9512) / 2, abs=1e-12)
+    assert found.margin_slope[0, 0] == pytest.approx(-2.0)
+    assert (new_low[0, 1], new_high[0, 1]) == (0.092, 0.093)
+    assert (new_low[0, 2], new_high[0, 2]) == (0.11, 0.07)
+
+
 def test_search_stops_after_one_step_when_every_cell_runs_away(monkeypatch):
     slope = np.full((COLUMNS, ROWS), -1.0)
     offset = np.full((COLUMNS, ROWS), 1.0)

@@ -28,7 +28,7 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every analog figure below comes from ngspice. "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in the whole-macro benches, and the drawn column, monitor, replica, timer, drivers and decap wherever a bench places them alone. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 26fae6e on 2026-12-24, with every block of the core drawn. Its `signoff run` ended SIGNOFF PASS on the core's, the column's and each drawn leaf's configuration, and SIGNOFF OPEN on the macro's, where every specification row was met and only the open items that `signoff/pending` lists were not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
+Every analog figure below comes from ngspice. "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in the whole-macro benches, and the drawn column, monitor, replica, timer, drivers and decap wherever a bench places them alone. Where the macro's benches place the read-wordline driver alone, its fingers are merged into one instance each (`layout/merge_fingers.py`, `doc/notes/merged_fingers.rst`); its own configuration signs off on Magic's netlist as it is. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 26fae6e on 2026-12-24, with every block of the core drawn. Its `signoff run` ended SIGNOFF PASS on the core's, the column's and each drawn leaf's configuration, and SIGNOFF OPEN on the macro's, where every specification row was met and only the open items that `signoff/pending` lists were not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
 
 | Row | Limit | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ make pattern    # builds the cosimulation and runs the whole-macro checkerboard 
 make test       # installs the Python packages, runs the plain controller testbench and the Python tests
 ```
 
-`make` alone builds the cosimulation images, draws every block of the core in Magic and assembles the core (`build/layout/*.gds`). `make logic` runs the controller's cocotb bench and reset test, and `make flow` takes the controller through the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) to a timed route. `make abutted` extracts three abutted columns once for their coupling, `make picture` redraws `doc/column_layout.png` and `doc/core_layout.png` and prints the core's wiring capacitance by net class, and `make figures` redraws the datasheet's figures from the last `signoff run signoff/coop.toml`. These last three are not part of CI.
+`make` alone builds the cosimulation images, draws every block of the core in Magic and assembles the core (`build/layout/*.gds`), and writes the read driver's netlist with its fingers merged (`build/merged/rwl_driver.spice`, from `signoff extract`). `make logic` runs the controller's cocotb bench and reset test, and `make flow` takes the controller through the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) to a timed route. `make abutted` extracts three abutted columns once for their coupling, `make picture` redraws `doc/column_layout.png` and `doc/core_layout.png` and prints the core's wiring capacitance by net class, and `make figures` redraws the datasheet's figures from the last `signoff run signoff/coop.toml`. These last three are not part of CI.
 
 ## Sign-off
 
@@ -150,7 +150,7 @@ The project needs `signoff`, which runs our benches at every corner of the locke
 | `signoff/sense_timer.toml` | sense timer and replica | release of the read after SAE |
 | `signoff/monitor.toml` | retention monitor | rho |
 | `signoff/vref_decap.toml` | vref decap | capacitance |
- CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints its wall and CPU time.
+ CI (`.ci/run`) builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/` (the macro's on every core, the others one job at a time beside it), and prints its wall and CPU time.
 
 The whole-macro benches simulate the extracted core and probe its flat net names (`xcore.xarray_xcolumn0_xcell5_sn`), so they do not run with `signoff sim --schematic`.
 
