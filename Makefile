@@ -54,8 +54,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Blocks whose transistor fingers the macro's benches simulate merged into one
 # instance each (layout/merge_fingers.py says how and why), from Magic's netlist
 # as each block's own configuration extracts and signs it off.
-MERGED := rwl_driver
+MERGED := rwl_driver core
 MERGE_CONFIG_rwl_driver := signoff/rwl_driver.toml
+MERGE_CONFIG_core := signoff/core.toml
 
 LEAVES := column vref_decap sense_timer replica monitor wwl_driver rwl_driver monitor_wwl_driver
 layout: $(LEAVES:%=build/layout/%.gds) build/layout/core.gds $(MERGED:%=build/merged/%.spice)
@@ -78,6 +79,9 @@ build/merged/%.spice: build/layout/%.gds cells/%.spice layout/merge_fingers.py
 	@mkdir -p $(@D) build/magic
 	signoff extract $(MERGE_CONFIG_$*) $* --to build/magic --out build/magic/$*_log >build/magic/$*.log 2>&1 || { cat build/magic/$*.log; exit 1; }
 	python3 layout/merge_fingers.py build/magic/$*.spice $@
+
+# the core's schematic is every cell's
+build/merged/core.spice: $(wildcard cells/*.spice)
 
 # coupling of one column to its neighbours, from three abutted columns (outside CI)
 abutted: build/layout/column.gds

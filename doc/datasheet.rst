@@ -8,8 +8,8 @@ boosted or negative wordline. A retention tracking mode refreshes only when a mo
 each column says that a refresh is due. The core (sixteen columns of 16 bitcells, the write driver, the
 precharge and the sense amplifier, their monitors, the wordline drivers, the sense timer,
 the replica and the reference decoupling) is drawn in Magic, and the benches simulate the
-extracted netlists (capacitance only), with the read-wordline driver's fingers merged into
-one instance each where a bench places it alone. The controller is synthesised to
+extracted netlists (capacitance only), with each transistor's fingers merged into one
+instance in the read-wordline driver and the core. The controller is synthesised to
 sky130_fd_sc_hd.
 
 Every figure names the run that made it. "CI run" is ``.ci/run`` on a clean clone of commit
@@ -201,8 +201,8 @@ Figures
 
 Every row of the specification, with its limit, its figure and where the figure comes from.
 "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in
-the whole-macro benches, and each drawn block wherever a bench places it alone (the read
-driver with its fingers merged). "Model" is the Python model fitted to simulations of the drawn columns. Margins are against the limit.
+the whole-macro benches, and each drawn block wherever a bench places it alone (the core and
+the read driver with their fingers merged). "Model" is the Python model fitted to simulations of the drawn columns. Margins are against the limit.
 
 .. list-table::
    :header-rows: 1

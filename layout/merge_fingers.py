@@ -18,9 +18,10 @@ carries:
 
 Without mismatch this is the same circuit. With mismatch, N independent fingers become one
 draw with the spread of their mean, which holds for the sum of on-currents and not for a
-sum of subthreshold leaks, so a block whose leaking fingers set a figure under mismatch
-(the monitor) is not merged for the column benches. Wires, capacitors and every other line
-are copied as they are. The output is a generated file: its first line says so.
+sum of subthreshold leaks. So the monitor, whose leaking copies set its decay, is not merged
+where the column benches draw mismatch; inside the core it is, because the whole-macro
+benches draw none. Wires, capacitors and every other line are copied as they are. The
+output is a generated file: its first line says so.
 """
 
 import re

@@ -1,5 +1,5 @@
-CI over its time limit: merged driver fingers and configurations side by side
-==============================================================================
+CI over its time limit: merged fingers and configurations side by side
+=======================================================================
 
 What went wrong
 ---------------
@@ -16,7 +16,7 @@ minutes. Two causes:
   step of the retention bench at ff_hot, 1.4 V took 61 to 65 s on one thread, and a whole
   retention run 3.2 to 5.8 minutes in that CI run; the 81 runs were 368 CPU minutes.
 - ``.ci/run`` ran the configurations one after another, so the core's (a quarter-hour
-  checkerboard on one core) and the six leaves' waited for the macro's to end while most
+  checkerboard on one core), the column's and the six leaves' waited for the macro's to end while most
   cores idled through its last minutes.
 
 Looser tolerances were no way out: on one search step (ff_hot, 1.4 V, sample 1), gear at
@@ -34,15 +34,25 @@ What we changed
   configuration names it as the driver's ``extracted`` netlist, which signoff compares with
   the schematic and holds to Magic's capacitance. The driver's own configuration still
   signs off on Magic's netlist as it is.
-- The core is not merged. signoff refuses a project's netlist that does not match the
-  schematic, so under the planted fault that changes only the write driver's schematic the
-  core's netlist would stop the write-time run instead of leaving the fault a listed miss.
-  On the checkerboard at tt a merged core took 608 s of analysis against 964 s in the CI
-  run of bebce09, with no error and both node extremes within 1.2 mV.
-- The monitor is not merged: its leaking copies set the decay under mismatch, and one draw
-  with the spread of their mean leaks less on average than fourteen draws.
+- The core is merged the same way (``signoff extract signoff/core.toml``, 2,855 transistors
+  as 1,880, the sixteen monitors' copies among them), for the whole-macro benches, which
+  draw no mismatch; the core's own configuration still runs its checkerboard on Magic's
+  netlist. signoff refuses a project's netlist that does not match the schematic, so under
+  the planted fault that changes only the write driver's schematic the write-time run,
+  which places the core, now stops on the core's netlist instead of meeting its row; the
+  fault stays a listed miss. On the checkerboard at tt a merged core took 608 s of analysis
+  against 964 s in the CI run of bebce09, with no error and both node extremes within
+  1.2 mV.
+- The monitor alone is not merged where the column benches draw mismatch: its leaking
+  copies set the decay, and one draw with the spread of their mean leaks less on average
+  than fourteen draws.
 - ``.ci/run`` runs the other configurations, one job at a time, beside the macro's and
-  prints their output after it.
+  prints their output after it, the two long ones first.
+- The tracking bench and its five rows, which are ours, moved from the macro's
+  configuration to ``signoff/tracking.toml`` with the same cells and views. signoff starts
+  runs in the order of the rows, the specification's first, so the bench used to start
+  after every other run of the macro and end the run: in the CI run of bebce09 it started
+  at 78 minutes of the spec check. Beside the macro's it starts at once.
 
 Checks
 ------
@@ -60,3 +70,10 @@ vdd=1.4``, eight jobs on the machine) took 108 to 153 s a run and gave 230.7 to 
 The model at ff_hot and 1.4 V took about 2.2 minutes a search step against about 4, and the
 model check at tt met its row on both samples (13.0% and 7.1%). The new draw of the model's
 sample 2 found a fault in the model's level search (``doc/notes/crossed_bracket.rst``).
+
+A CI run of commit 5a50c26, with the driver merged and neither the core merged nor the
+tracking bench moved, was stopped after 58 minutes of the macro's spec check. It had
+started the model, model check, logic and flow runs at 48 minutes, where the run of bebce09
+started them at 58, though the host ran slower than on that day (each checkerboard 18.1 to
+18.8 minutes against 16.0 to 16.5), and the 81 retention runs took 268.6 minutes against
+368.2, 2.1 to 4.5 minutes each with nine jobs on the machine.

@@ -28,7 +28,7 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every analog figure below comes from ngspice. "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in the whole-macro benches, and the drawn column, monitor, replica, timer, drivers and decap wherever a bench places them alone. Where the macro's benches place the read-wordline driver alone, its fingers are merged into one instance each (`layout/merge_fingers.py`, `doc/notes/merged_fingers.rst`); its own configuration signs off on Magic's netlist as it is. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 26fae6e on 2026-12-24, with every block of the core drawn. Its `signoff run` ended SIGNOFF PASS on the core's, the column's and each drawn leaf's configuration, and SIGNOFF OPEN on the macro's, where every specification row was met and only the open items that `signoff/pending` lists were not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
+Every analog figure below comes from ngspice. "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in the whole-macro benches, and the drawn column, monitor, replica, timer, drivers and decap wherever a bench places them alone. In the macro's benches the read-wordline driver and the core have each transistor's fingers merged into one instance (`layout/merge_fingers.py`, `doc/notes/merged_fingers.rst`); their own configurations sign off on Magic's netlists as they are. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 26fae6e on 2026-12-24, with every block of the core drawn. Its `signoff run` ended SIGNOFF PASS on the core's, the column's and each drawn leaf's configuration, and SIGNOFF OPEN on the macro's, where every specification row was met and only the open items that `signoff/pending` lists were not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
 
 | Row | Limit | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
@@ -134,15 +134,16 @@ make pattern    # builds the cosimulation and runs the whole-macro checkerboard 
 make test       # installs the Python packages, runs the plain controller testbench and the Python tests
 ```
 
-`make` alone builds the cosimulation images, draws every block of the core in Magic and assembles the core (`build/layout/*.gds`), and writes the read driver's netlist with its fingers merged (`build/merged/rwl_driver.spice`, from `signoff extract`). `make logic` runs the controller's cocotb bench and reset test, and `make flow` takes the controller through the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) to a timed route. `make abutted` extracts three abutted columns once for their coupling, `make picture` redraws `doc/column_layout.png` and `doc/core_layout.png` and prints the core's wiring capacitance by net class, and `make figures` redraws the datasheet's figures from the last `signoff run signoff/coop.toml`. These last three are not part of CI.
+`make` alone builds the cosimulation images, draws every block of the core in Magic and assembles the core (`build/layout/*.gds`), and writes the read driver's and the core's netlists with their fingers merged (`build/merged/`, from `signoff extract`). `make logic` runs the controller's cocotb bench and reset test, and `make flow` takes the controller through the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) to a timed route. `make abutted` extracts three abutted columns once for their coupling, `make picture` redraws `doc/column_layout.png` and `doc/core_layout.png` and prints the core's wiring capacitance by net class, and `make figures` redraws the datasheet's figures from the last `signoff run signoff/coop.toml`. These last three are not part of CI.
 
 ## Sign-off
 
-The project needs `signoff`, which runs our benches at every corner of the locked limits and judges each figure against the specification's. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `signoff/coop.toml` holds the macro's rows, with the extracted core in the whole-macro benches and each drawn block extracted wherever a bench places it alone. Every drawn block is also signed off by a configuration of its own (DRC, LVS, extraction and its own rows):
+The project needs `signoff`, which runs our benches at every corner of the locked limits and judges each figure against the specification's. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `signoff/coop.toml` holds the macro's rows, with the extracted core in the whole-macro benches and each drawn block extracted wherever a bench places it alone. Every drawn block is also signed off by a configuration of its own (DRC, LVS, extraction and its own rows), and the tracking mode's whole-macro bench and rows have one too, so that CI runs that long bench beside the macro's:
 
 | Configuration | Block | Own rows |
 |---|---|---|
 | `signoff/core.toml` | the core: columns, monitors, drivers, timer, replica, decap | checkerboard at tt on the extracted core |
+| `signoff/tracking.toml` | the whole macro in the retention tracking mode, on the drawn core | the tracking bench's five rows (failures, standby power, power ratio, monitor node levels) |
 | `signoff/column.toml` | the column: bitcells, WBL driver, precharge, sense amplifier | write time of the column alone |
 | `signoff/wwl_driver.toml` | write-wordline driver | node levels after the closing; closing skew (stretch) |
 | `signoff/monitor_wwl_driver.toml` | write-wordline driver of a monitor row | monitor node levels after the closing; closing skew (stretch) |
