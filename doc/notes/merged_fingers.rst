@@ -52,7 +52,13 @@ What we changed
   configuration to ``signoff/tracking.toml`` with the same cells and views. signoff starts
   runs in the order of the rows, the specification's first, so the bench used to start
   after every other run of the macro and end the run: in the CI run of bebce09 it started
-  at 78 minutes of the spec check. Beside the macro's it starts at once.
+  at 78 minutes of the spec check. Beside the macro's it starts at once. The configuration
+  is of the macro's kind (``signoff/tracking.limits.toml``, typical corner only). Of the
+  drawn blocks' kind, as first tried with their corner file, every row failed because the
+  bench's gain-cell parts have no layout of their own (they are drawn inside the column),
+  though every figure was met: no failure, 0.292 uW in standby, a power ratio of 5.75 and
+  monitor nodes between -0.261 and 1.877 V (``signoff run -j 1 signoff/tracking.toml``,
+  33.6 minutes, Magic's core).
 
 Checks
 ------
