@@ -16,7 +16,7 @@ COSIM_KIT := build/cosim/kit_models_10ps.v
 
 .PHONY: all cosim deps rtl-test test pattern clean
 
-all: cosim layout
+all: cosim layout merged
 
 cosim: $(COSIM_IMAGES)
 
@@ -49,7 +49,7 @@ pattern: cosim
 # the drawn column, written by Magic from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout abutted
+.PHONY: layout merged abutted
 
 # Blocks whose transistor fingers the macro's benches simulate merged into one
 # instance each (layout/merge_fingers.py says how and why), from Magic's netlist
@@ -59,7 +59,11 @@ MERGE_CONFIG_rwl_driver := signoff/rwl_driver.toml
 MERGE_CONFIG_core := signoff/core.toml
 
 LEAVES := column vref_decap sense_timer replica monitor wwl_driver rwl_driver monitor_wwl_driver
-layout: $(LEAVES:%=build/layout/%.gds) build/layout/core.gds $(MERGED:%=build/merged/%.spice)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/core.gds
+
+# Apart from layout, because signoff extract refuses a layout that does not match
+# its schematic, and a fault drawn in the layout alone must reach LVS.
+merged: $(MERGED:%=build/merged/%.spice)
 
 # Magic exits 0 even when the script fails, so the GDS itself is the check.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/tracks.tcl layout/periphery.tcl

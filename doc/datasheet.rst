@@ -13,9 +13,11 @@ instance in the read-wordline driver and the core. The controller is synthesised
 sky130_fd_sc_hd.
 
 Every figure names the run that made it. "CI run" is ``.ci/run`` on a clean clone of commit
-26fae6e on 2026-12-24, with every block of the core drawn, whose ``signoff run`` ended SIGNOFF
-PASS on the core's, the column's and each drawn leaf's configuration and SIGNOFF OPEN on the
-macro's, with every specification row met. "CI run of 9c74d8e" is the same on that commit of
+84932c6 on 2026-12-25, with every block of the core drawn, whose ``signoff run`` ended SIGNOFF
+PASS on the core's, the tracking mode's and each drawn leaf's configuration, SIGNOFF FAIL on
+the column's, whose planted missing contact stopped in the build of the merged core's
+netlist (rerun alone after ``make merged`` was set apart from ``make layout``: SIGNOFF
+PASS), and SIGNOFF OPEN on the macro's, with every specification row met. "CI run of 9c74d8e" is the same on that commit of
 2026-12-23, before the retention tracking mode and the drawn periphery.
 
 Pins
@@ -133,7 +135,7 @@ Rules for the host
 The rules keep every row's age (the time since it was last written, by the host or by a
 refresh) within 6980 cycles (139.6 us), the worst of 40 samples at sf, 70 C and 1.4 V in a
 run made before the sense amplifier was redrawn. At the specification's corners the worst
-cell holds longer (196.8 us at ff_hot). At sf, 70 C and 1.4 V a host that keeps these rules
+cell holds longer (178.5 us at ff_hot in the CI run). At sf, 70 C and 1.4 V a host that keeps these rules
 with 6661-cycle bursts at an interval of 250 cycles fails, so there bursts and intervals
 that bring a row's age near 6980 cycles lose data.
 
@@ -228,14 +230,14 @@ the read driver with their fingers merged). "Model" is the Python model fitted t
      - CI run
    * - Highest storage node over the pattern (node_high)
      - at most 1.95 V
-     - 1.868 V (ff_hot)
-     - 82 mV
+     - 1.863 V (ff_hot)
+     - 87 mV
      - drawn
      - CI run
    * - Lowest storage node over the pattern (node_low)
      - at least -0.3 V
-     - -0.178 V (ff_hot)
-     - 122 mV
+     - -0.176 V (ff_hot)
+     - 124 mV
      - drawn
      - CI run
    * - SAE pulses against reads (one_sae_per_read, one_sae_per_read_power)
@@ -246,32 +248,32 @@ the read driver with their fingers merged). "Model" is the Python model fitted t
      - CI run
    * - Worst retention, 40 samples, ff_hot 1.4 V
      - at least 10 us
-     - 196.8 us
-     - 20 times
+     - 178.5 us
+     - 18 times
      - drawn
      - CI run
    * - Worst retention, 40 samples, ff_hot 1.8 V
      - at least 10 us
-     - 334.4 us
-     - 33 times
+     - 309.3 us
+     - 31 times
      - drawn
      - CI run
    * - Worst retention (stretch)
      - at least 40 us
-     - 196.8 us
-     - 4.9 times
+     - 178.5 us
+     - 4.5 times
      - drawn
      - CI run
    * - Median retention, tt, nominal column
      - at least 200 us
-     - 2523 us
+     - 2540 us
      - 13 times
      - drawn
      - CI run
    * - Read access, ss_cold
      - at most 10 ns
-     - 2.38 ns
-     - 7.6 ns
+     - 2.32 ns
+     - 7.7 ns
      - drawn
      - CI run
    * - Write time, ss_cold
@@ -309,16 +311,16 @@ the read driver with their fingers merged). "Model" is the Python model fitted t
      - 45.2 uW
      - 4.8 uW
      - drawn
-     - ``signoff sim``, commit b97bc08
+     - CI run
    * - Bit-failure probability, ff_hot 1.4 V, 5 us refresh, worse of 2 samples
      - at most 1e-6
-     - 3.4e-57
-     - 50 decades
+     - 8.9e-61
+     - 54 decades
      - model
      - CI run
    * - Model median against transistors, tt, worse of 2 samples
      - at most 25%
-     - 12.7%
+     - 13.0%
      - 12 points
      - model and drawn
      - CI run
@@ -391,7 +393,7 @@ spread of the offset from the sixteen amplifiers of the offset bench. The figure
 come from ``signoff sim signoff/coop.toml model --corner ff_hot --at vdd=1.4 --samples 2``
 and ``signoff sim signoff/coop.toml model_check --corner tt --samples 2`` on commit 7539f37.
 The CI run of 9c74d8e printed the same bit-failure probabilities, medians and errors. The CI
-run, on the drawn core, gave 3.4e-57 at worst and a median error of 12.7%.
+run, on the drawn core, gave 8.9e-61 at worst and a median error of 13.0%.
 
 .. list-table::
    :header-rows: 1
@@ -1178,8 +1180,8 @@ monitor's figures follow the table):
      - 7.31 to 9.11
      - 7.28 to at least 71
 
-On the drawn monitor rho is 10.23 to 12.03 over the five corners and the WBL load 1.42 to
-1.45 times (CI run). The drawn node couples 0.66 fF to WBL, which shortens M1's hold after
+On the drawn monitor rho is 10.23 to 12.03 over the five corners and the WBL load 1.42 to 1.45
+times (CI run). The drawn node couples 0.66 fF to WBL, which shortens M1's hold after
 a WBL-low cycle and lifts it by up to 0.2 V when WBL returns to vdd (``signoff/pending``,
 monitor_wbl_coupling). The paragraph below is the schematic monitor's.
 

@@ -46,6 +46,13 @@ What we changed
 - The monitor alone is not merged where the column benches draw mismatch: its leaking
   copies set the decay, and one draw with the spread of their mean leaks less on average
   than fourteen draws.
+- ``make merged`` writes the merged netlists, apart from ``make layout``: signoff extract
+  refuses a layout that does not match its schematic, so in the CI run of 84932c6, where
+  ``make layout`` wrote them too, the column's planted missing WBL contact (built with
+  ``make layout``) stopped the build at the core's extraction instead of reaching the
+  column's LVS, and the column's configuration ended in an error. The two driver faults
+  drawn in the layout and the schematic build with ``make layout merged``. Rerun of
+  ``signoff run signoff/column.toml`` with the change: SIGNOFF PASS, both faults caught.
 - ``.ci/run`` runs the other configurations, one job at a time, beside the macro's and
   prints their output after it, the two long ones first.
 - The tracking bench and its five rows, which are ours, moved from the macro's

@@ -28,51 +28,51 @@ reset_n->|  port registers, arbitration, refresh walker, clock gates    |--> bus
 
 ## Results
 
-Every analog figure below comes from ngspice. "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in the whole-macro benches, and the drawn column, monitor, replica, timer, drivers and decap wherever a bench places them alone. In the macro's benches the read-wordline driver and the core have each transistor's fingers merged into one instance (`layout/merge_fingers.py`, `doc/notes/merged_fingers.rst`); their own configurations sign off on Magic's netlists as they are. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 26fae6e on 2026-12-24, with every block of the core drawn. Its `signoff run` ended SIGNOFF PASS on the core's, the column's and each drawn leaf's configuration, and SIGNOFF OPEN on the macro's, where every specification row was met and only the open items that `signoff/pending` lists were not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
+Every analog figure below comes from ngspice. "Drawn" means the extracted netlist of the drawn layout (capacitance only): the whole core in the whole-macro benches, and the drawn column, monitor, replica, timer, drivers and decap wherever a bench places them alone. In the macro's benches the read-wordline driver and the core have each transistor's fingers merged into one instance (`layout/merge_fingers.py`, `doc/notes/merged_fingers.rst`); their own configurations sign off on Magic's netlists as they are. "Model" is the Python model (`doc/model.rst`) fitted to simulations of eight drawn columns. "CI run" is `.ci/run` on a clean clone of commit 84932c6 on 2026-12-25, with every block of the core drawn. Its `signoff run` ended SIGNOFF PASS on the core's, the tracking mode's and each drawn leaf's configuration, SIGNOFF FAIL on the column's, whose planted missing contact stopped in the build of the merged core's netlist (`make merged` now stands apart from `make layout`, and `signoff run signoff/column.toml` alone then gave SIGNOFF PASS with both faults caught), and SIGNOFF OPEN on the macro's, where every specification row was met and only the open items that `signoff/pending` lists were not. The datasheet (`doc/datasheet.rst`) has the margins, the curves and the details.
 
 | Row | Limit | Figure | Corners and samples | Source | Run |
 |---|---|---|---|---|---|
 | Checkerboard and inverse at typical, errors | 0 | 0 | tt | drawn core | CI run |
 | Checkerboard and inverse, errors | 0 | 0 | all five corners | drawn core | CI run |
 | Checkerboard at 1.3 V (stretch), errors | 0 | 0 | all five corners at 1.3 V | drawn core | CI run |
-| Worst retention | at least 10 us | 196.8 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
-| Worst retention (stretch) | at least 40 us | 196.8 us | as above | drawn | CI run |
-| Median retention | at least 200 us | 2523 us | tt, nominal column | drawn | CI run |
-| Read access | at most 10 ns | 2.38 ns | ss_cold | drawn core | CI run |
+| Worst retention | at least 10 us | 178.5 us | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
+| Worst retention (stretch) | at least 40 us | 178.5 us | as above | drawn | CI run |
+| Median retention | at least 200 us | 2540 us | tt, nominal column | drawn | CI run |
+| Read access | at most 10 ns | 2.32 ns | ss_cold | drawn core | CI run |
 | Write time | at most 5 ns | 1.49 ns | ss_cold | drawn core | CI run |
 | Write time of the column alone | at most 5 ns | 0.85 ns | worst of tt, ss_cold, ff_hot | drawn | CI run, column configuration |
-| Sense offset sigma | at most 15 mV | 8.74 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
-| Retention power, worst data (all ones) | at most 50 uW | 45.2 uW | tt, refresh every 5 us | drawn core | `signoff sim` of retention_power, commit b97bc08 |
-| Bit-failure probability | at most 1e-6 | 3.4e-57 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
-| Model against transistors, median | at most 25% | 12.7% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
+| Sense offset sigma | at most 15 mV | 8.75 mV | tt, 40 samples | schematic amplifiers, drawn bitline load | CI run |
+| Retention power, worst data (all ones) | at most 50 uW | 45.2 uW | tt, refresh every 5 us | drawn core | CI run |
+| Bit-failure probability | at most 1e-6 | 8.9e-61 | ff_hot, 1.4 V, 5 us refresh, 2 samples | model | CI run |
+| Model against transistors, median | at most 25% | 13.0% | tt, 2 samples, 128 cells of another draw than the fit | model and drawn | CI run |
 | Controller bench failures | 0 | 0 | cocotb on the RTL, bursts to the rules' longest, resets between bursts | RTL | CI run |
 | Unknown outputs in and after reset | 0 | 0 | RTL and the flow's routed netlist | Icarus | CI run |
 | Worst slack, slow library corner | at least 0 ns | 0.191 ns | ss_n40C_1v40, 5% derate | routed controller | CI run |
 | Worst slack, fast library corner | at least 0 ns | 0.191 ns | ff_n40C_1v95, 5% derate | routed controller | CI run |
 | Routing, antenna, max slew, capacitance and fanout violations | 0 | 0 | both library corners | routed controller | CI run |
 
-The macro's own rows hold what the design review asked for: the storage nodes stay between -0.178 and 1.868 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the drawn replica's bitline is 1.93 to 2.10 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -5.1 to +5.9 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too, on the drawn monitor: rho 10.23 to 12.03, WBL load 1.45, track_ratio 2.10 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.294 uW in standby, 6.30 times below the static interval, and the monitor nodes between -0.26 and 1.88 V. Retention power depends on the data held, because every 1 in a column that reads a 1 feeds its bitline until the read is released: at tt the macro draws 45.2 uW holding all ones, the worst data and the one the row is judged on, 42.4 uW holding the checkerboard and 32.9 uW holding all zeros (`signoff sim` of retention_power at tt with `--at held_data=1`, `2` and `0`, commit b97bc08).
+The macro's own rows hold what the design review asked for: the storage nodes stay between -0.176 and 1.863 V over the pattern at every corner (node_low, node_high), every read fires SAE once (one_sae_per_read, one_sae_per_read_power), the drawn replica's bitline is 1.93 to 2.10 times the drawn RBL (replica_ratio) and the drawn amplifier's mean offset is -5.1 to +5.9 mV (column_mean_offset), all met in the CI run. The tracking mode's rows were met there too, on the drawn monitor: rho 10.23 to 12.03, WBL load 1.45, track_ratio 1.82 over 40 samples at each supply at ff_hot, the tracking bench with no failure, 0.301 uW in standby, 5.61 times below the static interval, and the monitor nodes between -0.26 and 1.88 V. Retention power depends on the data held, because every 1 in a column that reads a 1 feeds its bitline until the read is released: at tt the macro draws 45.2 uW holding all ones, the worst data and the one the row is judged on, 42.4 uW holding the checkerboard and 32.9 uW holding all zeros (`signoff sim` of retention_power at tt with `--at held_data=1`, `2` and `0`, commit b97bc08).
 
 The retention figure is the worse of two states for every cell, each timed to that cell's own decision level: a 0 held with WBL at vdd (the standby level) and a 1 held with WBL at ground (the worst write traffic). Each level is found with the other fifteen cells of the read row loading RWL as capacitance, as they do holding 0. Cells that hold 1 lift RWL and raise a 1's level, so a cell in a word of 1s holds for less than these figures. The 1 is the weaker state in every run, and no 0 reached its level within the 4 ms hold. These decks keep ngspice's default gmin, which pulls a held node towards mid-supply (`signoff/pending`, retention_gmin).
 
-Eight faults are planted under `tests/faults` and rerun by `signoff run`. Caught: a missing WBL contact in the gain cell's drawing and a long WBL-driver pull-up (both by LVS in the column's configuration), the refresh walker's pointer advancing on its request instead of its grant and a tracking check that never trips (both by the logic bench), the WWL pull-up's source left open in the drawn driver and its schematic (write_time), and the WWLB pull-up's gate on the wrong net in the drawn driver and its schematic (bit_failure, where every cell runs away and the model gives a bit-failure probability of 1). Not caught, and listed in `signoff/pending`: the same two write-driver errors planted in the schematic alone, which the macro no longer simulates now that the driver is drawn (the driver's LVS refuses them).
+Eight faults are planted under `tests/faults` and rerun by `signoff run`. Caught: a missing WBL contact in the gain cell's drawing and a long WBL-driver pull-up (both by LVS in the column's configuration), the refresh walker's pointer advancing on its request instead of its grant and a tracking check that never trips (both by the logic bench), the WWL pull-up's source left open in the drawn driver and its schematic (write_time), and the WWLB pull-up's gate on the wrong net in the drawn driver and its schematic (bit_failure, where every cell runs away and the model gives a bit-failure probability of 1). Not caught, and listed in `signoff/pending`: the same two write-driver errors planted in the schematic alone, which the macro no longer simulates now that the driver is drawn (the driver's LVS refuses them); under the first, the write-time run now stops because signoff refuses the core's merged netlist against the patched schematic.
 
-CI took 4493 s on 8 cores and 383.8 CPU minutes (user 22748 s, system 283 s). That is far over the 200 CPU minutes that let it land on a 2-core machine, and `signoff/pending` lists it (ci_time). Its first minutes overlapped the end of a cancelled CI run on the same machine, so both figures are a little high: the CI run of commit 0100461, which had the replica's first drawing and ran alone, took 4105 s and 337.4 CPU minutes. Before the drawn core the same CI took 2394 s and 252.3 CPU minutes (commit 65219ce). The drawn replica and timer roughly double the devices and wire of every retention deck, and the whole-macro benches now carry the extracted core's wire. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). In the CI run:
+CI took 6872 s on 8 cores and 733.2 CPU minutes (user 43614 s, system 376 s), of which the macro's configuration took 6807 s while the others ran one job at a time beside it. That is still far over the 200 CPU minutes that let it land on a 2-core machine, and `signoff/pending` lists it (ci_time). The project's CI stopped at its limit of 7200 s on commit 4754b54, so the macro's benches now simulate the read driver and the core with each transistor's fingers merged into one instance, the tracking bench runs in a configuration of its own beside the macro's, and `.ci/run` no longer waits for the macro's run before the others (`doc/notes/merged_fingers.rst`). A merged netlist halves the cost of a retention search step on its own (28.9 s against 57.0 s), but with nine jobs on the machine each run took longer than on the day of the CI run of bebce09 (8299 s, 747.8 CPU minutes): the core's own checkerboard, on Magic's netlist in both runs, took 27.1 minutes beside the macro's against 15.5 minutes after it. `.ci/run` prints the minutes of each bench from the run folders (`.ci/bench_times.py`: the time from each run's start to its last written file, one thread a run, which is its CPU time while signoff runs no more jobs than there are cores; the flow's router uses two threads, so its CPU time is higher than its minutes). In the CI run:
 
-| Configuration and bench | Runs | Minutes | Before the drawn core |
+| Configuration and bench | Runs | Minutes | Run of bebce09 |
 |---|---|---|---|
-| coop: retention (rows retention_worst, retention_worst_stretch, retention_median, track_ratio) | 81 | 149.1 | 76.5 |
-| coop: pattern (five corners, at their own supply and at 1.3 V) | 10 | 98.8 | 78.2 |
-| coop: model_check | 2 | 34.8 | 27.9 |
-| coop: model (rows bit_failure, track_bfp) | 2 | 15.3 | 15.6 |
-| coop: tracking (whole macro in tracking mode) | 1 | 14.8 | 10.6 |
-| coop: retention_power | 1 | 13.4 | 11.2 |
-| core: checkerboard at tt on the extracted core | 1 | 9.6 | new |
-| coop: sense_offset | 40 | 8.3 | 7.9 |
-| coop: logic, flow | 2 | 7.6 | 8.1 |
-| coop: planted faults (model 17.3 and 5.2, logic 3.7 and 3.3, write_time 0.4 twice) | 8 | 30.3 | 10.0 |
-| coop: monitor_char, column_offset, read_access, write_time, bitline_char | 17 | 3.3 | 2.9 |
-| leaves (column, monitor, wwl_driver, monitor_wwl_driver, rwl_driver, sense_timer, vref_decap): DRC, LVS, extraction and their benches | 7 configurations | under 2 | 0.3 |
+| coop: retention (rows retention_worst, retention_worst_stretch, retention_median, track_ratio) | 81 | 327.6 | 368.2 |
+| coop: pattern (five corners, at their own supply and at 1.3 V) | 10 | 186.2 | 166.4 |
+| coop: model_check | 2 | 62.0 | 57.3 |
+| coop: model (rows bit_failure, track_bfp) | 2 | 37.4 | 31.9 |
+| tracking: the whole macro in tracking mode (in coop before) | 1 | 28.5 | cut at its 20-minute limit |
+| coop: retention_power | 1 | 23.0 | 20.1 |
+| core: checkerboard at tt on the extracted core | 1 | 27.1 | 15.5 |
+| coop: sense_offset | 40 | 23.2 | 15.4 |
+| coop: logic, flow | 2 | 19.9 | 14.8 |
+| coop: the six planted faults | 23 | 50.5 | 55.6 |
+| coop: monitor_char, column_offset, read_access, write_time, bitline_char and the cells | 23 | 9.2 | 7.2 |
+| column and leaves (monitor, wwl_driver, monitor_wwl_driver, rwl_driver, sense_timer, vref_decap): DRC, LVS, extraction, benches and the column's faults | 55 | 15.7 | 3.4 |
 
 ## Ports
 
@@ -101,7 +101,7 @@ The refresh walker raises 16 requests in every `refresh_interval` cycles and cou
 
 ### Rules for the host
 
-The rules keep every row's age (the time since it was last written, by the host or by a refresh) within 6980 cycles (139.6 us), the worst of 40 samples at sf, 70 C and 1.4 V in a run made before the sense amplifier was redrawn. At the specification's corners the worst cell holds longer (196.8 us at ff_hot). At sf, 70 C and 1.4 V a host that keeps these rules with 6661-cycle bursts at an interval of 250 cycles fails, so there bursts and intervals that bring a row's age near 6980 cycles lose data. Take I as `refresh_interval` (32 for any value under 32). The walker's k-th request after `reset_n` or `refresh_enable` rises falls due at the end of cycle ceil(k I / 16).
+The rules keep every row's age (the time since it was last written, by the host or by a refresh) within 6980 cycles (139.6 us), the worst of 40 samples at sf, 70 C and 1.4 V in a run made before the sense amplifier was redrawn. At the specification's corners the worst cell holds longer (178.5 us at ff_hot in the CI run). At sf, 70 C and 1.4 V a host that keeps these rules with 6661-cycle bursts at an interval of 250 cycles fails, so there bursts and intervals that bring a row's age near 6980 cycles lose data. Take I as `refresh_interval` (32 for any value under 32). The walker's k-th request after `reset_n` or `refresh_enable` rises falls due at the end of cycle ceil(k I / 16).
 
 - For each request, leave an idle read cycle after it, followed at once by an idle write cycle, before the next request falls due.
 - Start a burst (any run of cycles that breaks the first rule) only when every request but one just due has had its pair, and not before the 17th request after a reset or after `refresh_enable` rises. After a burst in which n requests fell due, keep both ports idle for 2 min(n, 31) + 4 cycles.
@@ -117,10 +117,10 @@ With `refresh_track` and `refresh_enable` high the walker stops and the controll
 |---|---|---|---|---|---|
 | Monitor retention ratio rho, both states | at least 6 | 10.23 | every locked corner | drawn monitor and lone bitcell, gmin cut | CI run |
 | WBL load with the monitor | at most 1.5 times | 1.45 | worst of five corners | drawn monitor and column | CI run |
-| track_ratio | at least 1 | 2.10 | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
+| track_ratio | at least 1 | 1.82 | ff_hot at 1.4 and 1.8 V, 40 samples each | drawn | CI run |
 | Tracking bench failures | 0 | 0 | tt, whole macro | drawn core | CI run |
-| Standby power in the mode | at most 0.5 uW | 0.294 uW | tt, P = 250 cycles | drawn core | CI run |
-| Static-interval power over the mode's | at least 4 | 6.30 | tt | drawn core | CI run |
+| Standby power in the mode | at most 0.5 uW | 0.301 uW | tt, P = 250 cycles | drawn core | CI run |
+| Static-interval power over the mode's | at least 4 | 5.61 | tt | drawn core | CI run |
 | Mode's bit-failure probability | at most 1e-6 | 1.8e-7 for the 1; no figure for the 0 (listed in `signoff/pending`) | ff_hot, 1.4 V, 2 samples | model | `signoff sim` of model, commit 4aa3d22 |
 
 The drawn monitor's M1 node couples 0.66 fF to WBL, which track_ratio's bench, holding WBL low, does not see; `signoff/pending` lists it (monitor_wbl_coupling).
