@@ -168,5 +168,5 @@ The whole-macro benches simulate the extracted core and probe its flat net names
 | `flow/` | the controller's run through the stock OpenROAD flow and its timing at the slow and fast library corners |
 | `tests/` | tests of the measurement, model, logic-bench and figure code, the plain controller testbench (`tests/rtl`), planted faults (`tests/faults`) |
 | `doc/` | the datasheet, the model, the design review, notes on design failures met on the way, and the datasheet's figures with their generator (`doc/figures/plot.py`) |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations, the locked limits, the list of open items, and under `include/` the cells and views that the macro's and the tracking mode's configurations share |
 | `.ci/` | the CI script and the report of each bench's minutes that it prints |
